@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile : ucslice build flow
+# ==============================================================================
+
+PYTHON_EXE ?= python3
+PYTHON     := PYTHONPATH=. $(PYTHON_EXE)
+SIGNOFF    ?= signoff
+
+CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.py))))
+GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
+LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
+LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
+
+.PHONY: all gds lef views check-hardening signoff test clean
+
+all: gds lef check-hardening signoff
+
+# ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: cells/%.py cells/%.cdl $(LIBRARY)
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
+
+# ------------------------------------------------------------------------------
+# views
+# ------------------------------------------------------------------------------
+
+lef: $(LEF)
+
+$(LEF) &: $(GDS) $(wildcard cells/*.cdl) $(LIBRARY)
+	$(PYTHON) -m ucslice.lef --gds build/gds --cells cells --rules tech/rules.toml --out build/lef $(CELLS)
+
+views: lef
+	cp build/lef/*.lef lef/
+
+# ------------------------------------------------------------------------------
+# checks
+# ------------------------------------------------------------------------------
+
+check-hardening: gds
+	$(PYTHON) -m ucslice.hardening --gds build/gds --cells cells --rules tech/rules.toml $(CELLS)
+
+signoff: gds lef
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/ucslice.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+# ==============================================================================
+# ucINV_X1.py : inverter layout
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ucslice import cdl, draw, rules as rule_table, template
+
+NAME = "ucINV_X1"
+SITES = 4
+
+
+def build(rules=None):
+    rules = rules or rule_table.load()
+    schematic = cdl.read(Path(__file__).with_suffix(".cdl"), NAME)
+    nmos = schematic.device("MN0")
+    pmos = schematic.device("MP0")
+    d = draw.Drawing(NAME, rules)
+    width = template.frame(d, SITES)
+
+    # devices, source on pin track 1 and drain on track 2
+    source_x = draw.pin_track(rules, 1)
+    x_left = source_x - rules.rule("Cnt.a") / 2 - rules.rule("Cnt.c")
+    strips = {}
+    for kind, device in (("n", nmos), ("p", pmos)):
+        strip = draw.Strip(kind, device.um("w"), device.um("l"),
+                           ["S", ("G", "A"), "D"], x_left)
+        draw.place_strip(rules, strip)
+        spans = draw.draw_strip(d, strip)
+        strips[kind] = (strip, spans)
+    gate_x = strips["n"][0].gate_x[0][0]
+    drain_x = strips["n"][0].node_x["D"][0]
+    length = nmos.um("l")
+
+    # input A: gate pads joined on Metal1, Via1 to the pin
+    contact = rules.rule("Cnt.a") / 2
+    cap = rules.rule("M1.c1")
+    n_pad = draw.gate_contact(d, "n", gate_x, source_x, length)
+    p_pad = draw.gate_contact(d, "p", gate_x, source_x, length)
+    via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
+    d.box("Metal1", source_x - via_half, n_pad[0] - cap, source_x + via_half, p_pad[1] + cap)
+    pin_y = (draw.snap(3 * rules.t("track_pitch_y")), draw.snap(9 * rules.t("track_pitch_y")))
+    via_y = draw.snap(6 * rules.t("track_pitch_y"))
+    draw.via1(d, source_x, via_y)
+    draw.metal2_pin(d, "A", 1, *pin_y)
+
+    # output Y: drains joined on Metal1, Via1 to the pin
+    n_drain = strips["n"][1][("D", drain_x)]
+    p_drain = strips["p"][1][("D", drain_x)]
+    y_track = draw.pin_track(rules, 2)
+    left = min(drain_x - contact, y_track - via_half)
+    right = max(drain_x + contact, y_track + via_half)
+    d.box("Metal1", left, n_drain[0] - cap, right, p_drain[1] + cap)
+    draw.via1(d, y_track, via_y)
+    draw.metal2_pin(d, "Y", 2, *pin_y)
+
+    # sources to the rails
+    n_source = strips["n"][1][("S", source_x)]
+    p_source = strips["p"][1][("S", source_x)]
+    d.box("Metal1", source_x - contact, 0, source_x + contact, n_source[1] + cap)
+    d.box("Metal1", source_x - contact, p_source[0] - cap, source_x + contact, rules.t("height"))
+    return d
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{NAME}.gds")

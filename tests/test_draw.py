@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_draw.py : drawing primitives and the template
+# ==============================================================================
+
+import importlib.util
+
+import klayout.db as db
+import pytest
+
+from ucslice import draw, rules, template
+
+ROOT = rules.ROOT
+
+
+def build(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build()
+
+
+def region(drawing, layer):
+    return drawing.region(layer).merged()
+
+
+def um(box, dbu=draw.DBU):
+    return (round(box.left * dbu, 3), round(box.bottom * dbu, 3),
+            round(box.right * dbu, 3), round(box.top * dbu, 3))
+
+
+# ------------------------------------------------------------------------------
+# template
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["ucFILL", "ucTAP"])
+def test_one_site_ring_regions_are_solid(name):
+    drawing = build(name)
+    table = drawing.rules
+    activ = list(region(drawing, "Activ").each())
+    assert len(activ) == 2
+    x0, x1 = table.t("one_site_tap_x")
+    substrate = table.t("substrate_strips")
+    well = table.t("well_strips")
+    boxes = sorted(um(polygon.bbox()) for polygon in activ)
+    assert boxes == [(x0, substrate[0][0], x1, substrate[1][1]), (x0, well[0][0], x1, well[1][1])]
+    for polygon in activ:
+        assert polygon.is_box() and polygon.holes() == 0
+
+
+def test_one_site_cell_with_open_rings_is_refused():
+    drawing = draw.Drawing("one_site", rules.load())
+    with pytest.raises(ValueError, match="one-site"):
+        template.frame(drawing, 1)
+
+
+def test_rings_are_closed_around_each_zone():
+    drawing = build("ucINV_X1")
+    activ = region(drawing, "Activ")
+    gates = region(drawing, "GatPoly") & activ
+    rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
+    assert len(rings) == 2
+    for ring in rings:
+        inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+        assert not (gates & inside).is_empty()
+
+
+def test_cells_with_devices_are_at_least_two_sites():
+    table = rules.load()
+    drawing = build("ucINV_X1")
+    boundary = um(region(drawing, "prBoundary").bbox())
+    width = boundary[2] - boundary[0]
+    sites = width / table.t("site_width")
+    assert sites == pytest.approx(round(sites))
+    assert round(sites) >= table.t("min_sites_devices")
+
+
+def test_gates_keep_out_of_the_edges():
+    table = rules.load()
+    drawing = build("ucINV_X1")
+    width = um(region(drawing, "prBoundary").bbox())[2]
+    gates = region(drawing, "GatPoly") & region(drawing, "Activ")
+    assert not gates.is_empty()
+    for polygon in gates.each():
+        left, _, right, _ = um(polygon.bbox())
+        assert left >= table.t("gate_edge_keepout") - 1e-9
+        assert width - right >= table.t("gate_edge_keepout") - 1e-9
+
+
+# ------------------------------------------------------------------------------
+# primitives
+# ------------------------------------------------------------------------------
+
+def test_contact_count():
+    # 0.74 wide: 0.74 - 2 * 0.07 = 0.60 of room, two contacts of 0.16 with 0.18 between
+    assert draw.contact_count(0.74, 0.16, 0.18, 0.07) == 2
+    # 1.12 wide: 0.98 of room holds three (0.16 * 3 + 0.18 * 2 = 0.84)
+    assert draw.contact_count(1.12, 0.16, 0.18, 0.07) == 3
+    assert draw.contact_count(0.29, 0.16, 0.18, 0.07) == 0
+    assert draw.contact_count(0.30, 0.16, 0.18, 0.07) == 1
+
+
+def test_strip_positions_by_hand():
+    table = rules.load()
+    strip = draw.Strip("n", 0.74, 0.13, ["S", ("G", "A"), "D"], 0.57)
+    draw.place_strip(table, strip)
+    # Cnt.c 0.07 + Cnt.a 0.16 / 2 = 0.15 to the source contact centre
+    assert strip.node_x["S"] == [pytest.approx(0.72)]
+    # 0.57 + 0.07 + 0.16 + Cnt.f 0.11 + 0.13 / 2 = 0.975
+    assert strip.gate_x[0][0] == pytest.approx(0.975)
+    # 0.975 + 0.065 + 0.11 + 0.08 = 1.23
+    assert strip.node_x["D"] == [pytest.approx(1.23)]
+    assert strip.x_right == pytest.approx(1.38)
+    assert (strip.y0, strip.y1) == (pytest.approx(0.53), pytest.approx(1.27))
+
+
+def test_strip_wider_than_its_zone_is_refused():
+    table = rules.load()
+    strip = draw.Strip("n", 0.77, 0.13, ["S", ("G", "A"), "D"], 0.57)
+    with pytest.raises(ValueError, match="exceeds the zone"):
+        draw.place_strip(table, strip)
+
+
+def test_short_pin_is_refused():
+    drawing = draw.Drawing("short_pin", rules.load())
+    with pytest.raises(ValueError, match="shorter"):
+        draw.metal2_pin(drawing, "A", 1, 1.0, 1.71)

@@ -1,0 +1,123 @@
+# ==============================================================================
+# cdl.py : reader of the cells' hand-written CDL
+# ==============================================================================
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class CdlError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+    params: dict
+
+    def um(self, key):
+        """A size parameter in um."""
+        if key not in self.params:
+            raise CdlError(f"device {self.name} has no {key}")
+        return round(value_si(self.params[key]) * 1e6, 4)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    pininfo: dict = field(default_factory=dict)
+    storage: list = field(default_factory=list)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise CdlError(f"{self.name} has no device {name}")
+
+
+def value_si(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnum])?", text.lower())
+    if not match:
+        raise CdlError(f"cannot read the value {text!r}")
+    number = float(match.group(1))
+    suffix = match.group(2)
+    if suffix == "meg":
+        return number * 1e6
+    return number * SCALE.get(suffix, 1.0)
+
+
+def read(path, name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CdlError(f"CDL {path} is missing")
+    cells = {}
+    current = None
+    storage = []
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == "*.STORAGE":
+            storage.extend(words[1:])
+        elif head == "*.PININFO":
+            if current is None:
+                raise CdlError(f"{path}:{number}: PININFO outside a subcircuit")
+            for item in words[1:]:
+                pin, _, direction = item.partition(":")
+                direction = direction.upper()
+                if not pin or direction not in ("I", "O", "B"):
+                    raise CdlError(f"{path}:{number}: PININFO entry {item!r} "
+                                   "is not PIN:I, PIN:O or PIN:B")
+                current.pininfo[pin] = direction
+        elif head.startswith("*"):
+            continue
+        elif head == ".SUBCKT":
+            if len(words) < 2:
+                raise CdlError(f"{path}:{number}: .SUBCKT without a name")
+            current = Subckt(words[1], words[2:])
+            current.storage.extend(storage)
+            storage = []
+        elif head == ".ENDS":
+            if current is None:
+                raise CdlError(f"{path}:{number}: .ENDS without .SUBCKT")
+            current.storage.extend(storage)
+            storage = []
+            cells[current.name] = current
+            current = None
+        elif head.startswith("M") and current is not None:
+            nets = words[1:5]
+            if len(words) < 6 or len(nets) < 4:
+                raise CdlError(f"{path}:{number}: cannot read the device line")
+            params = {}
+            for item in words[6:]:
+                key, sep, value = item.partition("=")
+                if not sep:
+                    raise CdlError(f"{path}:{number}: cannot read {item!r}")
+                params[key.lower()] = value
+            current.devices.append(Device(words[0], nets, words[5], params))
+        elif head.startswith(".") or current is None:
+            if head not in (".GLOBAL", ".PARAM", ".END"):
+                raise CdlError(f"{path}:{number}: cannot read {line.strip()!r}")
+        else:
+            raise CdlError(f"{path}:{number}: cannot read {line.strip()!r}")
+    if current is not None:
+        raise CdlError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+    if name is None:
+        name = path.stem
+    if name not in cells:
+        raise CdlError(f"{path}: no .SUBCKT {name}")
+    return cells[name]

@@ -1,0 +1,40 @@
+# ucslice
+
+ucslice is a hardened standard-cell library for IHP SG13G2. It is made for a clockless pixel-column read-out of a tracking chip, so its central cells are Muller C-elements: the EMC THmm gate and the staged semi-static TH44 of "EMC: Efficient Muller C-Element Implementation for High Bit-width Asynchronous Applications". Every cell is drawn on one 12-track template (0.48 um sites, 5.04 um rows) in which each nMOS zone sits in a closed p+ ring tied to VSS and each pMOS zone in a closed n+ ring tied to VDD. The cells use the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and must work from -40 C to 125 C.
+
+## 1. Set-up
+
+The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, GNU Make and the machine's `signoff` command, which is the project's sign-off tool. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failing items, each of them listed in signoff/pending.
+
+The two commands are:
+
+    make         # builds the layouts and views, runs the hardening check and sign-off
+    make test    # runs the unit tests
+
+`.ci/run` installs what the build uses and runs both.
+
+## 2. Contents
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| tech/rules.toml | the rule table: kit layers and rules, hardening rules and the cell template |
+| cells/ | the hand-written CDL schematic and the layout script of each cell |
+| ucslice/ | drawing primitives, the template, the LEF writer and the hardening check |
+| lef/, verilog/ | committed views; `make views` copies rebuilt LEF over lef/ |
+| signoff/ | sign-off configurations, copies of the locked limits and the pending list |
+| tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
+| doc/ | design review table |
+
+## 3. Cells
+
+The cells drawn so far are listed below with their size.
+
+| Cell | Function | Sites | Size (um) |
+|---|---|---|---|
+| ucINV_X1 | inverter, nMOS 0.74/0.13, pMOS 1.12/0.13 | 4 | 1.92 x 5.04 |
+| ucFILL | one-site filler, solid tap regions | 1 | 0.48 x 5.04 |
+| ucTAP | one-site tie column | 1 | 0.48 x 5.04 |
+
+Every gap in a placed row must be filled with ucFILL, because two cells one empty site apart leave an Activ and pSD notch between their ring bars.
