@@ -19,7 +19,7 @@ def build(rules=None):
     nmos = schematic.device("MN0")
     pmos = schematic.device("MP0")
     d = draw.Drawing(NAME, rules)
-    width = template.frame(d, SITES)
+    template.frame(d, SITES)
 
     # devices, source on pin track 1 and drain on track 2
     source_x = draw.pin_track(rules, 1)

@@ -35,6 +35,12 @@ class Subckt:
     pininfo: dict = field(default_factory=dict)
     storage: list = field(default_factory=list)
 
+    def nets(self):
+        found = list(self.ports)
+        for device in self.devices:
+            found.extend(device.nets)
+        return list(dict.fromkeys(found))
+
     def device(self, name):
         for device in self.devices:
             if device.name == name:
@@ -72,7 +78,9 @@ def read(path, name=None):
             continue
         head = words[0].upper()
         if head == "*.STORAGE":
-            storage.extend(words[1:])
+            if len(words) < 2:
+                raise CdlError(f"{path}:{number}: a *.STORAGE line names no net")
+            (current.storage if current is not None else storage).extend(words[1:])
         elif head == "*.PININFO":
             if current is None:
                 raise CdlError(f"{path}:{number}: PININFO outside a subcircuit")
@@ -86,6 +94,8 @@ def read(path, name=None):
         elif head.startswith("*"):
             continue
         elif head == ".SUBCKT":
+            if current is not None:
+                raise CdlError(f"{path}:{number}: .SUBCKT {current.name} is not closed by .ENDS")
             if len(words) < 2:
                 raise CdlError(f"{path}:{number}: .SUBCKT without a name")
             current = Subckt(words[1], words[2:])
@@ -94,8 +104,6 @@ def read(path, name=None):
         elif head == ".ENDS":
             if current is None:
                 raise CdlError(f"{path}:{number}: .ENDS without .SUBCKT")
-            current.storage.extend(storage)
-            storage = []
             cells[current.name] = current
             current = None
         elif head.startswith("M") and current is not None:
@@ -115,9 +123,17 @@ def read(path, name=None):
         else:
             raise CdlError(f"{path}:{number}: cannot read {line.strip()!r}")
     if current is not None:
-        raise CdlError(f"{path}: .SUBCKT {current.name} has no .ENDS")
+        raise CdlError(f"{path}: .SUBCKT {current.name} is not closed by .ENDS")
+    if storage:
+        raise CdlError(f"{path}: *.STORAGE {' '.join(storage)} belongs to no .SUBCKT")
     if name is None:
         name = path.stem
     if name not in cells:
         raise CdlError(f"{path}: no .SUBCKT {name}")
-    return cells[name]
+    cell = cells[name]
+    known = {net.lower() for net in cell.nets()}
+    for net in cell.storage:
+        if net.lower() not in known:
+            raise CdlError(f"{path}: storage net {net} is not a net of .SUBCKT {name}")
+    cell.storage = list(dict.fromkeys(cell.storage))
+    return cell

@@ -1,0 +1,174 @@
+.. ============================================================================
+.. design_review.rst : review findings of the ucslice plan
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1. Findings of the first review
+===============================
+
+The plan of the library was reviewed before any cell was drawn, in three
+readings: ordinary operation, limits and mode changes, and budgets. Each row
+below gives the failing case, its severity, the fix taken into the plan and
+the test or run that covers it. A row whose test is not written yet names the
+issue or the part of the order of work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A one-site filler with open rings puts its two edge bars 0.12 apart
+       (Act.b 0.21) and leaves a pSD notch and hole. Two cells one empty site
+       apart leave the same notch.
+     - high
+     - Cells with devices are at least two sites wide. One-site cells draw
+       each ring region as one solid tap shape with pSD 0.03 beyond. Every
+       gap in a placed row is filled with ucFILL.
+     - ``signoff run signoff/core.toml``: drc and abutment on ucFILL, ucTAP
+       and ucINV_X1 in every pair and flip. Unit tests
+       ``test_one_site_ring_regions_are_solid`` and
+       ``test_one_site_cell_with_open_rings_is_refused`` in
+       tests/test_draw.py. Routed DRC of the blocks is not yet built
+       (issue 4).
+   * - DR-2
+     - One Liberty per corner names cells that a configuration does not list,
+       and cells that the flow inserts into a block have no subcircuit there.
+     - high
+     - The core configuration holds the step-1 support cells (ucTAP, ucFILL,
+       ucTIEHI, ucTIELO, ucBUF_X2) with the central cells. Liberty is built
+       per cell, each file a whole library, and every cell the flow inserts
+       belongs to the configuration that judges the block.
+     - signoff/core.toml lists the ten core cells. The liberty item is not
+       yet built (issue 3), nor the routed item (issue 4).
+   * - DR-3
+     - GDS is not committed, so a fault patch to a layout script left the
+       copied GDS unchanged and the named check errored instead of failing.
+     - high
+     - Every fault entry has ``build = "make gds"``, and make check-hardening
+       depends on the GDS.
+     - The fault open_ring in both configurations, reported caught by the
+       faults check. The faults zb_cut and weak_write are not yet built
+       (part 6 of the order of work, ucEMC8_CC).
+   * - DR-4
+     - The characterisation budget assumed one ngspice process per table
+       point, which does not fit the CI time.
+     - high
+     - One ngspice process serves a whole arc, loading the models once and
+       looping over the points from .ic states. The table size is fixed from
+       a measured time per point.
+     - Not yet built (issue 3 measures the time per point and the make lib
+       total).
+   * - DR-5
+     - Uniform random input vectors almost never make 16 inputs agree, so a
+       C-element with no set path passes a random proof.
+     - medium
+     - Random sequences are NCL waves with random order and withdrawals.
+       Proofs and benches count sets and resets, and locked rows hold a floor
+       on each.
+     - Not yet built (part 4 of the order of work, ucC2 and its proof).
+       The locked sequence rows stand in signoff/pending.
+   * - DR-6
+     - With the feedback inverter weakened as a whole, even the narrowest
+       write nMOS still resets Z at ss and -40 C, so the weak_write fault has
+       no width that loses.
+     - medium
+     - The feedback nMOS and pMOS are sized apart, the feedback pMOS stays at
+       least 0.50/0.13, and a schematic sweep records the losing width and
+       the margins before the cell is drawn.
+     - Not yet built (part 6 of the order of work).
+   * - DR-7
+     - Storage-node Activ 0.39 from a cell edge puts two abutted storage
+       nodes 0.78 apart, under the 1.00 rule, while a per-cell spacing check
+       passes.
+     - medium
+     - Storage-node Activ keeps storage_node_edge_um (0.50) from the left
+       and right edges, measured by make check-hardening.
+     - tests/test_hardening.py: a storage node 0.45 from the edge fails, and
+       nodes just under 0.50 from the left and from the right edge fail.
+   * - DR-8
+     - Unguarded variants drawn without any ring have no substrate or well
+       tie, so extraction stops on the mismatch.
+     - medium
+     - Unguarded variants keep the rail strips and their contacts and drop
+       only the middle strips and the edge bars.
+     - Not yet built (part 11 of the order of work, signoff/unguarded.toml).
+   * - DR-9
+     - A Liberty of a corner that CI does not build goes stale once
+       committed.
+     - medium
+     - Only the tt and ss Liberty files are committed. The other corners are
+       built by make corners and shipped with a release.
+     - Not yet built (issue 3, rebuilt check on lib/).
+
+2. Cases from the second review
+===============================
+
+The second review read the plan and the specification without simulating.
+Each case that holds for the plan is entered below with the rule that the
+part takes. A case whose part is not built yet also stands in
+signoff/pending, so that it cannot be forgotten when the part is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - R2-1
+     - In ucEMC8_CC a heavily loaded ZN keeps the full-strength feedback pMOS
+       on after the write nMOS has pulled Z low. If the receiver of Z answers
+       fast enough to turn the write nMOS off, Z returns to 1 with mixed
+       inputs. The write bench loads only Z, so no row sees it.
+     - Liberty of every CC gate gives a max_capacitance on ZN. A bench per
+       CC gate loads ZN to that limit, keeps Z light and changes the next
+       input as soon as Z crosses half supply, at every corner.
+     - Not built yet (ucEMC8_CC, part 6). Listed in signoff/pending.
+   * - R2-2
+     - The write contests are sized at process corners only. A cell whose
+       write pMOS is weak and whose feedback nMOS is strong by local mismatch
+       can lose the set contest at fs and -40 C, and a pixel array repeats
+       the cell often enough for that to happen. The reset contest at sf and
+       the feedback inverters of ucC2 and ucTH44 have the same gap.
+     - Every contest is won at sf_cold and fs_cold with a fixed
+       worst-direction mismatch of 5 sigma from the kit's mismatch models,
+       in the sizing sweep and on the extracted cell.
+     - Not built yet (ucC2, ucTH44 and ucEMC8_CC, parts 4 to 6). Listed in
+       signoff/pending.
+   * - R2-3
+     - The characteriser measures delay and slew only. A HIT pulse too short
+       to set ucHITLAT, or RESET_B of ucCNTB released just before a rising
+       CLK, is reported by neither timing analysis nor simulation.
+     - Minimum pulse widths for HIT, RST, CLK and RESET_B, and recovery and
+       removal of RESET_B against CLK, are characterised and written into
+       Liberty and the Verilog timing checks.
+     - Not built yet (ucHITLAT and ucCNTB, parts 7 and 10). Listed in
+       signoff/pending.
+   * - R2-4
+     - 230 arcs at two corners with 25 points each are 11,500 transients.
+       At 1.03 s each (the EMC8 transient less the inverter's start-up),
+       1.28 times slower with eight at once, on 8 cores, that is about
+       32 minutes against the 10 planned, and the check on it came only with
+       ucEMC16_CC.
+     - The characterisation issue times an EMC16 schematic with estimated
+       parasitics and changes the method (for example Z and ZN measured in
+       one transient) until the budget holds.
+     - Not built yet (issue 3 times the EMC16 schematic). Listed in
+       signoff/pending.
+   * - R2-5
+     - The hardening check of the plan leaves out the storage-node edge rule,
+       so a storage node 0.39 from the edge passes all four listed checks
+       and abuts its mirror image 0.78 apart.
+     - make check-hardening measures storage_edge on the left and the right
+       edge of every cell.
+     - Fixed: tests/test_hardening.py has cases just below 0.50 on each side,
+       and both fail.
