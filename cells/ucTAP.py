@@ -19,25 +19,20 @@ def build(rules=None):
 
     # contact columns up the solid tap regions, strapped to the rails
     x = rules.t("ring_contact_offset")
-    size = rules.rule("Cnt.a")
-    pitch = size + rules.rule("Cnt.b")
-    enclosure = rules.rule("Cnt.c")
+    half = rules.rule("Cnt.a") / 2
+    space = rules.rule("Cnt.b")
     cap = rules.rule("M1.c1")
     height = rules.t("height")
     substrate = rules.t("substrate_strips")
     well = rules.t("well_strips")
+    enclosure = rules.rule("Cnt.c")
 
-    top = 0.0
-    while top + pitch + size / 2 <= substrate[1][1] - enclosure + 1e-9:
-        top = draw.snap(top + pitch)
-        d.box("Cont", x - size / 2, top - size / 2, x + size / 2, top + size / 2)
-    d.box("Metal1", x - size / 2, 0, x + size / 2, top + size / 2 + cap)
-
-    bottom = height
-    while bottom - pitch - size / 2 >= well[0][0] + enclosure - 1e-9:
-        bottom = draw.snap(bottom - pitch)
-        d.box("Cont", x - size / 2, bottom - size / 2, x + size / 2, bottom + size / 2)
-    d.box("Metal1", x - size / 2, bottom - size / 2 - cap, x + size / 2, height)
+    # the columns start one contact space from the rail contacts
+    _, top = draw.contact_column(d, x, half + space - enclosure, substrate[1][1], enclosure, "low")
+    d.box("Metal1", x - half, 0, x + half, top + cap)
+    bottom, _ = draw.contact_column(d, x, well[0][0], height - half - space + enclosure,
+                                    enclosure, "high")
+    d.box("Metal1", x - half, bottom - cap, x + half, height)
     return d
 
 

@@ -91,8 +91,10 @@ issue or the part of the order of work that builds it.
      - medium
      - Storage-node Activ keeps storage_node_edge_um (0.50) from the left
        and right edges, measured by make check-hardening.
-     - tests/test_hardening.py: a storage node 0.45 from the edge fails, and
-       nodes just under 0.50 from the left and from the right edge fail.
+     - tests/test_hardening.py: ``test_storage_node_near_edge_dr7`` (a
+       storage node 0.45 from the edge fails) and
+       ``test_storage_edge_just_under_limit_fails`` (0.49 from the left and
+       from the right edge both fail).
    * - DR-8
      - Unguarded variants drawn without any ring have no substrate or well
        tie, so extraction stops on the mismatch.
@@ -170,5 +172,6 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        and abuts its mirror image 0.78 apart.
      - make check-hardening measures storage_edge on the left and the right
        edge of every cell.
-     - Fixed: tests/test_hardening.py has cases just below 0.50 on each side,
-       and both fail.
+     - Fixed: the check has the rule storage_edge, and
+       ``test_storage_edge_just_under_limit_fails`` in tests/test_hardening.py
+       places a storage node 0.49 from each side in turn. Both cases fail.

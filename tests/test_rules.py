@@ -100,3 +100,15 @@ def test_wrong_kit_name_fails(tmp_path):
 def test_wrong_kit_for_the_deck_fails():
     with pytest.raises(rules.RuleError, match="nokit"):
         rules.kit_deck_rules("nokit")
+
+
+def test_values_match_the_extra_deck_where_it_prints_them():
+    # The deck of extra rules writes its values into the messages, not the JSON.
+    table = rules.load()
+    text = (deck_folder() / "sg13g2_maximal.drc").read_text()
+    printed = {name: float(value) for name, value in
+               re.findall(r'output\("([\w.]+)",\s*"[^"]*=\s*([0-9.]+)"\)', text)}
+    compared = [name for name in table.kit if name in printed]
+    assert len(compared) >= 10
+    for name in compared:
+        assert table.kit[name].value == pytest.approx(printed[name], abs=1e-9), name
