@@ -9,9 +9,8 @@ Design review
 1. Findings of the first review
 ===============================
 
-The plan of the library was reviewed before any cell was drawn, in three
-readings: ordinary operation, limits and mode changes, and budgets. Each row
-below gives the failing case, its severity, the fix taken into the plan and
+The findings below were made on the plan before any cell was drawn. Each
+row gives the failing case, its severity, the fix taken into the plan and
 the test or run that covers it. A row whose test is not written yet names the
 issue or the part of the order of work that builds it.
 
