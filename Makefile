@@ -32,6 +32,7 @@ build/gds/%.gds: cells/%.py cells/%.cdl $(LIBRARY)
 lef: $(LEF)
 
 $(LEF) &: $(GDS) $(wildcard cells/*.cdl) $(LIBRARY)
+	rm -f build/lef/*.lef
 	$(PYTHON) -m ucslice.lef --gds build/gds --cells cells --rules tech/rules.toml --out build/lef $(CELLS)
 
 views: lef

@@ -124,3 +124,68 @@ def test_short_pin_is_refused():
     drawing = draw.Drawing("short_pin", rules.load())
     with pytest.raises(ValueError, match="shorter"):
         draw.metal2_pin(drawing, "A", 1, 1.0, 1.71)
+
+
+# ------------------------------------------------------------------------------
+# template against the kit rules it was worked out from
+# ------------------------------------------------------------------------------
+
+def test_template_obeys_the_kit_rules():
+    table = rules.load()
+    t = table.t
+    r = table.rule
+    bar = t("bar_half_width")
+    psd = t("psd_ring_extension")
+    substrate = t("substrate_strips")
+    well = t("well_strips")
+    nmos = t("nmos_zone")
+    pmos = t("pmos_zone")
+    nwell = t("nwell_y")
+    margin = 1e-9
+
+    # ring Activ and its contacts
+    for y0, y1 in substrate + well:
+        assert y1 - y0 >= table.hardening["guard_ring_width_um"] - margin
+        assert (y1 - y0 - r("Cnt.a")) / 2 >= r("Cnt.c") - margin
+    assert 2 * bar >= table.hardening["guard_ring_width_um"] - margin
+
+    # device zones clear of the ring Activ
+    assert nmos[0] - substrate[0][1] >= r("Act.b") - margin
+    assert substrate[1][0] - nmos[1] >= r("Act.b") - margin
+    assert pmos[0] - well[0][1] >= r("Act.b") - margin
+    assert well[1][0] - pmos[1] >= r("Act.b") - margin
+
+    # NWell edges (NW.e, NW.f)
+    assert nwell[0] - substrate[1][1] >= r("NW.f") - margin
+    assert well[0][0] - nwell[0] >= r("NW.e") - margin
+    assert nwell[1] - well[1][1] >= r("NW.e") - margin
+    assert t("nwell_extension_x") - bar >= r("NW.e") - margin
+
+    # pSD around the gates (pSD.i, pSD.j) and beside the n+ ring (pSD.d1)
+    keepout = t("gate_edge_keepout")
+    inset = t("psd_pmos_inset_x")
+    psd_y = t("psd_pmos_y")
+    assert psd >= r("pSD.c1") - margin
+    assert keepout - inset >= r("pSD.i") - margin
+    assert pmos[0] - psd_y[0] >= r("pSD.i") - margin
+    assert psd_y[1] - pmos[1] >= r("pSD.i") - margin
+    assert keepout - (bar + psd) >= r("pSD.j") - margin
+    assert nmos[0] - (substrate[0][1] + psd) >= r("pSD.j") - margin
+    assert (substrate[1][0] - psd) - nmos[1] >= r("pSD.j") - margin
+    assert inset - bar >= r("pSD.d1") - margin
+    assert well[1][0] - psd_y[1] >= r("pSD.d1") - margin
+
+    # gate contact bands hold a contacted poly pad (Cnt.e, Cnt.d with Gat.d)
+    for band in (t("nmos_gate_band"), t("pmos_gate_band")):
+        room = (band[1] - band[0] - r("Cnt.a")) / 2
+        assert room >= r("Cnt.e") - margin
+        assert room >= r("Cnt.d") + r("Gat.d") - margin
+
+    # two edge bars of one cell: a notch under Act.b needs a second site
+    site = t("site_width")
+    assert site - 2 * bar < r("Act.b")
+    assert t("min_sites_devices") * site - 2 * bar >= r("Act.b") - margin
+
+    # pins on their tracks
+    assert t("pin_width") >= r("Mn.a") - margin
+    assert t("pin_track_pitch") - t("pin_width") >= r("Mn.b") - margin
