@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+FUNCTION = re.compile(r"[A-Za-z_0-9!&|^() \t]+")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -34,6 +35,7 @@ class Subckt:
     devices: list = field(default_factory=list)
     pininfo: dict = field(default_factory=dict)
     storage: list = field(default_factory=list)
+    functions: dict = field(default_factory=dict)
 
     def nets(self):
         found = list(self.ports)
@@ -91,6 +93,15 @@ def read(path, name=None):
                     raise CdlError(f"{path}:{number}: PININFO entry {item!r} "
                                    "is not PIN:I, PIN:O or PIN:B")
                 current.pininfo[pin] = direction
+        elif head == "*.FUNCTION":
+            if current is None:
+                raise CdlError(f"{path}:{number}: FUNCTION outside a subcircuit")
+            pin, sep, expression = line.split(None, 1)[1].partition("=") if len(words) > 1 else ("", "", "")
+            pin, expression = pin.strip(), expression.strip()
+            if not sep or not pin or not FUNCTION.fullmatch(expression):
+                raise CdlError(f"{path}:{number}: a *.FUNCTION line is PIN = EXPRESSION in "
+                               "Liberty's syntax (names, 0, 1, !, &, |, ^ and brackets)")
+            current.functions[pin] = expression
         elif head.startswith("*"):
             continue
         elif head == ".SUBCKT":
@@ -136,4 +147,11 @@ def read(path, name=None):
         if net.lower() not in known:
             raise CdlError(f"{path}: storage net {net} is not a net of .SUBCKT {name}")
     cell.storage = list(dict.fromkeys(cell.storage))
+    for pin, expression in cell.functions.items():
+        if cell.pininfo.get(pin) != "O":
+            raise CdlError(f"{path}: *.FUNCTION gives {pin}, which is not an output in PININFO")
+        inputs = {port for port, direction in cell.pininfo.items() if direction == "I"}
+        for word in re.findall(r"[A-Za-z_]\w*", expression):
+            if word not in inputs:
+                raise CdlError(f"{path}: the function of {pin} reads {word}, which is not an input")
     return cell
