@@ -150,8 +150,10 @@ def read(path, name=None):
     for pin, expression in cell.functions.items():
         if cell.pininfo.get(pin) != "O":
             raise CdlError(f"{path}: *.FUNCTION gives {pin}, which is not an output in PININFO")
-        inputs = {port for port, direction in cell.pininfo.items() if direction == "I"}
+        # an output named in a function is the state that the cell holds
+        known = {port for port, direction in cell.pininfo.items() if direction in ("I", "O")}
         for word in re.findall(r"[A-Za-z_]\w*", expression):
-            if word not in inputs:
-                raise CdlError(f"{path}: the function of {pin} reads {word}, which is not an input")
+            if word not in known:
+                raise CdlError(f"{path}: the function of {pin} reads {word}, "
+                               "which is neither an input nor an output")
     return cell
