@@ -10,8 +10,11 @@ CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
 LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
+LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cdl))))
+CORNERS := tt ss
+WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef views check-hardening signoff test clean
+.PHONY: all gds lef extract lib views check-hardening signoff test clean
 
 all: gds lef check-hardening signoff
 
@@ -35,8 +38,23 @@ $(LEF) &: $(GDS) $(wildcard cells/*.cdl) $(LIBRARY)
 	rm -f build/lef/*.lef
 	$(PYTHON) -m ucslice.lef --gds build/gds --cells cells --rules tech/rules.toml --out build/lef $(CELLS)
 
+extract: gds
+	@mkdir -p build/extracted
+	$(SIGNOFF) extract signoff/ucslice.toml $(CELLS)
+
+# ------------------------------------------------------------------------------
+# characterisation
+# ------------------------------------------------------------------------------
+
+lib: extract
+	rm -rf $(patsubst %,build/lib/%,$(CORNERS)) build/lib/*.lib
+	$(PYTHON) -m ucslice.characterise $(patsubst %,--corner %,$(CORNERS)) \
+	    --limits signoff/core.limits.toml --workers $(WORKERS) \
+	    --merge 'build/lib/ucslice_{corner}.lib' $(LOGIC)
+
 views: lef
 	cp build/lef/*.lef lef/
+	cp build/lib/ucslice_*.lib lib/
 
 # ------------------------------------------------------------------------------
 # checks

@@ -1,0 +1,798 @@
+# ==============================================================================
+# characterise.py : Liberty from ngspice runs on the extracted cells
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ucslice import cdl
+from ucslice import logic
+
+EDGES = ("fall", "rise")
+VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+FAILURE = re.compile(r"(?i)^\s*(error|warning)\b|failed!|timestep too small|aborted|"
+                     r"no such|unknown|could not|cannot|singular matrix")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# corners and settings
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corner(limits, name):
+    """The corner of that name from a limits file and the files it includes."""
+    limits = Path(limits)
+    seen, queue = [], [limits]
+    while queue:
+        path = queue.pop(0)
+        if not path.is_file():
+            raise CharacteriseError(f"limits file {path} is missing")
+        try:
+            table = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise CharacteriseError(f"cannot read {path}: {error}") from error
+        seen.extend(table.get("corner", []))
+        included = table.get("include", [])
+        for item in [included] if isinstance(included, str) else included:
+            queue.append(Path(item) if Path(item).is_file() else limits.parent.parent / item)
+    for entry in seen:
+        if entry.get("name") == name:
+            if entry.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
+                raise CharacteriseError(f"corner {name} has no process that the kit's models hold")
+            return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    names = ", ".join(entry.get("name", "?") for entry in seen) or "none"
+    raise CharacteriseError(f"corner {name} is not in {limits} (it holds {names})")
+
+
+def settings(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"settings {path} are missing")
+    table = tomllib.loads(path.read_text())
+    for section, keys in (("thresholds", ("delay_pct", "slew_lower_pct", "slew_upper_pct")),
+                          ("tables", ("slews_ns", "loads_pf")),
+                          ("simulation", ("models", "osdi", "options", "lead_ns", "settle_ns",
+                                          "settle_ns_per_pf", "step_per_ramp", "least_step_ps",
+                                          "quick_slew_ns", "settled_pct", "leakage_states"))):
+        for key in keys:
+            if key not in table.get(section, {}):
+                raise CharacteriseError(f"{path} has no {section}.{key}")
+    return table
+
+
+def model_lines(corner_, options):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    models = Path(root) / options["simulation"]["models"]
+    if not models.is_file():
+        raise CharacteriseError(f"model file {models} is missing")
+    return [f'.lib "{models}" mos_{corner_.process}']
+
+
+def spiceinit(folder, options):
+    root = Path(os.environ.get("PDK_ROOT", ""))
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in options["simulation"]["osdi"]:
+        path = root / "ihp-sg13g2/libs.tech/ngspice/osdi" / name
+        if not path.is_file():
+            raise CharacteriseError(f"compiled model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    behaviour: object
+    netlist: Path
+    area: float
+    drive: float
+
+
+def read_netlist(path, name, ports):
+    """Checks that the netlist holds the cell with the schematic's ports."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"netlist {path} is missing")
+    text = path.read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise CharacteriseError(f"{path} holds no .subckt {name}")
+    if not re.search(r"(?im)^\.ends\b", text[match.end():]):
+        raise CharacteriseError(f"{path}: .subckt {name} is not closed")
+    found = match.group(1).split()
+    if [port.lower() for port in found] != [port.lower() for port in ports]:
+        raise CharacteriseError(f"{path}: ports {' '.join(found)} differ from the schematic's {' '.join(ports)}")
+    for number, line in enumerate(text[match.end():].splitlines(), 2):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("+"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0].lower() not in "xmcr" or len(words) < 3:
+            raise CharacteriseError(f"{path}: cannot read line {line.strip()!r}")
+    return path
+
+
+def boundary_area(gds, name):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CharacteriseError(f"layout {gds} is missing")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise CharacteriseError(f"{gds} has no cell {name}")
+    index = layout.find_layer(189, 4)
+    if index is None or cell.bbox_per_layer(index).empty():
+        raise CharacteriseError(f"{gds} has no prBoundary")
+    box = cell.dbbox_per_layer(index)
+    return round(box.width() * box.height(), 4)
+
+
+def load_cell(name, cells, netlists, gds, options):
+    schematic = cdl.read(Path(cells) / f"{name}.cdl", name)
+    inputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "I"]
+    outputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "O"]
+    missing = [pin for pin in outputs if pin not in schematic.functions]
+    if missing:
+        raise CharacteriseError(f"{name}: no *.FUNCTION for {' '.join(missing)}")
+    for supply in ("VDD", "VSS"):
+        if supply not in schematic.ports:
+            raise CharacteriseError(f"{name} has no port {supply}")
+    behaviour = logic.Behaviour(inputs, {pin: schematic.functions[pin] for pin in outputs})
+    netlist = read_netlist(Path(str(netlists).format(cell=name)), name, schematic.ports)
+    area = boundary_area(Path(str(gds).format(cell=name)), name) if gds else 0.0
+    drive = float(options.get("drive", {}).get(name, 1))
+    return Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive)
+
+
+# ------------------------------------------------------------------------------
+# arcs and their simulations
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    """One ngspice process: an arc at one side state, every table point."""
+    cell: Cell
+    output: str
+    related: str
+    first: logic.Side          # start of the first edge
+    moves: list                # quick input flips between the two edges
+    edges: tuple               # output edge of the first and second measured edge
+    points: list               # (slew s, load F)
+    name: str = ""
+
+
+@dataclass
+class Point:
+    delay: dict = field(default_factory=dict)      # output edge: s
+    slew: dict = field(default_factory=dict)       # output edge: s
+    energy: dict = field(default_factory=dict)     # output edge: J
+    charge: dict = field(default_factory=dict)     # input edge: C
+
+
+def arc_jobs(cell, points):
+    """One job for every arc and pairing of side states that serves both edges."""
+    behaviour, jobs = cell.behaviour, []
+    for output, related in itertools.product(cell.outputs, cell.inputs):
+        at_in = cell.inputs.index(related)
+        for edge in (1, 0):
+            for side in behaviour.sides(output, related, edge):
+                after = behaviour.flip(side, related)
+                back = [start for start in behaviour.sides(output, related, 1 - edge)
+                        if start.inputs[at_in] == after.inputs[at_in]]
+                if not back:
+                    continue
+                moves = behaviour.path(after, back, related)
+                if moves is None:
+                    continue
+                label = f"{related}-{output}-{behaviour.when(side, behaviour.stateful).replace('&', '_').replace('!', 'n')}"
+                jobs.append(Job(cell, output, related, side, moves, (edge, 1 - edge), points, label))
+    # a job covers the side state of each of its two edges; keep those that add one
+    unique, covered = [], set()
+    for job in jobs:
+        second = job.cell.behaviour.flip(job.first, job.related)
+        for pin in job.moves:
+            second = job.cell.behaviour.flip(second, pin)
+        sides = {(job.output, job.related, job.edges[0], job.first), (job.output, job.related, job.edges[1], second)}
+        if not sides <= covered:
+            covered |= sides
+            unique.append(job)
+    return unique
+
+
+def ramp(slew, options):
+    """A straight rail-to-rail ramp whose lower to upper threshold time is `slew`."""
+    share = (options["thresholds"]["slew_upper_pct"] - options["thresholds"]["slew_lower_pct"]) / 100
+    return slew / share
+
+
+def window(job, slew, load, options):
+    simulation = options["simulation"]
+    return ramp(slew, options) + (simulation["settle_ns"] + simulation["settle_ns_per_pf"] * load * 1e12 / job.cell.drive) * 1e-9
+
+
+def schedule(job, slew, load, options):
+    """Input edges of one point: [(time, pin, level, ramp, measured)], and the stop time."""
+    simulation = options["simulation"]
+    quick = ramp(simulation["quick_slew_ns"] * 1e-9, options)
+    quick_window = quick + simulation["settle_ns"] * 1e-9
+    behaviour, side = job.cell.behaviour, job.first
+    events, now = [], simulation["lead_ns"] * 1e-9
+    levels = dict(zip(job.cell.inputs, side.inputs))
+    levels[job.related] = 1 - levels[job.related]
+    events.append((now, job.related, levels[job.related], ramp(slew, options), window(job, slew, load, options)))
+    now += window(job, slew, load, options)
+    for pin in job.moves:
+        levels[pin] = 1 - levels[pin]
+        events.append((now, pin, levels[pin], quick, quick_window))
+        now += quick_window
+    levels[job.related] = 1 - levels[job.related]
+    events.append((now, job.related, levels[job.related], ramp(slew, options), window(job, slew, load, options)))
+    now += window(job, slew, load, options)
+    return events, now + simulation["lead_ns"] * 1e-9
+
+
+def node(pin):
+    return pin.lower()
+
+
+def event_params(cell, events):
+    """{parameter: time} of every input edge's start and end, named by pin and order."""
+    found = {}
+    for pin in cell.inputs:
+        for order, (start, _pin, _new, length, _span) in enumerate(event for event in events if event[1] == pin):
+            found[f"t{node(pin)}{order}a"] = start
+            found[f"t{node(pin)}{order}b"] = start + length
+    return found
+
+
+def source_line(cell, pin, level, events, vdd):
+    mine = [event for event in events if event[1] == pin]
+    if not mine:
+        return f"vin{node(pin)} {node(pin)} 0 {level * vdd:g}"
+    points = [f"0 {level * vdd:g}"]
+    for order, (_start, _pin, new, _length, _span) in enumerate(mine):
+        points.append(f"{{t{node(pin)}{order}a}} {level * vdd:g}")
+        points.append(f"{{t{node(pin)}{order}b}} {new * vdd:g}")
+        level = new
+    return f"vin{node(pin)} {node(pin)} 0 pwl({' '.join(points)})"
+
+
+def arc_deck(job, corner_, options):
+    """The deck of a job and, for each point, the measures that it must print."""
+    cell, vdd = job.cell, corner_.vdd
+    thresholds = options["thresholds"]
+    middle = vdd * thresholds["delay_pct"] / 100
+    lower = vdd * thresholds["slew_lower_pct"] / 100
+    upper = vdd * thresholds["slew_upper_pct"] / 100
+    settled = vdd * options["simulation"]["settled_pct"] / 100
+    first_events, _ = schedule(job, *job.points[0], options)
+    params = event_params(cell, first_events) | {f"c{node(pin)}": min(load for _, load in job.points)
+                                                  for pin in cell.outputs}
+    lines = [f"* {cell.name} {job.related} to {job.output}, corner {corner_.name}",
+             *model_lines(corner_, options),
+             f'.include "{cell.netlist.resolve()}"',
+             f".temp {corner_.temp:g}",
+             f".option {options['simulation']['options']}",
+             ".param " + " ".join(f"{name}={value:.6e}" for name, value in params.items()),
+             f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd:g}",
+             "vvss vss 0 0"]
+    for pin, level in zip(cell.inputs, job.first.inputs):
+        lines.append(source_line(cell, pin, level, first_events, vdd))
+    for pin in cell.outputs:
+        lines.append(f"cload{node(pin)} {node(pin)} 0 {{c{node(pin)}}}")
+    lines.append(".ic " + " ".join(f"v({node(pin)})={level * vdd:g}"
+                                   for pin, level in zip(cell.outputs, job.first.outputs)))
+    lines.append(".control")
+    expected = []
+    for index, (slew, load) in enumerate(job.points):
+        events, stop = schedule(job, slew, load, options)
+        for name, value in (event_params(cell, events) | {f"c{node(job.output)}": load}).items():
+            lines.append(f"alterparam {name}={value:.6e}")
+        lines.append("reset")
+        step = max(options["simulation"]["least_step_ps"] * 1e-12, ramp(slew, options) / options["simulation"]["step_per_ramp"])
+        lines.append(f"echo @point {index}")
+        lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+        names = []
+        measured = [event for event in events if event[1] == job.related]
+        out_node = node(job.output)
+        for number, ((start, pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
+            sense, out, end = EDGES[new], EDGES[edge], start + span
+            lines += [
+                f"meas tran d{number} trig v({node(pin)}) val={middle:.6g} td={start:.6e} {sense}=1 "
+                f"targ v({out_node}) val={middle:.6g} td={start:.6e} {out}=1",
+                f"meas tran lo{number} when v({out_node})={lower:.6g} td={start:.6e} {out}=1",
+                f"meas tran hi{number} when v({out_node})={upper:.6g} td={start:.6e} {out}=1",
+                f"meas tran q{number} integ i(vvdd) from={start:.6e} to={end:.6e}",
+                f"meas tran qin{number} integ i(vin{node(pin)}) from={start:.6e} to={end:.6e}",
+                f"meas tran i{number} find i(vvdd) at={end:.6e}",
+                f"meas tran v{number} find v({out_node}) at={end:.6e}",
+            ]
+            names += [f"{kind}{number}" for kind in ("d", "lo", "hi", "q", "qin", "i", "v")]
+        lines.append("destroy all")
+        expected.append((index, slew, load, events, names))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", expected, (middle, settled)
+
+
+def run_ngspice(folder, deck, options):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, options)
+    (folder / "deck.sp").write_text(deck)
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"})
+    seconds = time.monotonic() - started
+    text = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(text)
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {result.returncode}; see {folder / 'ngspice.out'}")
+    return text, seconds
+
+
+def parse_points(text, count):
+    """{point: {name: value}} from the lines after each '@point' mark; failures raise."""
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("@point"):
+            current = int(line.split()[1])
+            found[current] = {}
+            continue
+        if FAILURE.search(line):
+            raise CharacteriseError(f"at point {current}: {line.strip()}")
+        match = VALUE.match(line)
+        if match and current is not None:
+            found[current][match.group(1)] = float(match.group(2))
+    if sorted(found) != list(range(count)):
+        raise CharacteriseError(f"ngspice reached {len(found)} of {count} points")
+    return found
+
+
+def measure(job, corner_, options, folder):
+    """Runs one job; returns ({point index: Point}, seconds)."""
+    deck, expected, (_, settled) = arc_deck(job, corner_, options)
+    text, seconds = run_ngspice(folder, deck, options)
+    try:
+        values = parse_points(text, len(expected))
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{job.cell.name} arc {job.name} at {corner_.name}: {error}") from None
+    vdd, results = corner_.vdd, {}
+    for index, slew, load, events, names in expected:
+        where = (f"{job.cell.name} arc {job.name} at {corner_.name}, point {index} "
+                 f"(slew {slew * 1e9:g} ns, load {load * 1e12:g} pF)")
+        missing = [name for name in names if name not in values[index]]
+        if missing:
+            raise CharacteriseError(f"{where}: no value for {' '.join(missing)}; a threshold was not crossed in the transient")
+        got = values[index]
+        point = Point()
+        measured = [event for event in events if event[1] == job.related]
+        for number, ((start, _pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
+            end_level = got[f"v{number}"]
+            if abs(end_level - edge * vdd) > settled:
+                raise CharacteriseError(f"{where}: {job.output} is at {end_level:.4g} V at the end of edge {number}, "
+                                        f"not within {settled:.3g} V of the rail; the window is too short")
+            delay = got[f"d{number}"]
+            if delay <= 0:
+                raise CharacteriseError(f"{where}: delay {delay:.4g} s of edge {number} is not positive")
+            point.delay[edge] = delay
+            point.slew[edge] = abs(got[f"hi{number}"] - got[f"lo{number}"])
+            supplied = -got[f"q{number}"] * vdd - (-got[f"i{number}"] * vdd) * span
+            point.energy[edge] = supplied - (load * vdd * vdd if edge == 1 else 0.0)
+            point.charge[new] = abs(got[f"qin{number}"])
+        results[index] = point
+    return results, seconds
+
+
+# ------------------------------------------------------------------------------
+# leakage
+# ------------------------------------------------------------------------------
+
+def leakage_states(cell, options):
+    states = cell.behaviour.states()
+    most = options["simulation"]["leakage_states"]
+    if len(states) > most:
+        ends = [states[0], states[-1]]
+        rest = [side for side in states if side not in ends]
+        step = len(rest) / (most - 2)
+        states = ends + [rest[int(k * step)] for k in range(most - 2)]
+    return states
+
+
+def leakage_deck(cell, corner_, states, options):
+    vdd = corner_.vdd
+    lines = [f"* {cell.name} leakage, corner {corner_.name}", *model_lines(corner_, options),
+             f'.include "{cell.netlist.resolve()}"', f".temp {corner_.temp:g}",
+             f".option {options['simulation']['options']}"]
+    for at, side in enumerate(states):
+        nets = {port: f"s{at}_{node(port)}" for port in cell.ports}
+        lines.append(f"xdut{at} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+        lines.append(f"vvdd{at} {nets['VDD']} 0 {vdd:g}")
+        lines.append(f"vvss{at} {nets['VSS']} 0 0")
+        for pin, level in zip(cell.inputs, side.inputs):
+            lines.append(f"vin{at}_{node(pin)} {nets[pin]} 0 {level * vdd:g}")
+        for pin, level in zip(cell.outputs, side.outputs):
+            lines.append(f".nodeset v({nets[pin]})={level * vdd:g}")
+    lines += [".control", "op"]
+    for at, side in enumerate(states):
+        sources = [(f"vvdd{at}", vdd)] + [(f"vin{at}_{node(pin)}", level * vdd)
+                                            for pin, level in zip(cell.inputs, side.inputs)]
+        power = " + ".join(f"(-{volts:g} * i({name}))" for name, volts in sources)
+        lines.append(f"let p{at} = {power}")
+        lines.append(f"print p{at}")
+        for pin in cell.outputs:
+            lines.append(f"let o{at}_{node(pin)} = v(s{at}_{node(pin)})")
+            lines.append(f"print o{at}_{node(pin)}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_leakage(cell, corner_, options, folder):
+    states = leakage_states(cell, options)
+    text, seconds = run_ngspice(folder, leakage_deck(cell, corner_, states, options), options)
+    found = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise CharacteriseError(f"{cell.name} leakage at {corner_.name}: {line.strip()}")
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    watts = {}
+    for at, side in enumerate(states):
+        where = f"{cell.name} leakage at {corner_.name}, state {cell.behaviour.when(side, True)}"
+        if f"p{at}" not in found:
+            raise CharacteriseError(f"{where}: ngspice printed no power")
+        for pin, level in zip(cell.outputs, side.outputs):
+            volts = found.get(f"o{at}_{node(pin)}")
+            if volts is None or abs(volts - level * corner_.vdd) > 0.1 * corner_.vdd:
+                raise CharacteriseError(f"{where}: {pin} is at {volts} V, not at its level {level}")
+        watts[side] = found[f"p{at}"]
+    return watts, seconds
+
+
+# ------------------------------------------------------------------------------
+# side states and tables
+# ------------------------------------------------------------------------------
+
+def slowest(tables):
+    """Entry by entry, the greatest of several tables of equal shape."""
+    tables = list(tables)
+    if not tables:
+        raise CharacteriseError("no table to take the slowest of")
+    shape = len(tables[0])
+    if any(len(table) != shape for table in tables):
+        raise CharacteriseError("tables of different sizes")
+    return [max(table[at] for table in tables) for at in range(shape)]
+
+
+def grid(options, cell):
+    slews = [slew * 1e-9 for slew in options["tables"]["slews_ns"]]
+    loads = [load * 1e-12 * cell.drive for load in options["tables"]["loads_pf"]]
+    return slews, loads, [(slew, load) for slew in slews for load in loads]
+
+
+# ------------------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------------------
+
+def library_name(corner_):
+    volts = f"{corner_.vdd:.2f}".replace(".", "p")
+    temp = f"{corner_.temp:g}".replace("-", "m")
+    return f"ucslice_{corner_.name}_{volts}V_{temp}C"
+
+
+def header(corner_, options, name=None, generator=""):
+    thresholds = options["thresholds"]
+    lines = [f"/* Generated by ucslice.characterise{generator}; do not edit. */",
+             f"library ({name or library_name(corner_)}) {{",
+             "  delay_model : table_lookup;",
+             "  time_unit : \"1ns\";",
+             "  voltage_unit : \"1V\";",
+             "  current_unit : \"1uA\";",
+             "  capacitive_load_unit (1, pf);",
+             "  leakage_power_unit : \"1pW\";",
+             "  pulling_resistance_unit : \"1kohm\";",
+             f"  nom_process : 1;",
+             f"  nom_temperature : {corner_.temp:g};",
+             f"  nom_voltage : {corner_.vdd:g};",
+             f"  operating_conditions ({corner_.name}) {{",
+             f"    process : 1;",
+             f"    temperature : {corner_.temp:g};",
+             f"    voltage : {corner_.vdd:g};",
+             "  }",
+             f"  default_operating_conditions : {corner_.name};",
+             f"  voltage_map (VDD, {corner_.vdd:g});",
+             "  voltage_map (VSS, 0);",
+             "  input_threshold_pct_rise : {0};".format(thresholds["delay_pct"]),
+             "  input_threshold_pct_fall : {0};".format(thresholds["delay_pct"]),
+             "  output_threshold_pct_rise : {0};".format(thresholds["delay_pct"]),
+             "  output_threshold_pct_fall : {0};".format(thresholds["delay_pct"]),
+             "  slew_lower_threshold_pct_rise : {0};".format(thresholds["slew_lower_pct"]),
+             "  slew_lower_threshold_pct_fall : {0};".format(thresholds["slew_lower_pct"]),
+             "  slew_upper_threshold_pct_rise : {0};".format(thresholds["slew_upper_pct"]),
+             "  slew_upper_threshold_pct_fall : {0};".format(thresholds["slew_upper_pct"]),
+             "  slew_derate_from_library : 1;",
+             "  default_max_transition : {0:g};".format(max(options["tables"]["slews_ns"])),
+             "  lu_table_template (delay_template) {",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             "  }",
+             "  power_lut_template (energy_template) {",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             "  }"]
+    return lines
+
+
+def numbers(values, scale):
+    return ", ".join(f"{value / scale:.6g}" for value in values)
+
+
+def table(kind, template, slews, loads, values, scale, indent):
+    pad = " " * indent
+    rows = [numbers(values[at * len(loads):(at + 1) * len(loads)], scale) for at in range(len(slews))]
+    body = ", \\\n".join(f'{pad}    "{row}"' for row in rows)
+    return [f"{pad}{kind} ({template}) {{",
+            f'{pad}  index_1 ("{numbers(slews, 1e-9)}");',
+            f'{pad}  index_2 ("{numbers(loads, 1e-12)}");',
+            f"{pad}  values ( \\", body + " \\", f"{pad}  );", f"{pad}}}"]
+
+
+def cell_group(cell, options, arcs, leakage, capacitance):
+    """Liberty cell group: arcs {(output, related): (sense, {edge: delay, slew, energy tables})}."""
+    slews, loads, _ = grid(options, cell)
+    behaviour = cell.behaviour
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
+    if leakage:
+        mean = sum(leakage.values()) / len(leakage)
+        lines.append(f"    cell_leakage_power : {mean / 1e-12:.6g};")
+        for side, watts in leakage.items():
+            lines += ["    leakage_power () {",
+                      f'      when : "{behaviour.when(side, behaviour.stateful)}";',
+                      f"      value : {watts / 1e-12:.6g};", "    }"]
+    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    for pin in cell.inputs:
+        rise, fall = capacitance[pin]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {(rise + fall) / 2 / 1e-12:.6g};",
+                  f"      rise_capacitance : {rise / 1e-12:.6g};",
+                  f"      fall_capacitance : {fall / 1e-12:.6g};",
+                  f"      max_transition : {slews[-1] / 1e-9:g};", "    }"]
+    for pin in cell.outputs:
+        lines += [f"    pin ({pin}) {{", '      direction : "output";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f'      function : "{cdl_function(cell, pin)}";']
+        if any(output == pin for output, _ in arcs):
+            lines.append(f"      max_capacitance : {loads[-1] / 1e-12:g};")
+        for (output, related), (sense, tables) in arcs.items():
+            if output != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_sense : {sense};", "        timing_type : combinational;"]
+            for kind, edge in (("cell_rise", 1), ("rise_transition", 1), ("cell_fall", 0), ("fall_transition", 0)):
+                values = tables[edge]["delay" if kind.startswith("cell") else "slew"]
+                lines += table(kind, "delay_template", slews, loads, values, 1e-9, 8)
+            lines.append("      }")
+        for (output, related), (sense, tables) in arcs.items():
+            if output != pin:
+                continue
+            lines += ["      internal_power () {", f'        related_pin : "{related}";']
+            for kind, edge in (("rise_power", 1), ("fall_power", 0)):
+                lines += table(kind, "energy_template", slews, loads, tables[edge]["energy"], 1e-12, 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def cdl_function(cell, pin):
+    expression = cell.behaviour.functions[pin]
+    if cell.behaviour.stateful:
+        raise CharacteriseError(f"{cell.name}: stored state needs a statetable, which is not written yet")
+    return expression.text
+
+
+# ------------------------------------------------------------------------------
+# corners and cells together
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Task:
+    corner: Corner
+    cell: Cell
+    job: Job = None
+
+    @property
+    def folder_name(self):
+        return self.job.name if self.job else "leakage"
+
+
+def simulate(tasks, options, out, workers, log):
+    """Runs every task in a pool; returns {task index: result}. The first failure stops the run."""
+    results, left = {}, {}
+    for task in tasks:
+        left[task.corner.name, task.cell.name] = left.get((task.corner.name, task.cell.name), 0) + 1
+
+    def work(index):
+        task = tasks[index]
+        folder = Path(out) / "runs" / task.corner.name / task.cell.name / task.folder_name
+        if task.job:
+            return measure(task.job, task.corner, options, folder)
+        return measure_leakage(task.cell, task.corner, options, folder)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(work, index): index for index in range(len(tasks))}
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except CharacteriseError:
+                for other in futures:
+                    other.cancel()
+                raise
+            key = (tasks[index].corner.name, tasks[index].cell.name)
+            left[key] -= 1
+            if left[key] == 0:
+                log(f"characterise {key[0]}: {key[1]} simulated")
+    return results
+
+
+def assemble(cell, corner_, options, found):
+    """The Liberty lines of one cell from its tasks' results [(task, result)]."""
+    _, _, points = grid(options, cell)
+    arcs, capacitance, leakage = {}, {}, None
+    for task, result in found:
+        if task.job is None:
+            leakage = result[0]
+            continue
+        job, measured = task.job, result[0]
+        sense = cell.behaviour.sense(job.output, job.related)
+        entry = arcs.setdefault((job.output, job.related), (sense, {0: [], 1: []}))
+        for edge in job.edges:
+            entry[1][edge].append(measured)
+        if job.related not in capacitance:
+            capacitance[job.related] = (measured[0].charge[1] / corner_.vdd, measured[0].charge[0] / corner_.vdd)
+    if leakage is None:
+        raise CharacteriseError(f"{cell.name}: no leakage was measured at {corner_.name}")
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise CharacteriseError(f"{cell.name}: no arc measured the capacitance of {pin}")
+    final = {}
+    for key, (sense, by_edge) in arcs.items():
+        tables = {}
+        for edge, runs in by_edge.items():
+            tables[edge] = {kind: slowest([[getattr(run[at], kind)[edge] for at in range(len(points))]
+                                           for run in runs])
+                            for kind in ("delay", "slew")}
+            # energy of the side state whose delay is the slowest at each point
+            tables[edge]["energy"] = [max(runs, key=lambda run: run[at].delay[edge])[at].energy[edge]
+                                      for at in range(len(points))]
+        final[key] = (sense, tables)
+    return header(corner_, options, generator=f" from {cell.netlist}") + cell_group(
+        cell, options, final, leakage, capacitance) + ["}"]
+
+
+def characterise(names, corners, options, cells, netlists, gds, out, workers, log=print):
+    """Writes out/CORNER/NAME.lib for each cell and corner.
+
+    Returns ({corner: [paths]}, {(corner, cell): (ngspice seconds of its arcs, table points)}).
+    """
+    loaded = [load_cell(name, cells, netlists, gds, options) for name in names]
+    tasks = []
+    for corner_ in corners:
+        for cell in loaded:
+            shutil.rmtree(Path(out) / "runs" / corner_.name / cell.name, ignore_errors=True)
+            _, _, points = grid(options, cell)
+            tasks += [Task(corner_, cell, job) for job in arc_jobs(cell, points)]
+            tasks.append(Task(corner_, cell))
+    results = simulate(tasks, options, out, workers, log)
+    written, timing = {}, {}
+    for corner_ in corners:
+        for cell in loaded:
+            found = [(task, results[index]) for index, task in enumerate(tasks)
+                     if task.corner is corner_ and task.cell is cell]
+            text = assemble(cell, corner_, options, found)
+            path = Path(out) / corner_.name / f"{cell.name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("\n".join(text) + "\n")
+            written.setdefault(corner_.name, []).append(path)
+            arcs = [result for task, result in found if task.job]
+            timing[corner_.name, cell.name] = (sum(result[1] for result in arcs),
+                                               sum(len(task.job.points) for task, _ in found if task.job))
+    return written, timing
+
+
+def merge(paths, corner_, options, target):
+    """One library of every cell group in the per-cell files."""
+    groups = []
+    for path in paths:
+        text = Path(path).read_text()
+        match = re.search(r"(?ms)^  cell \(.*?^  \}$", text)
+        if not match:
+            raise CharacteriseError(f"{path} holds no cell group")
+        groups.append(match.group(0))
+    names = " ".join(Path(path).stem for path in paths)
+    lines = header(corner_, options, name=f"ucslice_{corner_.name}", generator=f" from build/lib/{corner_.name}")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n" + "\n".join(groups) + "\n}\n")
+    return target
+
+
+# ------------------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ucslice.characterise")
+    parser.add_argument("--corner", action="append", required=True, help="repeat for more corners")
+    parser.add_argument("--limits", required=True)
+    parser.add_argument("--settings", default="tech/characterise.toml")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--merge", help="also write each corner's cells into one library, "
+                                        "at this path with {corner} in it")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("names", nargs="+")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        options = settings(args.settings)
+        chosen = [corner(args.limits, name) for name in args.corner]
+        if args.merge and "{corner}" not in args.merge:
+            raise CharacteriseError("--merge needs {corner} in its path")
+        written, timing = characterise(args.names, chosen, options, args.cells, args.netlist,
+                                       args.gds, args.out, args.workers)
+        for corner_ in chosen if args.merge else []:
+            merge(written[corner_.name], corner_, options, args.merge.format(corner=corner_.name))
+    except (CharacteriseError, cdl.CdlError, logic.LogicError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for (corner_name, name), (seconds, points) in timing.items():
+        per_point = f", {seconds / points:.3f} s a point" if points else ", no table"
+        print(f"characterise {corner_name}: {name}: {points} points in {seconds:.1f} s of ngspice{per_point}")
+    print(f"characterise: {len(args.names)} cells at {len(chosen)} corners in "
+          f"{time.monotonic() - started:.1f} s with {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
