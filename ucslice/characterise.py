@@ -141,7 +141,8 @@ def read_netlist(path, name, ports):
             continue
         if words[0].lower() == ".ends":
             break
-        if words[0][0].lower() not in "xmcr" or len(words) < 3:
+        least = {"x": 6, "m": 6, "c": 4, "r": 4}.get(words[0][0].lower())
+        if least is None or len(words) < least:
             raise CharacteriseError(f"{path}: cannot read line {line.strip()!r}")
     return path
 

@@ -1,0 +1,223 @@
+# ==============================================================================
+# test_characterise.py : the characteriser against bad inputs and a hand deck
+# ==============================================================================
+
+import copy
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ucslice import characterise as ch
+from ucslice import logic
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/core.limits.toml"
+SETTINGS = ROOT / "tech/characterise.toml"
+
+
+def options(slews=(0.08,), loads=(0.02,), **simulation):
+    found = copy.deepcopy(ch.settings(SETTINGS))
+    found["tables"]["slews_ns"] = list(slews)
+    found["tables"]["loads_pf"] = list(loads)
+    found["simulation"].update(simulation)
+    return found
+
+
+def inverter_netlist(folder):
+    """ucINV_X1 from its schematic, with the kit's devices called as subcircuits."""
+    lines = []
+    for line in (ROOT / "cells/ucINV_X1.cdl").read_text().splitlines():
+        if line.startswith("M"):
+            lines.append("X" + line[1:])
+        elif line.startswith(".") or not line.startswith("*"):
+            lines.append(line)
+    path = folder / "ucINV_X1.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_one(tmp_path, settings_):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    netlist = inverter_netlist(tmp_path)
+    tt = ch.corner(LIMITS, "tt")
+    written, _ = ch.characterise(["ucINV_X1"], [tt], settings_, ROOT / "cells", netlist, None,
+                                 tmp_path / "lib", 2, log=lambda text: None)
+    return written["tt"][0].read_text()
+
+
+def table_value(text, kind):
+    group = re.search(rf"{kind} \(delay_template\) \{{.*?values \( \\\s*\"([^\"]+)\"", text, re.S)
+    return float(group.group(1).split(",")[0])
+
+
+# ------------------------------------------------------------------------------
+# inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_unknown_corner_fails():
+    with pytest.raises(ch.CharacteriseError, match="corner ff is not in"):
+        ch.corner(LIMITS, "ff")
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "bad.limits.toml"
+    path.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.corner(path, "tt")
+
+
+def test_corner_of_an_unknown_process_fails(tmp_path):
+    path = tmp_path / "nokit.limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(ch.CharacteriseError, match="no process"):
+        ch.corner(path, "tt")
+
+
+def test_missing_model_file_fails():
+    broken = options(models="ihp-sg13g2/libs.tech/ngspice/models/nokit.lib")
+    with pytest.raises(ch.CharacteriseError, match="model file .* is missing"):
+        ch.model_lines(ch.corner(LIMITS, "tt"), broken)
+
+
+def test_missing_settings_fail(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.settings(tmp_path / "none.toml")
+    partial = tmp_path / "partial.toml"
+    partial.write_text("[thresholds]\ndelay_pct = 50\n")
+    with pytest.raises(ch.CharacteriseError, match="has no"):
+        ch.settings(partial)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt ucINV_X1 A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n", "not closed"),
+    (".subckt ucINV_X1 A Y VDD VSS\nX0 Y A\n.ends\n", "cannot read"),
+    (".subckt ucINV_X1 A Y VDD VSS\n%% garbled %%\n.ends\n", "cannot read"),
+    (".subckt ucINV_X1 Y A VDD VSS\n.ends\n", "ports"),
+    (".subckt other A Y VDD VSS\n.ends\n", "no .subckt"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.read_netlist(path, "ucINV_X1", ["A", "Y", "VDD", "VSS"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.read_netlist(tmp_path / "none.spice", "ucINV_X1", ["A", "Y", "VDD", "VSS"])
+
+
+def test_ngspice_failures_are_not_values():
+    text = "@point 0\nd1 = 1e-11\n meas tran d2 trig v(a) val=0.6 rise=1 failed!\n"
+    with pytest.raises(ch.CharacteriseError, match="point 0"):
+        ch.parse_points(text, 1)
+    with pytest.raises(ch.CharacteriseError, match="1 of 2 points"):
+        ch.parse_points("@point 0\nd1 = 1e-11\n", 2)
+
+
+# ------------------------------------------------------------------------------
+# the slowest side state
+# ------------------------------------------------------------------------------
+
+def test_slowest_takes_the_greater_in_either_order():
+    assert ch.slowest([[1.0, 5.0], [4.0, 2.0]]) == [4.0, 5.0]
+    assert ch.slowest([[4.0, 2.0], [1.0, 5.0]]) == [4.0, 5.0]
+
+
+def test_slowest_refuses_tables_of_different_size():
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([[1.0], [1.0, 2.0]])
+    with pytest.raises(ch.CharacteriseError):
+        ch.slowest([])
+
+
+def fake_run(delay, energy):
+    point = ch.Point()
+    point.delay = {0: delay, 1: delay}
+    point.slew = {0: 1e-11, 1: 1e-11}
+    point.energy = {0: energy, 1: energy}
+    point.charge = {0: 1e-15, 1: 1e-15}
+    return {0: point}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_energy_comes_from_the_slowest_side(order):
+    cell = ch.Cell("ucTEST", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"],
+                   logic.Behaviour(["A", "B"], {"Y": "A^B"}), Path("x"), 1.0, 1.0)
+    settings_ = options(slews=(0.02,), loads=(0.001,))
+    runs = [fake_run(2e-11, 3e-15), fake_run(5e-11, 7e-15)]
+    found = []
+    for at in order:
+        job = ch.Job(cell, "Y", "A", logic.Side((0, 0), (0,)), [], (1, 0), [(2e-11, 1e-15)], f"j{at}")
+        found.append((ch.Task(ch.corner(LIMITS, "tt"), cell, job), (runs[at], 1.0)))
+    job_b = ch.Job(cell, "Y", "B", logic.Side((0, 0), (0,)), [], (1, 0), [(2e-11, 1e-15)], "b")
+    found.append((ch.Task(ch.corner(LIMITS, "tt"), cell, job_b), (runs[0], 1.0)))
+    found.append((ch.Task(ch.corner(LIMITS, "tt"), cell), ({logic.Side((0, 0), (0,)): 1e-11}, 1.0)))
+    text = "\n".join(ch.assemble(cell, ch.corner(LIMITS, "tt"), settings_, found))
+    timing = text.split('related_pin : "A"')[1]
+    assert table_value(timing, "cell_rise") == pytest.approx(0.05)
+    power = text.split("internal_power")[1]
+    assert re.search(r'rise_power \(energy_template\) \{.*?"0\.007"', power, re.S)
+
+
+# ------------------------------------------------------------------------------
+# simulations
+# ------------------------------------------------------------------------------
+
+def test_crossing_past_the_end_is_a_failure(tmp_path):
+    found = run_one(tmp_path / "full", options(slews=(0.02,), loads=(0.3,)))
+    fall = table_value(found, "cell_fall")
+    ramp, lead = 0.02 / 0.6, 0.05
+    # the last edge makes Y fall; the run stops 3 ps before Y crosses half supply
+    settle = fall - ramp / 2 - lead - 0.003
+    short = options(slews=(0.02,), loads=(0.3,), settle_ns=settle, settle_ns_per_pf=0.0, lead_ns=lead)
+    with pytest.raises(ch.CharacteriseError, match=r"ucINV_X1 arc A-Y.* point 0"):
+        run_one(tmp_path / "short", short)
+
+
+def test_a_window_that_ends_before_the_rail_is_a_failure(tmp_path):
+    short = options(slews=(0.02,), loads=(0.3,), settle_ns=0.6, settle_ns_per_pf=0.0)
+    with pytest.raises(ch.CharacteriseError, match="point 0.*(window is too short|not crossed|failed)"):
+        run_one(tmp_path, short)
+
+
+def hand_delay(tmp_path, netlist, input_rises):
+    """One edge at 80 ps slew into 20 fF, with a fixed 0.2 ps step."""
+    root = os.environ["PDK_ROOT"]
+    start, end = (0.0, 1.2) if input_rises else (1.2, 0.0)
+    ramp = 0.08e-9 / 0.6
+    deck = f"""* hand check of one ucINV_X1 delay
+.lib "{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
+.include "{netlist}"
+.temp 27
+xdut a y vdd vss ucINV_X1
+vdd vdd 0 1.2
+vss vss 0 0
+va a 0 pwl(0 {start} 100p {start} {100e-12 + ramp:.6e} {end})
+cy y 0 20f
+.tran 0.2p 2n 0 0.2p
+.meas tran hand trig v(a) val=0.6 {'rise' if input_rises else 'fall'}=1 targ v(y) val=0.6 {'fall' if input_rises else 'rise'}=1
+.end
+"""
+    folder = tmp_path / ("hand_rise" if input_rises else "hand_fall")
+    folder.mkdir()
+    ch.spiceinit(folder, ch.settings(SETTINGS))
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    match = re.search(r"^hand\s*=\s*(\S+)", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1)) * 1e9
+
+
+def test_inverter_delay_agrees_with_a_hand_deck(tmp_path):
+    found = run_one(tmp_path, options())
+    netlist = tmp_path / "ucINV_X1.spice"
+    fall = hand_delay(tmp_path, netlist, input_rises=True)
+    rise = hand_delay(tmp_path, netlist, input_rises=False)
+    assert fall != pytest.approx(rise, rel=0.05)
+    assert table_value(found, "cell_fall") == pytest.approx(fall, rel=0.01)
+    assert table_value(found, "cell_rise") == pytest.approx(rise, rel=0.01)
