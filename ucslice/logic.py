@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|([!&|^()]))")
 SETTLE_ROUNDS = 8
-MOST_INPUTS = 20
+MOST_INPUTS = 64
+WHOLE_INPUTS = 12
 
 
 class LogicError(Exception):
@@ -156,16 +157,30 @@ class Behaviour:
             state = after
         raise LogicError(f"the outputs do not settle for inputs {inputs}")
 
-    def states(self):
-        """Every stable (inputs, outputs) pair, in a fixed order."""
+    def vectors(self):
+        """Every input vector; past WHOLE_INPUTS inputs, those within two flips of all 0 and all 1."""
+        count = len(self.inputs)
+        if count <= WHOLE_INPUTS:
+            return list(itertools.product((0, 1), repeat=count))
         found = []
-        for inputs in itertools.product((0, 1), repeat=len(self.inputs)):
+        for rail in (0, 1):
+            for flips in range(3):
+                for chosen in itertools.combinations(range(count), flips):
+                    found.append(tuple(1 - rail if at in chosen else rail for at in range(count)))
+        return list(dict.fromkeys(found))
+
+    def states(self):
+        """Every stable (inputs, outputs) pair of the vectors, in a fixed order."""
+        if getattr(self, "_states", None) is not None:
+            return self._states
+        found = {}
+        for inputs in self.vectors():
             starts = itertools.product((0, 1), repeat=len(self.outputs)) if self.stateful else [(0,) * len(self.outputs)]
             for start in starts:
                 outputs = self.settle(inputs, dict(zip(self.outputs, start)))
-                if Side(inputs, outputs) not in found:
-                    found.append(Side(inputs, outputs))
-        return found
+                found.setdefault(Side(inputs, outputs), None)
+        self._states = list(found)
+        return self._states
 
     def flip(self, side, pin):
         inputs = list(side.inputs)
