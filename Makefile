@@ -9,9 +9,11 @@ SIGNOFF    ?= signoff
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
+VERILOG := $(patsubst %,build/verilog/%.v,$(CELLS))
+LIB_TT  := lib/ucslice_tt.lib
 LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
 
-.PHONY: all gds lef views check-hardening signoff test clean
+.PHONY: all gds lef verilog views check-hardening signoff test clean
 
 all: gds lef check-hardening signoff
 
@@ -35,8 +37,16 @@ $(LEF) &: $(GDS) $(wildcard cells/*.cdl) $(LIBRARY)
 	rm -f build/lef/*.lef
 	$(PYTHON) -m ucslice.lef --gds build/gds --cells cells --rules tech/rules.toml --out build/lef $(CELLS)
 
-views: lef
+verilog: $(VERILOG)
+
+# A missing Liberty is left to the writer, which fails with its own message.
+$(VERILOG) &: $(wildcard cells/*.cdl) $(wildcard $(LIB_TT)) $(LIBRARY)
+	rm -f build/verilog/*.v
+	$(PYTHON) -m ucslice.verilog --cells cells --lib $(LIB_TT) --out build/verilog $(CELLS)
+
+views: lef verilog
 	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
 # checks

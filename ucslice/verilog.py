@@ -1,0 +1,319 @@
+# ==============================================================================
+# verilog.py : Verilog models with specify delays from Liberty
+# ==============================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from ucslice import cdl, liberty, rules
+
+SUPPLIES = {"VDD", "VSS"}
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+SLEW = "input_net_transition"
+LOAD = "total_output_net_capacitance"
+BINARY = ("|", "&", "^")
+POSITION = 1
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*|\d+)|([!&|^()]))")
+RULE = "// " + "=" * 78
+
+
+class VerilogError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# ports and function
+# ------------------------------------------------------------------------------
+
+def signal_ports(cell):
+    ports = []
+    for port in cell.ports:
+        direction = cell.pininfo.get(port)
+        if direction is None:
+            raise VerilogError(f"{cell.name}: port {port} has no direction in *.PININFO")
+        if direction == "B" and port.upper() in SUPPLIES:
+            continue
+        if not IDENTIFIER.fullmatch(port):
+            raise VerilogError(f"{cell.name}: port {port} is not a plain Verilog name")
+        ports.append((port, direction))
+    return ports
+
+
+def parse_function(text):
+    """Liberty function syntax as a tree, with ! above ^ above & above |."""
+    items = []
+    position = 0
+    while position < len(text.rstrip()):
+        match = EXPRESSION_TOKEN.match(text, position)
+        if match is None:
+            raise VerilogError(f"cannot read {text[position:].strip()!r} in the function {text!r}")
+        items.append(match.group(1) or match.group(2))
+        position = match.end()
+    items.append(None)
+    index = 0
+
+    def peek():
+        return items[index]
+
+    def take():
+        nonlocal index
+        index += 1
+        return items[index - 1]
+
+    def binary(operator, lower):
+        operands = [lower()]
+        while peek() == operator:
+            take()
+            operands.append(lower())
+        return operands[0] if len(operands) == 1 else (operator, operands)
+
+    def either():
+        return binary("|", both)
+
+    def both():
+        return binary("&", exclusive)
+
+    def exclusive():
+        return binary("^", unary)
+
+    def unary():
+        item = take()
+        if item == "!":
+            return ("!", unary())
+        if item == "(":
+            inner = either()
+            if take() != ")":
+                raise VerilogError(f"a bracket is not closed in the function {text!r}")
+            return inner
+        if item in ("0", "1"):
+            return ("const", item)
+        if item is not None and IDENTIFIER.fullmatch(item):
+            return ("name", item)
+        raise VerilogError(f"expected a name, 0, 1, ! or ( in the function {text!r}, "
+                           f"found {item or 'its end'!r}")
+
+    tree = either()
+    if peek() is not None:
+        # Liberty reads a space between two operands as AND; the CDL is asked to spell it out.
+        raise VerilogError(f"cannot read {peek()!r} in the function {text!r}; "
+                           "write & between operands")
+    return tree
+
+
+def names(tree):
+    kind = tree[0]
+    if kind == "name":
+        return [tree[1]]
+    if kind == "const":
+        return []
+    if kind == "!":
+        return names(tree[1])
+    return [name for operand in tree[1] for name in names(operand)]
+
+
+def emit(tree):
+    kind = tree[0]
+    if kind == "name":
+        return tree[1]
+    if kind == "const":
+        return "1'b" + tree[1]
+    if kind == "!":
+        inner = emit(tree[1])
+        return "~" + (f"({inner})" if tree[1][0] in BINARY else inner)
+
+    # Liberty binds ^ tighter than &, Verilog the other way round, so mixed operators are bracketed
+    parts = []
+    for operand in tree[1]:
+        text = emit(operand)
+        parts.append(f"({text})" if operand[0] in BINARY and operand[0] != kind else text)
+    return f" {kind} ".join(parts)
+
+
+def expression(cell, pin):
+    if pin not in cell.functions:
+        raise VerilogError(f"{cell.name}: output {pin} has no *.FUNCTION in the CDL")
+    text = cell.functions[pin]
+    try:
+        tree = parse_function(text)
+    except VerilogError as error:
+        raise VerilogError(f"{cell.name}: {error}") from None
+    outputs = [port for port, direction in cell.pininfo.items() if direction == "O"]
+    inputs = [port for port, direction in cell.pininfo.items()
+              if direction == "I" or (direction == "B" and port.upper() not in SUPPLIES)]
+    for name in names(tree):
+        if name in outputs or name in cell.storage:
+            raise VerilogError(f"{cell.name}: the function of {pin} ({text}) reads {name}, "
+                               "a stored state; sequential cells need a statetable model, "
+                               "which ucslice.verilog does not write yet")
+        if name not in inputs:
+            raise VerilogError(f"{cell.name}: the function of {pin} reads {name}, "
+                               "which is not an input")
+    return emit(tree)
+
+
+# ------------------------------------------------------------------------------
+# timing
+# ------------------------------------------------------------------------------
+
+def table_point(table, where):
+    """Input slew, load and value at POSITION on both axes."""
+    if len(table.indices) != 2 or sorted(map(str, table.variables)) != sorted([SLEW, LOAD]):
+        raise VerilogError(f"{where}: table {table.template} is not indexed by {SLEW} "
+                           f"and {LOAD} (variables {table.variables})")
+    slew_axis = table.variables.index(SLEW)
+    load_axis = 1 - slew_axis
+    if min(len(index) for index in table.indices) <= POSITION:
+        raise VerilogError(f"{where}: table has no entry at position {POSITION} of each index")
+    return (table.indices[slew_axis][POSITION], table.indices[load_axis][POSITION],
+            table.values[POSITION][POSITION])
+
+
+def delays(library, lib_cell, cell, ports):
+    """Path delays of the cell, (slew ns, load pF, source, output, rise ns, fall ns)."""
+    time_scale = liberty.time_unit(library)
+    load_scale = liberty.capacitive_load_unit(library)
+    directions = dict(ports)
+    lib_pins = {name: group for name, group in liberty.pins(lib_cell).items()
+                if group.attributes.get("direction") != "internal"}
+
+    # pins
+    missing = [port for port in directions if port not in lib_pins]
+    extra = [name for name in lib_pins if name not in directions]
+    if missing or extra:
+        raise VerilogError(f"{cell.name}: pins differ between the CDL and {library.path}: "
+                           f"missing from the Liberty {missing}, missing from the CDL {extra}")
+    for port, direction in directions.items():
+        stated = lib_pins[port].attributes.get("direction")
+        if stated != DIRECTIONS[direction]:
+            raise VerilogError(f"{lib_pins[port].where()}: pin {port} of {cell.name} is "
+                               f"{stated} in the Liberty and {DIRECTIONS[direction]} in the CDL")
+
+    # arcs
+    found = []
+    seen = set()
+    for port, direction in ports:
+        for arc in liberty.timing(lib_pins[port]):
+            where = f"{library.path}:{arc.line}"
+            if direction != "O":
+                raise VerilogError(f"{where}: {cell.name} has timing on its input {port}; "
+                                   "constraint arcs are not written yet")
+            if arc.timing_type != "combinational" or arc.when:
+                raise VerilogError(f"{where}: {cell.name} arc to {port} is {arc.timing_type}"
+                                   f"{' when ' + arc.when if arc.when else ''}; only plain "
+                                   "combinational arcs are written")
+            for table in ("cell_rise", "cell_fall"):
+                if table not in arc.tables:
+                    raise VerilogError(f"{where}: {cell.name} arc to {port} has no {table}")
+            rise = table_point(arc.tables["cell_rise"], where)
+            fall = table_point(arc.tables["cell_fall"], where)
+            if rise[:2] != fall[:2]:
+                raise VerilogError(f"{where}: cell_rise and cell_fall of {cell.name} arc to "
+                                   f"{port} have different indices at position {POSITION}")
+            if rise[2] < 0 or fall[2] < 0:
+                raise VerilogError(f"{where}: {cell.name} arc to {port} has a negative delay")
+            for source in arc.related_pins:
+                if directions.get(source) not in ("I", "B"):
+                    raise VerilogError(f"{where}: related_pin {source} of {cell.name} is not "
+                                       "an input of the CDL")
+                if (source, port) in seen:
+                    raise VerilogError(f"{where}: {cell.name} has two arcs {source} to {port}")
+                seen.add((source, port))
+                found.append((rise[0] * time_scale, rise[1] * load_scale, source, port,
+                               rise[2] * time_scale, fall[2] * time_scale))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# text
+# ------------------------------------------------------------------------------
+
+def render(cell, cdl_path, lib_path, library, lib_cell):
+    ports = signal_ports(cell)
+    assigns = [(port, expression(cell, port)) for port, direction in ports if direction == "O"]
+    arcs = delays(library, lib_cell, cell, ports)
+    timed = {(source, port) for _, _, source, port, _, _ in arcs}
+    for port, _ in assigns:
+        for source in dict.fromkeys(names(parse_function(cell.functions[port]))):
+            if (source, port) not in timed:
+                raise VerilogError(f"{library.path}: {cell.name} has no arc from {source} "
+                                   f"to {port}, which the function of {port} reads")
+    if not ports:
+        description = "no signal pins"
+    elif arcs:
+        description = "function and path delays"
+    else:
+        description = "function only, no timing arcs"
+
+    lines = [f"// Generated by ucslice.verilog from {cdl_path} and {lib_path}; do not edit.",
+             RULE, f"// {cell.name}.v : {description}", RULE, "",
+             "`timescale 1ns / 1ps", "`celldefine"]
+    if not ports:
+        lines += [f"module {cell.name} ();", "endmodule", "`endcelldefine", ""]
+        return "\n".join(lines)
+
+    lines.append(f"module {cell.name} ({', '.join(port for port, _ in ports)});")
+    for port, direction in ports:
+        lines.append(f"    {DIRECTIONS[direction]:<6} {port};")
+    lines.append("")
+    for port, text in assigns:
+        lines.append(f"    assign {port} = {text};")
+
+    if arcs:
+        lines += ["", "    specify"]
+        points = list(dict.fromkeys((slew, load) for slew, load, *_ in arcs))
+        for slew, load in points:
+            lines.append(f"        // {library.names[0]} Liberty, input slew {slew:.6g} ns, "
+                         f"load {load:.6g} pF")
+            for arc_slew, arc_load, source, port, rise, fall in arcs:
+                if (arc_slew, arc_load) == (slew, load):
+                    lines.append(f"        ({source} => {port}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("    endspecify")
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def build(cells, lib_path, out, names):
+    if not names:
+        raise VerilogError("no cells given")
+    library = liberty.read(lib_path)
+    texts = {}
+    for name in names:
+        cdl_path = Path(cells) / f"{name}.cdl"
+        cell = cdl.read(cdl_path)
+        texts[name] = render(cell, cdl_path, lib_path, library, liberty.cell(library, name))
+
+    # every cell is checked before the first file is written
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = out / f"{name}.v"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ucslice.verilog",
+                                     description="Write Verilog models of ucslice cells.")
+    parser.add_argument("--cells", type=Path, default=rules.ROOT / "cells")
+    parser.add_argument("--lib", type=Path, required=True)
+    parser.add_argument("--out", type=Path, default=rules.ROOT / "build" / "verilog")
+    parser.add_argument("names", nargs="*", metavar="NAME")
+    args = parser.parse_args(argv)
+
+    try:
+        written = build(args.cells, args.lib, args.out, args.names)
+    except (VerilogError, liberty.LibertyError, cdl.CdlError) as error:
+        print(f"ucslice.verilog: error: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,8 +21,8 @@ The repository is laid out as follows.
 |---|---|
 | tech/rules.toml | the rule table: kit layers and rules, hardening rules and the cell template |
 | cells/ | the hand-written CDL schematic and the layout script of each cell |
-| ucslice/ | drawing primitives, the template, the LEF writer and the hardening check |
-| lef/, verilog/ | committed views; `make views` copies rebuilt LEF over lef/ |
+| ucslice/ | drawing primitives, the template, the LEF writer, the Liberty reader, the Verilog writer and the hardening check |
+| lef/, verilog/ | committed views; `make views` copies rebuilt LEF and Verilog over them |
 | signoff/ | sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review table |
