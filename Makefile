@@ -9,12 +9,14 @@ SIGNOFF    ?= signoff
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
+VERILOG := $(patsubst %,build/verilog/%.v,$(CELLS))
+LIB_TT  := build/lib/ucslice_tt.lib
 LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
 LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cdl))))
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib views check-hardening signoff test clean
+.PHONY: all gds lef extract lib verilog views check-hardening signoff test clean
 
 all: gds lef check-hardening signoff
 
@@ -43,7 +45,7 @@ extract: gds
 	$(SIGNOFF) extract signoff/ucslice.toml $(CELLS)
 
 # ------------------------------------------------------------------------------
-# characterisation
+# characterisation and Verilog
 # ------------------------------------------------------------------------------
 
 lib: extract
@@ -52,9 +54,17 @@ lib: extract
 	    --limits signoff/core.limits.toml --workers $(WORKERS) \
 	    --merge 'build/lib/ucslice_{corner}.lib' $(LOGIC)
 
-views: lef
+verilog: $(VERILOG)
+
+# A missing Liberty is left to the writer, which fails with its own message.
+$(VERILOG) &: $(wildcard cells/*.cdl) $(wildcard $(LIB_TT)) $(LIBRARY)
+	rm -f build/verilog/*.v
+	$(PYTHON) -m ucslice.verilog --cells cells --lib $(LIB_TT) --out build/verilog $(CELLS)
+
+views: lef verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/ucslice_*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
 # checks
