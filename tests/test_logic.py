@@ -19,6 +19,8 @@ from ucslice.logic import Behaviour, Expression, LogicError, Side
     ("!A&B", {"A": 1, "B": 1}, 0),
     ("!(A&B)", {"A": 1, "B": 0}, 1),
     ("A^B", {"A": 1, "B": 1}, 0),
+    ("A&B^C", {"A": 0, "B": 0, "C": 1}, 0),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 0),
     ("1", {}, 1),
     ("0", {}, 0),
 ])

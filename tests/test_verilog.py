@@ -172,13 +172,13 @@ def edited(tmp_path, old, new):
 
 @pytest.mark.parametrize("case, message", [
     ("missing", "is missing"),
-    ("cell", "has no cell ucTAP"),
+    ("cell", "has no cell ucINV_X1"),
     ("garbled", "is not closed"),
     ("short", "indices ask for 5 rows of 5"),
     ("pin", "missing from the Liberty ['B'], missing from the CDL ['C']"),
     ("extra", "missing from the Liberty [], missing from the CDL ['EN']"),
     ("direction", "pin Y of ucINV_X1 is inout in the Liberty and output in the CDL"),
-    ("stateful", "the function of Z reads Z"),
+    ("stateful", "reads Z, a stored state"),
     ("arc", "ucTEST2 has no arc from B to Y"),
 ])
 def test_bad_input_fails_and_writes_nothing(cells, tmp_path, case, message):
@@ -186,7 +186,7 @@ def test_bad_input_fails_and_writes_nothing(cells, tmp_path, case, message):
     if case == "missing":
         lib = tmp_path / "none.lib"
     elif case == "cell":
-        names = GOOD + ["ucTAP"]
+        lib = edited(tmp_path, "cell (ucINV_X1)", "cell (ucOTHER)")
     elif case == "garbled":
         lib = edited(tmp_path, "  }\n}\n", "  }\n")
     elif case == "short":

@@ -33,7 +33,7 @@ def tokens(text):
 
 
 class Expression:
-    """A parsed function; ! binds tightest, then &, ^ and |."""
+    """A parsed function; as in Liberty, ! binds tightest, then ^, & and |."""
 
     def __init__(self, text):
         self.text = text
@@ -56,24 +56,24 @@ class Expression:
         return token
 
     def _either(self):
-        node = self._differ()
+        node = self._both()
         while self._peek() == "|":
             self._take()
-            node = ("|", node, self._differ())
-        return node
-
-    def _differ(self):
-        node = self._both()
-        while self._peek() == "^":
-            self._take()
-            node = ("^", node, self._both())
+            node = ("|", node, self._both())
         return node
 
     def _both(self):
-        node = self._single()
+        node = self._differ()
         while self._peek() == "&":
             self._take()
-            node = ("&", node, self._single())
+            node = ("&", node, self._differ())
+        return node
+
+    def _differ(self):
+        node = self._single()
+        while self._peek() == "^":
+            self._take()
+            node = ("^", node, self._single())
         return node
 
     def _single(self):
