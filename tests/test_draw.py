@@ -120,6 +120,30 @@ def test_strip_wider_than_its_zone_is_refused():
         draw.place_strip(table, strip)
 
 
+def test_gates_share_one_poly_pad():
+    drawing = draw.Drawing("shared_pad", rules.load())
+    draw.gate_contact(drawing, "n", [1.00, 1.51], 0.70, 0.13)
+    pads = list(region(drawing, "GatPoly").each())
+    assert len(pads) == 1 and pads[0].is_box()
+    # Cont 0.62..0.78 less Cnt.d 0.07 on the left, second gate 1.51 + 0.065 on the right
+    # band 1.27..1.71: Cont 1.41..1.57 with Cnt.d above and below
+    assert um(pads[0].bbox()) == (0.55, 1.34, 1.575, 1.64)
+    assert len(list(region(drawing, "Cont").each())) == 1
+
+
+def test_pad_reaches_a_gate_on_either_side_of_its_contact():
+    drawing = draw.Drawing("pad_sides", rules.load())
+    draw.gate_contact(drawing, "p", [0.40, 1.20], 0.70, 0.13)
+    # pmos band 2.91..3.35: Cont 3.05..3.21
+    assert um(region(drawing, "GatPoly").bbox()) == (0.335, 2.98, 1.265, 3.28)
+
+
+def test_gate_contact_without_a_gate_is_refused():
+    drawing = draw.Drawing("no_gate", rules.load())
+    with pytest.raises(ValueError, match="at least one gate"):
+        draw.gate_contact(drawing, "n", [], 0.70, 0.13)
+
+
 def test_short_pin_is_refused():
     drawing = draw.Drawing("short_pin", rules.load())
     with pytest.raises(ValueError, match="shorter"):

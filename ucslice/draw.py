@@ -206,16 +206,23 @@ def draw_strip(drawing, strip):
 
 
 def gate_contact(drawing, kind, x_gate, x_contact, length):
-    """Poly pad with one Cont centred in the gate contact band, joined to the gate."""
+    """Poly pad with one Cont centred in the gate contact band, joined to the gate.
+
+    x_gate may be a list of gate centres, which then share the one pad, so the
+    gates must be of one net and only contact columns may lie between them.
+    """
     rules = drawing.rules
+    gates = [x_gate] if isinstance(x_gate, (int, float)) else list(x_gate)
+    if not gates:
+        raise ValueError(f"{drawing.name}: a gate contact needs at least one gate")
     band = rules.t("nmos_gate_band") if kind == "n" else rules.t("pmos_gate_band")
     size = rules.rule("Cnt.a")
     poly = rules.rule("Cnt.d")
     yc = (band[0] + band[1]) / 2
     c0, c1 = snap(yc - size / 2), snap(yc - size / 2) + size
     drawing.box("Cont", x_contact - size / 2, c0, x_contact + size / 2, c1)
-    pad_left = min(x_contact - size / 2 - poly, x_gate - length / 2)
-    pad_right = max(x_contact + size / 2 + poly, x_gate + length / 2)
+    pad_left = min(x_contact - size / 2 - poly, min(gates) - length / 2)
+    pad_right = max(x_contact + size / 2 + poly, max(gates) + length / 2)
     drawing.box("GatPoly", pad_left, c0 - poly, pad_right, c1 + poly)
     return c0, c1
 
