@@ -10,6 +10,7 @@ import pytest
 from ucslice import draw, rules, template
 
 ROOT = rules.ROOT
+DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2"]
 
 
 def build(name):
@@ -53,8 +54,9 @@ def test_one_site_cell_with_open_rings_is_refused():
         template.frame(drawing, 1)
 
 
-def test_rings_are_closed_around_each_zone():
-    drawing = build("ucINV_X1")
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_rings_are_closed_around_each_zone(name):
+    drawing = build(name)
     activ = region(drawing, "Activ")
     gates = region(drawing, "GatPoly") & activ
     rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
@@ -64,9 +66,10 @@ def test_rings_are_closed_around_each_zone():
         assert not (gates & inside).is_empty()
 
 
-def test_cells_with_devices_are_at_least_two_sites():
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_cells_with_devices_are_at_least_two_sites(name):
     table = rules.load()
-    drawing = build("ucINV_X1")
+    drawing = build(name)
     boundary = um(region(drawing, "prBoundary").bbox())
     width = boundary[2] - boundary[0]
     sites = width / table.t("site_width")
@@ -74,9 +77,10 @@ def test_cells_with_devices_are_at_least_two_sites():
     assert round(sites) >= table.t("min_sites_devices")
 
 
-def test_gates_keep_out_of_the_edges():
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_gates_keep_out_of_the_edges(name):
     table = rules.load()
-    drawing = build("ucINV_X1")
+    drawing = build(name)
     width = um(region(drawing, "prBoundary").bbox())[2]
     gates = region(drawing, "GatPoly") & region(drawing, "Activ")
     assert not gates.is_empty()

@@ -34,6 +34,9 @@ The cells drawn so far are listed below with their size.
 | Cell | Function | Sites | Size (um) |
 |---|---|---|---|
 | ucINV_X1 | inverter, nMOS 0.74/0.13, pMOS 1.12/0.13 | 4 | 1.92 x 5.04 |
+| ucTIEHI | constant 1, pMOS 1.12/0.13 held on by a diode-connected nMOS 0.30/0.13 | 4 | 1.92 x 5.04 |
+| ucTIELO | constant 0, nMOS 0.74/0.13 held on by a diode-connected pMOS 0.30/0.13 | 4 | 1.92 x 5.04 |
+| ucBUF_X2 | buffer, inverter stage of ucINV_X1 size driving two such fingers in parallel | 6 | 2.88 x 5.04 |
 | ucFILL | one-site filler, solid tap regions | 1 | 0.48 x 5.04 |
 | ucTAP | one-site tie column | 1 | 0.48 x 5.04 |
 
