@@ -10,6 +10,7 @@ import pytest
 from ucslice import draw, rules, template
 
 ROOT = rules.ROOT
+DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2"]
 
 
 def build(name):
@@ -53,8 +54,9 @@ def test_one_site_cell_with_open_rings_is_refused():
         template.frame(drawing, 1)
 
 
-def test_rings_are_closed_around_each_zone():
-    drawing = build("ucINV_X1")
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_rings_are_closed_around_each_zone(name):
+    drawing = build(name)
     activ = region(drawing, "Activ")
     gates = region(drawing, "GatPoly") & activ
     rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
@@ -64,9 +66,10 @@ def test_rings_are_closed_around_each_zone():
         assert not (gates & inside).is_empty()
 
 
-def test_cells_with_devices_are_at_least_two_sites():
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_cells_with_devices_are_at_least_two_sites(name):
     table = rules.load()
-    drawing = build("ucINV_X1")
+    drawing = build(name)
     boundary = um(region(drawing, "prBoundary").bbox())
     width = boundary[2] - boundary[0]
     sites = width / table.t("site_width")
@@ -74,9 +77,10 @@ def test_cells_with_devices_are_at_least_two_sites():
     assert round(sites) >= table.t("min_sites_devices")
 
 
-def test_gates_keep_out_of_the_edges():
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_gates_keep_out_of_the_edges(name):
     table = rules.load()
-    drawing = build("ucINV_X1")
+    drawing = build(name)
     width = um(region(drawing, "prBoundary").bbox())[2]
     gates = region(drawing, "GatPoly") & region(drawing, "Activ")
     assert not gates.is_empty()
@@ -118,6 +122,30 @@ def test_strip_wider_than_its_zone_is_refused():
     strip = draw.Strip("n", 0.77, 0.13, ["S", ("G", "A"), "D"], 0.57)
     with pytest.raises(ValueError, match="exceeds the zone"):
         draw.place_strip(table, strip)
+
+
+def test_gates_share_one_poly_pad():
+    drawing = draw.Drawing("shared_pad", rules.load())
+    draw.gate_contact(drawing, "n", [1.00, 1.51], 0.70, 0.13)
+    pads = list(region(drawing, "GatPoly").each())
+    assert len(pads) == 1 and pads[0].is_box()
+    # Cont 0.62..0.78 less Cnt.d 0.07 on the left, second gate 1.51 + 0.065 on the right
+    # band 1.27..1.71: Cont 1.41..1.57 with Cnt.d above and below
+    assert um(pads[0].bbox()) == (0.55, 1.34, 1.575, 1.64)
+    assert len(list(region(drawing, "Cont").each())) == 1
+
+
+def test_pad_reaches_a_gate_on_either_side_of_its_contact():
+    drawing = draw.Drawing("pad_sides", rules.load())
+    draw.gate_contact(drawing, "p", [0.40, 1.20], 0.70, 0.13)
+    # pmos band 2.91..3.35: Cont 3.05..3.21
+    assert um(region(drawing, "GatPoly").bbox()) == (0.335, 2.98, 1.265, 3.28)
+
+
+def test_gate_contact_without_a_gate_is_refused():
+    drawing = draw.Drawing("no_gate", rules.load())
+    with pytest.raises(ValueError, match="at least one gate"):
+        draw.gate_contact(drawing, "n", [], 0.70, 0.13)
 
 
 def test_short_pin_is_refused():
