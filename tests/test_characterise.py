@@ -221,3 +221,26 @@ def test_inverter_delay_agrees_with_a_hand_deck(tmp_path):
     assert fall != pytest.approx(rise, rel=0.05)
     assert table_value(found, "cell_fall") == pytest.approx(fall, rel=0.01)
     assert table_value(found, "cell_rise") == pytest.approx(rise, rel=0.01)
+
+
+def test_moves_that_hold_the_outputs_are_made_at_once():
+    behaviour = logic.Behaviour(["A", "B", "C"], {"Z": "A&B&C | Z&(A|B|C)"})
+    cell = ch.Cell("ucC3", ["A", "B", "C", "Z", "VDD", "VSS"], ["A", "B", "C"], ["Z"],
+                   behaviour, Path("x"), 1.0, 1.0)
+    jobs = ch.arc_jobs(cell, [(2e-11, 1e-15)])
+    job = next(job for job in jobs if job.related == "A" and job.edges == (1, 0))
+    assert job.moves == ["B", "C"]
+    events, stop = ch.schedule(job, 2e-11, 1e-15, options())
+    starts = {pin: [start for start, name, *_ in events if name == pin] for pin in "ABC"}
+    assert starts["B"] == starts["C"]
+    assert starts["A"][0] < starts["B"][0] < starts["A"][1] < stop
+
+
+def test_moves_that_switch_an_output_are_made_in_turn():
+    behaviour = logic.Behaviour(["A", "B"], {"Y": "A&B"})
+    cell = ch.Cell("ucAND", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"],
+                   behaviour, Path("x"), 1.0, 1.0)
+    job = ch.Job(cell, "Y", "A", logic.Side((0, 1), (0,)), ["B", "B"], (1, 0), [(2e-11, 1e-15)], "a")
+    events, _ = ch.schedule(job, 2e-11, 1e-15, options())
+    starts = [start for start, name, *_ in events if name == "B"]
+    assert starts[0] < starts[1]

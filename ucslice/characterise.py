@@ -163,8 +163,17 @@ def boundary_area(gds, name):
     return round(box.width() * box.height(), 4)
 
 
+def first_found(patterns, name):
+    """The first of the paths (a folder, or a pattern with {cell}) that exists for the cell."""
+    patterns = [patterns] if isinstance(patterns, (str, Path)) else list(patterns)
+    paths = [Path(str(pattern).format(cell=name)) for pattern in patterns]
+    return next((path for path in paths if path.exists()), paths[0])
+
+
 def load_cell(name, cells, netlists, gds, options):
-    schematic = cdl.read(Path(cells) / f"{name}.cdl", name)
+    folders = [cells] if isinstance(cells, (str, Path)) else list(cells)
+    folder = next((Path(f) for f in folders if (Path(f) / f"{name}.cdl").is_file()), Path(folders[0]))
+    schematic = cdl.read(folder / f"{name}.cdl", name)
     inputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "I"]
     outputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "O"]
     missing = [pin for pin in outputs if pin not in schematic.functions]
@@ -174,8 +183,8 @@ def load_cell(name, cells, netlists, gds, options):
         if supply not in schematic.ports:
             raise CharacteriseError(f"{name} has no port {supply}")
     behaviour = logic.Behaviour(inputs, {pin: schematic.functions[pin] for pin in outputs})
-    netlist = read_netlist(Path(str(netlists).format(cell=name)), name, schematic.ports)
-    area = boundary_area(Path(str(gds).format(cell=name)), name) if gds else 0.0
+    netlist = read_netlist(first_found(netlists, name), name, schematic.ports)
+    area = boundary_area(first_found(gds, name), name) if gds else 0.0
     drive = float(options.get("drive", {}).get(name, 1))
     return Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive)
 
@@ -220,7 +229,7 @@ def arc_jobs(cell, points):
                 moves = behaviour.path(after, back, related)
                 if moves is None:
                     continue
-                label = f"{related}-{output}-{behaviour.when(side, behaviour.stateful).replace('&', '_').replace('!', 'n')}"
+                label = f"{related}-{output}-{sum(1 for job in jobs if (job.output, job.related) == (output, related))}"
                 jobs.append(Job(cell, output, related, side, moves, (edge, 1 - edge), points, label))
     # a job covers the side state of each of its two edges; keep those that add one
     unique, covered = [], set()
@@ -257,9 +266,19 @@ def schedule(job, slew, load, options):
     levels[job.related] = 1 - levels[job.related]
     events.append((now, job.related, levels[job.related], ramp(slew, options), window(job, slew, load, options)))
     now += window(job, slew, load, options)
+    # moves that leave every output where it is are made at once
+    state = behaviour.flip(side, job.related)
+    outputs = [state.outputs]
+    for pin in job.moves:
+        state = behaviour.flip(state, pin)
+        outputs.append(state.outputs)
+    together = len(set(outputs)) == 1
     for pin in job.moves:
         levels[pin] = 1 - levels[pin]
         events.append((now, pin, levels[pin], quick, quick_window))
+        if not together:
+            now += quick_window
+    if together and job.moves:
         now += quick_window
     levels[job.related] = 1 - levels[job.related]
     events.append((now, job.related, levels[job.related], ramp(slew, options), window(job, slew, load, options)))
@@ -709,7 +728,7 @@ def assemble(cell, corner_, options, found):
         cell, options, final, leakage, capacitance) + ["}"]
 
 
-def characterise(names, corners, options, cells, netlists, gds, out, workers, log=print):
+def characterise(names, corners, options, cells, netlists, gds, out, workers, log=print, liberty=True):
     """Writes out/CORNER/NAME.lib for each cell and corner.
 
     Returns ({corner: [paths]}, {(corner, cell): (ngspice seconds of its arcs, table points)}).
@@ -728,11 +747,12 @@ def characterise(names, corners, options, cells, netlists, gds, out, workers, lo
         for cell in loaded:
             found = [(task, results[index]) for index, task in enumerate(tasks)
                      if task.corner is corner_ and task.cell is cell]
-            text = assemble(cell, corner_, options, found)
-            path = Path(out) / corner_.name / f"{cell.name}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text("\n".join(text) + "\n")
-            written.setdefault(corner_.name, []).append(path)
+            if liberty:
+                text = assemble(cell, corner_, options, found)
+                path = Path(out) / corner_.name / f"{cell.name}.lib"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text("\n".join(text) + "\n")
+                written.setdefault(corner_.name, []).append(path)
             arcs = [result for task, result in found if task.job]
             timing[corner_.name, cell.name] = (sum(result[1] for result in arcs),
                                                sum(len(task.job.points) for task, _ in found if task.job))
@@ -765,9 +785,11 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", required=True, help="repeat for more corners")
     parser.add_argument("--limits", required=True)
     parser.add_argument("--settings", default="tech/characterise.toml")
-    parser.add_argument("--cells", default="cells")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--cells", action="append", help="folders of the CDL, searched in turn")
+    parser.add_argument("--netlist", action="append", help="netlist patterns with {cell}, tried in turn")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="simulate and print the time a point; write no Liberty or layout area")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--merge", help="also write each corner's cells into one library, "
                                         "at this path with {corner} in it")
@@ -780,8 +802,12 @@ def main(argv=None):
         chosen = [corner(args.limits, name) for name in args.corner]
         if args.merge and "{corner}" not in args.merge:
             raise CharacteriseError("--merge needs {corner} in its path")
-        written, timing = characterise(args.names, chosen, options, args.cells, args.netlist,
-                                       args.gds, args.out, args.workers)
+        if args.measure_only and args.merge:
+            raise CharacteriseError("--measure-only writes no Liberty to merge")
+        written, timing = characterise(args.names, chosen, options, args.cells or ["cells"],
+                                       args.netlist or ["build/extracted/{cell}.spice"],
+                                       None if args.measure_only else args.gds, args.out,
+                                       args.workers, liberty=not args.measure_only)
         for corner_ in chosen if args.merge else []:
             merge(written[corner_.name], corner_, options, args.merge.format(corner=corner_.name))
     except (CharacteriseError, cdl.CdlError, logic.LogicError) as error:

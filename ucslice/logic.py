@@ -10,6 +10,7 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|([!&|^()]))")
 SETTLE_ROUNDS = 8
 MOST_INPUTS = 64
 WHOLE_INPUTS = 12
+SEARCH_STATES = 4096
 
 
 class LogicError(Exception):
@@ -210,10 +211,25 @@ class Behaviour:
         return senses.pop() if len(senses) == 1 else "non_unate"
 
     def path(self, start, goal, avoid):
-        """The shortest list of single input flips, none of `avoid`, from start to a side in goal."""
+        """The shortest list of single input flips, none of `avoid`, from start to a side in goal.
+
+        Each input that differs must flip once, so a direct route to the nearest goal is
+        taken where it reaches that goal; a bounded search covers the rest.
+        """
+        at_avoid = self.inputs.index(avoid) if avoid in self.inputs else None
+        ranked = sorted(goal, key=lambda side: sum(a != b for a, b in zip(side.inputs, start.inputs)))
+        for target in ranked:
+            differ = [pin for at, pin in enumerate(self.inputs) if start.inputs[at] != target.inputs[at]]
+            if at_avoid is not None and self.inputs[at_avoid] in differ:
+                continue
+            side = start
+            for pin in differ:
+                side = self.flip(side, pin)
+            if side == target:
+                return differ
         goal = set(goal)
         frontier, seen = [(start, [])], {start}
-        while frontier:
+        while frontier and len(seen) < SEARCH_STATES:
             following = []
             for side, moves in frontier:
                 if side in goal:
