@@ -16,7 +16,7 @@ LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cd
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib verilog views check-hardening signoff test clean
+.PHONY: all gds lef extract lib budget verilog views check-hardening signoff test clean
 
 all: gds lef check-hardening signoff
 
@@ -53,6 +53,14 @@ lib: extract
 	$(PYTHON) -m ucslice.characterise $(patsubst %,--corner %,$(CORNERS)) \
 	    --limits signoff/core.limits.toml --workers $(WORKERS) \
 	    --merge 'build/lib/ucslice_{corner}.lib' $(LOGIC)
+
+# time a point of the largest drawn cell and of the EMC16 schematic, with the pool full
+budget: extract
+	$(PYTHON) -m ucslice.characterise --measure-only --corner ss \
+	    --limits signoff/core.limits.toml --workers $(WORKERS) --out build/budget \
+	    --cells cells --cells benches/budget \
+	    --netlist 'build/extracted/{cell}.spice' --netlist 'benches/budget/{cell}.spice' \
+	    ucBUF_X2 ucEMC16_CC
 
 verilog: $(VERILOG)
 

@@ -76,7 +76,8 @@ def settings(path):
     for section, keys in (("thresholds", ("delay_pct", "slew_lower_pct", "slew_upper_pct")),
                           ("tables", ("slews_ns", "loads_pf")),
                           ("simulation", ("models", "osdi", "options", "lead_ns", "settle_ns",
-                                          "settle_ns_per_pf", "step_per_ramp", "least_step_ps",
+                                          "settle_ns_per_pf", "steps_per_edge", "edge_floor_ps",
+                                          "edge_ohms", "least_step_ps",
                                           "quick_slew_ns", "settled_pct", "leakage_states"))):
         for key in keys:
             if key not in table.get(section, {}):
@@ -252,7 +253,8 @@ def ramp(slew, options):
 
 def window(job, slew, load, options):
     simulation = options["simulation"]
-    return ramp(slew, options) + (simulation["settle_ns"] + simulation["settle_ns_per_pf"] * load * 1e12 / job.cell.drive) * 1e-9
+    settle = options.get("settle_ns", {}).get(job.cell.name, simulation["settle_ns"])
+    return ramp(slew, options) + (settle + simulation["settle_ns_per_pf"] * load * 1e12 / job.cell.drive) * 1e-9
 
 
 def schedule(job, slew, load, options):
@@ -286,6 +288,15 @@ def schedule(job, slew, load, options):
     return events, now + simulation["lead_ns"] * 1e-9
 
 
+def time_step(job, slew, load, options):
+    """The largest time step: a share of the faster of the input ramp and a bound on the output edge."""
+    simulation = options["simulation"]
+    output = (simulation["edge_floor_ps"] * 1e-12
+              + simulation["edge_ohms"] * load / job.cell.drive)
+    fastest = min(ramp(slew, options), output)
+    return max(simulation["least_step_ps"] * 1e-12, fastest / simulation["steps_per_edge"])
+
+
 def node(pin):
     return pin.lower()
 
@@ -295,8 +306,8 @@ def event_params(cell, events):
     found = {}
     for pin in cell.inputs:
         for order, (start, _pin, _new, length, _span) in enumerate(event for event in events if event[1] == pin):
-            found[f"t{node(pin)}{order}a"] = start
-            found[f"t{node(pin)}{order}b"] = start + length
+            found[f"t{node(pin)}_{order}a"] = start
+            found[f"t{node(pin)}_{order}b"] = start + length
     return found
 
 
@@ -306,8 +317,8 @@ def source_line(cell, pin, level, events, vdd):
         return f"vin{node(pin)} {node(pin)} 0 {level * vdd:g}"
     points = [f"0 {level * vdd:g}"]
     for order, (_start, _pin, new, _length, _span) in enumerate(mine):
-        points.append(f"{{t{node(pin)}{order}a}} {level * vdd:g}")
-        points.append(f"{{t{node(pin)}{order}b}} {new * vdd:g}")
+        points.append(f"{{t{node(pin)}_{order}a}} {level * vdd:g}")
+        points.append(f"{{t{node(pin)}_{order}b}} {new * vdd:g}")
         level = new
     return f"vin{node(pin)} {node(pin)} 0 pwl({' '.join(points)})"
 
@@ -345,7 +356,7 @@ def arc_deck(job, corner_, options):
         for name, value in (event_params(cell, events) | {f"c{node(job.output)}": load}).items():
             lines.append(f"alterparam {name}={value:.6e}")
         lines.append("reset")
-        step = max(options["simulation"]["least_step_ps"] * 1e-12, ramp(slew, options) / options["simulation"]["step_per_ramp"])
+        step = time_step(job, slew, load, options)
         lines.append(f"echo @point {index}")
         lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
         names = []
@@ -354,16 +365,16 @@ def arc_deck(job, corner_, options):
         for number, ((start, pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
             sense, out, end = EDGES[new], EDGES[edge], start + span
             lines += [
-                f"meas tran d{number} trig v({node(pin)}) val={middle:.6g} td={start:.6e} {sense}=1 "
+                f"meas tran ucm_d{number} trig v({node(pin)}) val={middle:.6g} td={start:.6e} {sense}=1 "
                 f"targ v({out_node}) val={middle:.6g} td={start:.6e} {out}=1",
-                f"meas tran lo{number} when v({out_node})={lower:.6g} td={start:.6e} {out}=1",
-                f"meas tran hi{number} when v({out_node})={upper:.6g} td={start:.6e} {out}=1",
-                f"meas tran q{number} integ i(vvdd) from={start:.6e} to={end:.6e}",
-                f"meas tran qin{number} integ i(vin{node(pin)}) from={start:.6e} to={end:.6e}",
-                f"meas tran i{number} find i(vvdd) at={end:.6e}",
-                f"meas tran v{number} find v({out_node}) at={end:.6e}",
+                f"meas tran ucm_lo{number} when v({out_node})={lower:.6g} td={start:.6e} {out}=1",
+                f"meas tran ucm_hi{number} when v({out_node})={upper:.6g} td={start:.6e} {out}=1",
+                f"meas tran ucm_q{number} integ i(vvdd) from={start:.6e} to={end:.6e}",
+                f"meas tran ucm_qin{number} integ i(vin{node(pin)}) from={start:.6e} to={end:.6e}",
+                f"meas tran ucm_i{number} find i(vvdd) at={end:.6e}",
+                f"meas tran ucm_v{number} find v({out_node}) at={end:.6e}",
             ]
-            names += [f"{kind}{number}" for kind in ("d", "lo", "hi", "q", "qin", "i", "v")]
+            names += [f"ucm_{kind}{number}" for kind in ("d", "lo", "hi", "q", "qin", "i", "v")]
         lines.append("destroy all")
         expected.append((index, slew, load, events, names))
     lines += ["quit", ".endc", ".end"]
@@ -422,18 +433,18 @@ def measure(job, corner_, options, folder):
         point = Point()
         measured = [event for event in events if event[1] == job.related]
         for number, ((start, _pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
-            end_level = got[f"v{number}"]
+            end_level = got[f"ucm_v{number}"]
             if abs(end_level - edge * vdd) > settled:
                 raise CharacteriseError(f"{where}: {job.output} is at {end_level:.4g} V at the end of edge {number}, "
                                         f"not within {settled:.3g} V of the rail; the window is too short")
-            delay = got[f"d{number}"]
+            delay = got[f"ucm_d{number}"]
             if delay <= 0:
                 raise CharacteriseError(f"{where}: delay {delay:.4g} s of edge {number} is not positive")
             point.delay[edge] = delay
-            point.slew[edge] = abs(got[f"hi{number}"] - got[f"lo{number}"])
-            supplied = -got[f"q{number}"] * vdd - (-got[f"i{number}"] * vdd) * span
+            point.slew[edge] = abs(got[f"ucm_hi{number}"] - got[f"ucm_lo{number}"])
+            supplied = -got[f"ucm_q{number}"] * vdd - (-got[f"ucm_i{number}"] * vdd) * span
             point.energy[edge] = supplied - (load * vdd * vdd if edge == 1 else 0.0)
-            point.charge[new] = abs(got[f"qin{number}"])
+            point.charge[new] = abs(got[f"ucm_qin{number}"])
         results[index] = point
     return results, seconds
 
