@@ -136,9 +136,9 @@ def test_slowest_refuses_tables_of_different_size():
 
 def fake_run(delay, energy):
     point = ch.Point()
-    point.delay = {0: delay, 1: delay}
-    point.slew = {0: 1e-11, 1: 1e-11}
-    point.energy = {0: energy, 1: energy}
+    point.delay = {("Y", 0): delay, ("Y", 1): delay}
+    point.slew = {("Y", 0): 1e-11, ("Y", 1): 1e-11}
+    point.energy = {("Y", 0): energy, ("Y", 1): energy}
     point.charge = {0: 1e-15, 1: 1e-15}
     return {0: point}
 
@@ -151,9 +151,9 @@ def test_energy_comes_from_the_slowest_side(order):
     runs = [fake_run(2e-11, 3e-15), fake_run(5e-11, 7e-15)]
     found = []
     for at in order:
-        job = ch.Job(cell, "Y", "A", logic.Side((0, 0), (0,)), [], (1, 0), [(2e-11, 1e-15)], f"j{at}")
+        job = ch.Job(cell, "A", logic.Side((0, 0), (0,)), [], {"Y": (1, 0)}, [(2e-11, 1e-15)], f"j{at}")
         found.append((ch.Task(ch.corner(LIMITS, "tt"), cell, job), (runs[at], 1.0)))
-    job_b = ch.Job(cell, "Y", "B", logic.Side((0, 0), (0,)), [], (1, 0), [(2e-11, 1e-15)], "b")
+    job_b = ch.Job(cell, "B", logic.Side((0, 0), (0,)), [], {"Y": (1, 0)}, [(2e-11, 1e-15)], "b")
     found.append((ch.Task(ch.corner(LIMITS, "tt"), cell, job_b), (runs[0], 1.0)))
     found.append((ch.Task(ch.corner(LIMITS, "tt"), cell), ({logic.Side((0, 0), (0,)): 1e-11}, 1.0)))
     text = "\n".join(ch.assemble(cell, ch.corner(LIMITS, "tt"), settings_, found))
@@ -228,7 +228,7 @@ def test_moves_that_hold_the_outputs_are_made_at_once():
     cell = ch.Cell("ucC3", ["A", "B", "C", "Z", "VDD", "VSS"], ["A", "B", "C"], ["Z"],
                    behaviour, Path("x"), 1.0, 1.0)
     jobs = ch.arc_jobs(cell, [(2e-11, 1e-15)])
-    job = next(job for job in jobs if job.related == "A" and job.edges == (1, 0))
+    job = next(job for job in jobs if job.related == "A" and job.outputs["Z"] == (1, 0))
     assert job.moves == ["B", "C"]
     events, stop = ch.schedule(job, 2e-11, 1e-15, options())
     starts = {pin: [start for start, name, *_ in events if name == pin] for pin in "ABC"}
@@ -240,7 +240,16 @@ def test_moves_that_switch_an_output_are_made_in_turn():
     behaviour = logic.Behaviour(["A", "B"], {"Y": "A&B"})
     cell = ch.Cell("ucAND", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"],
                    behaviour, Path("x"), 1.0, 1.0)
-    job = ch.Job(cell, "Y", "A", logic.Side((0, 1), (0,)), ["B", "B"], (1, 0), [(2e-11, 1e-15)], "a")
+    job = ch.Job(cell, "A", logic.Side((0, 1), (0,)), ["B", "B"], {"Y": (1, 0)}, [(2e-11, 1e-15)], "a")
     events, _ = ch.schedule(job, 2e-11, 1e-15, options())
     starts = [start for start, name, *_ in events if name == "B"]
     assert starts[0] < starts[1]
+
+
+def test_z_and_zn_share_one_job():
+    behaviour = logic.Behaviour(["A", "B"], {"Z": "A&B | Z&(A|B)", "ZN": "!Z"})
+    cell = ch.Cell("ucC2N", ["A", "B", "Z", "ZN", "VDD", "VSS"], ["A", "B"], ["Z", "ZN"],
+                   behaviour, Path("x"), 1.0, 1.0)
+    jobs = ch.arc_jobs(cell, [(2e-11, 1e-15)])
+    assert len(jobs) == 2
+    assert jobs[0].outputs == {"Z": (1, 0), "ZN": (0, 1)}

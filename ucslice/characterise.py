@@ -196,29 +196,32 @@ def load_cell(name, cells, netlists, gds, options):
 
 @dataclass
 class Job:
-    """One ngspice process: an arc at one side state, every table point."""
+    """One ngspice process: the arcs of one input at one side state, every table point.
+
+    Outputs that switch on the same input sequence (Z and ZN) are measured in one
+    transient, each loaded with the table's load.
+    """
     cell: Cell
-    output: str
     related: str
     first: logic.Side          # start of the first edge
     moves: list                # quick input flips between the two edges
-    edges: tuple               # output edge of the first and second measured edge
+    outputs: dict              # output: its edge at the first and the second measured edge
     points: list               # (slew s, load F)
     name: str = ""
 
 
 @dataclass
 class Point:
-    delay: dict = field(default_factory=dict)      # output edge: s
-    slew: dict = field(default_factory=dict)       # output edge: s
-    energy: dict = field(default_factory=dict)     # output edge: J
+    delay: dict = field(default_factory=dict)      # (output, edge): s
+    slew: dict = field(default_factory=dict)       # (output, edge): s
+    energy: dict = field(default_factory=dict)     # (output, edge): J
     charge: dict = field(default_factory=dict)     # input edge: C
 
 
 def arc_jobs(cell, points):
-    """One job for every arc and pairing of side states that serves both edges."""
-    behaviour, jobs = cell.behaviour, []
-    for output, related in itertools.product(cell.outputs, cell.inputs):
+    """One job for every input and pairing of side states that serves both edges."""
+    behaviour, found = cell.behaviour, {}
+    for related, output in itertools.product(cell.inputs, cell.outputs):
         at_in = cell.inputs.index(related)
         for edge in (1, 0):
             for side in behaviour.sides(output, related, edge):
@@ -230,19 +233,23 @@ def arc_jobs(cell, points):
                 moves = behaviour.path(after, back, related)
                 if moves is None:
                     continue
-                label = f"{related}-{output}-{sum(1 for job in jobs if (job.output, job.related) == (output, related))}"
-                jobs.append(Job(cell, output, related, side, moves, (edge, 1 - edge), points, label))
+                key = (related, side, tuple(moves))
+                found.setdefault(key, {})[output] = (edge, 1 - edge)
     # a job covers the side state of each of its two edges; keep those that add one
-    unique, covered = [], set()
-    for job in jobs:
-        second = job.cell.behaviour.flip(job.first, job.related)
-        for pin in job.moves:
-            second = job.cell.behaviour.flip(second, pin)
-        sides = {(job.output, job.related, job.edges[0], job.first), (job.output, job.related, job.edges[1], second)}
-        if not sides <= covered:
-            covered |= sides
-            unique.append(job)
-    return unique
+    jobs, covered = [], set()
+    for (related, side, moves), outputs in found.items():
+        second = behaviour.flip(side, related)
+        for pin in moves:
+            second = behaviour.flip(second, pin)
+        sides = {(output, related, edges[at], start) for output, edges in outputs.items()
+                 for at, start in ((0, side), (1, second))}
+        if sides <= covered:
+            continue
+        covered |= sides
+        count = sum(1 for job in jobs if job.related == related)
+        jobs.append(Job(cell, related, side, list(moves), outputs, points,
+                        f"{related}-{'-'.join(outputs)}-{count}"))
+    return jobs
 
 
 def ramp(slew, options):
@@ -334,7 +341,7 @@ def arc_deck(job, corner_, options):
     first_events, _ = schedule(job, *job.points[0], options)
     params = event_params(cell, first_events) | {f"c{node(pin)}": min(load for _, load in job.points)
                                                   for pin in cell.outputs}
-    lines = [f"* {cell.name} {job.related} to {job.output}, corner {corner_.name}",
+    lines = [f"* {cell.name} {job.related} to {' '.join(job.outputs)}, corner {corner_.name}",
              *model_lines(corner_, options),
              f'.include "{cell.netlist.resolve()}"',
              f".temp {corner_.temp:g}",
@@ -353,7 +360,8 @@ def arc_deck(job, corner_, options):
     expected = []
     for index, (slew, load) in enumerate(job.points):
         events, stop = schedule(job, slew, load, options)
-        for name, value in (event_params(cell, events) | {f"c{node(job.output)}": load}).items():
+        loads = {f"c{node(pin)}": load for pin in job.outputs}
+        for name, value in (event_params(cell, events) | loads).items():
             lines.append(f"alterparam {name}={value:.6e}")
         lines.append("reset")
         step = time_step(job, slew, load, options)
@@ -361,20 +369,23 @@ def arc_deck(job, corner_, options):
         lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
         names = []
         measured = [event for event in events if event[1] == job.related]
-        out_node = node(job.output)
-        for number, ((start, pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
-            sense, out, end = EDGES[new], EDGES[edge], start + span
-            lines += [
-                f"meas tran ucm_d{number} trig v({node(pin)}) val={middle:.6g} td={start:.6e} {sense}=1 "
-                f"targ v({out_node}) val={middle:.6g} td={start:.6e} {out}=1",
-                f"meas tran ucm_lo{number} when v({out_node})={lower:.6g} td={start:.6e} {out}=1",
-                f"meas tran ucm_hi{number} when v({out_node})={upper:.6g} td={start:.6e} {out}=1",
-                f"meas tran ucm_q{number} integ i(vvdd) from={start:.6e} to={end:.6e}",
-                f"meas tran ucm_qin{number} integ i(vin{node(pin)}) from={start:.6e} to={end:.6e}",
-                f"meas tran ucm_i{number} find i(vvdd) at={end:.6e}",
-                f"meas tran ucm_v{number} find v({out_node}) at={end:.6e}",
-            ]
-            names += [f"ucm_{kind}{number}" for kind in ("d", "lo", "hi", "q", "qin", "i", "v")]
+        for number, (start, pin, new, _length, span) in enumerate(measured, 1):
+            sense, end = EDGES[new], start + span
+            lines += [f"meas tran ucm_q{number} integ i(vvdd) from={start:.6e} to={end:.6e}",
+                      f"meas tran ucm_qin{number} integ i(vin{node(pin)}) from={start:.6e} to={end:.6e}",
+                      f"meas tran ucm_i{number} find i(vvdd) at={end:.6e}"]
+            names += [f"ucm_{kind}{number}" for kind in ("q", "qin", "i")]
+            for output, edges in job.outputs.items():
+                out, out_node = EDGES[edges[number - 1]], node(output)
+                tag = f"{number}_{out_node}"
+                lines += [
+                    f"meas tran ucm_d{tag} trig v({node(pin)}) val={middle:.6g} td={start:.6e} {sense}=1 "
+                    f"targ v({out_node}) val={middle:.6g} td={start:.6e} {out}=1",
+                    f"meas tran ucm_lo{tag} when v({out_node})={lower:.6g} td={start:.6e} {out}=1",
+                    f"meas tran ucm_hi{tag} when v({out_node})={upper:.6g} td={start:.6e} {out}=1",
+                    f"meas tran ucm_v{tag} find v({out_node}) at={end:.6e}",
+                ]
+                names += [f"ucm_{kind}{tag}" for kind in ("d", "lo", "hi", "v")]
         lines.append("destroy all")
         expected.append((index, slew, load, events, names))
     lines += ["quit", ".endc", ".end"]
@@ -432,19 +443,24 @@ def measure(job, corner_, options, folder):
         got = values[index]
         point = Point()
         measured = [event for event in events if event[1] == job.related]
-        for number, ((start, _pin, new, _length, span), edge) in enumerate(zip(measured, job.edges), 1):
-            end_level = got[f"ucm_v{number}"]
-            if abs(end_level - edge * vdd) > settled:
-                raise CharacteriseError(f"{where}: {job.output} is at {end_level:.4g} V at the end of edge {number}, "
-                                        f"not within {settled:.3g} V of the rail; the window is too short")
-            delay = got[f"ucm_d{number}"]
-            if delay <= 0:
-                raise CharacteriseError(f"{where}: delay {delay:.4g} s of edge {number} is not positive")
-            point.delay[edge] = delay
-            point.slew[edge] = abs(got[f"ucm_hi{number}"] - got[f"ucm_lo{number}"])
+        for number, (start, _pin, new, _length, span) in enumerate(measured, 1):
             supplied = -got[f"ucm_q{number}"] * vdd - (-got[f"ucm_i{number}"] * vdd) * span
-            point.energy[edge] = supplied - (load * vdd * vdd if edge == 1 else 0.0)
             point.charge[new] = abs(got[f"ucm_qin{number}"])
+            rising = sum(1 for edges in job.outputs.values() if edges[number - 1] == 1)
+            internal = supplied - rising * load * vdd * vdd
+            for output, edges in job.outputs.items():
+                edge, tag = edges[number - 1], f"{number}_{node(output)}"
+                end_level = got[f"ucm_v{tag}"]
+                if abs(end_level - edge * vdd) > settled:
+                    raise CharacteriseError(f"{where}: {output} is at {end_level:.4g} V at the end of edge {number}, "
+                                            f"not within {settled:.3g} V of the rail; the window is too short")
+                delay = got[f"ucm_d{tag}"]
+                if delay <= 0:
+                    raise CharacteriseError(f"{where}: delay {delay:.4g} s of {output} at edge {number} is not positive")
+                point.delay[output, edge] = delay
+                point.slew[output, edge] = abs(got[f"ucm_hi{tag}"] - got[f"ucm_lo{tag}"])
+                # outputs that switch together share the edge's internal energy
+                point.energy[output, edge] = internal / len(job.outputs)
         results[index] = point
     return results, seconds
 
@@ -713,10 +729,11 @@ def assemble(cell, corner_, options, found):
             leakage = result[0]
             continue
         job, measured = task.job, result[0]
-        sense = cell.behaviour.sense(job.output, job.related)
-        entry = arcs.setdefault((job.output, job.related), (sense, {0: [], 1: []}))
-        for edge in job.edges:
-            entry[1][edge].append(measured)
+        for output, edges in job.outputs.items():
+            sense = cell.behaviour.sense(output, job.related)
+            entry = arcs.setdefault((output, job.related), (sense, {0: [], 1: []}))
+            for edge in edges:
+                entry[1][edge].append(measured)
         if job.related not in capacitance:
             capacitance[job.related] = (measured[0].charge[1] / corner_.vdd, measured[0].charge[0] / corner_.vdd)
     if leakage is None:
@@ -725,16 +742,17 @@ def assemble(cell, corner_, options, found):
         if pin not in capacitance:
             raise CharacteriseError(f"{cell.name}: no arc measured the capacitance of {pin}")
     final = {}
-    for key, (sense, by_edge) in arcs.items():
+    for (output, related), (sense, by_edge) in arcs.items():
         tables = {}
         for edge, runs in by_edge.items():
-            tables[edge] = {kind: slowest([[getattr(run[at], kind)[edge] for at in range(len(points))]
+            key = (output, edge)
+            tables[edge] = {kind: slowest([[getattr(run[at], kind)[key] for at in range(len(points))]
                                            for run in runs])
                             for kind in ("delay", "slew")}
             # energy of the side state whose delay is the slowest at each point
-            tables[edge]["energy"] = [max(runs, key=lambda run: run[at].delay[edge])[at].energy[edge]
+            tables[edge]["energy"] = [max(runs, key=lambda run: run[at].delay[key])[at].energy[key]
                                       for at in range(len(points))]
-        final[key] = (sense, tables)
+        final[output, related] = (sense, tables)
     return header(corner_, options, generator=f" from {cell.netlist}") + cell_group(
         cell, options, final, leakage, capacitance) + ["}"]
 
