@@ -45,8 +45,10 @@ issue or the part of the order of work that builds it.
        ucTIEHI, ucTIELO, ucBUF_X2) with the central cells. Liberty is built
        per cell, each file a whole library, and every cell the flow inserts
        belongs to the configuration that judges the block.
-     - signoff/core.toml lists the ten core cells. The liberty item is not
-       yet built (issue 3), nor the routed item (issue 4).
+     - Each corner of signoff/core.toml and signoff/ucslice.toml names the
+       per-cell files of its drawn cells with logic (build/lib/CORNER/NAME.lib),
+       and the liberty and arcs checks pass on them. The routed item is not
+       yet built (issue 4).
    * - DR-3
      - GDS is not committed, so a fault patch to a layout script left the
        copied GDS unchanged and the named check errored instead of failing.
@@ -63,8 +65,11 @@ issue or the part of the order of work that builds it.
      - One ngspice process serves a whole arc, loading the models once and
        looping over the points from .ic states. The table size is fixed from
        a measured time per point.
-     - Not yet built (issue 3 measures the time per point and the make lib
-       total).
+     - doc/budget.rst: ``make budget`` at ss with the pool full gave 1.63 s
+       a transient on the EMC16 schematic (two arcs each) and 0.13 s on
+       ucBUF_X2; ``make lib`` took 5.9 s. Phase 1 is projected at 4.9
+       minutes for two corners on 8 cores, phase 2 over the budget (listed
+       in signoff/pending as plan:budget:phase2).
    * - DR-5
      - Uniform random input vectors almost never make 16 inputs agree, so a
        C-element with no set path passes a random proof.
@@ -107,7 +112,9 @@ issue or the part of the order of work that builds it.
      - medium
      - Only the tt and ss Liberty files are committed. The other corners are
        built by make corners and shipped with a release.
-     - Not yet built (issue 3, rebuilt check on lib/).
+     - The rebuilt check of both configurations compares lib/ucslice_tt.lib
+       and lib/ucslice_ss.lib with the files that make lib builds, and no
+       other Liberty is committed.
 
 2. Cases from the second review
 ===============================
@@ -163,8 +170,10 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
      - The characterisation issue times an EMC16 schematic with estimated
        parasitics and changes the method (for example Z and ZN measured in
        one transient) until the budget holds.
-     - Not built yet (issue 3 times the EMC16 schematic). Listed in
-       signoff/pending.
+     - Measured (doc/budget.rst). Z and ZN of an input are measured in one
+       transient, which halved the EMC16 run from 178 s to 88.5 s. Phase 1
+       fits; phase 2 does not, and stands in signoff/pending as
+       plan:budget:phase2.
    * - R2-5
      - The hardening check of the plan leaves out the storage-node edge rule,
        so a storage node 0.39 from the edge passes all four listed checks

@@ -1,0 +1,102 @@
+.. ============================================================================
+.. budget.rst : characterisation time, measured and projected
+.. ============================================================================
+
+=========================
+Characterisation budget
+=========================
+
+1. Method
+=========
+
+``ucslice.characterise`` runs one ngspice process for each input of a cell
+and each pairing of side states that serves both output edges. The process
+loads the models and the netlist once, then loops over the 25 table points
+(5 input slews by 5 loads) with ``alterparam``, ``reset`` and ``tran``. Each
+transient starts from ``.ic`` levels on the outputs and measures the rising
+and the falling output edge. Outputs that switch on the same input sequence,
+such as Z and ZN of an EMC gate, are measured in the same transient, so one
+process serves both arcs of an input. The pool is as wide as the machine's
+cores, with one ngspice thread each.
+
+The largest time step of a point is a tenth of the faster of the input ramp
+and a bound on the output edge (20 ps plus 3 kOhm times the load, divided by
+the drive), with ``trtol=1``. On ucBUF_X2 at ss this gave every delay and
+slew within 0.16 % of a run with a hundred times finer steps, and took 0.13 s
+a point against 0.78 s.
+
+2. Measured time
+================
+
+The figures below come from ``make budget`` and ``make lib`` on an 8-core
+machine of this workplace, run on 2026-12-22 after the commit "Outputs that
+switch on one input sequence measured in one transient". ``make budget``
+characterises ucBUF_X2 (the largest drawn cell, from its extracted netlist)
+and the EMC16 schematic of benches/budget at ss with 8 workers. The run holds 19 ngspice
+processes, so all 8 workers are busy until fewer than 8 processes are left. The EMC16
+schematic has placeholder sizes and estimated wiring capacitance, since the
+cell is sized only in its own issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Transients
+     - ngspice time per transient (s)
+     - Wall time (s)
+   * - EMC16 schematic at ss, 16 processes (32 arcs), pool full
+     - 400
+     - 1.63
+     - 88.5
+   * - ucBUF_X2 extracted at ss, in the same run
+     - 25
+     - 0.13
+     -
+   * - ``make lib``: 4 cells with logic at tt and ss, extraction included
+     - 100
+     - 0.06 to 0.17
+     - 5.9
+
+Before Z and ZN shared a transient, the same EMC16 run took 32 processes,
+1.73 s a transient and 178 s of wall time.
+
+3. Projection
+=============
+
+The projection below takes the time per transient as 0.04 s a device (the
+EMC16 figure, 1.63 s for 40 devices, and no less than the 0.13 s of
+ucBUF_X2), the number of processes from the inputs of each cell, and two
+corners on 8 workers. It leaves out the constraint searches (setup, hold,
+recovery, removal and pulse width) of ucHITLAT and ucCNTB, whose method is
+not written yet. ucREG16 is not designed, so its line is a guess from 16
+two-rail bits and an EMC16 completion (about 300 devices and 33 inputs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Cells
+     - Processes a corner
+     - Transient (s)
+     - Minutes, two corners
+   * - Phase 1: ucINV_X1, ucBUF_X2, ucC2, ucTH44, ucEMC8_CC, ucEMC8_SA,
+       ucEMC16_CC, ucHITLAT, ucCNTB
+     - 44
+     - 0.13 to 1.63
+     - 4.9
+   * - Phase 2: ucTH23, ucTH34, ucEMC32_CC
+     - 39
+     - 0.40 to 2.9
+     - 10.0
+   * - Phase 2: ucREG16 (guess)
+     - 33
+     - 11.8
+     - 40.6
+
+Phase 1 fits the 10 minutes that the plan gives characterisation in CI.
+Phase 1 and the three phase-2 gates together need about 15 minutes with
+5 by 5 tables, and 9.5 minutes with 4 by 4 tables. ucREG16, characterised
+flat as one cell, fits no table size and needs another method, for example
+Liberty taken from its parts. The row plan:budget:phase2 in signoff/pending
+holds this until phase 2 is planned.

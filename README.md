@@ -11,6 +11,8 @@ The two commands are:
     make         # builds the layouts and views, runs the hardening check and sign-off
     make test    # runs the unit tests
 
+Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (doc/budget.rst).
+
 `.ci/run` installs what the build uses and runs both.
 
 ## 2. Contents
@@ -21,11 +23,13 @@ The repository is laid out as follows.
 |---|---|
 | tech/rules.toml | the rule table: kit layers and rules, hardening rules and the cell template |
 | cells/ | the hand-written CDL schematic and the layout script of each cell |
-| ucslice/ | drawing primitives, the template, the LEF writer, the Liberty reader, the Verilog writer and the hardening check |
-| lef/, verilog/ | committed views; `make views` copies rebuilt LEF and Verilog over them |
+| tech/characterise.toml | table axes, thresholds and simulation settings of the characteriser |
+| ucslice/ | drawing primitives, the template, the LEF writer, the characteriser, the Liberty reader, the Verilog writer and the hardening check |
+| lef/, lib/, verilog/ | committed views (LEF, Liberty at tt and ss, Verilog); `make views` copies rebuilt ones over them |
+| benches/ | ngspice decks of the project's benches, and the EMC16 schematic for the budget |
 | signoff/ | sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review table |
+| doc/ | design review table, characterisation budget |
 
 ## 3. Cells
 
