@@ -253,3 +253,12 @@ def test_z_and_zn_share_one_job():
     jobs = ch.arc_jobs(cell, [(2e-11, 1e-15)])
     assert len(jobs) == 2
     assert jobs[0].outputs == {"Z": (1, 0), "ZN": (0, 1)}
+
+
+def test_a_tie_cell_has_no_empty_leakage_condition():
+    cell = ch.Cell("ucTIEHI", ["Y", "VDD", "VSS"], [], ["Y"], logic.Behaviour([], {"Y": "1"}),
+                   Path("x"), 9.6768, 1.0)
+    lines = ch.cell_group(cell, options(), {}, {logic.Side((), (1,)): 1.5e-11}, {})
+    text = "\n".join(lines)
+    assert "cell_leakage_power : 15;" in text
+    assert "when" not in text

@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import itertools
-import math
 import os
 import re
 import shutil
@@ -573,11 +572,11 @@ def header(corner_, options, name=None, generator=""):
              "  capacitive_load_unit (1, pf);",
              "  leakage_power_unit : \"1pW\";",
              "  pulling_resistance_unit : \"1kohm\";",
-             f"  nom_process : 1;",
+             "  nom_process : 1;",
              f"  nom_temperature : {corner_.temp:g};",
              f"  nom_voltage : {corner_.vdd:g};",
              f"  operating_conditions ({corner_.name}) {{",
-             f"    process : 1;",
+             "    process : 1;",
              f"    temperature : {corner_.temp:g};",
              f"    voltage : {corner_.vdd:g};",
              "  }",
@@ -628,6 +627,9 @@ def cell_group(cell, options, arcs, leakage, capacitance):
         mean = sum(leakage.values()) / len(leakage)
         lines.append(f"    cell_leakage_power : {mean / 1e-12:.6g};")
         for side, watts in leakage.items():
+            # a cell without inputs has one state, which cell_leakage_power gives
+            if not behaviour.when(side, behaviour.stateful):
+                continue
             lines += ["    leakage_power () {",
                       f'      when : "{behaviour.when(side, behaviour.stateful)}";',
                       f"      value : {watts / 1e-12:.6g};", "    }"]
@@ -797,7 +799,6 @@ def merge(paths, corner_, options, target):
         if not match:
             raise CharacteriseError(f"{path} holds no cell group")
         groups.append(match.group(0))
-    names = " ".join(Path(path).stem for path in paths)
     lines = header(corner_, options, name=f"ucslice_{corner_.name}", generator=f" from build/lib/{corner_.name}")
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)

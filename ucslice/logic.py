@@ -191,7 +191,7 @@ class Behaviour:
 
     def sides(self, output, related, edge):
         """Starts from which an edge of `related` makes `output` go to `edge`."""
-        at_out, at_in = self.outputs.index(output), self.inputs.index(related)
+        at_out = self.outputs.index(output)
         found = []
         for side in self.states():
             after = self.flip(side, related)
