@@ -48,12 +48,7 @@ def build(rules=None):
     x_left = draw.snap((lowest + highest) / 2)
 
     # devices
-    strips = {}
-    for kind, device in (("n", nmos), ("p", pmos)):
-        strip = draw.Strip(kind, device.um("w"), length, ITEMS, x_left)
-        draw.place_strip(rules, strip)
-        spans = draw.draw_strip(d, strip)
-        strips[kind] = (strip, spans)
+    strips = draw.device_pair(d, nmos, pmos, ITEMS, x_left)
     layout = strips["n"][0]
     net1_x = layout.node_x["net1"][0]
     x_x = layout.node_x["X"][0]
@@ -102,11 +97,7 @@ def build(rules=None):
     draw.metal2_pin(d, "X", 4, *pin_y)
 
     # sources to the rails
-    for x in rail_xs:
-        n_source = drain("n", "S", x)
-        p_source = drain("p", "S", x)
-        d.box("Metal1", x - contact, 0, x + contact, n_source[1] + cap)
-        d.box("Metal1", x - contact, p_source[0] - cap, x + contact, rules.t("height"))
+    draw.sources_to_rails(d, strips, "S", rail_xs)
     return d
 
 

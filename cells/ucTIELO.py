@@ -24,13 +24,7 @@ def build(rules=None):
     # devices, source on pin track 1 and drain on track 2
     source_x = draw.pin_track(rules, 1)
     x_left = source_x - rules.rule("Cnt.a") / 2 - rules.rule("Cnt.c")
-    strips = {}
-    for kind, device in (("n", nmos), ("p", pmos)):
-        strip = draw.Strip(kind, device.um("w"), device.um("l"),
-                           ["S", ("G", "net1"), "D"], x_left)
-        draw.place_strip(rules, strip)
-        spans = draw.draw_strip(d, strip)
-        strips[kind] = (strip, spans)
+    strips = draw.device_pair(d, nmos, pmos, ["S", ("G", "net1"), "D"], x_left)
     gate_x = strips["n"][0].gate_x[0][0]
     drain_x = strips["n"][0].node_x["D"][0]
     length = nmos.um("l")
@@ -56,10 +50,7 @@ def build(rules=None):
     draw.metal2_pin(d, "Y", 2, draw.snap(1 * pitch), draw.snap(4 * pitch))
 
     # sources to the rails
-    n_source = strips["n"][1][("S", source_x)]
-    p_source = strips["p"][1][("S", source_x)]
-    d.box("Metal1", source_x - contact, 0, source_x + contact, n_source[1] + cap)
-    d.box("Metal1", source_x - contact, p_source[0] - cap, source_x + contact, rules.t("height"))
+    draw.sources_to_rails(d, strips, "S", [source_x])
     return d
 
 

@@ -262,3 +262,23 @@ def test_a_tie_cell_has_no_empty_leakage_condition():
     text = "\n".join(lines)
     assert "cell_leakage_power : 15;" in text
     assert "when" not in text
+
+
+def test_area_comes_from_the_checked_boundary(tmp_path):
+    gds = tmp_path / "ucINV_X1.gds"
+    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "cells/ucINV_X1.py"), str(gds)],
+                   check=True, cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)})
+    assert ch.boundary_area(gds, "ucINV_X1") == pytest.approx(1.92 * 5.04)
+    with pytest.raises(ch.CharacteriseError, match="no cell"):
+        ch.boundary_area(gds, "ucOTHER")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(ch.CharacteriseError, match="cannot be read"):
+        ch.boundary_area(garbled, "ucINV_X1")
+
+
+def test_garbled_settings_fail(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[tables\n")
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.settings(path)

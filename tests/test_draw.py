@@ -7,7 +7,7 @@ import importlib.util
 import klayout.db as db
 import pytest
 
-from ucslice import draw, rules, template
+from ucslice import cdl, draw, rules, template
 
 ROOT = rules.ROOT
 DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2"]
@@ -217,3 +217,19 @@ def test_template_obeys_the_kit_rules():
     # pins on their tracks
     assert t("pin_width") >= r("Mn.a") - margin
     assert t("pin_track_pitch") - t("pin_width") >= r("Mn.b") - margin
+
+
+def test_device_pair_lines_up_both_strips_and_rails_reach_them():
+    table = rules.load()
+    d = draw.Drawing("ucPAIR", table)
+    nmos = cdl.Device("MN0", ["D", "G", "VSS", "VSS"], "sg13_lv_nmos", {"w": "0.74u", "l": "0.13u"})
+    pmos = cdl.Device("MP0", ["D", "G", "VDD", "VDD"], "sg13_lv_pmos", {"w": "1.12u", "l": "0.13u"})
+    strips = draw.device_pair(d, nmos, pmos, ["S", ("G", "A"), "D"], 0.55)
+    assert strips["n"][0].gate_x == strips["p"][0].gate_x
+    assert strips["n"][0].y1 <= table.t("nmos_zone")[1] < strips["p"][0].y0
+    x = strips["n"][0].node_x["S"][0]
+    draw.sources_to_rails(d, strips, "S", [x])
+    metal = d.region("Metal1").merged()
+    for y in (0.0, table.t("height")):
+        assert metal.interacting(db.Region(db.Box(round(x * 1000), round(y * 1000),
+                                                  round(x * 1000) + 1, round(y * 1000) + 1))).count() == 1

@@ -15,10 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
-from ucslice import cdl
-from ucslice import logic
+from ucslice import cdl, lef, logic, rules
 
 EDGES = ("fall", "rise")
 VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
@@ -71,7 +68,10 @@ def settings(path):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"settings {path} are missing")
-    table = tomllib.loads(path.read_text())
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"cannot read {path}: {error}") from error
     for section, keys in (("thresholds", ("delay_pct", "slew_lower_pct", "slew_upper_pct")),
                           ("tables", ("slews_ns", "loads_pf")),
                           ("simulation", ("models", "osdi", "options", "lead_ns", "settle_ns",
@@ -148,19 +148,16 @@ def read_netlist(path, name, ports):
 
 
 def boundary_area(gds, name):
+    """Area of the cell boundary, as the LEF writer reads and checks it."""
     gds = Path(gds)
     if not gds.is_file():
         raise CharacteriseError(f"layout {gds} is missing")
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(name)
-    if cell is None:
-        raise CharacteriseError(f"{gds} has no cell {name}")
-    index = layout.find_layer(189, 4)
-    if index is None or cell.bbox_per_layer(index).empty():
-        raise CharacteriseError(f"{gds} has no prBoundary")
-    box = cell.dbbox_per_layer(index)
-    return round(box.width() * box.height(), 4)
+    try:
+        cell = lef.Cell(gds, name, rules.load())
+        box = cell.size()
+    except (lef.LefError, rules.RuleError) as error:
+        raise CharacteriseError(str(error)) from error
+    return round(box.width() * box.height() * cell.layout.dbu ** 2, 4)
 
 
 def first_found(patterns, name):
@@ -257,17 +254,21 @@ def ramp(slew, options):
     return slew / share
 
 
+def settle(job, options):
+    """Time the cell is given after an edge at no load, in s."""
+    return options.get("settle_ns", {}).get(job.cell.name, options["simulation"]["settle_ns"]) * 1e-9
+
+
 def window(job, slew, load, options):
-    simulation = options["simulation"]
-    settle = options.get("settle_ns", {}).get(job.cell.name, simulation["settle_ns"])
-    return ramp(slew, options) + (settle + simulation["settle_ns_per_pf"] * load * 1e12 / job.cell.drive) * 1e-9
+    per_pf = options["simulation"]["settle_ns_per_pf"] * 1e-9
+    return ramp(slew, options) + settle(job, options) + per_pf * load * 1e12 / job.cell.drive
 
 
 def schedule(job, slew, load, options):
     """Input edges of one point: [(time, pin, level, ramp, measured)], and the stop time."""
     simulation = options["simulation"]
     quick = ramp(simulation["quick_slew_ns"] * 1e-9, options)
-    quick_window = quick + simulation["settle_ns"] * 1e-9
+    quick_window = quick + settle(job, options)
     behaviour, side = job.cell.behaviour, job.first
     events, now = [], simulation["lead_ns"] * 1e-9
     levels = dict(zip(job.cell.inputs, side.inputs))

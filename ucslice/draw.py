@@ -205,6 +205,28 @@ def draw_strip(drawing, strip):
     return spans
 
 
+def device_pair(drawing, nmos, pmos, items, x_left):
+    """An nMOS and a pMOS strip with the same items, drawn; {"n" or "p": (strip, spans)}."""
+    found = {}
+    for kind, device in (("n", nmos), ("p", pmos)):
+        strip = Strip(kind, device.um("w"), device.um("l"), items, x_left)
+        place_strip(drawing.rules, strip)
+        found[kind] = (strip, draw_strip(drawing, strip))
+    return found
+
+
+def sources_to_rails(drawing, strips, node, xs):
+    """Metal1 from each contact column of `node` to its rail: nMOS to VSS, pMOS to VDD."""
+    rules = drawing.rules
+    half = rules.rule("Cnt.a") / 2
+    cap = rules.rule("M1.c1")
+    for x in xs:
+        n_source = strips["n"][1][(node, x)]
+        p_source = strips["p"][1][(node, x)]
+        drawing.box("Metal1", x - half, 0, x + half, n_source[1] + cap)
+        drawing.box("Metal1", x - half, p_source[0] - cap, x + half, rules.t("height"))
+
+
 def gate_contact(drawing, kind, x_gate, x_contact, length):
     """Poly pad with one Cont centred in the gate contact band, joined to the gate.
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ucslice import cdl, liberty, rules
+from ucslice import cdl, liberty, logic, rules
 
 SUPPLIES = {"VDD", "VSS"}
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
@@ -16,7 +16,6 @@ LOAD = "total_output_net_capacitance"
 BINARY = ("|", "&", "^")
 POSITION = 1
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*|\d+)|([!&|^()]))")
 RULE = "// " + "=" * 78
 
 
@@ -43,93 +42,30 @@ def signal_ports(cell):
 
 
 def parse_function(text):
-    """Liberty function syntax as a tree, with ! above ^ above & above |."""
-    items = []
-    position = 0
-    while position < len(text.rstrip()):
-        match = EXPRESSION_TOKEN.match(text, position)
-        if match is None:
-            raise VerilogError(f"cannot read {text[position:].strip()!r} in the function {text!r}")
-        items.append(match.group(1) or match.group(2))
-        position = match.end()
-    items.append(None)
-    index = 0
-
-    def peek():
-        return items[index]
-
-    def take():
-        nonlocal index
-        index += 1
-        return items[index - 1]
-
-    def binary(operator, lower):
-        operands = [lower()]
-        while peek() == operator:
-            take()
-            operands.append(lower())
-        return operands[0] if len(operands) == 1 else (operator, operands)
-
-    def either():
-        return binary("|", both)
-
-    def both():
-        return binary("&", exclusive)
-
-    def exclusive():
-        return binary("^", unary)
-
-    def unary():
-        item = take()
-        if item == "!":
-            return ("!", unary())
-        if item == "(":
-            inner = either()
-            if take() != ")":
-                raise VerilogError(f"a bracket is not closed in the function {text!r}")
-            return inner
-        if item in ("0", "1"):
-            return ("const", item)
-        if item is not None and IDENTIFIER.fullmatch(item):
-            return ("name", item)
-        raise VerilogError(f"expected a name, 0, 1, ! or ( in the function {text!r}, "
-                           f"found {item or 'its end'!r}")
-
-    tree = either()
-    if peek() is not None:
+    """The function as ucslice.logic parses it, in Liberty's operator order."""
+    try:
+        return logic.Expression(text)
+    except logic.LogicError as error:
         # Liberty reads a space between two operands as AND; the CDL is asked to spell it out.
-        raise VerilogError(f"cannot read {peek()!r} in the function {text!r}; "
-                           "write & between operands")
-    return tree
+        raise VerilogError(f"{error}; write & between operands") from None
 
 
-def names(tree):
-    kind = tree[0]
-    if kind == "name":
-        return [tree[1]]
-    if kind == "const":
-        return []
-    if kind == "!":
-        return names(tree[1])
-    return [name for operand in tree[1] for name in names(operand)]
-
-
-def emit(tree):
-    kind = tree[0]
-    if kind == "name":
-        return tree[1]
-    if kind == "const":
-        return "1'b" + tree[1]
-    if kind == "!":
-        inner = emit(tree[1])
-        return "~" + (f"({inner})" if tree[1][0] in BINARY else inner)
+def emit(node):
+    if isinstance(node, int):
+        return f"1'b{node}"
+    if isinstance(node, str):
+        return node
+    if node[0] == "!":
+        inner = emit(node[1])
+        return "~" + (f"({inner})" if isinstance(node[1], tuple) and node[1][0] in BINARY else inner)
 
     # Liberty binds ^ tighter than &, Verilog the other way round, so mixed operators are bracketed
     parts = []
-    for operand in tree[1]:
+    for operand in node[1:]:
         text = emit(operand)
-        parts.append(f"({text})" if operand[0] in BINARY and operand[0] != kind else text)
-    return f" {kind} ".join(parts)
+        mixed = isinstance(operand, tuple) and operand[0] in BINARY and operand[0] != node[0]
+        parts.append(f"({text})" if mixed else text)
+    return f" {node[0]} ".join(parts)
 
 
 def expression(cell, pin):
@@ -137,13 +73,13 @@ def expression(cell, pin):
         raise VerilogError(f"{cell.name}: output {pin} has no *.FUNCTION in the CDL")
     text = cell.functions[pin]
     try:
-        tree = parse_function(text)
+        parsed = parse_function(text)
     except VerilogError as error:
         raise VerilogError(f"{cell.name}: {error}") from None
     outputs = [port for port, direction in cell.pininfo.items() if direction == "O"]
     inputs = [port for port, direction in cell.pininfo.items()
               if direction == "I" or (direction == "B" and port.upper() not in SUPPLIES)]
-    for name in names(tree):
+    for name in parsed.names():
         if name in outputs or name in cell.storage:
             raise VerilogError(f"{cell.name}: the function of {pin} ({text}) reads {name}, "
                                "a stored state; sequential cells need a statetable model, "
@@ -151,7 +87,7 @@ def expression(cell, pin):
         if name not in inputs:
             raise VerilogError(f"{cell.name}: the function of {pin} reads {name}, "
                                "which is not an input")
-    return emit(tree)
+    return emit(parsed.tree)
 
 
 # ------------------------------------------------------------------------------
@@ -242,7 +178,7 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
     arcs = delays(library, lib_cell, cell, ports)
     timed = {(source, port) for _, _, source, port, _, _ in arcs}
     for port, _ in assigns:
-        for source in dict.fromkeys(names(parse_function(cell.functions[port]))):
+        for source in parse_function(cell.functions[port]).names():
             if (source, port) not in timed:
                 raise VerilogError(f"{library.path}: {cell.name} has no arc from {source} "
                                    f"to {port}, which the function of {port} reads")
