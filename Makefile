@@ -9,7 +9,6 @@ SIGNOFF    ?= signoff
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.py))))
 GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
-VERILOG := $(patsubst %,build/verilog/%.v,$(CELLS))
 LIB_TT  := build/lib/ucslice_tt.lib
 LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
 LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cdl))))
@@ -18,7 +17,7 @@ WORKERS ?= $(shell nproc)
 
 .PHONY: all gds lef extract lib budget verilog views check-hardening signoff test clean
 
-all: gds lef check-hardening signoff
+all: gds lef check-hardening lib verilog signoff
 
 # ------------------------------------------------------------------------------
 # layout
@@ -62,10 +61,9 @@ budget: extract
 	    --netlist 'build/extracted/{cell}.spice' --netlist 'benches/budget/{cell}.spice' \
 	    ucBUF_X2 ucEMC16_CC
 
-verilog: $(VERILOG)
-
-# A missing Liberty is left to the writer, which fails with its own message.
-$(VERILOG) &: $(wildcard cells/*.cdl) $(wildcard $(LIB_TT)) $(LIBRARY)
+# always written anew, since make lib rewrites the Liberty it reads; a missing
+# Liberty is left to the writer, which fails with its own message
+verilog:
 	rm -f build/verilog/*.v
 	$(PYTHON) -m ucslice.verilog --cells cells --lib $(LIB_TT) --out build/verilog $(CELLS)
 
@@ -81,7 +79,7 @@ views: lef verilog
 check-hardening: gds
 	$(PYTHON) -m ucslice.hardening --gds build/gds --cells cells --rules tech/rules.toml $(CELLS)
 
-signoff: gds lef
+signoff: gds lef lib verilog
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/ucslice.toml
 

@@ -29,13 +29,12 @@ a point against 0.78 s.
 ================
 
 The figures below come from ``make budget`` and ``make lib`` on an 8-core
-machine of this workplace, run on 2026-12-22 after the commit "Outputs that
-switch on one input sequence measured in one transient". ``make budget``
-characterises ucBUF_X2 (the largest drawn cell, from its extracted netlist)
-and the EMC16 schematic of benches/budget at ss with 8 workers. The run holds 19 ngspice
-processes, so all 8 workers are busy until fewer than 8 processes are left. The EMC16
-schematic has placeholder sizes and estimated wiring capacitance, since the
-cell is sized only in its own issue.
+machine of this workplace, run on 2026-12-22. ``make budget`` characterises
+ucBUF_X2 (the largest drawn cell, from its extracted netlist) and the EMC16
+schematic of benches/budget at ss with 8 workers. The run holds 19 ngspice
+processes, so all 8 workers are busy until fewer than 8 processes are left.
+The EMC16 schematic has placeholder sizes and estimated wiring capacitance,
+since the cell is sized only in its own issue.
 
 .. list-table::
    :header-rows: 1
@@ -47,25 +46,31 @@ cell is sized only in its own issue.
      - Wall time (s)
    * - EMC16 schematic at ss, 16 processes (32 arcs), pool full
      - 400
-     - 1.63
-     - 88.5
+     - 2.12
+     - 113.9
    * - ucBUF_X2 extracted at ss, in the same run
      - 25
-     - 0.13
+     - 0.12
      -
    * - ``make lib``: 4 cells with logic at tt and ss, extraction included
      - 100
      - 0.06 to 0.17
      - 5.9
 
-Before Z and ZN shared a transient, the same EMC16 run took 32 processes,
-1.73 s a transient and 178 s of wall time.
+The EMC16 and ucBUF_X2 rows are from the commit "Characteriser reads the
+cell area through the LEF writer's boundary check", in which the input moves
+between the two measured edges settle as long as the edges do (6 ns for the
+EMC16). The ``make lib`` row is from the commit "Outputs that switch on one
+input sequence measured in one transient"; that commit and the later one
+build the same Liberty files. Before Z and ZN shared a transient, the EMC16
+run took 32 processes, 1.73 s a transient and 178 s of wall time, with the
+moves given 1.5 ns.
 
 3. Projection
 =============
 
-The projection below takes the time per transient as 0.04 s a device (the
-EMC16 figure, 1.63 s for 40 devices, and no less than the 0.13 s of
+The projection below takes the time per transient as 0.053 s a device (the
+EMC16 figure, 2.12 s for 40 devices, and no less than the 0.12 s of
 ucBUF_X2), the number of processes from the inputs of each cell, and two
 corners on 8 workers. It leaves out the constraint searches (setup, hold,
 recovery, removal and pulse width) of ucHITLAT and ucCNTB, whose method is
@@ -83,20 +88,21 @@ two-rail bits and an EMC16 completion (about 300 devices and 33 inputs).
    * - Phase 1: ucINV_X1, ucBUF_X2, ucC2, ucTH44, ucEMC8_CC, ucEMC8_SA,
        ucEMC16_CC, ucHITLAT, ucCNTB
      - 44
-     - 0.13 to 1.63
-     - 4.9
+     - 0.12 to 2.12
+     - 6.5
    * - Phase 2: ucTH23, ucTH34, ucEMC32_CC
      - 39
-     - 0.40 to 2.9
-     - 10.0
+     - 0.53 to 3.8
+     - 13.2
    * - Phase 2: ucREG16 (guess)
      - 33
-     - 11.8
-     - 40.6
+     - 15.9
+     - 54.7
 
 Phase 1 fits the 10 minutes that the plan gives characterisation in CI.
-Phase 1 and the three phase-2 gates together need about 15 minutes with
-5 by 5 tables, and 9.5 minutes with 4 by 4 tables. ucREG16, characterised
+Phase 1 and the three phase-2 gates together need about 20 minutes with
+5 by 5 tables and 12.6 minutes with 4 by 4 tables. Tables of 4 slews by 3
+loads (9.5 minutes) or 3 by 3 (7.1 minutes) would fit. ucREG16, characterised
 flat as one cell, fits no table size and needs another method, for example
 Liberty taken from its parts. The row plan:budget:phase2 in signoff/pending
 holds this until phase 2 is planned.

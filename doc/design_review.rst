@@ -65,9 +65,9 @@ issue or the part of the order of work that builds it.
      - One ngspice process serves a whole arc, loading the models once and
        looping over the points from .ic states. The table size is fixed from
        a measured time per point.
-     - doc/budget.rst: ``make budget`` at ss with the pool full gave 1.63 s
-       a transient on the EMC16 schematic (two arcs each) and 0.13 s on
-       ucBUF_X2; ``make lib`` took 5.9 s. Phase 1 is projected at 4.9
+     - doc/budget.rst: ``make budget`` at ss with the pool full gave 2.12 s
+       a transient on the EMC16 schematic (two arcs each) and 0.12 s on
+       ucBUF_X2; ``make lib`` took 5.9 s. Phase 1 is projected at 6.5
        minutes for two corners on 8 cores, phase 2 over the budget (listed
        in signoff/pending as plan:budget:phase2).
    * - DR-5
@@ -171,7 +171,7 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        parasitics and changes the method (for example Z and ZN measured in
        one transient) until the budget holds.
      - Measured (doc/budget.rst). Z and ZN of an input are measured in one
-       transient, which halved the EMC16 run from 178 s to 88.5 s. Phase 1
+       transient, which halved the number of EMC16 processes. Phase 1
        fits; phase 2 does not, and stands in signoff/pending as
        plan:budget:phase2.
    * - R2-5
