@@ -15,9 +15,9 @@ LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cd
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib budget verilog views check-hardening signoff test clean
+.PHONY: all gds lef extract lib budget verilog views platform block check-hardening signoff test clean
 
-all: gds lef check-hardening lib verilog signoff
+all: gds lef check-hardening lib verilog block signoff
 
 # ------------------------------------------------------------------------------
 # layout
@@ -73,13 +73,47 @@ views: lef verilog
 	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
+# blocks
+# ------------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+PLATFORM_DIR := $(CURDIR)/build/platform
+
+# a run-time copy of the kit's platform with the library in place of the kit's
+# cells: the kit's technology files, block/platform's settings, the built GDS
+# and LEF (its site first, then every cell) and the committed Liberty
+platform: gds lef
+	rm -rf build/platform
+	mkdir -p build/platform/lef build/platform/lib build/platform/gds
+	cp $(KIT_PLATFORM)/lef/sg13g2_tech.lef build/platform/lef/
+	cp $(addprefix $(KIT_PLATFORM)/,sg13g2.lyt sg13g2.lyp sg13g2.map setRC.tcl fastroute.tcl) build/platform/
+	cp $(KIT_PLATFORM)/IHP_rcx_patterns.rules build/platform/rcx_patterns.rules
+	cp block/platform/config.mk block/platform/*.tcl build/platform/
+	cp $(GDS) build/platform/gds/
+	cp lib/ucslice_tt.lib lib/ucslice_ss.lib build/platform/lib/
+	{ sed '/^END LIBRARY/d' build/lef/ucslice_site.lef; \
+	  for cell in $(CELLS); do sed -n "/^MACRO $$cell\$$/,/^END $$cell\$$/p" build/lef/$$cell.lef; echo; done; \
+	  echo 'END LIBRARY'; } > build/platform/lef/ucslice.lef
+	test $$(grep -c '^MACRO ' build/platform/lef/ucslice.lef) -eq $(words $(CELLS))
+
+# the core block, placed and routed into build/block with fixed seeds
+block: platform
+	rm -rf build/block
+	mkdir -p build/block
+	cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/core/config.mk PLATFORM_DIR=$(PLATFORM_DIR) \
+	    UCSLICE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS) \
+	    FLOW_HOME=$(FLOW_HOME) finish
+
+# ------------------------------------------------------------------------------
 # checks
 # ------------------------------------------------------------------------------
 
 check-hardening: gds
 	$(PYTHON) -m ucslice.hardening --gds build/gds --cells cells --rules tech/rules.toml $(CELLS)
 
-signoff: gds lef lib verilog
+signoff: gds lef lib verilog block
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/ucslice.toml
 

@@ -4,14 +4,14 @@ ucslice is a hardened standard-cell library for IHP SG13G2. It is made for a clo
 
 ## 1. Set-up
 
-The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, GNU Make and the machine's `signoff` command, which is the project's sign-off tool. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failing items, each of them listed in signoff/pending.
+The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, GNU Make, ngspice, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout, and the machine's `signoff` command, which is the project's sign-off tool. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failing items, each of them listed in signoff/pending.
 
 The two commands are:
 
-    make         # builds the layouts and views, runs the hardening check and sign-off
+    make         # builds the layouts and views, runs the hardening check, routes the core block and runs sign-off
     make test    # runs the unit tests
 
-Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (doc/budget.rst).
+Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (doc/budget.rst). `make platform` writes a run-time copy of the kit's ihp-sg13g2 platform with the library's cells into build/platform, and `make block` places and routes the core block with it into build/block (doc/core_block.rst).
 
 `.ci/run` installs what the build uses and runs both.
 
@@ -26,10 +26,11 @@ The repository is laid out as follows.
 | tech/characterise.toml | table axes, thresholds and simulation settings of the characteriser |
 | ucslice/ | drawing primitives, the template, the LEF writer, the characteriser, the Liberty reader, the Verilog writer and the hardening check |
 | lef/, lib/, verilog/ | committed views (LEF, Liberty at tt and ss, Verilog); `make views` copies rebuilt ones over them |
+| block/ | the core block's netlist, constraints and flow settings (block/core), and the platform settings copied into build/platform (block/platform) |
 | benches/ | ngspice decks of the project's benches, and the EMC16 schematic for the budget |
 | signoff/ | sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review table, characterisation budget |
+| doc/ | design review table, characterisation budget, the core block |
 
 ## 3. Cells
 
