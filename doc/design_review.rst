@@ -35,8 +35,10 @@ issue or the part of the order of work that builds it.
        and ucINV_X1 in every pair and flip. Unit tests
        ``test_one_site_ring_regions_are_solid`` and
        ``test_one_site_cell_with_open_rings_is_refused`` in
-       tests/test_draw.py. Routed DRC of the blocks is not yet built
-       (issue 4).
+       tests/test_draw.py. Routed item of signoff/core.toml on the core
+       block: 184 ucFILL fill every gap of its 6 rows, and the kit's deck
+       finds no violation (doc/core_block.rst). The library block is not
+       yet built (part 8 of the order of work).
    * - DR-2
      - One Liberty per corner names cells that a configuration does not list,
        and cells that the flow inserts into a block have no subcircuit there.
@@ -47,8 +49,9 @@ issue or the part of the order of work that builds it.
        belongs to the configuration that judges the block.
      - Each corner of signoff/core.toml and signoff/ucslice.toml names the
        per-cell files of its drawn cells with logic (build/lib/CORNER/NAME.lib),
-       and the liberty and arcs checks pass on them. The routed item is not
-       yet built (issue 4).
+       and the liberty and arcs checks pass on them. The core block's flow
+       inserts only ucBUF_X2, ucTIEHI, ucTIELO, ucTAP and ucFILL, and the
+       routed item's lvs passes with 116 devices (doc/core_block.rst).
    * - DR-3
      - GDS is not committed, so a fault patch to a layout script left the
        copied GDS unchanged and the named check errored instead of failing.
