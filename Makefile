@@ -11,7 +11,7 @@ GDS     := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEF     := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ucslice_site.lef
 LIB_TT  := build/lib/ucslice_tt.lib
 LIBRARY := $(wildcard ucslice/*.py) tech/rules.toml
-LOGIC   := $(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cdl))))
+LOGIC   := $(filter $(CELLS),$(sort $(basename $(notdir $(shell grep -l '^\*\.FUNCTION' cells/*.cdl)))))
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
