@@ -25,6 +25,7 @@ from ucslice import hardening, rules
 TABLE = rules.load()
 LIMITS = TABLE.hardening
 LINE = re.compile(r"^(\S+): (\w+) at \((-?\d+\.\d+), (-?\d+\.\d+)\): (.+)$")
+MEASURED = re.compile(r"^(\S+): (storage_spacing \S+ (?:outside|inside) NWell|storage_edge \S+ (?:left|right)) (\d+\.\d+)$")
 NUMBER = re.compile(r"-?\d+\.\d+")
 
 
@@ -43,7 +44,9 @@ def run(tmp_path, capsys, *names, gds=None, cells=None, table=None):
             "--rules", str(table or rules.RULES), *names]
     code = hardening.main(argv)
     captured = capsys.readouterr()
-    return code, captured.out.splitlines(), captured.err
+    lines = captured.out.splitlines()
+    measured = {(match[1], match[2]): float(match[3]) for match in map(MEASURED.match, lines) if match}
+    return code, [line for line in lines if not MEASURED.match(line)], captured.err, measured
 
 
 def violations(lines):
@@ -96,7 +99,7 @@ def test_module_command_exit_codes(tmp_path):
 
     result = subprocess.run(base + [template.NAME], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "hardening: 1 cells, 0 violations\n"
+    assert [line for line in result.stdout.splitlines() if not MEASURED.match(line)] == ["hardening: 1 cells, 0 violations"]
 
     result = subprocess.run(base, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1, result.stderr
@@ -140,7 +143,7 @@ def test_open_ring_fails(tmp_path, capsys, segment, text, device_y):
 
 def test_activ_across_nwell_edge_fails(tmp_path, capsys):
     place(tmp_path, ring, ring.NAME, ring.draw_straddling)
-    code, lines, _ = run(tmp_path, capsys)
+    code, lines, _ = run(tmp_path, capsys)[:3]
     assert code == 1
     closure = [item for item in violations(lines) if item["rule"] == "ring_closure"]
     assert [item["text"] for item in closure] == ["MOS Activ crosses the NWell edge, so it has no ring type"]
@@ -195,6 +198,23 @@ def test_storage_spacing_matches_hand_calculation(tmp_path, capsys):
     hand = math.sqrt(0.2304 + 0.1296)
     assert abs(found[0]["figure"] - hand) <= 0.001
     assert (found[0]["x"], found[0]["y"]) == pytest.approx(((1.83 + 2.31) / 2, (0.79 + 1.15) / 2), abs=1e-3)
+
+
+def test_storage_figures_are_printed_for_a_clean_cell(tmp_path, capsys):
+    limit = LIMITS["storage_node_spacing_um"]
+    place(tmp_path, storage, storage.NAME, storage.draw_spacing, limit)
+    code, lines, _, measured = run(tmp_path, capsys)
+    clean(code, lines)
+    assert measured[(storage.NAME, "storage_spacing Q-QB outside NWell")] == pytest.approx(limit, abs=1e-4)
+    assert {key[1].split()[0] for key in measured} == {"storage_spacing", "storage_edge"}
+
+
+def test_storage_figures_match_hand_calculation(tmp_path, capsys):
+    place(tmp_path, storage, storage.NAME, storage.draw_hand)
+    measured = run(tmp_path, capsys)[3]
+    assert measured[(storage.NAME, "storage_spacing Q-QB outside NWell")] == pytest.approx(0.60, abs=1e-3)
+    # Q box from x = 0.60, so 0.60 from the left edge
+    assert measured[(storage.NAME, "storage_edge Q left")] == pytest.approx(0.60, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -356,83 +376,83 @@ def test_worst_tap_distance_against_sampling():
 # ------------------------------------------------------------------------------
 
 def test_missing_gds_folder(tmp_path, capsys):
-    code, lines, error = run(tmp_path, capsys, gds=tmp_path / "absent")
+    code, lines, error = run(tmp_path, capsys, gds=tmp_path / "absent")[:3]
     cannot_run(code, lines, error, "GDS folder")
     assert "is missing" in error
 
 
 def test_empty_gds_folder(tmp_path, capsys):
     (tmp_path / "gds").mkdir()
-    cannot_run(*run(tmp_path, capsys), "holds no .gds file")
+    cannot_run(*run(tmp_path, capsys)[:3], "holds no .gds file")
 
 
 def test_named_cell_without_gds(tmp_path, capsys):
     place(tmp_path, template, template.NAME, template.draw)
-    cannot_run(*run(tmp_path, capsys, "ucABSENT"), "ucABSENT.gds is missing")
+    cannot_run(*run(tmp_path, capsys, "ucABSENT")[:3], "ucABSENT.gds is missing")
 
 
 def test_garbled_gds(tmp_path, capsys):
     faulty.write_garbled(tmp_path / "gds" / f"{faulty.NAME}.gds")
     faulty.cdl(tmp_path / "cells" / f"{faulty.NAME}.cdl")
-    cannot_run(*run(tmp_path, capsys), "cannot be read")
+    cannot_run(*run(tmp_path, capsys)[:3], "cannot be read")
 
 
 def test_gds_without_top_cell(tmp_path, capsys):
     place(tmp_path, faulty, faulty.NAME, faulty.draw_other_top)
-    cannot_run(*run(tmp_path, capsys), f"has no top cell {faulty.NAME}")
+    cannot_run(*run(tmp_path, capsys)[:3], f"has no top cell {faulty.NAME}")
 
 
 def test_gds_without_boundary(tmp_path, capsys):
     place(tmp_path, faulty, faulty.NAME, faulty.draw_no_boundary)
-    cannot_run(*run(tmp_path, capsys), "has no prBoundary")
+    cannot_run(*run(tmp_path, capsys)[:3], "has no prBoundary")
 
 
 def test_missing_cdl(tmp_path, capsys):
     template.draw(tmp_path / "gds" / f"{template.NAME}.gds")
     (tmp_path / "cells").mkdir()
-    cannot_run(*run(tmp_path, capsys), f"{template.NAME}.cdl is missing")
+    cannot_run(*run(tmp_path, capsys)[:3], f"{template.NAME}.cdl is missing")
 
 
 def test_garbled_cdl(tmp_path, capsys):
     template.draw(tmp_path / "gds" / f"{faulty.NAME}.gds", name=faulty.NAME)
     faulty.write_garbled_cdl(tmp_path / "cells" / f"{faulty.NAME}.cdl")
-    cannot_run(*run(tmp_path, capsys), "is not closed by .ENDS")
+    cannot_run(*run(tmp_path, capsys)[:3], "is not closed by .ENDS")
 
 
 def test_missing_rule_table(tmp_path, capsys):
     place(tmp_path, template, template.NAME, template.draw)
-    cannot_run(*run(tmp_path, capsys, table=tmp_path / "absent.toml"), "absent.toml is missing")
+    cannot_run(*run(tmp_path, capsys, table=tmp_path / "absent.toml")[:3], "absent.toml is missing")
 
 
 def test_garbled_rule_table(tmp_path, capsys):
     place(tmp_path, template, template.NAME, template.draw)
     table = faulty.write_garbled_rules(tmp_path / "rules.toml")
-    cannot_run(*run(tmp_path, capsys, table=table), "is garbled")
+    cannot_run(*run(tmp_path, capsys, table=table)[:3], "is garbled")
 
 
 def test_storage_net_without_shape(tmp_path, capsys):
     template.draw(tmp_path / "gds" / f"{faulty.NAME}.gds", name=faulty.NAME)
     faulty.cdl(tmp_path / "cells" / f"{faulty.NAME}.cdl", storage=("Q", "QB", "X"),
                nets=("Q", "QB", "X"))
-    cannot_run(*run(tmp_path, capsys), "storage net X is carried by no shape")
+    cannot_run(*run(tmp_path, capsys)[:3], "storage net X is carried by no shape")
 
 
 def test_storage_net_named_only_on_pin_layer(tmp_path, capsys):
     place(tmp_path, faulty, faulty.NAME, faulty.draw_pin_label)
-    cannot_run(*run(tmp_path, capsys), "storage net QB is carried by no shape")
+    cannot_run(*run(tmp_path, capsys)[:3], "storage net QB is carried by no shape")
 
 
 def test_storage_net_without_activ(tmp_path, capsys):
     faulty.draw_floating_storage(tmp_path / "gds" / f"{faulty.NAME}.gds")
     faulty.cdl(tmp_path / "cells" / f"{faulty.NAME}.cdl", storage=("Q", "QB", "X"),
                nets=("Q", "QB", "X"))
-    cannot_run(*run(tmp_path, capsys), "storage net X reaches no Activ")
+    cannot_run(*run(tmp_path, capsys)[:3], "storage net X reaches no Activ")
 
 
 def test_one_unusable_cell_stops_a_clean_run(tmp_path, capsys):
     place(tmp_path, template, template.NAME, template.draw)
     place(tmp_path, faulty, faulty.NAME, faulty.draw_no_boundary)
-    code, lines, error = run(tmp_path, capsys)
+    code, lines, error = run(tmp_path, capsys)[:3]
     cannot_run(code, lines, error, "has no prBoundary")
     assert lines[-1] == "hardening: 1 cells, 0 violations, 1 cells not checked"
 

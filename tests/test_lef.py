@@ -379,3 +379,30 @@ def test_number_format():
     assert lef.number("0.005") == "0.005"
     with pytest.raises(ValueError):
         lef.number("0.0005")
+
+
+# ------------------------------------------------------------------------------
+# labels of inner nets
+# ------------------------------------------------------------------------------
+
+def inner_cdl(tmp_path):
+    (tmp_path / "cells" / f"{NAME}.cdl").write_text(
+        f".SUBCKT {NAME} A Y VDD VSS\n*.PININFO {lef_cell.PININFO}\n"
+        "MN0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+        "MN1 Y X VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
+
+
+def test_inner_net_label_makes_no_pin(tmp_path):
+    make(tmp_path, extra=[("Metal1.text", "X", 1.16, 2.10)])
+    inner_cdl(tmp_path)
+    assert run(tmp_path) == 0
+    pins, _ = parse((tmp_path / "lef" / f"{NAME}.lef").read_text())
+    assert "X" not in pins
+
+
+def test_inner_net_label_on_a_pin_shape_fails(tmp_path, capsys):
+    make(tmp_path, extra=[("Metal1", 1.06, 2.00, 1.26, 2.20), ("Metal1.pin", 1.06, 2.00, 1.26, 2.20),
+                          ("Metal1.text", "X", 1.16, 2.10)])
+    inner_cdl(tmp_path)
+    assert run(tmp_path) != 0
+    assert "names an inner net, but lies on a Metal1.pin" in capsys.readouterr().err

@@ -13,14 +13,33 @@ def deck_folder():
     return rules.pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
 
 
+def printed_values():
+    """Values that the kit's decks print in their rule texts, for rules with no entry in its rule file."""
+    printed = {}
+    for path in deck_folder().rglob("*.drc"):
+        for rule, value in re.findall(r"output\(\"([\w.]+)\",\s*\"[^\"]*= ([\d.]+)\"\)", path.read_text()):
+            printed[rule] = float(value)
+    return printed
+
+
 def test_every_kit_value_equals_the_deck():
     table = rules.load()
     deck = rules.kit_deck_rules(table.kit_name)
+    printed = printed_values()
     assert table.kit, "the kit part is empty"
     for name, rule in table.kit.items():
         key = name.replace(".", "_")
-        assert key in deck, f"{name} is not in the kit's rule file"
-        assert rule.value == pytest.approx(float(deck[key]), abs=1e-9), name
+        if key in deck:
+            assert rule.value == pytest.approx(float(deck[key]), abs=1e-9), name
+        else:
+            assert name in printed, f"{name} is neither in the kit's rule file nor printed by its decks"
+            assert rule.value == pytest.approx(printed[name], abs=1e-9), name
+
+
+def test_printed_values_are_read():
+    printed = printed_values()
+    assert printed["M2.c1"] == 0.05
+    assert printed["M1.d"] == 0.09
 
 
 def test_sections_match_the_deck_where_it_prints_them():

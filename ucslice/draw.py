@@ -126,7 +126,11 @@ def via1(drawing, x, y, metal1_endcap="y"):
 
 @dataclass
 class Strip:
-    """A diffusion strip: contacted nodes and gates from left to right."""
+    """A diffusion strip: contacted nodes and gates from left to right.
+
+    A gate item is ("G", net) at the strip's width and length, or
+    ("G", net, {kind: (width, length)}) with its own size for this kind.
+    """
     kind: str                 # "n" or "p"
     width: float              # device width (Activ height)
     length: float             # gate length
@@ -134,85 +138,158 @@ class Strip:
     x_left: float             # left edge of Activ
     node_x: dict = field(default_factory=dict)
     gate_x: list = field(default_factory=list)
+    gates: list = field(default_factory=list)      # (x, net, width, length)
+    segments: list = field(default_factory=list)   # Activ (x0, x1, width)
+    nodes: list = field(default_factory=list)      # (name, x, width)
     y0: float = 0.0
     y1: float = 0.0
     x_right: float = 0.0
 
 
-def place_strip(rules, strip):
-    """Works out the x of every contact column and gate of a strip."""
+def gate_size(strip, item):
+    """Width and length of a gate item in this strip."""
+    if len(item) > 2 and strip.kind in item[2]:
+        return item[2][strip.kind]
+    return strip.width, strip.length
+
+
+def place_strips(rules, strips):
+    """Works out the x of every contact column and gate of strips with the same items.
+
+    Strips placed together share every column and gate centre, each gate
+    taking the longest of its lengths. Next to a contact column of a wider
+    node, a narrow gate keeps Cnt.c + Gat.d from the contact, so that its
+    poly end cap clears the wider Activ.
+    """
+    items = strips[0].items
+    if any(strip.items != items for strip in strips):
+        raise ValueError("strips placed together need the same items")
     contact = rules.rule("Cnt.a")
     enclosure = rules.rule("Cnt.c")
-    to_gate = rules.rule("Cnt.f")
-    gate_space = rules.rule("Gat.b")
-    extension = rules.rule("Act.c")
-    x = strip.x_left
-    previous = None
-    for index, item in enumerate(strip.items):
-        is_gate = isinstance(item, tuple)
-        if is_gate:
-            if previous is None:
-                x += extension
-            elif previous == "node":
-                x += to_gate
+    narrow_to_contact = enclosure + rules.rule("Gat.d")
+    sizes, widths = {}, {}
+    for strip in strips:
+        sizes[strip.kind] = [gate_size(strip, item) if isinstance(item, tuple) else None for item in items]
+        gate_widths = [size[0] for size in sizes[strip.kind] if size]
+        widths[strip.kind] = []
+        for index, item in enumerate(items):
+            near = [sizes[strip.kind][at][0] for at in (index - 1, index + 1)
+                    if 0 <= at < len(items) and sizes[strip.kind][at]]
+            widths[strip.kind].append(sizes[strip.kind][index][0] if sizes[strip.kind][index]
+                                      else max(near or gate_widths or [strip.width]))
+
+    def spacing(before, after):
+        """The gap between item `before` and item `after` (either may be None)."""
+        gaps = []
+        for strip in strips:
+            width = widths[strip.kind]
+            if before is None:
+                gaps.append(rules.rule("Act.c") if isinstance(items[after], tuple) else enclosure)
+            elif after is None:
+                gaps.append(rules.rule("Act.c") if isinstance(items[before], tuple) else enclosure)
+            elif isinstance(items[before], tuple) and isinstance(items[after], tuple):
+                gaps.append(rules.rule("Gat.b"))
             else:
-                x += gate_space
-            strip.gate_x.append((snap(x + strip.length / 2), item[1]))
-            x += strip.length
-            previous = "gate"
+                gate, node = (before, after) if isinstance(items[before], tuple) else (after, before)
+                gaps.append(narrow_to_contact if width[gate] < width[node] - 1e-9 else rules.rule("Cnt.f"))
+        return max(gaps)
+
+    x = strips[0].x_left
+    edges = []
+    for index, item in enumerate(items):
+        x += spacing(index - 1 if index else None, index)
+        if isinstance(item, tuple):
+            slot = max(sizes[strip.kind][index][1] for strip in strips)
+            edges.append((x, x + slot))
+            for strip in strips:
+                width, length = sizes[strip.kind][index]
+                centre = snap(x + slot / 2)
+                strip.gate_x.append((centre, item[1]))
+                strip.gates.append((centre, item[1], width, length))
+            x += slot
         else:
-            x += enclosure if previous is None else to_gate
-            strip.node_x.setdefault(item, []).append(snap(x + contact / 2))
+            edges.append((x, x + contact))
+            for strip in strips:
+                strip.node_x.setdefault(item, []).append(snap(x + contact / 2))
+                strip.nodes.append((item, snap(x + contact / 2), widths[strip.kind][index]))
             x += contact
-            previous = "node"
-    x += extension if previous == "gate" else enclosure
-    strip.x_right = snap(x)
+    x += spacing(len(items) - 1, None)
+
+    for strip in strips:
+        zone = rules.t("nmos_zone") if strip.kind == "n" else rules.t("pmos_zone")
+        widest = max(widths[strip.kind])
+        if widest > zone[1] - zone[0] + 1e-9:
+            raise ValueError(f"{strip.kind}MOS width {widest} exceeds the zone {zone}")
+        strip.x_right = snap(x)
+        # devices sit against their gate contact band
+        if strip.kind == "n":
+            strip.y1 = zone[1]
+            strip.y0 = snap(zone[1] - widest)
+        else:
+            strip.y0 = zone[0]
+            strip.y1 = snap(zone[0] + widest)
+        # Activ: each contact column at its node's width, each gate's stretch at its own
+        for index, item in enumerate(items):
+            if not isinstance(item, tuple):
+                left, right = edges[index]
+                strip.segments.append((snap(left - enclosure), snap(right + enclosure), widths[strip.kind][index]))
+                continue
+            left = strip.x_left if index == 0 else edges[index - 1][1]
+            right = strip.x_right if index == len(items) - 1 else edges[index + 1][0]
+            if index and isinstance(items[index - 1], tuple):
+                left = (edges[index - 1][1] + edges[index][0]) / 2
+            if index < len(items) - 1 and isinstance(items[index + 1], tuple):
+                right = (edges[index][1] + edges[index + 1][0]) / 2
+            strip.segments.append((snap(left), snap(right), widths[strip.kind][index]))
+    return strips
+
+
+def place_strip(rules, strip):
+    """Works out the x of every contact column and gate of a strip."""
+    return place_strips(rules, [strip])[0]
+
+
+def band_side(rules, strip, width):
+    """The y range of Activ `width` tall against the strip's gate contact band."""
     zone = rules.t("nmos_zone") if strip.kind == "n" else rules.t("pmos_zone")
-    if strip.width > zone[1] - zone[0] + 1e-9:
-        raise ValueError(f"{strip.kind}MOS width {strip.width} exceeds the zone {zone}")
-    # devices sit against their gate contact band
     if strip.kind == "n":
-        strip.y1 = zone[1]
-        strip.y0 = snap(zone[1] - strip.width)
-    else:
-        strip.y0 = zone[0]
-        strip.y1 = snap(zone[0] + strip.width)
-    return strip
+        return snap(zone[1] - width), zone[1]
+    return zone[0], snap(zone[0] + width)
 
 
 def draw_strip(drawing, strip):
     """Activ, gates and source/drain contact columns of a placed strip."""
     rules = drawing.rules
-    drawing.box("Activ", strip.x_left, strip.y0, strip.x_right, strip.y1)
+    for x0, x1, width in strip.segments:
+        y0, y1 = band_side(rules, strip, width)
+        drawing.box("Activ", x0, y0, x1, y1)
     endcap = rules.rule("Gat.c")
     band = rules.t("nmos_gate_band") if strip.kind == "n" else rules.t("pmos_gate_band")
-    for x, _net in strip.gate_x:
-        half = strip.length / 2
+    for x, _net, width, length in strip.gates:
+        half = length / 2
+        y0, y1 = band_side(rules, strip, width)
         if strip.kind == "n":
-            drawing.box("GatPoly", x - half, strip.y0 - endcap, x + half, band[0] + endcap)
+            drawing.box("GatPoly", x - half, y0 - endcap, x + half, band[0] + endcap)
         else:
-            drawing.box("GatPoly", x - half, band[1] - endcap, x + half, strip.y1 + endcap)
+            drawing.box("GatPoly", x - half, band[1] - endcap, x + half, y1 + endcap)
     spans = {}
-    for node, xs in strip.node_x.items():
-        for x in xs:
-            align = "low" if strip.kind == "n" else "high"
-            spans[(node, x)] = contact_column(drawing, x, strip.y0, strip.y1,
-                                              rules.rule("Cnt.c"), align)
-            bottom, top = spans[(node, x)]
-            half = rules.rule("Cnt.a") / 2
-            cap = rules.rule("M1.c1")
-            drawing.box("Metal1", x - half, bottom - cap, x + half, top + cap)
+    for node, x, width in strip.nodes:
+        y0, y1 = band_side(rules, strip, width)
+        align = "low" if strip.kind == "n" else "high"
+        spans[(node, x)] = contact_column(drawing, x, y0, y1, rules.rule("Cnt.c"), align)
+        bottom, top = spans[(node, x)]
+        half = rules.rule("Cnt.a") / 2
+        cap = rules.rule("M1.c1")
+        drawing.box("Metal1", x - half, bottom - cap, x + half, top + cap)
     return spans
 
 
 def device_pair(drawing, nmos, pmos, items, x_left):
     """An nMOS and a pMOS strip with the same items, drawn; {"n" or "p": (strip, spans)}."""
-    found = {}
-    for kind, device in (("n", nmos), ("p", pmos)):
-        strip = Strip(kind, device.um("w"), device.um("l"), items, x_left)
-        place_strip(drawing.rules, strip)
-        found[kind] = (strip, draw_strip(drawing, strip))
-    return found
+    strips = [Strip(kind, device.um("w"), device.um("l"), items, x_left)
+              for kind, device in (("n", nmos), ("p", pmos))]
+    place_strips(drawing.rules, strips)
+    return {strip.kind: (strip, draw_strip(drawing, strip)) for strip in strips}
 
 
 def sources_to_rails(drawing, strips, node, xs):

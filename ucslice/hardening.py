@@ -367,8 +367,9 @@ def storage_diffusion(shapes, derived, nets):
     return diffusion
 
 
-def check_storage_spacing(derived, diffusion, limit, dbu):
-    found = []
+def storage_gaps(derived, diffusion):
+    """The least gap between the Activ of each pair of storage nets, per side of the NWell edge."""
+    gaps = []
     nets = list(diffusion)
     for i, first in enumerate(nets):
         for second in nets[i + 1:]:
@@ -386,28 +387,51 @@ def check_storage_spacing(derived, diffusion, limit, dbu):
                         gap = polygon_gap(piece_a, piece_b)
                         if gap[0] < best[0]:
                             best = gap
-                if best[0] * dbu < limit - 1e-9:
-                    (ax, ay), (bx, by) = best[1], best[2]
-                    found.append(Violation(
-                        "storage_spacing", (ax + bx) / 2 * dbu, (ay + by) / 2 * dbu,
-                        f"{first} and {second} Activ {side} {um(best[0] * dbu)} apart < {um(limit)}"))
+                if best[1] is not None:
+                    gaps.append((first, second, side, *best))
+    return gaps
+
+
+def check_storage_spacing(derived, diffusion, limit, dbu):
+    found = []
+    for first, second, side, gap, (ax, ay), (bx, by) in storage_gaps(derived, diffusion):
+        if gap * dbu < limit - 1e-9:
+            found.append(Violation(
+                "storage_spacing", (ax + bx) / 2 * dbu, (ay + by) / 2 * dbu,
+                f"{first} and {second} Activ {side} {um(gap * dbu)} apart < {um(limit)}"))
     return found
 
 
-def check_storage_edge(shapes, diffusion, limit, dbu):
-    found = []
+def storage_edges(shapes, diffusion):
+    """How far each storage net's Activ lies from the left and the right cell edge."""
+    edges = []
     left = shapes.boundary.left
     right = shapes.boundary.right
     for net, region in diffusion.items():
         points = [(p.x, p.y) for polygon in region.each() for p in polygon.each_point_hull()]
         low = min(points, key=lambda p: (p[0], p[1]))
         high = max(points, key=lambda p: (p[0], -p[1]))
-        for side, distance, point in (("left", low[0] - left, low), ("right", right - high[0], high)):
-            if distance * dbu < limit - 1e-9:
-                found.append(Violation(
-                    "storage_edge", point[0] * dbu, point[1] * dbu,
-                    f"{net} Activ {um(distance * dbu)} from the {side} edge < {um(limit)}"))
+        edges += [(net, "left", low[0] - left, low), (net, "right", right - high[0], high)]
+    return edges
+
+
+def check_storage_edge(shapes, diffusion, limit, dbu):
+    found = []
+    for net, side, distance, point in storage_edges(shapes, diffusion):
+        if distance * dbu < limit - 1e-9:
+            found.append(Violation(
+                "storage_edge", point[0] * dbu, point[1] * dbu,
+                f"{net} Activ {um(distance * dbu)} from the {side} edge < {um(limit)}"))
     return found
+
+
+def storage_report(shapes, derived, diffusion, dbu):
+    """Lines with the measured storage-node spacing and edge distances of a cell."""
+    lines = [f"storage_spacing {first}-{second} {side} {um(gap * dbu)}"
+             for first, second, side, gap, _, _ in storage_gaps(derived, diffusion)]
+    lines += [f"storage_edge {net} {side} {um(distance * dbu)}"
+              for net, side, distance, _ in storage_edges(shapes, diffusion)]
+    return lines
 
 
 def check_tap_distance(derived, limit, dbu):
@@ -437,7 +461,8 @@ def check_tap_distance(derived, limit, dbu):
     return found
 
 
-def check_cell(name, gds_path, cdl_path, table):
+def check_cell(name, gds_path, cdl_path, table, measured=None):
+    """The violations of a cell; `measured`, a list, receives its storage-node figures."""
     shapes = read_layout(gds_path, name, table)
     nets = storage_nets(cdl_path, name)
     derived = Derived(shapes)
@@ -451,6 +476,8 @@ def check_cell(name, gds_path, cdl_path, table):
     found += check_storage_spacing(derived, diffusion, limits["storage_node_spacing_um"], dbu)
     found += check_storage_edge(shapes, diffusion, limits["storage_node_edge_um"], dbu)
     found += check_tap_distance(derived, limits["tap_distance_um"], dbu)
+    if measured is not None:
+        measured += storage_report(shapes, derived, diffusion, dbu)
     return found
 
 
@@ -490,8 +517,9 @@ def main(argv=None):
     total = 0
     errors = 0
     for name in names:
+        measured = []
         try:
-            found = check_cell(name, gds / f"{name}.gds", cells / f"{name}.cdl", table)
+            found = check_cell(name, gds / f"{name}.gds", cells / f"{name}.cdl", table, measured)
         except (CheckError, rules.RuleError) as error:
             print(f"{name}: cannot check: {error}", file=sys.stderr)
             errors += 1
@@ -503,6 +531,8 @@ def main(argv=None):
 
         checked += 1
         total += len(found)
+        for line in measured:
+            print(f"{name}: {line}")
         for item in sorted(found, key=lambda v: (v.rule, round(v.x, 4), round(v.y, 4), v.text)):
             print(f"{name}: {item.rule} at ({item.x:.3f}, {item.y:.3f}): {item.text}")
 

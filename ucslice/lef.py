@@ -106,14 +106,18 @@ def rectangles(region):
 # CDL pin information
 # ------------------------------------------------------------------------------
 
-def pininfo(path, name):
-    """PININFO directions of a cell, in the order of its .SUBCKT line."""
+def schematic(path, name):
     if not path.is_file():
         raise LefError(f"{path}: CDL of cell {name} is missing")
     try:
-        subckt = cdl.read(path, name)
+        return cdl.read(path, name)
     except (cdl.CdlError, OSError, UnicodeDecodeError) as error:
         raise LefError(str(error)) from error
+
+
+def pininfo(path, name):
+    """PININFO directions of a cell, in the order of its .SUBCKT line."""
+    subckt = schematic(path, name)
     if not subckt.pininfo:
         raise LefError(f"{path}: .SUBCKT {name} has no *.PININFO line")
     order = [port for port in subckt.ports if port in subckt.pininfo]
@@ -214,7 +218,8 @@ class Cell:
         return box
 
     # pins
-    def pins(self):
+    def pins(self, inner=()):
+        """Labelled pin shapes by net; labels of the nets in `inner` name inner nets and make no pin."""
         pins = {}
         for metal in METALS:
             pin_key, text_key = f"{metal}.pin", f"{metal}.text"
@@ -228,6 +233,10 @@ class Cell:
                 if not PIN_RE.fullmatch(name):
                     raise self.fail(f"{where} is not a usable pin name")
                 hits = [i for i, shape in enumerate(shapes) if shape.inside(point)]
+                if name in inner:
+                    if hits:
+                        raise self.fail(f"{where} names an inner net, but lies on a {self.label(pin_key)} shape")
+                    continue
                 if not hits:
                     raise self.fail(f"{where} has no {self.label(pin_key)} shape under it")
                 for i in hits:
@@ -280,9 +289,10 @@ def site_text(table, rules_path):
 def macro_text(gds, cdl, name, table):
     cell = Cell(gds, name, table)
     box = cell.size()
-    pins = cell.pins()
-    blocks = cell.obstructions()
     kinds = pininfo(cdl, name)
+    inner = set(schematic(cdl, name).nets()) - set(kinds)
+    pins = cell.pins(inner)
+    blocks = cell.obstructions()
 
     unlisted = sorted(set(pins) - set(kinds))
     if unlisted:
