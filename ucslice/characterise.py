@@ -667,15 +667,68 @@ def cell_group(cell, options, arcs, leakage, capacitance):
                 lines += table(kind, "energy_template", slews, loads, tables[edge]["energy"], 1e-12, 8)
             lines.append("      }")
         lines.append("    }")
+    if behaviour.stateful:
+        lines += statetable_group(cell)
     lines.append("  }")
     return lines
 
 
 def cdl_function(cell, pin):
-    expression = cell.behaviour.functions[pin]
     if cell.behaviour.stateful:
-        raise CharacteriseError(f"{cell.name}: stored state needs a statetable, which is not written yet")
-    return expression.text
+        return STATE_NODE
+    return cell.behaviour.functions[pin].text
+
+
+# ------------------------------------------------------------------------------
+# stored state
+# ------------------------------------------------------------------------------
+
+STATE_NODE = "IQ"
+LISTED_INPUTS = 6
+
+
+def next_states(cell):
+    """{input vector: 0, 1 or None for hold} of a cell with one stored output."""
+    behaviour = cell.behaviour
+    if len(behaviour.outputs) != 1:
+        raise CharacteriseError(f"{cell.name}: a statetable of {len(behaviour.outputs)} stored outputs is not written")
+    pin = behaviour.outputs[0]
+    found = {}
+    for vector in itertools.product((0, 1), repeat=len(behaviour.inputs)):
+        levels = dict(zip(behaviour.inputs, vector))
+        after = tuple(behaviour.functions[pin].value(levels | {pin: held}) for held in (0, 1))
+        if after == (1, 0):
+            raise CharacteriseError(f"{cell.name}: {pin} toggles at inputs {vector}, which a statetable of hold, set and reset cannot say")
+        found[vector] = after[0] if after[0] == after[1] else None
+    return found
+
+
+def statetable_rows(cell):
+    """Rows "inputs : - : next" of the statetable; every vector up to LISTED_INPUTS inputs, else the THmm cover."""
+    outcome = next_states(cell)
+    count = len(cell.behaviour.inputs)
+    word = {0: "L", 1: "H", None: "N"}
+    if count <= LISTED_INPUTS:
+        return [f"{' '.join('LH'[level] for level in vector)} : - : {word[level]}"
+                for vector, level in outcome.items()]
+    threshold = {vector: 1 if all(vector) else 0 if not any(vector) else None for vector in outcome}
+    if outcome != threshold:
+        raise CharacteriseError(f"{cell.name}: a statetable of {count} inputs is written only for a THmm gate")
+    rows = [" ".join("H" * count) + " : - : H", " ".join("L" * count) + " : - : L"]
+    for at in range(1, count):
+        for first, other in (("L", "H"), ("H", "L")):
+            words = ["-"] * count
+            words[0], words[at] = first, other
+            rows.append(f"{' '.join(words)} : - : N")
+    return rows
+
+
+def statetable_group(cell):
+    inputs = " ".join(cell.behaviour.inputs)
+    rows = statetable_rows(cell)
+    pad = " " * len('      table : "')
+    body = f", \\\n{pad}".join(rows)
+    return [f'    statetable ("{inputs}", "{STATE_NODE}") {{', f'      table : "{body}";', "    }"]
 
 
 # ------------------------------------------------------------------------------
