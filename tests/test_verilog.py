@@ -13,6 +13,7 @@ from ucslice import cdl, liberty, rules, verilog
 
 CASES = rules.ROOT / "tests" / "cases"
 LIB = CASES / "verilog_tt.lib"
+C2_LIB = CASES / "c2_tt.lib"
 GOOD = ["ucINV_X1", "ucTEST2", "ucTESTHI", "ucFILL"]
 POINT = re.compile(r"// (\S+) Liberty, input slew (\S+) ns, load (\S+) pF")
 PATH = re.compile(r"\((\w+) => (\w+)\) = \((\S+), (\S+)\);")
@@ -178,7 +179,7 @@ def edited(tmp_path, old, new):
     ("pin", "missing from the Liberty ['B'], missing from the CDL ['C']"),
     ("extra", "missing from the Liberty [], missing from the CDL ['EN']"),
     ("direction", "pin Y of ucINV_X1 is inout in the Liberty and output in the CDL"),
-    ("stateful", "reads Z, a stored state"),
+    ("toggle", "toggles Z for A=1"),
     ("arc", "ucTEST2 has no arc from B to Y"),
 ])
 def test_bad_input_fails_and_writes_nothing(cells, tmp_path, case, message):
@@ -202,8 +203,11 @@ def test_bad_input_fails_and_writes_nothing(cells, tmp_path, case, message):
         lib = tmp_path / "edited.lib"
         lib.write_text(re.sub(r'      timing \(\) \{\n        related_pin : "B";.*?\n      \}\n', "",
                               LIB.read_text(), flags=re.S))
-    elif case == "stateful":
-        names = GOOD + ["ucTESTC"]
+    elif case == "toggle":
+        (cells / "ucTESTT.cdl").write_text((cells / "ucTESTC.cdl").read_text()
+                                           .replace("ucTESTC", "ucTESTT")
+                                           .replace("Z = A&B | Z&(A|B)", "Z = A ^ Z"))
+        names = GOOD + ["ucTESTT"]
     result, out = run(cells, lib, *names)
     assert result.returncode != 0
     assert message in result.stderr
@@ -213,8 +217,8 @@ def test_bad_input_fails_and_writes_nothing(cells, tmp_path, case, message):
 def test_stored_state_is_refused():
     cell = cdl.Subckt("ucC2", ["A", "B", "Z"], pininfo={"A": "I", "B": "I", "Z": "O"},
                       functions={"Z": "A&B | Z&(A|B)"})
-    with pytest.raises(verilog.VerilogError, match="reads Z, a stored state; sequential cells "
-                                                   "need a statetable"):
+    with pytest.raises(verilog.VerilogError, match="reads Z, a stored state; a function may "
+                                                   "read only its own output as state"):
         verilog.expression(cell, "Z")
 
 
@@ -223,3 +227,143 @@ def test_side_by_side_names_are_refused():
                       functions={"Y": "A B"})
     with pytest.raises(verilog.VerilogError, match="write & between operands"):
         verilog.expression(cell, "Y")
+
+
+# ------------------------------------------------------------------------------
+# stored state
+# ------------------------------------------------------------------------------
+
+C2_TABLE = """\
+    table
+        // A B : Z : next
+           0 0 : ? : 0;
+           0 1 : ? : -;
+           1 0 : ? : -;
+           1 1 : ? : 1;
+    endtable
+"""
+
+
+def stored_cell(functions, inputs=("A", "B")):
+    outputs = list(functions)
+    pininfo = {name: "I" for name in inputs} | {name: "O" for name in outputs}
+    return cdl.Subckt("ucSTORE", [*inputs, *outputs], pininfo=pininfo, functions=functions)
+
+
+def model(cell):
+    return verilog.behaviour(cell, verilog.signal_ports(cell))
+
+
+def write_c2(tmp_path):
+    out = tmp_path / "verilog"
+    verilog.build(rules.ROOT / "cells", C2_LIB, out, ["ucC2"])
+    return (out / "ucC2.v").read_text()
+
+
+def test_c2_table_is_equation_1(tmp_path):
+    cell = cdl.read(rules.ROOT / "cells" / "ucC2.cdl")
+    assert verilog.state_table(cell, "Z") == (["A", "B"], [((0, 0), 0), ((0, 1), None),
+                                                           ((1, 0), None), ((1, 1), 1)])
+    text = write_c2(tmp_path)
+    assert C2_TABLE in text
+    assert "primitive ucC2_state (Z, A, B);" in text
+    assert "    initial Z = 1'bx;" in text
+    assert "    ucC2_state state (Z, A, B);" in text
+    assert "assign" not in text
+    assert text.splitlines()[2] == "// ucC2.v : stored state and path delays"
+
+
+def test_c2_delays_are_the_stated_entries(tmp_path):
+    written = specify(write_c2(tmp_path))
+    library = liberty.read(C2_LIB)
+    pins = liberty.pins(liberty.cell(library, "ucC2"))
+    arcs = liberty.timing(pins["Z"])
+    assert sorted(arc.related_pins[0] for arc in arcs) == ["A", "B"]
+    for arc in arcs:
+        assert arc.timing_sense == "positive_unate"
+        (slew, load), rise, fall = written[(arc.related_pins[0], "Z")]
+        cell_rise, cell_fall = arc.tables["cell_rise"], arc.tables["cell_fall"]
+        assert (slew, load) == (cell_rise.indices[0][1], cell_rise.indices[1][1])
+        assert rise == f"{cell_rise.values[1][1]:.4f}"
+        assert fall == f"{cell_fall.values[1][1]:.4f}"
+    assert written == {("A", "Z"): ((0.04, 0.002), "0.1049", "0.0884"),
+                       ("B", "Z"): ((0.04, 0.002), "0.1144", "0.0976")}
+
+
+@pytest.mark.parametrize("functions, message", [
+    ({"Z": "A ^ Z"}, "toggles Z for A=1;"),
+    ({"Z": "A&!Z | B&Z"}, "toggles Z for A=1 B=0"),
+    ({"Z": "A | Z"}, "no input vector resets Z"),
+    ({"Z": "A&B&Z"}, "no input vector sets Z"),
+    ({"Z": "A&B | Z&(A|B)", "Y": "A&B | Y&(A|B)"}, "outputs Z, Y each hold a state"),
+    ({"Z": "A&B | Z&(A|B)", "Y": "!Z"}, "the function of Y (!Z) reads Z, a stored state"),
+    ({"Z": "A&B | Y&(A|B)", "Y": "A"}, "the function of Z (A&B | Y&(A|B)) reads Y"),
+])
+def test_unmodelled_state_is_refused(functions, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        model(stored_cell(functions))
+
+
+def test_internal_storage_net_is_refused():
+    cell = stored_cell({"Z": "A&B | X&(A|B)"})
+    cell.storage = ["X", "Z"]
+    with pytest.raises(verilog.VerilogError, match="reads X, a stored state"):
+        model(cell)
+
+
+@pytest.mark.parametrize("count, fits", [(9, True), (10, False)])
+def test_widest_primitive(count, fits):
+    inputs = [f"I{at}" for at in range(count)]
+    function = f"{'&'.join(inputs)} | Z&({'|'.join(inputs)})"
+    cell = stored_cell({"Z": function}, inputs)
+    if fits:
+        names, rows = verilog.state_table(cell, "Z")
+        assert names == inputs and len(rows) == 2 ** count
+        assert [level for _, level in rows].count(None) == 2 ** count - 2
+    else:
+        with pytest.raises(verilog.VerilogError, match="reads 10 inputs"):
+            verilog.state_table(cell, "Z")
+
+
+def test_c2_starts_unknown_and_holds_in_icarus(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    model = tmp_path / "ucC2.v"
+    model.write_text(write_c2(tmp_path))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""\
+`timescale 1ns / 1ps
+module bench;
+    reg a = 0, b = 1;
+    wire z;
+    ucC2 c2 (.A(a), .B(b), .Z(z));
+    initial begin
+        #5 $display("01 %b", z);
+        a = 1; #5 $display("11 %b", z);
+        a = 0; #5 $display("01 %b", z);
+        b = 0; #5 $display("00 %b", z);
+        a = 1; #5 $display("10 %b", z);
+        b = 1; #0.05 $display("11 early %b", z);
+        #5 $display("11 %b", z);
+        $finish;
+    end
+endmodule
+""")
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
+                               str(bench), str(model)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert simulated.returncode == 0, simulated.stderr
+    assert simulated.stdout.splitlines()[:7] == ["01 x", "11 1", "01 1", "00 0", "10 0",
+                                                 "11 early 0", "11 1"]
+
+
+def test_c2_without_an_arc_from_b_is_refused(tmp_path):
+    lib = tmp_path / "c2_no_b.lib"
+    text, count = re.subn(r'      timing \(\) \{\n        related_pin : "B";.*?\n      \}\n', "",
+                          C2_LIB.read_text(), flags=re.S)
+    assert count == 1
+    lib.write_text(text)
+    with pytest.raises(verilog.VerilogError, match="ucC2 has no arc from B to Z"):
+        verilog.build(rules.ROOT / "cells", lib, tmp_path / "verilog", ["ucC2"])
+    assert not (tmp_path / "verilog").exists()

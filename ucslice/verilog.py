@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,8 @@ SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 BINARY = ("|", "&", "^")
 POSITION = 1
+MOST_STATE_INPUTS = 9
+NEXT = {0: "0", 1: "1", None: "-"}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 RULE = "// " + "=" * 78
 
@@ -68,26 +71,100 @@ def emit(node):
     return f" {node[0]} ".join(parts)
 
 
-def expression(cell, pin):
+def inputs_of(cell):
+    return [port for port, direction in cell.pininfo.items()
+            if direction == "I" or (direction == "B" and port.upper() not in SUPPLIES)]
+
+
+def read_function(cell, pin):
     if pin not in cell.functions:
         raise VerilogError(f"{cell.name}: output {pin} has no *.FUNCTION in the CDL")
-    text = cell.functions[pin]
     try:
-        parsed = parse_function(text)
+        return parse_function(cell.functions[pin])
     except VerilogError as error:
         raise VerilogError(f"{cell.name}: {error}") from None
+
+
+def stored_outputs(cell):
+    """Outputs whose own function reads them; the cell may hold one."""
     outputs = [port for port, direction in cell.pininfo.items() if direction == "O"]
-    inputs = [port for port, direction in cell.pininfo.items()
-              if direction == "I" or (direction == "B" and port.upper() not in SUPPLIES)]
-    for name in parsed.names():
+    found = [pin for pin in outputs
+             if pin in cell.functions and pin in read_function(cell, pin).names()]
+    if len(found) > 1:
+        raise VerilogError(f"{cell.name}: outputs {', '.join(found)} each hold a state; "
+                           "a model is written for one stored output only")
+    return found
+
+
+def check_names(cell, pin, own):
+    """The names the function of pin reads, refusing any but inputs and, if own, pin itself."""
+    text = cell.functions.get(pin)
+    names = read_function(cell, pin).names()
+    inputs = inputs_of(cell)
+    outputs = [port for port, direction in cell.pininfo.items() if direction == "O"]
+    for name in names:
+        if own and name == pin:
+            continue
         if name in outputs or name in cell.storage:
             raise VerilogError(f"{cell.name}: the function of {pin} ({text}) reads {name}, "
-                               "a stored state; sequential cells need a statetable model, "
-                               "which ucslice.verilog does not write yet")
+                               "a stored state; a function may read only its own output "
+                               "as state")
         if name not in inputs:
             raise VerilogError(f"{cell.name}: the function of {pin} reads {name}, "
                                "which is not an input")
-    return emit(parsed.tree)
+    return names
+
+
+def expression(cell, pin):
+    check_names(cell, pin, own=False)
+    return emit(read_function(cell, pin).tree)
+
+
+def state_table(cell, pin):
+    """The inputs the function of pin reads, and per input vector its next level (None holds)."""
+    text = cell.functions.get(pin)
+    names = check_names(cell, pin, own=True)
+    inputs = [port for port in inputs_of(cell) if port in names]
+    if len(inputs) > MOST_STATE_INPUTS:
+        raise VerilogError(f"{cell.name}: the function of {pin} reads {len(inputs)} inputs; a "
+                           f"sequential primitive is written for at most {MOST_STATE_INPUTS}")
+    function = read_function(cell, pin)
+
+    # next level from a stored 0 and a stored 1
+    rows = []
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, vector))
+        low, high = function.value(levels | {pin: 0}), function.value(levels | {pin: 1})
+        if (low, high) == (1, 0):
+            raise VerilogError(f"{cell.name}: the function of {pin} ({text}) toggles {pin} "
+                               f"for {' '.join(f'{name}={level}' for name, level in levels.items())}; "
+                               "only set, reset and hold are modelled")
+        rows.append((vector, low if low == high else None))
+    decided = {level for _, level in rows}
+    for level, word in ((1, "sets"), (0, "resets")):
+        if level not in decided:
+            raise VerilogError(f"{cell.name}: no input vector {word} {pin} in its function ({text})")
+    return inputs, rows
+
+
+def primitive(cell, pin, inputs, rows):
+    widths = [len(name) for name in inputs]
+    lines = [f"primitive {cell.name}_state ({pin}, {', '.join(inputs)});",
+             f"    output {pin};", f"    input  {', '.join(inputs)};", f"    reg    {pin};", "",
+             f"    initial {pin} = 1'bx;", "", "    table",
+             f"        // {' '.join(inputs)} : {pin} : next"]
+    for vector, level in rows:
+        levels = " ".join(f"{value:<{width}}" for value, width in zip(vector, widths))
+        lines.append(f"           {levels} : {'?':<{len(pin)}} : {NEXT[level]};")
+    return lines + ["    endtable", "endprimitive", ""]
+
+
+def behaviour(cell, ports):
+    """Outputs given by an assign, and the stored output with its inputs and table."""
+    stored = stored_outputs(cell)
+    assigns = [(port, expression(cell, port)) for port, direction in ports
+               if direction == "O" and port not in stored]
+    return assigns, [(pin, *state_table(cell, pin)) for pin in stored]
 
 
 # ------------------------------------------------------------------------------
@@ -174,16 +251,18 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
                           RULE, f"// {cell.name}.v : no signal pins", RULE, "",
                           "`timescale 1ns / 1ps", "`celldefine",
                           f"module {cell.name} ();", "endmodule", "`endcelldefine", ""])
-    assigns = [(port, expression(cell, port)) for port, direction in ports if direction == "O"]
+    assigns, states = behaviour(cell, ports)
     arcs = delays(library, lib_cell, cell, ports)
     timed = {(source, port) for _, _, source, port, _, _ in arcs}
-    for port, _ in assigns:
+    for port in [port for port, _ in assigns] + [pin for pin, _, _ in states]:
         for source in parse_function(cell.functions[port]).names():
-            if (source, port) not in timed:
+            if source != port and (source, port) not in timed:
                 raise VerilogError(f"{library.path}: {cell.name} has no arc from {source} "
                                    f"to {port}, which the function of {port} reads")
     if not ports:
         description = "no signal pins"
+    elif states:
+        description = "stored state and path delays"
     elif arcs:
         description = "function and path delays"
     else:
@@ -191,7 +270,10 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
 
     lines = [f"// Generated by ucslice.verilog from {cdl_path} and {lib_path}; do not edit.",
              RULE, f"// {cell.name}.v : {description}", RULE, "",
-             "`timescale 1ns / 1ps", "`celldefine"]
+             "`timescale 1ns / 1ps"]
+    for pin, inputs, rows in states:
+        lines += ["", *primitive(cell, pin, inputs, rows)]
+    lines.append("`celldefine")
     if not ports:
         lines += [f"module {cell.name} ();", "endmodule", "`endcelldefine", ""]
         return "\n".join(lines)
@@ -202,6 +284,8 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
     lines.append("")
     for port, text in assigns:
         lines.append(f"    assign {port} = {text};")
+    for pin, inputs, _ in states:
+        lines.append(f"    {cell.name}_state state ({pin}, {', '.join(inputs)});")
 
     if arcs:
         lines += ["", "    specify"]
@@ -225,9 +309,7 @@ def build(cells, lib_path, out, names):
     for name in names:
         cdl_path = Path(cells) / f"{name}.cdl"
         cell = cdl.read(cdl_path)
-        for port, direction in signal_ports(cell):
-            if direction == "O":
-                expression(cell, port)
+        behaviour(cell, signal_ports(cell))
         lib_cell = liberty.cell(library, name) if signal_ports(cell) else None
         texts[name] = render(cell, cdl_path, lib_path, library, lib_cell)
 

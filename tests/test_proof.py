@@ -1,0 +1,275 @@
+# ==============================================================================
+# test_proof.py : Icarus proof of the THmm models
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from ucslice import rules, sequence, verilog
+
+TESTS = rules.ROOT / "tests"
+BENCH = TESTS / "proof" / "tb_thmm.v"
+C2_SEQUENCE = TESTS / "cases" / "c2_sequence.txt"
+C2_LIB = TESTS / "cases" / "c2_tt.lib"
+FOLLOWS_A = TESTS / "faults" / "c2_follows_a.patch"
+COMMITTED = rules.ROOT / "verilog"
+SETTLE = 10                     # ns a step
+LEAST_SETS = 2
+LEAST_RESETS = 2
+COUNTS = ("steps", "errors", "sets", "resets")
+COUNT = re.compile(r"(\w+) (\d+)")
+PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$", re.M)
+COMPLAINT = re.compile(r"^\s*(WARNING|ERROR|FATAL|VVP error)\b", re.M)
+
+
+class ProofError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# proof
+# ------------------------------------------------------------------------------
+
+def path_delays(text):
+    """Rise and fall delays of every module path, in ns."""
+    found = []
+    for match in PATH_DELAY.finditer(text):
+        for value in match.group(3, 4):
+            try:
+                found.append(float(value))
+            except ValueError:
+                raise ProofError(f"cannot read the path delay {value!r}") from None
+    if not found:
+        raise ProofError("the model has no path delay")
+    return found
+
+
+def check_settle(delays, settle):
+    longest = max(delays)
+    if longest >= settle:
+        raise ProofError(f"a path delay of {longest} ns is not shorter than the {settle} ns step")
+
+
+def write_steps(found, path):
+    # a final word of x marks the end of the steps for the testbench
+    words = ["".join(map(str, levels)) + str(expected) for levels, expected in found.steps]
+    path.write_text("\n".join(words + ["x" * (len(found.inputs) + 1)]) + "\n")
+
+
+def read_counts(output):
+    counts = {}
+    for line in output.splitlines():
+        match = COUNT.fullmatch(line.strip())
+        if match and match.group(1) in COUNTS:
+            if match.group(1) in counts:
+                raise ProofError(f"the testbench prints {match.group(1)} twice")
+            counts[match.group(1)] = int(match.group(2))
+    missing = [name for name in COUNTS if name not in counts]
+    if missing:
+        raise ProofError(f"the testbench output has no {', '.join(missing)} line:\n{output}")
+    return counts
+
+
+def judge(counts, found):
+    problems = []
+    if counts["errors"] != 0:
+        problems.append(f"{counts['errors']} steps differ from equation (1)")
+    if counts["steps"] != len(found.steps):
+        problems.append(f"{counts['steps']} steps run of {len(found.steps)}")
+    if counts["sets"] < LEAST_SETS:
+        problems.append(f"{counts['sets']} sets, fewer than {LEAST_SETS}")
+    if counts["resets"] < LEAST_RESETS:
+        problems.append(f"{counts['resets']} resets, fewer than {LEAST_RESETS}")
+    return problems
+
+
+def simulate(model, sequence_path, work):
+    """Run the sequence on the model in Icarus; the testbench's counts."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ProofError(f"{tool} is not on PATH")
+    found = sequence.read(sequence_path)
+    if not model.is_file():
+        raise ProofError(f"there is no model {model}")
+    check_settle(path_delays(model.read_text()), SETTLE)
+
+    # the first input is the top bit of the drive vector
+    width = len(found.inputs)
+    ports = [f".{name}(drive[{width - 1 - at}])" for at, name in enumerate(found.inputs)]
+    ports.append(f".{found.output}(Z)")
+    steps = work / "steps.mem"
+    write_steps(found, steps)
+    binary = work / "proof.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-DCELL={found.cell}",
+         f"-DPORTS={', '.join(ports)}", f"-Ptb_thmm.WIDTH={width}",
+         f"-Ptb_thmm.DEPTH={len(found.steps) + 1}", f"-Ptb_thmm.SETTLE={SETTLE}",
+         "-o", str(binary), str(BENCH), str(model)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
+        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
+
+    simulated = subprocess.run(["vvp", "-n", str(binary), f"+steps={steps}"],
+                               capture_output=True, text=True)
+    output = simulated.stdout + simulated.stderr
+    print(output)
+    if simulated.returncode != 0 or COMPLAINT.search(output):
+        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    return read_counts(output), found
+
+
+def apply_patch(patch, model):
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
+                             "--no-backup-if-mismatch", "-i", str(patch)],
+                            cwd=model.parent, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ProofError(f"{patch.name} does not apply to {model}:\n{result.stdout}{result.stderr}")
+
+
+def written_c2(tmp_path):
+    out = tmp_path / "written"
+    verilog.build(rules.ROOT / "cells", C2_LIB, out, ["ucC2"])
+    return out / "ucC2.v"
+
+
+def proves(model, work):
+    counts, found = simulate(model, C2_SEQUENCE, work)
+    assert counts["errors"] == 0
+    assert counts["steps"] == len(found.steps) == 17
+    assert counts["sets"] >= LEAST_SETS
+    assert counts["resets"] >= LEAST_RESETS
+    assert judge(counts, found) == []
+
+
+# ------------------------------------------------------------------------------
+# models
+# ------------------------------------------------------------------------------
+
+def test_written_c2_model_follows_equation_1(tmp_path):
+    proves(written_c2(tmp_path), tmp_path)
+
+
+def test_committed_c2_model_follows_equation_1(tmp_path):
+    proves(COMMITTED / "ucC2.v", tmp_path)
+
+
+def test_c2_follows_a_is_caught(tmp_path):
+    model = tmp_path / "faulty" / "ucC2.v"
+    model.parent.mkdir()
+    shutil.copy(written_c2(tmp_path), model)
+    apply_patch(FOLLOWS_A, model)
+    counts, found = simulate(model, C2_SEQUENCE, tmp_path)
+    assert counts["errors"] > 0
+    assert judge(counts, found)
+
+
+# ------------------------------------------------------------------------------
+# failures of the proof itself
+# ------------------------------------------------------------------------------
+
+def test_patch_that_does_not_apply_fails(tmp_path):
+    model = tmp_path / "ucC2.v"
+    model.write_text(written_c2(tmp_path).read_text().replace("1 0 : ? : -;", "1 0 : ? : 0;"))
+    with pytest.raises(ProofError, match="does not apply"):
+        apply_patch(FOLLOWS_A, model)
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    model = written_c2(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(ProofError, match="iverilog is not on PATH"):
+        simulate(model, C2_SEQUENCE, tmp_path)
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(ProofError, match="there is no model"):
+        simulate(tmp_path / "ucC2.v", C2_SEQUENCE, tmp_path)
+
+
+def test_compile_error_fails(tmp_path):
+    model = written_c2(tmp_path)
+    model.write_text(model.read_text().replace("endprimitive", ""))
+    with pytest.raises(ProofError, match="iverilog"):
+        simulate(model, C2_SEQUENCE, tmp_path)
+
+
+def test_garbled_sequence_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(C2_SEQUENCE.read_text().replace("\n1 0 1\n", "\n1 0\n"))
+    with pytest.raises(sequence.SequenceError, match="cannot read the step"):
+        simulate(written_c2(tmp_path), garbled, tmp_path)
+
+
+SUMMARY = "steps 17\nerrors 0\nsets 2\nresets 2\n"
+
+
+@pytest.mark.parametrize("output", [
+    SUMMARY.replace("steps 17\n", ""),
+    SUMMARY.replace("errors 0\n", ""),
+    SUMMARY.replace("sets 2\n", ""),
+    SUMMARY.replace("resets 2\n", ""),
+    SUMMARY.replace("errors 0", "errors x"),
+    SUMMARY + "sets 2\n",
+    "",
+])
+def test_missing_or_garbled_count_fails(output):
+    with pytest.raises(ProofError):
+        read_counts(output)
+
+
+def test_counts_are_read():
+    assert read_counts("step 3: inputs 01\n" + SUMMARY) == {"steps": 17, "errors": 0,
+                                                             "sets": 2, "resets": 2}
+
+
+@pytest.mark.parametrize("change, passes", [
+    ({}, True),
+    ({"errors": 1}, False),
+    ({"steps": 16}, False),
+    ({"steps": 18}, False),
+    ({"sets": 1}, False),
+    ({"resets": 1}, False),
+    ({"sets": 3, "resets": 3}, True),
+])
+def test_limits(change, passes):
+    found = sequence.read(C2_SEQUENCE)
+    counts = {"steps": 17, "errors": 0, "sets": 2, "resets": 2} | change
+    assert (judge(counts, found) == []) is passes
+
+
+def test_one_set_and_one_reset_fail(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("cell ucC2\ninputs A B\noutput Z\n0 0 0\n1 1 1\n0 0 0\n")
+    counts, found = simulate(written_c2(tmp_path), short, tmp_path)
+    assert counts == {"steps": 3, "errors": 0, "sets": 1, "resets": 1}
+    assert judge(counts, found) == ["1 sets, fewer than 2", "1 resets, fewer than 2"]
+
+
+@pytest.mark.parametrize("delays, passes", [
+    ([0.1, 9.9], True),
+    ([9.9, 0.1], True),
+    ([0.1, 10.0], False),
+    ([10.0, 0.1], False),
+])
+def test_step_outlasts_the_longest_delay(delays, passes):
+    if passes:
+        check_settle(delays, SETTLE)
+    else:
+        with pytest.raises(ProofError, match="10.0 ns"):
+            check_settle(delays, SETTLE)
+
+
+def test_model_without_delays_fails():
+    with pytest.raises(ProofError, match="no path delay"):
+        path_delays("module ucC2 (A, B, Z);\nendmodule\n")
+    with pytest.raises(ProofError, match="cannot read"):
+        path_delays("        (A => Z) = (0.1, fast);\n")
+
+
+def test_simulator_complaints_are_told_from_counts():
+    assert COMPLAINT.search("ERROR: tb_thmm.v:24: $readmemb: Unable to open steps.mem for reading.")
+    assert COMPLAINT.search("steps 17\nWARNING: tb_thmm.v:24: $readmemb: Not enough words\n")
+    assert not COMPLAINT.search(SUMMARY + "tb_thmm.v:51: $finish called at 170000 (1ps)\n")
