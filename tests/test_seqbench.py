@@ -74,7 +74,7 @@ def test_short_sequence_counts_by_hand(tmp_path):
 
 
 def test_z_following_a_gives_errors(tmp_path):
-    netlist = schematic_netlist(tmp_path, "c2_follows_a.patch")
+    netlist = schematic_netlist(tmp_path, "c2_schematic_follows_a.patch")
     _, result = seqbench.run(C2_SEQUENCE, netlist, header(tmp_path), tmp_path / "run", timing())
     # 1 0 after a reset and 0 1 after a set are the two vectors where A differs from Z
     assert result.errors == 2
@@ -131,7 +131,7 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
 
 
 def test_command_prints_errors_of_a_fault(tmp_path):
-    netlist = schematic_netlist(tmp_path, "c2_follows_a.patch")
+    netlist = schematic_netlist(tmp_path, "c2_schematic_follows_a.patch")
     _, environment = signoff_environment(tmp_path, netlist, header(tmp_path))
     done = run_command(environment)
     assert done.returncode == 0, done.stderr
