@@ -12,8 +12,8 @@ export SYNTH_NETLIST_FILES = $(UCSLICE_ROOT)/block/core/core_stage.v
 export SDC_FILE            = $(UCSLICE_ROOT)/block/core/constraint.sdc
 
 # die and core on the template's grid: x on 0.48, y on 0.42, rows of 5.04
-export DIE_AREA  = 0 0 34.56 40.32
-export CORE_AREA = 4.80 5.04 29.76 35.28
+export DIE_AREA  = 0 0 34.56 45.36
+export CORE_AREA = 4.80 5.04 29.76 40.32
 
 # timing-driven placement would first remove every buffer of the netlist
 export GPL_TIMING_DRIVEN  = 0
