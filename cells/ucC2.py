@@ -20,14 +20,11 @@ A_TRACK, B_TRACK, Z_TRACK, X_TRACK = 1, 2, 4, 6
 def build(rules=None):
     rules = rules or rule_table.load()
     schematic = cdl.read(Path(__file__).with_suffix(".cdl"), NAME)
+    def size(nmos, pmos):
+        return {kind: (schematic.device(name).um("w"), schematic.device(name).um("l"))
+                for kind, name in (("n", nmos), ("p", pmos))}
+
     stack = {"n": schematic.device("MN1"), "p": schematic.device("MP1")}
-    for name in ("MN2", "MNO", "MP2", "MPO"):
-        device = schematic.device(name)
-        first = stack["n"] if device.model == stack["n"].model else stack["p"]
-        if (device.um("w"), device.um("l")) != (first.um("w"), first.um("l")):
-            raise ValueError(f"{NAME}: {name} differs from {first.name}, but shares its strip")
-    keeper = {"n": schematic.device("MNK"), "p": schematic.device("MPK")}
-    keeper_size = {kind: (device.um("w"), device.um("l")) for kind, device in keeper.items()}
 
     d = draw.Drawing(NAME, rules)
     template.frame(d, SITES)
@@ -37,7 +34,8 @@ def build(rules=None):
     via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
 
     # devices: rail | A | stack node | B | X | keeper | rail | output | Z
-    items = ["S", ("G", "A"), "mid", ("G", "B"), "X", ("G", "Z", keeper_size), "S", ("G", "X"), "Z"]
+    items = ["S", ("G", "A", size("MN1", "MP1")), "mid", ("G", "B", size("MN2", "MP2")), "X",
+             ("G", "Z", size("MNK", "MPK")), "S", ("G", "X", size("MNO", "MPO")), "Z"]
 
     # placement: Activ Act.b clear of the left edge bar, and the X column clear of B's via
     probe = draw.place_strips(rules, [draw.Strip(kind, device.um("w"), device.um("l"), items, 0.0)
