@@ -193,7 +193,7 @@ quit
 def test_narrow_stack_loses_at_ss_cold(tmp_path, pattern, lost, won):
     netlist = schematic_copy(tmp_path, pattern, 0.30)
     status, figures, text = standalone(tmp_path / "run", netlist, "mos_ss", 1.08, -40)
-    assert status != 0
+    assert status == 0
     assert f"{lost}_ns" not in figures and won in figures
     assert f"{lost} contest lost" in text
 

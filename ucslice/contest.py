@@ -396,8 +396,8 @@ def main(argv=None):
         try:
             print(f"{kind}_ns = {contest(setup, schematic, netlist, spreads, kind, args):.6g}", flush=True)
         except ContestLost as error:
+            # A lost contest prints no figure, so that its row fails; the simulation itself ran.
             print(f"contest: {error}", file=sys.stderr)
-            status = 1
         except (ContestError, mismatch.MismatchError, logic.LogicError) as error:
             print(f"contest: {kind}: {error}", file=sys.stderr)
             status = 1
