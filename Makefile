@@ -15,7 +15,7 @@ LOGIC   := $(filter $(CELLS),$(sort $(basename $(notdir $(shell grep -l '^\*\.FU
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib budget verilog views platform block check-hardening signoff test clean
+.PHONY: all gds lef extract lib budget verilog views datasheets platform block check-hardening signoff test clean
 
 all: gds lef check-hardening lib verilog block signoff
 
@@ -71,6 +71,14 @@ views: lef verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/ucslice_*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# datasheets of the committed views, tied to the sign-off run of REPORT
+REPORT ?= build/signoff/core/report.json
+
+datasheets: gds
+	$(PYTHON) -m ucslice.datasheet --cells cells --lib 'lib/ucslice_{corner}.lib' \
+	    $(patsubst %,--corner %,$(CORNERS)) --lef lef --gds build/gds \
+	    --report $(REPORT) --out doc/datasheets $(LOGIC)
 
 # ------------------------------------------------------------------------------
 # blocks
