@@ -502,9 +502,13 @@ def test_two_points_are_enough(c2):
     assert timing[0]["Delay (ps)"] == "211"
 
 
-def test_cell_missing_from_committed_liberty_fails(c2):
+def test_cell_missing_from_liberty_fails(c2):
     tmp_path, data = c2
-    done, out = run(tmp_path, ["ucC2"], ROOT / "lib" / "ucslice_{corner}.lib", write_report(tmp_path, data))
+    for corner in CORNERS:
+        text = (CASES / f"datasheet_{corner}.lib").read_text()
+        assert "cell (ucC2)" in text
+        (tmp_path / f"other_{corner}.lib").write_text(text.replace("cell (ucC2)", "cell (ucOTHER)"))
+    done, out = run(tmp_path, ["ucC2"], tmp_path / "other_{corner}.lib", write_report(tmp_path, data))
     assert done.returncode == 2
     assert "has no cell ucC2" in done.stderr
     assert not out.exists() or not any(out.iterdir())
