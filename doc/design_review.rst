@@ -80,8 +80,13 @@ issue or the part of the order of work that builds it.
      - Random sequences are NCL waves with random order and withdrawals.
        Proofs and benches count sets and resets, and locked rows hold a floor
        on each.
-     - Not yet built (part 4 of the order of work, ucC2 and its proof).
-       The locked sequence rows stand in signoff/pending.
+     - ucC2: the Icarus proof in tests/test_proof.py (make test) prints
+       and bounds sets and resets (2 and 2 over tests/cases/c2_sequence.txt),
+       and the bench c2_sequence on the extracted netlist met the locked rows
+       at tt and ss in ``signoff run signoff/core.toml`` (0 errors, 17 steps,
+       2 sets, 2 resets). The NCL-wave sequences of the EMC gates are not yet
+       built (part 6 of the order of work); their rows stand in
+       signoff/pending.
    * - DR-6
      - With the feedback inverter weakened as a whole, even the narrowest
        write nMOS still resets Z at ss and -40 C, so the weak_write fault has
@@ -153,8 +158,13 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
      - Every contest is won at sf_cold and fs_cold with a fixed
        worst-direction mismatch of 5 sigma from the kit's mismatch models,
        in the sizing sweep and on the extracted cell.
-     - Not built yet (ucC2, ucTH44 and ucEMC8_CC, parts 4 to 6). Listed in
-       signoff/pending.
+     - ucC2: the bench c2_contest on the extracted netlist, rows c2_set and
+       c2_reset (at most 1.0 ns) at tt and ss, -40 C and 125 C, in both
+       sign-off runs; slowest 0.557 ns (reset, ss, -40 C). sf and fs at
+       -40 C were run outside sign-off with the bench's standalone mode
+       (0.444 ns set at sf, 0.503 ns reset at fs, doc/c2_contest.rst), because
+       the configurations hold no such corner. ucTH44 and ucEMC8_CC are not
+       drawn yet. Listed in signoff/pending.
    * - R2-3
      - The characteriser measures delay and slew only. A HIT pulse too short
        to set ucHITLAT, or RESET_B of ucCNTB released just before a rising
@@ -186,3 +196,6 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
      - Fixed: the check has the rule storage_edge, and
        ``test_storage_edge_just_under_limit_fails`` in tests/test_hardening.py
        places a storage node 0.49 from each side in turn. Both cases fail.
+       On a library cell it first ran on ucC2: make check-hardening prints
+       storage_edge X 1.375 (left) and 2.100 (right), Z 3.325 and 0.655, and
+       storage_spacing X-Z 1.540 outside and 1.105 inside the NWell.
