@@ -282,3 +282,54 @@ def test_garbled_settings_fail(tmp_path):
     path.write_text("[tables\n")
     with pytest.raises(ch.CharacteriseError, match="cannot read"):
         ch.settings(path)
+
+
+# ------------------------------------------------------------------------------
+# stored state
+# ------------------------------------------------------------------------------
+
+def stateful(functions, inputs):
+    return ch.Cell("ucTEST", [], list(inputs), list(functions), logic.Behaviour(inputs, functions),
+                   Path("none"), 0.0, 1.0)
+
+
+def test_c_element_statetable_lists_every_vector():
+    cell = stateful({"Z": "A&B | Z&(A|B)"}, ["A", "B"])
+    assert ch.statetable_rows(cell) == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    group = "\n".join(ch.statetable_group(cell))
+    assert 'statetable ("A B", "IQ")' in group
+    assert ch.cdl_function(cell, "Z") == "IQ"
+
+
+def test_wide_threshold_gate_takes_the_cover():
+    inputs = [f"I{at}" for at in range(1, 9)]
+    every = "&".join(inputs)
+    some = "|".join(inputs)
+    cell = stateful({"Z": f"{every} | Z&({some})"}, inputs)
+    rows = ch.statetable_rows(cell)
+    assert rows[:2] == [" ".join("H" * 8) + " : - : H", " ".join("L" * 8) + " : - : L"]
+    assert len(rows) == 2 + 2 * 7
+    # every mixed vector meets a hold row and no set or reset row
+    for vector in [(1,) * 7 + (0,), (0,) * 7 + (1,), (0, 1) * 4]:
+        words = ["LH"[level] for level in vector]
+        hits = [row for row in rows if all(w in ("-", v) for w, v in zip(row.split(":")[0].split(), words))]
+        assert hits and all(row.endswith("N") for row in hits)
+
+
+def test_wide_gate_that_is_no_threshold_gate_is_refused():
+    inputs = [f"I{at}" for at in range(1, 9)]
+    cell = stateful({"Z": "I1&I2 | Z&(I1|I2)"}, inputs)
+    with pytest.raises(ch.CharacteriseError, match="only for a THmm gate"):
+        ch.statetable_rows(cell)
+
+
+def test_toggling_state_is_refused():
+    cell = stateful({"Z": "A ^ Z"}, ["A"])
+    with pytest.raises(ch.CharacteriseError, match="toggles"):
+        ch.statetable_rows(cell)
+
+
+def test_two_stored_outputs_are_refused():
+    cell = stateful({"Q": "A | Q&!B", "QN": "!(A | Q&!B)"}, ["A", "B"])
+    with pytest.raises(ch.CharacteriseError, match="2 stored outputs"):
+        ch.statetable_rows(cell)
