@@ -39,9 +39,9 @@ port to port with a virtual clock of 2 ns. block/core/config.mk gives the
 die and core, and it gives the netlist to the flow as
 SYNTH_NETLIST_FILES, so Yosys does not synthesise it. It also turns off
 timing-driven placement, whose first step removes every buffer of the
-netlist. The seed is fixed with OR_SEED = 1. The two runs of the flow on
-this commit, one in the work tree and one in the clean clone, wrote
-databases with the same hashes at every step.
+netlist. The seed is fixed with OR_SEED = 1. Two runs with the same netlist,
+cells and settings, one in the work tree and one in the clean clone of the
+run below, wrote databases with the same hashes at every step.
 
 2. Result
 =========
