@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 FUNCTION = re.compile(r"[A-Za-z_0-9!&|^() \t]+")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class CdlError(Exception):
@@ -51,7 +51,8 @@ class Subckt:
 
 
 def value_si(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnum])?", text.lower())
+    """A SPICE number with its scale suffix; quotes around it are allowed."""
+    match = re.fullmatch(r"'?([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?'?", text.lower())
     if not match:
         raise CdlError(f"cannot read the value {text!r}")
     number = float(match.group(1))
@@ -61,6 +62,17 @@ def value_si(text):
     return number * SCALE.get(suffix, 1.0)
 
 
+def logical_lines(text):
+    """(first line number, line) with each '+' continuation joined to its line."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+    return lines
+
+
 def read(path, name=None):
     path = Path(path)
     if not path.is_file():
@@ -68,13 +80,7 @@ def read(path, name=None):
     cells = {}
     current = None
     storage = []
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for number, line in enumerate(lines, 1):
+    for number, line in logical_lines(path.read_text()):
         words = line.split()
         if not words:
             continue

@@ -12,10 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ucslice import cdl, logic, mismatch
+from ucslice import cdl, kit, logic, mismatch
 
-CORNER_FILE   = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 OPTIONS       = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE   = re.compile(rf"^\s*(ucm_\w+)\s*=\s*({NUMBER})(?:\s|$)")
@@ -78,29 +76,22 @@ def signoff_setup():
 
 def standalone_setup(section, vdd, temp, netlist, folder, cell):
     """A run at a model section of the kit that sign-off's corners may not hold."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ContestError("PDK_ROOT is not set")
-    models = Path(root) / CORNER_FILE
-    if not models.is_file():
-        raise ContestError(f"model file {models} is missing")
-    sections = re.findall(r"(?im)^\s*\.lib\s+(\w+)\s*$", models.read_text())
-    if section.lower() not in (name.lower() for name in sections):
-        raise ContestError(f"{models} has no section {section} (it holds {', '.join(sections)})")
-    start = Path(root) / KIT_SPICEINIT
-    if not start.is_file():
-        raise ContestError(f"start-up file {start} is missing")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise ContestError(f"netlist {netlist} is missing")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(start.read_text() + "\nset num_threads=1\n")
+    try:
+        models = kit.models()
+        sections = re.findall(r"(?im)^\s*\.lib\s+(\w+)\s*$", models.read_text())
+        if section.lower() not in (name.lower() for name in sections):
+            raise ContestError(f"{models} has no section {section} (it holds {', '.join(sections)})")
+        netlist = Path(netlist)
+        if not netlist.is_file():
+            raise ContestError(f"netlist {netlist} is missing")
+        folder = Path(folder).resolve()
+        environment = os.environ | kit.start_up(folder)
+    except kit.KitError as error:
+        raise ContestError(str(error)) from None
     if netlist.suffix.lower() == ".cdl":
         netlist = convert(netlist, cell, folder / f"{cell}.spice")
     header = folder / "header.spice"
     header.write_text(f'.lib "{models}" {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n')
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     return Setup(header, netlist.resolve(), folder, vdd, environment)
 
 

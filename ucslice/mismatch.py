@@ -8,9 +8,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ucslice import cdl
+
 KIT_FILE = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 NUMBER   = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SCALE    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "k": 1e3}
 
 # kit parameter prefix and the level each device pulls towards
 MODELS = {
@@ -102,20 +103,10 @@ class Netlist:
 
 
 def value(text):
-    match = re.fullmatch(r"'?([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?'?", text.lower())
-    if not match:
-        raise MismatchError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw))
-    return lines
+    try:
+        return cdl.value_si(text)
+    except cdl.CdlError as error:
+        raise MismatchError(str(error)) from None
 
 
 def read_netlist(path, cell):
@@ -128,7 +119,7 @@ def read_netlist(path, cell):
     if not path.is_file():
         raise MismatchError(f"netlist {path} is missing")
     netlist, inside = None, False
-    for number, line in logical_lines(path.read_text()):
+    for number, line in cdl.logical_lines(path.read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

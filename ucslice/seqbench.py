@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ucslice import characterise, sequence as sequences
+from ucslice import cdl, characterise, kit, sequence as sequences
 
 # A step lasts twice the 2 ns set and reset limit of the EMC write rows, so a gate
 # that meets those rows has settled when its output is sampled at the step's end.
@@ -22,8 +22,6 @@ EDGE_NS     = 0.1
 LOAD_FF     = 10.0
 RAIL_PCT    = 10
 STEP_POINTS = 20         # least time steps of the transient in a step
-MODELS      = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT   = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 SUPPLIES    = ("VDD", "VSS")
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -70,12 +68,7 @@ def subckt_ports(path, cell):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"there is no netlist {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = [line for _, line in cdl.logical_lines(path.read_text())]
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
@@ -166,12 +159,10 @@ def deck(sequence, ports, header, netlist, timing, extra_outputs=(), title=None)
 
 def standalone_header(corner):
     """Models, temperature and vdd of a corner, as sign-off writes them."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    models = Path(root) / MODELS
-    if not models.is_file():
-        raise BenchError(f"model file {models} is missing")
+    try:
+        models = kit.models()
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     return "\n".join([f"* {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
                       f".lib {models} mos_{corner.process}",
                       ".option seed=1",
@@ -187,12 +178,10 @@ def spice_environment(folder):
     """Without sign-off's start-up file, the kit's one is placed beside the deck."""
     if os.environ.get("SPICE_USERINIT_DIR"):
         return dict(os.environ)
-    root = os.environ.get("PDK_ROOT")
-    source = Path(root or "") / SPICEINIT
-    if not root or not source.is_file():
-        raise BenchError(f"the kit's start-up file {source} is missing (is PDK_ROOT set?)")
-    shutil.copyfile(source, folder / ".spiceinit")
-    return dict(os.environ) | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder.resolve())}
+    try:
+        return dict(os.environ) | kit.start_up(folder)
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(folder, name, text):
