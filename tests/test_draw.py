@@ -117,6 +117,47 @@ def test_strip_positions_by_hand():
     assert (strip.y0, strip.y1) == (pytest.approx(0.53), pytest.approx(1.27))
 
 
+def test_narrow_gate_between_wide_nodes_by_hand():
+    table = rules.load()
+    keeper = ("G", "K", {"n": (0.30, 1.00)})
+    strip = draw.Strip("n", 0.74, 0.13, ["S", ("G", "A"), "X", keeper, "T"], 0.0)
+    draw.place_strip(table, strip)
+    # X sits beside A (0.74), so it is 0.74 wide, and the 0.30 keeper keeps
+    # Cnt.c + Gat.d = 0.14 from it: 0.15 + 0.255 + 0.255 = 0.66, then 0.66 + 0.08 + 0.14 + 0.50
+    assert strip.node_x["X"] == [pytest.approx(0.66)]
+    assert strip.gates[1] == (pytest.approx(1.38), "K", 0.30, 1.00)
+    # T sits beside the keeper alone, so it is 0.30 wide and Cnt.f 0.11 away
+    assert strip.node_x["T"] == [pytest.approx(1.38 + 0.50 + 0.11 + 0.08)]
+    assert [width for _, _, width in strip.nodes] == [0.74, 0.74, 0.30]
+    # the keeper's Activ runs from the X contact to the T contact at its own width
+    assert strip.segments[3] == (pytest.approx(0.74), pytest.approx(1.99), 0.30)
+
+
+def test_pair_takes_the_longer_gate_and_centres_the_shorter():
+    table = rules.load()
+    keeper = ("G", "K", {"n": (0.30, 1.00), "p": (0.30, 0.20)})
+    strips = [draw.Strip(kind, width, 0.13, ["X", keeper, "S"], 0.0) for kind, width in (("n", 0.74), ("p", 1.12))]
+    draw.place_strips(table, strips)
+    assert strips[0].gate_x == strips[1].gate_x
+    assert strips[0].gates[0][3] == 1.00 and strips[1].gates[0][3] == 0.20
+    assert strips[0].node_x == strips[1].node_x
+
+
+@pytest.mark.parametrize("gap", [0.0, 0.05])
+def test_widened_gap_moves_the_next_item(gap):
+    table = rules.load()
+    strip = draw.Strip("n", 0.74, 0.13, ["S", ("G", "A"), gap, "D"], 0.57)
+    draw.place_strip(table, strip)
+    assert strip.node_x["D"] == [pytest.approx(1.23 + gap)]
+    assert strip.gate_x[0][0] == pytest.approx(0.975)
+
+
+@pytest.mark.parametrize("items", [[0.05, "S", ("G", "A"), "D"], ["S", ("G", "A"), -0.01, "D"]])
+def test_misplaced_or_negative_gap_is_refused(items):
+    with pytest.raises(ValueError, match="widened gap"):
+        draw.place_strip(rules.load(), draw.Strip("n", 0.74, 0.13, items, 0.57))
+
+
 def test_strip_wider_than_its_zone_is_refused():
     table = rules.load()
     strip = draw.Strip("n", 0.77, 0.13, ["S", ("G", "A"), "D"], 0.57)

@@ -130,6 +130,7 @@ class Strip:
 
     A gate item is ("G", net) at the strip's width and length, or
     ("G", net, {kind: (width, length)}) with its own size for this kind.
+    A number between two items widens their gap by that much.
     """
     kind: str                 # "n" or "p"
     width: float              # device width (Activ height)
@@ -161,9 +162,16 @@ def place_strips(rules, strips):
     node, a narrow gate keeps Cnt.c + Gat.d from the contact, so that its
     poly end cap clears the wider Activ.
     """
-    items = strips[0].items
-    if any(strip.items != items for strip in strips):
+    if any(strip.items != strips[0].items for strip in strips):
         raise ValueError("strips placed together need the same items")
+    items, extra = [], {}
+    for item in strips[0].items:
+        if isinstance(item, (int, float)):
+            if not items or item < 0:
+                raise ValueError(f"a widened gap of {item} must follow an item and not be negative")
+            extra[len(items)] = extra.get(len(items), 0.0) + item
+        else:
+            items.append(item)
     contact = rules.rule("Cnt.a")
     enclosure = rules.rule("Cnt.c")
     narrow_to_contact = enclosure + rules.rule("Gat.d")
@@ -197,7 +205,7 @@ def place_strips(rules, strips):
     x = strips[0].x_left
     edges = []
     for index, item in enumerate(items):
-        x += spacing(index - 1 if index else None, index)
+        x += spacing(index - 1 if index else None, index) + extra.get(index, 0.0)
         if isinstance(item, tuple):
             slot = max(sizes[strip.kind][index][1] for strip in strips)
             edges.append((x, x + slot))

@@ -1,0 +1,206 @@
+# ==============================================================================
+# thmm.py : layout of the semi-static THmm C-elements
+# ==============================================================================
+
+import math
+
+from ucslice import draw, template
+
+GRID = 0.005
+SEARCH_STEPS = 96       # placements tried, one grid step apart (one track pitch)
+FIRST_TRACKS = 3        # tracks tried for the first input
+
+
+class ThmmError(ValueError):
+    pass
+
+
+def up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+
+
+def size(schematic, nmos, pmos):
+    return {kind: (schematic.device(name).um("w"), schematic.device(name).um("l"))
+            for kind, name in (("n", nmos), ("p", pmos))}
+
+
+def items_of(schematic, inputs, gap=0.0, gap_out=0.0):
+    """rail | I1 | node | I2 | ... | Im | X | keeper | rail | output | Z, every gate sized from its device.
+
+    gap widens the space before X, and gap_out the space after the keeper.
+    """
+    items = ["S"]
+    for at, net in enumerate(inputs, 1):
+        if at > 1:
+            items.append(f"mid{at - 1}")
+        items.append(("G", net, size(schematic, f"MN{at}", f"MP{at}")))
+    if gap:
+        items.append(gap)
+    items += ["X", ("G", "Z", size(schematic, "MNK", "MPK"))]
+    if gap_out:
+        items.append(gap_out)
+    items += ["S", ("G", "X", size(schematic, "MNO", "MPO")), "Z"]
+    return items
+
+
+def pad_span(rules, gate_x, length, contact_x):
+    """x extent of a gate pad contacted at contact_x, as draw.gate_contact draws it."""
+    half = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.d")
+    return min(contact_x - half, gate_x - length / 2), max(contact_x + half, gate_x + length / 2)
+
+
+def placement(rules, schematic, inputs, first_track):
+    """x_left and the gap before X: pads on consecutive tracks, Gat.b apart, X clear of the last input's via."""
+    stack = {"n": schematic.device("MN1"), "p": schematic.device("MP1")}
+    via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
+    contact = rules.rule("Cnt.a") / 2
+    tracks = [draw.pin_track(rules, first_track + at) for at in range(len(inputs))]
+
+    def probe(items):
+        return draw.place_strips(rules, [draw.Strip(kind, device.um("w"), device.um("l"), items, 0.0)
+                                         for kind, device in stack.items()])
+
+    strips = probe(items_of(schematic, inputs))
+
+    def fits(x_left):
+        spans = {}
+        for at, net in enumerate(inputs):
+            for strip in strips:
+                x, _, _, length = next(gate for gate in strip.gates if gate[1] == net)
+                left, right = pad_span(rules, x + x_left, length, tracks[at])
+                spans[at] = (min(left, spans.get(at, (left, right))[0]), max(right, spans.get(at, (left, right))[1]))
+        return all(spans[at + 1][0] - spans[at][1] >= rules.rule("Gat.b") - 1e-9 for at in range(len(inputs) - 1))
+
+    def first_fit(lowest):
+        for step in range(SEARCH_STEPS):
+            x_left = round(up(lowest) + step * GRID, 3)
+            if fits(x_left):
+                return x_left
+        raise ThmmError(f"no placement within {SEARCH_STEPS} grid steps puts the input pads on their tracks")
+
+    # X must clear the last input's via: by moving the whole stack, or by a gap before X
+    needed = tracks[-1] + via_half + rules.rule("M1.b") + contact
+    probe_x = strips[0].node_x["X"][0]
+    edge = rules.t("bar_half_width") + rules.rule("Act.b")
+    moved = first_fit(max(edge, needed - probe_x))
+    packed = first_fit(edge)
+    gap = up(max(0.0, needed - (probe_x + packed)))
+    if probe_x + moved <= probe_x + packed + gap + 1e-9:
+        return moved, 0.0
+    return packed, gap
+
+
+def first_track_at_least(rules, x):
+    return math.ceil((x - rules.t("pin_track_offset")) / rules.t("pin_track_pitch") - 1e-9)
+
+
+def build(name, schematic, inputs, sites, rules=None):
+    """The layout of a semi-static THmm gate: inputs on Metal2 from the first track that fits, Z on Metal2."""
+    d = draw.Drawing(name, rules)
+    rules = d.rules
+    template.frame(d, sites)
+    contact = rules.rule("Cnt.a") / 2
+    cap = rules.rule("M1.c1")
+    pitch = rules.t("track_pitch_y")
+    via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
+
+    # devices, with the input pads on the first tracks that fit them
+    for first_track in range(1, FIRST_TRACKS + 1):
+        try:
+            x_left, gap = placement(rules, schematic, inputs, first_track)
+            break
+        except ThmmError:
+            continue
+    else:
+        raise ThmmError(f"{name}: no placement puts the input pads on tracks 1 to {FIRST_TRACKS + len(inputs) - 1}")
+    stack = {"n": schematic.device("MN1"), "p": schematic.device("MP1")}
+
+    # the output gates' pad on a track of its own, Gat.b clear of the keeper and its
+    # Metal1 clear of the Z column, widening the space after the keeper as needed
+    for step in range(SEARCH_STEPS):
+        gap_out = round(step * GRID, 3)
+        probe = draw.place_strips(rules, [draw.Strip(kind, device.um("w"), device.um("l"),
+                                                     items_of(schematic, inputs, gap, gap_out), x_left)
+                                          for kind, device in stack.items()])
+        keeper_right = max(x + length / 2 for strip in probe for x, net, _, length in strip.gates if net == "Z")
+        output_gate = next(x for x, net, _, _ in probe[0].gates if net == "X")
+        lowest = keeper_right + rules.rule("Gat.b") + contact + rules.rule("Cnt.d")
+        highest = probe[0].node_x["Z"][0] - contact - rules.rule("M1.b") - via_half
+        x_track = first_track_at_least(rules, lowest)
+        if draw.pin_track(rules, x_track) <= min(highest, output_gate) + 1e-9:
+            break
+    else:
+        raise ThmmError(f"{name}: no track within {SEARCH_STEPS} grid steps takes the output gates' pad")
+    strips = draw.device_pair(d, stack["n"], stack["p"], items_of(schematic, inputs, gap, gap_out), x_left)
+    layout = strips["n"][0]
+    gates = {net: [x for x, each in layout.gate_x if each == net] for net in [*inputs, "Z", "X"]}
+    x_col = layout.node_x["X"][0]
+    z_col = layout.node_x["Z"][0]
+
+    def column(kind, node, x):
+        return strips[kind][1][(node, x)]
+
+    def landing(x, y, side):
+        """A Via1 on a gate pad, its Metal1 widened towards `side` to the least Metal1 area."""
+        draw.via1(d, x, y)
+        height = rules.rule("V1.a") + 2 * rules.rule("V1.c1")
+        width = up(rules.rule("M1.d") / height)
+        x0, x1 = (x - via_half, x - via_half + width) if side > 0 else (x + via_half - width, x + via_half)
+        d.box("Metal1", x0, y - height / 2, x1, y + height / 2)
+
+    def pads(net, track):
+        """Gate pads of `net` in both bands, contacted on a track; their Metal1 spans."""
+        x = draw.pin_track(rules, track)
+        found = {}
+        for kind in ("n", "p"):
+            length = max(gate[3] for gate in strips[kind][0].gates if gate[1] == net)
+            c0, c1 = draw.gate_contact(d, kind, gates[net], x, length)
+            found[kind] = (c0 - cap, c1 + cap)
+            d.box("Metal1", x - contact, c0 - cap, x + contact, c1 + cap)
+        return x, found
+
+    pin_y = (draw.snap(3 * pitch), draw.snap(9 * pitch))
+    x_line = draw.snap(5 * pitch)
+    z_line = draw.snap(6 * pitch)
+
+    # inputs: pads joined on Metal1, Via1 to the pin
+    for at, net in enumerate(inputs):
+        x, found = pads(net, first_track + at)
+        d.box("Metal1", x - contact, found["n"][0], x + contact, found["p"][1])
+        draw.via1(d, x, z_line)
+        draw.metal2_pin(d, net, first_track + at, *pin_y)
+
+    # the track of Z's pin, over the keeper
+    z_track = first_track_at_least(rules, x_col + contact + rules.rule("M1.b") + via_half)
+    if not z_track < x_track:
+        raise ThmmError(f"{name}: the keeper leaves no track for Z's pin before X's strap")
+
+    # X: drains joined on Metal1, across to the output gates' Metal2 strap
+    n_drain = column("n", "X", x_col)
+    p_drain = column("p", "X", x_col)
+    d.box("Metal1", x_col - contact, n_drain[0] - cap, x_col + contact, p_drain[1] + cap)
+    d.text("Metal1.text", "X", x_col, x_line)
+    x_strap, found = pads("X", x_track)
+    ends = [draw.snap(sum(found[kind]) / 2) for kind in ("n", "p")]
+    for y in ends:
+        landing(x_strap, y, -1)
+    d.box("Metal1", x_col - contact, x_line - contact, x_strap, x_line + contact)
+    draw.via1(d, x_strap, x_line)
+    side = rules.rule("V1.a") / 2 + rules.rule("Mn.c")
+    end = rules.rule("V1.a") / 2 + rules.rule("M2.c1")
+    d.box("Metal2", x_strap - side, ends[0] - end, x_strap + side, ends[1] + end)
+
+    # Z: drains joined on Metal1, across to the pin, which carries the keeper's gate pads
+    n_drain = column("n", "Z", z_col)
+    p_drain = column("p", "Z", z_col)
+    d.box("Metal1", z_col - contact, n_drain[0] - cap, z_col + contact, p_drain[1] + cap)
+    z_pin, found = pads("Z", z_track)
+    for kind in ("n", "p"):
+        landing(z_pin, draw.snap(sum(found[kind]) / 2), 1)
+    d.box("Metal1", z_pin, z_line - contact, z_col + contact, z_line + contact)
+    draw.via1(d, z_pin, z_line)
+    draw.metal2_pin(d, "Z", z_track, *pin_y)
+
+    # sources to the rails
+    draw.sources_to_rails(d, strips, "S", layout.node_x["S"])
+    return d
