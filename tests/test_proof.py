@@ -135,10 +135,10 @@ def written_c2(tmp_path):
     return out / "ucC2.v"
 
 
-def proves(model, work):
-    counts, found = simulate(model, C2_SEQUENCE, work)
+def proves(model, work, sequence=C2_SEQUENCE, steps=17):
+    counts, found = simulate(model, sequence, work)
     assert counts["errors"] == 0
-    assert counts["steps"] == len(found.steps) == 17
+    assert counts["steps"] == len(found.steps) == steps
     assert counts["sets"] >= LEAST_SETS
     assert counts["resets"] >= LEAST_RESETS
     assert judge(counts, found) == []
@@ -154,6 +154,11 @@ def test_written_c2_model_follows_equation_1(tmp_path):
 
 def test_committed_c2_model_follows_equation_1(tmp_path):
     proves(COMMITTED / "ucC2.v", tmp_path)
+
+
+def test_committed_th44_model_follows_equation_1(tmp_path):
+    # every vector from both stored states: 2 x 16 vectors, each after its state, and the rest at the end
+    proves(COMMITTED / "ucTH44.v", tmp_path, TESTS / "cases" / "th44_sequence.txt", 65)
 
 
 def test_c2_follows_a_is_caught(tmp_path):

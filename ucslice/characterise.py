@@ -119,6 +119,7 @@ class Cell:
     netlist: Path
     area: float
     drive: float
+    inner_storage: tuple = ()   # storage nets that are not ports
 
 
 def read_netlist(path, name, ports):
@@ -183,7 +184,8 @@ def load_cell(name, cells, netlists, gds, options):
     netlist = read_netlist(first_found(netlists, name), name, schematic.ports)
     area = boundary_area(first_found(gds, name), name) if gds else 0.0
     drive = float(options.get("drive", {}).get(name, 1))
-    return Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive)
+    inner = tuple(net for net in schematic.storage if net not in schematic.ports)
+    return Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive, inner)
 
 
 # ------------------------------------------------------------------------------
@@ -480,7 +482,9 @@ def leakage_states(cell, options):
     return states
 
 
-def leakage_deck(cell, corner_, states, options):
+def leakage_deck(cell, corner_, states, options, clamped=False, nodesets=None):
+    """One operating point of every state. Clamped, the outputs are held by sources and the
+    inner storage nets are printed; nodesets {(state index, net): volts} start the free run."""
     vdd = corner_.vdd
     lines = [f"* {cell.name} leakage, corner {corner_.name}", *model_lines(corner_, options),
              f'.include "{cell.netlist.resolve()}"', f".temp {corner_.temp:g}",
@@ -493,9 +497,20 @@ def leakage_deck(cell, corner_, states, options):
         for pin, level in zip(cell.inputs, side.inputs):
             lines.append(f"vin{at}_{node(pin)} {nets[pin]} 0 {level * vdd:g}")
         for pin, level in zip(cell.outputs, side.outputs):
-            lines.append(f".nodeset v({nets[pin]})={level * vdd:g}")
+            if clamped:
+                lines.append(f"vclamp{at}_{node(pin)} {nets[pin]} 0 {level * vdd:g}")
+            else:
+                lines.append(f".nodeset v({nets[pin]})={level * vdd:g}")
+        for net in cell.inner_storage:
+            if (at, net) in (nodesets or {}):
+                lines.append(f".nodeset v(xdut{at}.{node(net)})={nodesets[at, net]:.6g}")
     lines += [".control", "op"]
     for at, side in enumerate(states):
+        if clamped:
+            for net in cell.inner_storage:
+                lines.append(f"let n{at}_{node(net)} = v(xdut{at}.{node(net)})")
+                lines.append(f"print n{at}_{node(net)}")
+            continue
         sources = [(f"vvdd{at}", vdd)] + [(f"vin{at}_{node(pin)}", level * vdd)
                                             for pin, level in zip(cell.inputs, side.inputs)]
         power = " + ".join(f"(-{volts:g} * i({name}))" for name, volts in sources)
@@ -508,16 +523,35 @@ def leakage_deck(cell, corner_, states, options):
     return "\n".join(lines) + "\n"
 
 
-def measure_leakage(cell, corner_, options, folder):
-    states = leakage_states(cell, options)
-    text, seconds = run_ngspice(folder, leakage_deck(cell, corner_, states, options), options)
+def printed(text, what):
+    """{name: value} of the values a run printed; a failure line raises."""
     found = {}
     for line in text.splitlines():
         if FAILURE.search(line):
-            raise CharacteriseError(f"{cell.name} leakage at {corner_.name}: {line.strip()}")
+            raise CharacteriseError(f"{what}: {line.strip()}")
         match = VALUE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def measure_leakage(cell, corner_, options, folder):
+    """Leakage of every state. A cell with inner storage nets first finds their levels with its
+    outputs held, so that the free operating point starts in the stored state and stays there."""
+    states = leakage_states(cell, options)
+    what = f"{cell.name} leakage at {corner_.name}"
+    nodesets, seconds = {}, 0.0
+    if cell.inner_storage:
+        text, seconds = run_ngspice(folder / "held", leakage_deck(cell, corner_, states, options, clamped=True), options)
+        levels = printed(text, what)
+        for at in range(len(states)):
+            for net in cell.inner_storage:
+                if f"n{at}_{node(net)}" not in levels:
+                    raise CharacteriseError(f"{what}: ngspice printed no level of {net} in state {at}")
+                nodesets[at, net] = levels[f"n{at}_{node(net)}"]
+    text, more = run_ngspice(folder, leakage_deck(cell, corner_, states, options, nodesets=nodesets), options)
+    seconds += more
+    found = printed(text, what)
     watts = {}
     for at, side in enumerate(states):
         where = f"{cell.name} leakage at {corner_.name}, state {cell.behaviour.when(side, True)}"
