@@ -277,6 +277,13 @@ def test_missing_netlist_fails(tmp_path):
         mismatch.read_netlist(tmp_path / "none.spice", "ucC2")
 
 
+def test_undecodable_netlist_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_bytes(b".subckt c A Z VDD VSS\n\xff\xfe\x81\n.ends\n")
+    with pytest.raises(mismatch.MismatchError, match="cannot be read"):
+        mismatch.read_netlist(path, "c")
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt c A Z VDD VSS\nX0 Z A VSS sg13_lv_nmos w=1u l=1u\n.ends\n", "cannot read"),
     (".subckt c A Z VDD VSS\nX0 Z A VSS VSS sg13_lv_nmos l=1u\n.ends\n", "has no w"),

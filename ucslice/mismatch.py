@@ -118,8 +118,12 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise MismatchError(f"netlist {path} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MismatchError(f"netlist {path} cannot be read: {error}") from None
     netlist, inside = None, False
-    for number, line in cdl.logical_lines(path.read_text()):
+    for number, line in cdl.logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
