@@ -163,7 +163,9 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        sign-off runs; slowest 0.557 ns (reset, ss, -40 C). sf and fs at
        -40 C were run outside sign-off with the bench's standalone mode
        (0.444 ns set at sf, 0.503 ns reset at fs, doc/c2_contest.rst), because
-       the configurations hold no such corner. ucTH44 and ucEMC8_CC are not
+       the configurations hold no such corner. ucTH44: the bench
+       th44_contest, rows th44_set and th44_reset (at most 1.0 ns) at the
+       same corners; slowest 0.691 ns (reset, ss, -40 C). ucEMC8_CC is not
        drawn yet. Listed in signoff/pending.
    * - R2-3
      - The characteriser measures delay and slew only. A HIT pulse too short
