@@ -11,17 +11,19 @@ and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
 Every figure below comes from one run: ``.ci/run`` on a clean clone of
-commit "Tests of the statetable writer" (72269db), with an empty HOME, on the
-8-core machine, on 2026-12-22. The run ended with exit 0, and both
-configurations ended SIGNOFF OPEN. Counts are read from the flow's logs and from the COMPONENTS
+commit "ucTH44 signed off" (00f8bd2), with an empty HOME, on the 8-core
+machine, on 2026-12-22. Its block and its routed item are used here; the run
+itself ended with exit 1, because its pending list still held a goal row of
+ucTH44's area that the next commit removed. Counts are read from the flow's logs and from the COMPONENTS
 section of build/block/results/ihp-sg13g2/core/base/6_final.def.
 
 1. The netlist
 ==============
 
 block/core/core_stage.v is a structural netlist of a four-bit dual-rail NCL
-pipeline stage. It names 21 instances of the cells drawn so far:
+pipeline stage. It names 22 instances of the cells drawn so far:
 
+- a ucTH44 that joins the requests ki0 to ki3 of four next stages into ki;
 - eight ucC2 rail registers, each joining one rail with the buffered ki;
 - eight ucBUF_X2 rail drivers behind the registers;
 - a ucBUF_X2 fan-out buffer on ki, and two ucINV_X1 that drive ko;
@@ -29,8 +31,8 @@ pipeline stage. It names 21 instances of the cells drawn so far:
 
 The stage's completion detector is not in it yet, because its gates are not
 drawn. Until it is, ko follows ki through the buffer and the two inverters,
-so the stage does not yet acknowledge its own data. ucTH44, ucEMC8_CC and
-ucHITLAT join the netlist as they are drawn. Until then, sign-off's routed
+so the stage does not yet acknowledge its own data. ucEMC8_CC and ucHITLAT
+join the netlist as they are drawn. Until then, sign-off's routed
 item lists each of them as a failed item, and each failure has a row in
 signoff/pending.
 
@@ -58,39 +60,38 @@ run below, wrote databases with the same hashes at every step.
      - 24.96 x 35.28 um: 7 rows of 52 ucSlice sites, rows alternately
        flipped (N, FS)
    * - Instances in the netlist
-     - 21
+     - 22
    * - Instances after routing
-     - 158: 8 ucC2, 26 ucBUF_X2, 2 ucINV_X1, 1 ucTIEHI, 1 ucTIELO,
-       4 ucTAP and 116 ucFILL
+     - 126: 1 ucTH44, 8 ucC2, 30 ucBUF_X2, 2 ucINV_X1, 1 ucTIEHI,
+       1 ucTIELO, 4 ucTAP and 79 ucFILL
    * - Added by the flow
-     - 8 ucBUF_X2 input and 9 output buffers (buffer_ports), 4 ucTAP
-       (tapcell) and 116 ucFILL (filler_placement). repair_tie_fanout
+     - 12 ucBUF_X2 input and 9 output buffers (buffer_ports), 4 ucTAP
+       (tapcell) and 79 ucFILL (filler_placement). repair_tie_fanout
        replaced each tie with one new tie ("Inserted 1 tie ucTIEHI
        instances", the same for ucTIELO), named core_stage and
        core_stage_1, on nets net and net1.
    * - Utilisation
-     - 39 % after floorplan (344 um2), 68 % after placement with port
-       buffers and taps (600 um2), 100 % after filling (881 um2)
+     - 43 % after floorplan (375 um2), 78 % after placement with port
+       buffers and taps (689 um2), 100 % after filling (881 um2)
    * - Sites
-     - 364. The 248 sites of logic cells and taps plus the 116 fillers
+     - 364. The 285 sites of logic cells and taps plus the 79 fillers
        fill them all, so no gap is left (design review DR-1)
    * - Nets
-     - 47 signal nets, with VDD and VSS as special nets
+     - 55 signal nets, with VDD and VSS as special nets
    * - Detailed route
-     - one violation after the first iteration and "Number of violations
-       = 0" at the end (5_2_route.log); antennas: 0 net and 0 pin
-       violations
+     - "Number of violations = 0" (5_2_route.log); antennas: 0 net and 0
+       pin violations
    * - Timing (tt, virtual clock)
-     - worst slack 0.75 ns, total negative slack 0.00 (6_finish.rpt)
+     - worst slack 0.42 ns, total negative slack 0.00 (6_finish.rpt)
    * - Sign-off, routed
-     - lvs pass, "228 devices match"; drc/KLayout pass, "no violation";
-       uses/ucBUF_X2, ucC2, ucFILL, ucINV_X1, ucTAP, ucTIEHI and ucTIELO
-       pass, "as now drawn"; routed_instances = 158. The items ucTH44,
+     - lvs pass, "264 devices match"; drc/KLayout pass, "no violation";
+       uses/ucBUF_X2, ucC2, ucFILL, ucINV_X1, ucTAP, ucTH44, ucTIEHI and
+       ucTIELO pass, "as now drawn"; routed_instances = 126. The items
        ucEMC8_CC and ucHITLAT fail, because those cells are not drawn yet.
-       The check took 9.7 s.
+       The check took 9.9 s.
    * - Flow run time
-     - ``make block`` took 39 s, as ``.ci/run`` timed the step. The flow's
-       own step table adds up to 7 s. The rest is start-up of the tools and
+     - ``make block`` took 32 s, as ``.ci/run`` timed the step. The flow's
+       own step table adds up to 5 s. The rest is start-up of the tools and
        of make.
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
@@ -186,9 +187,9 @@ through the kit's CORE_MARGIN of 17.5 um, which is sized for the ring.
 
 - The stage has no completion detector yet, so ko does not follow its data
   (section 1).
-- The block is small. At 68 % utilisation after placement it shows that the
+- The block is small. At 78 % utilisation after placement it shows that the
   pins on Metal2 are reached and that filled, flipped rows pass the deck. It
-  does not show how dense the library can be placed.
+  does not show how much denser the library can be placed.
 - The flow's timing uses the tt Liberty alone, with a virtual clock. The
   stage has no clock, and its timing is not judged.
 - The taps are placed by distance (20 um). No rule of the kit was used to
