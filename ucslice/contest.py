@@ -285,9 +285,13 @@ def check_shifts(text, shifted, where):
 def contest(setup, schematic, netlist, spreads, kind, options):
     """The time from the last input edge to the output edge, in ns; a lost contest raises ContestLost."""
     chosen = plan(schematic, kind, options.output, options.last)
-    text = run_deck(setup, f"{kind}_op", op_deck(setup, schematic, netlist, chosen))
-    found = voltages(setup, text, f"{kind}_op")
-    signs = mismatch.directions(netlist, found, setup.vdd)
+    if options.sigma:
+        text = run_deck(setup, f"{kind}_op", op_deck(setup, schematic, netlist, chosen))
+        found = voltages(setup, text, f"{kind}_op")
+        signs = mismatch.directions(netlist, found, setup.vdd)
+    else:
+        # with no shift, no device needs a direction
+        signs = {name: 1 for group in mismatch.groups(netlist) for name in group.names}
     shifted = mismatch.shifts(netlist, spreads, signs, options.sigma)
     rows = [f"{'device':<10} {'side':<9} {'delvto_v':>12} {'factuo':>10}"]
     for name, (delvto, factuo) in shifted.items():
