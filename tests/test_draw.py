@@ -274,3 +274,29 @@ def test_device_pair_lines_up_both_strips_and_rails_reach_them():
     for y in (0.0, table.t("height")):
         assert metal.interacting(db.Region(db.Box(round(x * 1000), round(y * 1000),
                                                   round(x * 1000) + 1, round(y * 1000) + 1))).count() == 1
+
+
+def test_node_beside_narrow_gates_alone_is_wide_enough_for_a_contact():
+    table = rules.load()
+    resistor = ("G", "R", {"n": (0.15, 1.00)})
+    strip = draw.Strip("n", 0.15, 0.13, ["X", resistor, "Y"], 0.0)
+    draw.place_strip(table, strip)
+    assert [width for _, _, width in strip.nodes] == [0.30, 0.30]
+    # the 0.15 gate keeps Cnt.c + Gat.d from both 0.30 columns
+    assert strip.gates[0][0] == pytest.approx(0.07 + 0.16 + 0.14 + 0.50)
+
+
+@pytest.mark.parametrize("align, rows", [("band", (0.97, 1.27)), ("far", (0.51, 0.81))])
+def test_far_alignment_puts_devices_at_the_zone_end_away_from_the_band(align, rows):
+    table = rules.load()
+    strip = draw.Strip("n", 0.30, 0.13, ["S", ("G", "A"), "D"], 0.57, align=align)
+    draw.place_strip(table, strip)
+    assert draw.band_side(table, strip, 0.30) == (pytest.approx(rows[0]), pytest.approx(rows[1]))
+
+
+def test_contact_limit_packs_fewer_contacts():
+    drawing = draw.Drawing("ucTEST")
+    low = draw.contact_column(drawing, 1.0, 0.53, 1.27, 0.07, "low", most=1)
+    assert low == (pytest.approx(0.60), pytest.approx(0.76))
+    full = draw.contact_column(drawing, 2.0, 0.53, 1.27, 0.07, "low")
+    assert full == (pytest.approx(0.60), pytest.approx(1.10))

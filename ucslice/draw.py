@@ -80,16 +80,19 @@ def contact_count(span, size, space, enclosure):
     return int(math.floor((room + space) / (size + space) + 1e-9))
 
 
-def contact_column(drawing, x, y0, y1, enclosure, align="centre"):
+def contact_column(drawing, x, y0, y1, enclosure, align="centre", most=None):
     """A column of Cont centred on x in [y0, y1]; returns the Cont span.
 
     align "low" or "high" packs the contacts against that end, which leaves the
-    gate contact band free for Metal1 when the far end faces the band.
+    gate contact band free for Metal1 when the far end faces the band. most
+    limits the count, which keeps the rest of the span free for Metal1.
     """
     rules = drawing.rules
     size = rules.rule("Cnt.a")
     space = rules.rule("Cnt.b")
     count = contact_count(y1 - y0, size, space, enclosure)
+    if most is not None:
+        count = min(count, most)
     if count == 0:
         raise ValueError(f"{drawing.name}: no contact fits in {y0}..{y1}")
     height = count * size + (count - 1) * space
@@ -142,6 +145,8 @@ class Strip:
     gates: list = field(default_factory=list)      # (x, net, width, length)
     segments: list = field(default_factory=list)   # Activ (x0, x1, width)
     nodes: list = field(default_factory=list)      # (name, x, width)
+    align: str = "band"       # devices against the gate contact band, or "far" from it
+    contacts: dict = field(default_factory=dict)   # node name: most contacts of its columns
     y0: float = 0.0
     y1: float = 0.0
     x_right: float = 0.0
@@ -175,6 +180,7 @@ def place_strips(rules, strips):
     contact = rules.rule("Cnt.a")
     enclosure = rules.rule("Cnt.c")
     narrow_to_contact = enclosure + rules.rule("Gat.d")
+    contactable = snap(contact + 2 * enclosure)
     sizes, widths = {}, {}
     for strip in strips:
         sizes[strip.kind] = [gate_size(strip, item) if isinstance(item, tuple) else None for item in items]
@@ -184,7 +190,7 @@ def place_strips(rules, strips):
             near = [sizes[strip.kind][at][0] for at in (index - 1, index + 1)
                     if 0 <= at < len(items) and sizes[strip.kind][at]]
             widths[strip.kind].append(sizes[strip.kind][index][0] if sizes[strip.kind][index]
-                                      else max(near or gate_widths or [strip.width]))
+                                      else max((near or gate_widths or [strip.width]) + [contactable]))
 
     def spacing(before, after):
         """The gap between item `before` and item `after` (either may be None)."""
@@ -258,9 +264,9 @@ def place_strip(rules, strip):
 
 
 def band_side(rules, strip, width):
-    """The y range of Activ `width` tall against the strip's gate contact band."""
+    """The y range of Activ `width` tall against the strip's gate contact band, or its far end."""
     zone = rules.t("nmos_zone") if strip.kind == "n" else rules.t("pmos_zone")
-    if strip.kind == "n":
+    if (strip.kind == "n") == (strip.align == "band"):
         return snap(zone[1] - width), zone[1]
     return zone[0], snap(zone[0] + width)
 
@@ -284,7 +290,7 @@ def draw_strip(drawing, strip):
     for node, x, width in strip.nodes:
         y0, y1 = band_side(rules, strip, width)
         align = "low" if strip.kind == "n" else "high"
-        spans[(node, x)] = contact_column(drawing, x, y0, y1, rules.rule("Cnt.c"), align)
+        spans[(node, x)] = contact_column(drawing, x, y0, y1, rules.rule("Cnt.c"), align, strip.contacts.get(node))
         bottom, top = spans[(node, x)]
         half = rules.rule("Cnt.a") / 2
         cap = rules.rule("M1.c1")
