@@ -330,6 +330,19 @@ def test_toggling_state_is_refused():
 
 
 def test_two_stored_outputs_are_refused():
-    cell = stateful({"Q": "A | Q&!B", "QN": "!(A | Q&!B)"}, ["A", "B"])
+    cell = stateful({"Q": "A | Q&!B", "P": "B | P&!A"}, ["A", "B"])
     with pytest.raises(ch.CharacteriseError, match="2 stored outputs"):
         ch.statetable_rows(cell)
+
+
+def test_complement_of_the_stored_output_reads_the_state_node():
+    cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z"}, ["A", "B"])
+    assert ch.cdl_function(cell, "Z") == "IQ"
+    assert ch.cdl_function(cell, "ZN") == "!IQ"
+    assert ch.statetable_rows(cell) == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+
+
+def test_output_reading_an_output_without_state_is_refused():
+    cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z", "Q": "!ZN"}, ["A", "B"])
+    with pytest.raises(ch.CharacteriseError, match="reads the output ZN"):
+        ch.cdl_function(cell, "Q")

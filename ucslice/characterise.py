@@ -708,9 +708,14 @@ def cell_group(cell, options, arcs, leakage, capacitance):
 
 
 def cdl_function(cell, pin):
-    if cell.behaviour.stateful:
+    """The Liberty function of an output; with stored state, the stored output reads the state node."""
+    text = cell.behaviour.functions[pin].text
+    if not cell.behaviour.stateful:
+        return text
+    stored = stored_output(cell)
+    if pin == stored:
         return STATE_NODE
-    return cell.behaviour.functions[pin].text
+    return re.sub(rf"\b{re.escape(stored)}\b", STATE_NODE, text)
 
 
 # ------------------------------------------------------------------------------
@@ -721,12 +726,23 @@ STATE_NODE = "IQ"
 LISTED_INPUTS = 6
 
 
+def stored_output(cell):
+    """The one output whose function reads itself; every other output reads only it and the inputs."""
+    behaviour = cell.behaviour
+    stored = [pin for pin in behaviour.outputs if pin in behaviour.functions[pin].names()]
+    if len(stored) != 1:
+        raise CharacteriseError(f"{cell.name}: a statetable of {len(stored)} stored outputs is not written")
+    for pin in behaviour.outputs:
+        others = [name for name in behaviour.functions[pin].names() if name in behaviour.outputs and name != stored[0]]
+        if others:
+            raise CharacteriseError(f"{cell.name}: {pin} reads the output {others[0]}, which holds no state")
+    return stored[0]
+
+
 def next_states(cell):
     """{input vector: 0, 1 or None for hold} of a cell with one stored output."""
     behaviour = cell.behaviour
-    if len(behaviour.outputs) != 1:
-        raise CharacteriseError(f"{cell.name}: a statetable of {len(behaviour.outputs)} stored outputs is not written")
-    pin = behaviour.outputs[0]
+    pin = stored_output(cell)
     found = {}
     for vector in itertools.product((0, 1), repeat=len(behaviour.inputs)):
         levels = dict(zip(behaviour.inputs, vector))
