@@ -204,7 +204,8 @@ def width_table(title, device, rows):
 
 
 def corner_table(results):
-    lines = ["committed sizes", f"  {'corner':<7} {'vdd (V)':>8} {'temp (C)':>9} {'set (ns)':>10} {'reset (ns)':>11}"]
+    lines = ["committed sizes",
+             f"  {'corner':<7} {'vdd (V)':>8} {'temp (C)':>9} {'set (ns)':>10} {'reset (ns)':>11}"]
     for corner, temp in CHOSEN:
         found = results[corner, temp]
         lines.append(f"  {corner:<7} {SUPPLY[corner]:>8.2f} {temp:>9g} {figure(found['set']):>10} "
