@@ -15,13 +15,19 @@ BENCH = TESTS / "proof" / "tb_thmm.v"
 C2_SEQUENCE = TESTS / "cases" / "c2_sequence.txt"
 C2_LIB = TESTS / "cases" / "c2_tt.lib"
 FOLLOWS_A = TESTS / "faults" / "c2_follows_a.patch"
+EMC8_SEQUENCE = TESTS / "cases" / "emc8cc_sequence.txt"
+EMC8_LIB = TESTS / "cases" / "emc8cc_tt.lib"
+HOLDS_AT_REST = TESTS / "faults" / "emc8cc_holds_at_rest.patch"
+ZN_FOLLOWS_Z = TESTS / "faults" / "emc8cc_zn_follows_z.patch"
 COMMITTED = rules.ROOT / "verilog"
 SETTLE = 10                     # ns a step
 LEAST_SETS = 2
 LEAST_RESETS = 2
+EMC8_LEAST = {"least_steps": 2000, "least_sets": 20, "least_resets": 20}
 COUNTS = ("steps", "errors", "sets", "resets")
+COMPLEMENT_COUNT = "zn_errors"
 COUNT = re.compile(r"(\w+) (\d+)")
-PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$", re.M)
+PATH_DELAY = re.compile(r"^\s*\((\w+) [+-]?=> (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$")
 COMPLAINT = re.compile(r"^\s*(WARNING|ERROR|FATAL|VVP error)\b", re.M)
 
 
@@ -36,7 +42,12 @@ class ProofError(Exception):
 def path_delays(text):
     """Rise and fall delays of every module path, in ns."""
     found = []
-    for match in PATH_DELAY.finditer(text):
+    for line in text.splitlines():
+        if "=>" not in line:
+            continue
+        match = PATH_DELAY.fullmatch(line)
+        if match is None:
+            raise ProofError(f"cannot read the module path {line.strip()!r}")
         for value in match.group(3, 4):
             try:
                 found.append(float(value))
@@ -59,53 +70,74 @@ def write_steps(found, path):
     path.write_text("\n".join(words + ["x" * (len(found.inputs) + 1)]) + "\n")
 
 
-def read_counts(output):
+def read_counts(output, complement=False):
+    names = COUNTS + ((COMPLEMENT_COUNT,) if complement else ())
     counts = {}
     for line in output.splitlines():
         match = COUNT.fullmatch(line.strip())
-        if match and match.group(1) in COUNTS:
+        if match and match.group(1) in names:
             if match.group(1) in counts:
                 raise ProofError(f"the testbench prints {match.group(1)} twice")
             counts[match.group(1)] = int(match.group(2))
-    missing = [name for name in COUNTS if name not in counts]
+    missing = [name for name in names if name not in counts]
     if missing:
         raise ProofError(f"the testbench output has no {', '.join(missing)} line:\n{output}")
     return counts
 
 
-def judge(counts, found):
+def judge(counts, found, least_steps=0, least_sets=LEAST_SETS, least_resets=LEAST_RESETS):
     problems = []
     if counts["errors"] != 0:
         problems.append(f"{counts['errors']} steps differ from equation (1)")
+    if COMPLEMENT_COUNT in counts and counts[COMPLEMENT_COUNT] != 0:
+        problems.append(f"{counts[COMPLEMENT_COUNT]} steps with ZN not the complement of Z")
     if counts["steps"] != len(found.steps):
         problems.append(f"{counts['steps']} steps run of {len(found.steps)}")
-    if counts["sets"] < LEAST_SETS:
-        problems.append(f"{counts['sets']} sets, fewer than {LEAST_SETS}")
-    if counts["resets"] < LEAST_RESETS:
-        problems.append(f"{counts['resets']} resets, fewer than {LEAST_RESETS}")
+    if counts["steps"] < least_steps:
+        problems.append(f"{counts['steps']} steps, fewer than {least_steps}")
+    if counts["sets"] < least_sets:
+        problems.append(f"{counts['sets']} sets, fewer than {least_sets}")
+    if counts["resets"] < least_resets:
+        problems.append(f"{counts['resets']} resets, fewer than {least_resets}")
     return problems
 
 
-def simulate(model, sequence_path, work):
-    """Run the sequence on the model in Icarus; the testbench's counts."""
+def simulate(model, sequence_path, work, state_width=None, complement=None):
+    """Run the sequence on the model in Icarus; the testbench's counts.
+
+    With state_width the model's state module runs at that width in place of the cell,
+    without path delays. With complement that output is checked against !Z at each step.
+    """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ProofError(f"{tool} is not on PATH")
     found = sequence.read(sequence_path)
     if not model.is_file():
         raise ProofError(f"there is no model {model}")
-    check_settle(path_delays(model.read_text()), SETTLE)
+    width = len(found.inputs)
 
     # the first input is the top bit of the drive vector
-    width = len(found.inputs)
-    ports = [f".{name}(drive[{width - 1 - at}])" for at, name in enumerate(found.inputs)]
+    if state_width is None:
+        check_settle(path_delays(model.read_text()), SETTLE)
+        under_test = found.cell
+        ports = [f".{name}(drive[{width - 1 - at}])" for at, name in enumerate(found.inputs)]
+    elif state_width == width:
+        under_test = f"{found.cell}_state #(.M({width}))"
+        ports = [".I(drive)"]
+    else:
+        raise ProofError(f"a state module of width {state_width} is run on {width} inputs")
     ports.append(f".{found.output}(Z)")
+    defines = []
+    if complement:
+        ports.append(f".{complement}(ZN)")
+        defines.append("-DCOMPLEMENT")
+
     steps = work / "steps.mem"
     write_steps(found, steps)
     binary = work / "proof.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-DCELL={found.cell}",
-         f"-DPORTS={', '.join(ports)}", f"-Ptb_thmm.WIDTH={width}",
+        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-DCELL={under_test}",
+         f"-DPORTS={', '.join(ports)}", *defines, f"-Ptb_thmm.WIDTH={width}",
          f"-Ptb_thmm.DEPTH={len(found.steps) + 1}", f"-Ptb_thmm.SETTLE={SETTLE}",
          "-o", str(binary), str(BENCH), str(model)],
         capture_output=True, text=True)
@@ -118,7 +150,7 @@ def simulate(model, sequence_path, work):
     print(output)
     if simulated.returncode != 0 or COMPLAINT.search(output):
         raise ProofError(f"vvp on {model} failed or complained:\n{output}")
-    return read_counts(output), found
+    return read_counts(output, bool(complement)), found
 
 
 def apply_patch(patch, model):
@@ -172,6 +204,75 @@ def test_c2_follows_a_is_caught(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# EMC gate
+# ------------------------------------------------------------------------------
+
+def written_emc8(tmp_path, patch=None):
+    out = tmp_path / "written"
+    verilog.build(rules.ROOT / "cells", EMC8_LIB, out, ["ucEMC8_CC"])
+    model = out / "ucEMC8_CC.v"
+    if patch:
+        apply_patch(patch, model)
+    return model
+
+
+def every_vector_file(tmp_path, count):
+    path = tmp_path / f"every_vector_{count}.txt"
+    inputs = [f"I{at}" for at in range(1, count + 1)]
+    built = sequence.build("ucEMC8_CC", inputs, "Z", sequence.every_vector(count))
+    sequence.write(built, path, f"sequence.every_vector({count})")
+    return path
+
+
+@pytest.mark.parametrize("count, steps", [(2, 17), (3, 33), (4, 65)])
+def test_state_module_takes_every_vector_from_both_states(tmp_path, count, steps):
+    counts, found = simulate(written_emc8(tmp_path), every_vector_file(tmp_path, count), tmp_path,
+                             state_width=count)
+    assert counts == {"steps": steps, "errors": 0, "sets": 2, "resets": 2}
+    assert len(found.steps) == steps
+    assert judge(counts, found) == []
+
+
+def proves_emc8(model, work):
+    counts, found = simulate(model, EMC8_SEQUENCE, work, complement="ZN")
+    assert counts["errors"] == 0 and counts["zn_errors"] == 0
+    assert counts["steps"] == len(found.steps) >= EMC8_LEAST["least_steps"]
+    assert counts["sets"] == found.sets() >= EMC8_LEAST["least_sets"]
+    assert counts["resets"] == found.resets() >= EMC8_LEAST["least_resets"]
+    assert judge(counts, found, **EMC8_LEAST) == []
+    return counts
+
+
+def test_written_emc8cc_model_follows_equation_1(tmp_path):
+    counts = proves_emc8(written_emc8(tmp_path), tmp_path)
+    assert counts == {"steps": 2100, "errors": 0, "sets": 82, "resets": 81, "zn_errors": 0}
+
+
+def test_committed_emc8cc_model_follows_equation_1(tmp_path):
+    # fails until verilog/ucEMC8_CC.v is written from the characterised Liberty
+    proves_emc8(COMMITTED / "ucEMC8_CC.v", tmp_path)
+
+
+def test_emc8cc_holding_at_rest_is_caught(tmp_path):
+    model = written_emc8(tmp_path, HOLDS_AT_REST)
+    counts, found = simulate(model, every_vector_file(tmp_path, 2), tmp_path, state_width=2)
+    assert counts["errors"] > 0 and counts["resets"] == 0
+    assert judge(counts, found)
+    counts, found = simulate(model, EMC8_SEQUENCE, tmp_path, complement="ZN")
+    assert counts["errors"] > 0 and counts["resets"] == 0
+    assert judge(counts, found, **EMC8_LEAST)
+
+
+def test_emc8cc_zn_following_z_is_caught(tmp_path):
+    counts, found = simulate(written_emc8(tmp_path, ZN_FOLLOWS_Z), EMC8_SEQUENCE, tmp_path,
+                             complement="ZN")
+    assert counts["errors"] == 0
+    assert counts["zn_errors"] == counts["steps"] == len(found.steps)
+    assert judge(counts, found, **EMC8_LEAST) == [f"{len(found.steps)} steps with ZN not the "
+                                                  "complement of Z"]
+
+
+# ------------------------------------------------------------------------------
 # failures of the proof itself
 # ------------------------------------------------------------------------------
 
@@ -208,6 +309,21 @@ def test_garbled_sequence_fails(tmp_path):
         simulate(written_c2(tmp_path), garbled, tmp_path)
 
 
+def test_state_width_other_than_the_inputs_fails(tmp_path):
+    with pytest.raises(ProofError, match="width 3 is run on 2 inputs"):
+        simulate(written_emc8(tmp_path), every_vector_file(tmp_path, 2), tmp_path, state_width=3)
+
+
+def test_complement_of_a_model_without_one_fails(tmp_path):
+    with pytest.raises(ProofError, match="iverilog"):
+        simulate(written_c2(tmp_path), C2_SEQUENCE, tmp_path, complement="ZN")
+
+
+def test_state_module_of_a_primitive_model_fails(tmp_path):
+    with pytest.raises(ProofError, match="iverilog"):
+        simulate(written_c2(tmp_path), C2_SEQUENCE, tmp_path, state_width=2)
+
+
 SUMMARY = "steps 17\nerrors 0\nsets 2\nresets 2\n"
 
 
@@ -223,6 +339,13 @@ SUMMARY = "steps 17\nerrors 0\nsets 2\nresets 2\n"
 def test_missing_or_garbled_count_fails(output):
     with pytest.raises(ProofError):
         read_counts(output)
+
+
+@pytest.mark.parametrize("output", [SUMMARY, SUMMARY + "zn_errors x\n",
+                                    SUMMARY + "zn_errors 0\nzn_errors 0\n"])
+def test_missing_or_garbled_complement_count_fails(output):
+    with pytest.raises(ProofError):
+        read_counts(output, complement=True)
 
 
 def test_counts_are_read():
@@ -243,6 +366,29 @@ def test_limits(change, passes):
     found = sequence.read(C2_SEQUENCE)
     counts = {"steps": 17, "errors": 0, "sets": 2, "resets": 2} | change
     assert (judge(counts, found) == []) is passes
+
+
+@pytest.mark.parametrize("change, passes", [
+    ({}, True),
+    ({"zn_errors": 1}, False),
+    ({"sets": 19}, False),
+    ({"resets": 19}, False),
+    ({"sets": 20, "resets": 19}, False),
+    ({"sets": 19, "resets": 20}, False),
+    ({"sets": 20, "resets": 20}, True),
+])
+def test_emc8_limits(change, passes):
+    found = sequence.read(EMC8_SEQUENCE)
+    counts = {"steps": 2100, "errors": 0, "sets": 82, "resets": 81, "zn_errors": 0} | change
+    assert (judge(counts, found, **EMC8_LEAST) == []) is passes
+
+
+@pytest.mark.parametrize("length, passes", [(1999, False), (2000, True)])
+def test_emc8_least_steps(length, passes):
+    found = sequence.build("ucEMC8_CC", [f"I{at}" for at in range(1, 9)], "Z",
+                           sequence.waves(8, length, 1, 0.2))
+    counts = {"steps": length, "errors": 0, "sets": 20, "resets": 20, "zn_errors": 0}
+    assert (judge(counts, found, **EMC8_LEAST) == []) is passes
 
 
 def test_one_set_and_one_reset_fail(tmp_path):
@@ -272,6 +418,13 @@ def test_model_without_delays_fails():
         path_delays("module ucC2 (A, B, Z);\nendmodule\n")
     with pytest.raises(ProofError, match="cannot read"):
         path_delays("        (A => Z) = (0.1, fast);\n")
+    with pytest.raises(ProofError, match="cannot read the module path"):
+        path_delays("        (A => Z) = (0.1, 0.2);\n        (B *=> Z) = (0.1, 0.2);\n")
+
+
+def test_path_delays_with_polarity_are_read():
+    assert path_delays("        (I1 +=> Z) = (0.3, 0.2);\n        (I1 -=> ZN) = (0.4, 0.5);\n"
+                       "        (I2 => Z) = (0.1, 0.6);\n") == [0.3, 0.2, 0.4, 0.5, 0.1, 0.6]
 
 
 def test_simulator_complaints_are_told_from_counts():

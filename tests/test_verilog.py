@@ -14,6 +14,7 @@ from ucslice import cdl, liberty, rules, verilog
 CASES = rules.ROOT / "tests" / "cases"
 LIB = CASES / "verilog_tt.lib"
 C2_LIB = CASES / "c2_tt.lib"
+EMC8_LIB = CASES / "emc8cc_tt.lib"
 GOOD = ["ucINV_X1", "ucTEST2", "ucTESTHI", "ucFILL"]
 POINT = re.compile(r"// (\S+) Liberty, input slew (\S+) ns, load (\S+) pF")
 PATH = re.compile(r"\((\w+) => (\w+)\) = \((\S+), (\S+)\);")
@@ -296,7 +297,10 @@ def test_c2_delays_are_the_stated_entries(tmp_path):
     ({"Z": "A | Z"}, "no input vector resets Z"),
     ({"Z": "A&B&Z"}, "no input vector sets Z"),
     ({"Z": "A&B | Z&(A|B)", "Y": "A&B | Y&(A|B)"}, "outputs Z, Y each hold a state"),
-    ({"Z": "A&B | Z&(A|B)", "Y": "!Z"}, "the function of Y (!Z) reads Z, a stored state"),
+    ({"Z": "A&B | Z&(A|B)", "Y": "Z"}, "the function of Y (Z) reads Z, a stored state"),
+    ({"Z": "A&B | Z&(A|B)", "Y": "!Z&A"}, "the function of Y (!Z&A) reads Z, a stored state"),
+    ({"Z": "A | Z&B", "Y": "!Z"}, "Y is the complement of Z, whose function (A | Z&B) is not "
+                                  "a THmm gate"),
     ({"Z": "A&B | Y&(A|B)", "Y": "A"}, "the function of Z (A&B | Y&(A|B)) reads Y"),
 ])
 def test_unmodelled_state_is_refused(functions, message):
@@ -367,3 +371,188 @@ def test_c2_without_an_arc_from_b_is_refused(tmp_path):
     with pytest.raises(verilog.VerilogError, match="ucC2 has no arc from B to Z"):
         verilog.build(rules.ROOT / "cells", lib, tmp_path / "verilog", ["ucC2"])
     assert not (tmp_path / "verilog").exists()
+
+
+def test_committed_views_are_written_again_unchanged(tmp_path):
+    # the committed views name the Liberty of make verilog, of which lib/ holds the copy
+    names = sorted(path.stem for path in (rules.ROOT / "verilog").glob("*.v"))
+    assert "ucC2" in names and "ucTH44" in names
+    out = tmp_path / "verilog"
+    result = subprocess.run([sys.executable, "-m", "ucslice.verilog", "--cells", "cells",
+                             "--lib", "lib/ucslice_tt.lib", "--out", str(out), *names],
+                            cwd=rules.ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in names:
+        written = (out / f"{name}.v").read_text()
+        first, rest = written.split("\n", 1)
+        first = first.replace(" lib/ucslice_tt.lib;", " build/lib/ucslice_tt.lib;")
+        assert f"{first}\n{rest}" == (rules.ROOT / "verilog" / f"{name}.v").read_text(), name
+
+
+# ------------------------------------------------------------------------------
+# state module and complement output
+# ------------------------------------------------------------------------------
+
+def threshold_function(inputs, pin="Z"):
+    return f"{'&'.join(inputs)} | {pin}&({'|'.join(inputs)})"
+
+
+@pytest.mark.parametrize("count, complement, form", [
+    (4, False, "primitive"),
+    (5, False, "module"),
+    (4, True, "module"),
+    (2, True, "module"),
+    (12, False, "module"),
+])
+def test_form_of_a_thmm_gate(count, complement, form):
+    inputs = [f"I{at}" for at in range(1, count + 1)]
+    functions = {"Z": threshold_function(inputs)} | ({"ZN": "!Z"} if complement else {})
+    assigns, (state,) = model(stored_cell(functions, inputs))
+    assert assigns == []
+    assert state.inputs == inputs
+    assert (state.rows is None) is (form == "module")
+    assert state.complements == (["ZN"] if complement else [])
+
+
+@pytest.mark.parametrize("function", [
+    "Z&(C|B|A) | C&A&B",
+    "(A&B)&C | (A|(B|C))&Z",
+    "A&B&C | Z&A | Z&B | Z&C",
+])
+def test_thmm_gate_written_otherwise_is_known(function):
+    _, (state,) = model(stored_cell({"Z": function, "ZN": "!Z"}, ("A", "B", "C")))
+    assert state.rows is None and state.complements == ["ZN"]
+
+
+@pytest.mark.parametrize("function, message", [
+    ("I1&I2&I3&I4&I5&I6&I7&I8&I9&I10 | Z&I1 | Z&I2 | Z&I3 | Z&I4 | Z&I5 | Z&I6 | Z&I7 | "
+     "Z&I8 | Z&I9 | Z&I10", "reads 10 inputs and is not written as a THmm gate"),
+    ("I1&I2&I3&I4&I5&I6&I7&I8&I9&I10 | Z&(I1|I2|I3|I4|I5|I6|I7|I8|I9)",
+     "reads 10 inputs and is not written as a THmm gate"),
+])
+def test_wide_state_not_written_as_thmm_is_refused(function, message):
+    inputs = [f"I{at}" for at in range(1, 11)]
+    with pytest.raises(verilog.VerilogError, match=message):
+        model(stored_cell({"Z": function}, inputs))
+
+
+@pytest.mark.parametrize("pin", ["I", "M"])
+def test_state_module_names_are_kept_free(pin):
+    functions = {pin: threshold_function(["A", "B"], pin), "ZN": f"!{pin}"}
+    with pytest.raises(verilog.VerilogError, match=f"output named {pin} clashes"):
+        model(stored_cell(functions))
+
+
+def test_complement_of_a_wide_non_thmm_state_is_refused():
+    inputs = [f"I{at}" for at in range(1, 11)]
+    function = "I1&I2&I3&I4&I5&I6&I7&I8&I9&I10 | Z&I1"
+    with pytest.raises(verilog.VerilogError, match="ZN is the complement of Z"):
+        model(stored_cell({"Z": function, "ZN": "!Z"}, inputs))
+
+
+def write_emc8(tmp_path, lib=EMC8_LIB):
+    out = tmp_path / "verilog"
+    verilog.build(rules.ROOT / "cells", lib, out, ["ucEMC8_CC"])
+    return (out / "ucEMC8_CC.v").read_text()
+
+
+def test_emc8_is_a_state_module_with_its_complement(tmp_path):
+    text = write_emc8(tmp_path)
+    assert ("module ucEMC8_CC_state #(parameter M = 8) (input [M-1:0] I, output reg Z);\n\n"
+            "    initial Z = 1'bx;\n") in text
+    assert ("        if (^I === 1'bx)\n            Z = 1'bx;\n        else if (&I)\n"
+            "            Z = 1'b1;\n        else if (~|I)\n            Z = 1'b0;\nendmodule\n") in text
+    assert ("    ucEMC8_CC_state #(.M(8)) state (.I({I1, I2, I3, I4, I5, I6, I7, I8}), .Z(Z));\n"
+            "    assign ZN = ~Z;\n") in text
+    assert "module ucEMC8_CC (I1, I2, I3, I4, I5, I6, I7, I8, Z, ZN);" in text
+    assert "endprimitive" not in text and "endtable" not in text
+
+
+def test_emc8_paths_carry_the_sense_and_the_stated_entries(tmp_path):
+    text = write_emc8(tmp_path)
+    found = re.findall(r"\((\w+) ([+-])=> (\w+)\) = \((\S+), (\S+)\);", text)
+    assert len(found) == 16 and len(re.findall(r"=>", text)) == 16
+    library = liberty.read(EMC8_LIB)
+    pins = liberty.pins(liberty.cell(library, "ucEMC8_CC"))
+    for source, sign, port, rise, fall in found:
+        (arc,) = [arc for arc in liberty.timing(pins[port]) if arc.related_pins == [source]]
+        assert (arc.timing_sense, sign) in {("positive_unate", "+"), ("negative_unate", "-")}
+        assert (port == "Z") is (sign == "+")
+        assert rise == f"{arc.tables['cell_rise'].values[1][1]:.4f}"
+        assert fall == f"{arc.tables['cell_fall'].values[1][1]:.4f}"
+    assert ("I1", "+", "Z", "0.3110", "0.2580") in found
+    assert ("I8", "-", "ZN", "0.3300", "0.3760") in found
+    assert "// ucslice_emc8cc_test_tt Liberty, input slew 0.08 ns, load 0.008 pF" in text
+
+
+def edited_emc8(tmp_path, old, new, count=1):
+    text = EMC8_LIB.read_text()
+    assert text.count(old) >= count
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("zn_positive", "arc to ZN is positive_unate; the state module asks for negative_unate"),
+    ("z_negative", "arc to Z is negative_unate; the state module asks for positive_unate"),
+    ("no_sense", "arc to Z is without timing_sense"),
+    ("no_zn_arc", "ucEMC8_CC has no arc from I3 to ZN, which the function of Z reads"),
+])
+def test_emc8_liberty_the_model_cannot_use_is_refused(tmp_path, case, message):
+    if case == "zn_positive":
+        lib = edited_emc8(tmp_path, "timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    elif case == "z_negative":
+        lib = edited_emc8(tmp_path, "timing_sense : positive_unate;", "timing_sense : negative_unate;")
+    elif case == "no_sense":
+        lib = edited_emc8(tmp_path, "        timing_sense : positive_unate;\n", "")
+    else:
+        lib = tmp_path / "edited.lib"
+        text, count = re.subn(r'      timing \(\) \{\n        related_pin : "I3";\n'
+                              r'        timing_sense : negative_unate;.*?\n      \}\n', "",
+                              EMC8_LIB.read_text(), flags=re.S)
+        assert count == 1
+        lib.write_text(text)
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        write_emc8(tmp_path, lib)
+    assert not (tmp_path / "verilog").exists()
+
+
+def test_emc8_starts_unknown_holds_and_delays_in_icarus(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    model = tmp_path / "ucEMC8_CC.v"
+    model.write_text(write_emc8(tmp_path))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""\
+`timescale 1ns / 1ps
+module bench;
+    reg [7:0] i = 8'b01111111;
+    wire z, zn;
+    realtime start;
+    ucEMC8_CC emc (.I1(i[7]), .I2(i[6]), .I3(i[5]), .I4(i[4]), .I5(i[3]), .I6(i[2]),
+                   .I7(i[1]), .I8(i[0]), .Z(z), .ZN(zn));
+    initial begin
+        #5 $display("seven %b %b", z, zn);
+        start = $realtime; i = 8'hff;
+        @(posedge z) $display("I1 rise Z %.3f", $realtime - start);
+        @(negedge zn) $display("I1 rise ZN %.3f", $realtime - start);
+        #5 i = 8'h01; #5 $display("one %b %b", z, zn);
+        i = 8'b1x000000; #5 $display("unknown %b %b", z, zn);
+        i = 8'h80; #5 $display("one again %b %b", z, zn);
+        start = $realtime; i = 8'h00;
+        @(negedge z) $display("I1 fall Z %.3f", $realtime - start);
+        @(posedge zn) $display("I1 fall ZN %.3f", $realtime - start);
+        $finish;
+    end
+endmodule
+""")
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
+                               str(bench), str(model)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert simulated.returncode == 0, simulated.stderr
+    assert simulated.stdout.splitlines()[:8] == [
+        "seven x x", "I1 rise Z 0.311", "I1 rise ZN 0.369", "one 1 0", "unknown x x",
+        "one again x x", "I1 fall Z 0.258", "I1 fall ZN 0.323"]
+

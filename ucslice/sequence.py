@@ -12,13 +12,22 @@
 Equation (1) of the reference paper, "EMC: Efficient Muller C-Element
 Implementation for High Bit-width Asynchronous Applications" (section II C):
 Z is 1 once every input is 1, 0 once every input is 0, and holds otherwise.
+
+Two kinds of sequence are written: every input vector from both stored states
+(the default), and NCL waves (--waves), which wide gates need because uniform
+random vectors almost never make all their inputs agree.
 """
 
 import argparse
 import itertools
+import math
+import random
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+
+MOST_WITHDRAW = 0.5
 
 
 class SequenceError(Exception):
@@ -67,6 +76,38 @@ def every_vector(count):
         for vector in itertools.product((0, 1), repeat=count):
             vectors += [(stored,) * count, vector]
     return vectors + [(0,) * count]
+
+
+def waves(count, steps, seed, withdraw):
+    """NCL waves on count inputs, exactly steps vectors long, from rest (every input 0).
+
+    Each step moves one input. A wave raises the inputs in random order until all are 1,
+    and with the chance withdraw a step instead lowers an input that is already up; it
+    then lowers them until all are 0 in the same way. The run may end inside a wave.
+    """
+    if count < 1:
+        raise SequenceError("a wave needs at least one input")
+    if steps < 1:
+        raise SequenceError(f"a sequence of {steps} steps holds no step")
+    if not 0 <= withdraw < MOST_WITHDRAW:
+        # from one half up a wave falls back as often as it moves on, and wide gates seldom set
+        raise SequenceError(f"the withdrawal chance {withdraw} is outside 0 to {MOST_WITHDRAW}, "
+                            f"{MOST_WITHDRAW} excluded")
+    chance = random.Random(seed)
+    levels = [0] * count
+    vectors = [tuple(levels)]
+    target = 1
+    while len(vectors) < steps:
+        behind = [at for at, level in enumerate(levels) if level != target]
+        ahead = [at for at, level in enumerate(levels) if level == target]
+        if ahead and chance.random() < withdraw:
+            levels[chance.choice(ahead)] = 1 - target
+        else:
+            levels[chance.choice(behind)] = target
+        vectors.append(tuple(levels))
+        if all(level == target for level in levels):
+            target = 1 - target
+    return vectors
 
 
 def build(cell, inputs, output, vectors):
@@ -124,17 +165,49 @@ def read(path):
     return sequence
 
 
+def withdrawal(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the sequence of every vector from both stored states")
+    parser = argparse.ArgumentParser(prog="python -m ucslice.sequence", allow_abbrev=False,
+                                     description="write a sequence file of a THmm gate: every "
+                                                 "vector from both stored states, or NCL waves")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--inputs", required=True, nargs="+")
     parser.add_argument("--output", default="Z")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--waves", action="store_true", help="NCL waves instead of every vector")
+    parser.add_argument("--steps", type=int, help="steps of the waves")
+    parser.add_argument("--seed", type=int, help="seed of the waves")
+    parser.add_argument("--withdraw", type=withdrawal,
+                        help=f"chance that a step of a wave withdraws an input, below {MOST_WITHDRAW}")
     options = parser.parse_args(argv)
+    wave_options = {"--steps": options.steps, "--seed": options.seed, "--withdraw": options.withdraw}
+    if options.waves:
+        missing = [name for name, value in wave_options.items() if value is None]
+        if missing:
+            parser.error(f"--waves needs {', '.join(missing)}")
+    else:
+        given = [name for name, value in wave_options.items() if value is not None]
+        if given:
+            parser.error(f"{', '.join(given)} apply to --waves only")
+
+    command = f"python -m ucslice.sequence --cell {options.cell} --inputs {' '.join(options.inputs)}"
+    if options.output != "Z":
+        command += f" --output {options.output}"
     try:
-        sequence = build(options.cell, options.inputs, options.output, every_vector(len(options.inputs)))
-        command = f"python -m ucslice.sequence --cell {options.cell} --inputs {' '.join(options.inputs)} --out {options.out}"
-        write(sequence, options.out, command)
+        if options.waves:
+            vectors = waves(len(options.inputs), options.steps, options.seed, options.withdraw)
+            command += (f" --waves --steps {options.steps} --seed {options.seed} "
+                        f"--withdraw {options.withdraw:g}")
+        else:
+            vectors = every_vector(len(options.inputs))
+        sequence = build(options.cell, options.inputs, options.output, vectors)
+        write(sequence, options.out, f"{command} --out {options.out}")
     except SequenceError as error:
         print(f"sequence: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import argparse
 import itertools
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ucslice import cdl, liberty, logic, rules
@@ -21,9 +22,24 @@ NEXT = {0: "0", 1: "1", None: "-"}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 RULE = "// " + "=" * 78
 
+# A THmm gate of more than PRIMITIVE_THMM_INPUTS inputs, or one with a complement output,
+# is written as a state module with its width as parameter M. Every other stored output,
+# including the THmm gates ucC2 and ucTH44, is written as a sequential primitive.
+PRIMITIVE_THMM_INPUTS = 4
+SENSES = {"positive_unate": "+=>", "negative_unate": "-=>"}
+
 
 class VerilogError(Exception):
     pass
+
+
+@dataclass
+class State:
+    """A stored output, its inputs, and its primitive table or None for the state module."""
+    pin: str
+    inputs: list
+    rows: list = None
+    complements: list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------------------
@@ -147,6 +163,73 @@ def state_table(cell, pin):
     return inputs, rows
 
 
+# ------------------------------------------------------------------------------
+# stored outputs
+# ------------------------------------------------------------------------------
+
+def flatten(node, operator):
+    if isinstance(node, tuple) and node[0] == operator:
+        return [leaf for child in node[1:] for leaf in flatten(child, operator)]
+    return [node]
+
+
+def same_names(nodes, names):
+    return all(isinstance(node, str) for node in nodes) and sorted(nodes) == sorted(names)
+
+
+def written_as_threshold(tree, pin, inputs):
+    """Whether tree reads as I1&...&Im | pin&(I1|...|Im), operands in any order."""
+    terms = flatten(tree, "|")
+    if len(terms) != 2:
+        return False
+    for every, some in (terms, terms[::-1]):
+        factors = flatten(some, "&")
+        if len(factors) != 2 or factors.count(pin) != 1:
+            continue
+        (either,) = [factor for factor in factors if factor != pin]
+        if same_names(flatten(every, "&"), inputs) and same_names(flatten(either, "|"), inputs):
+            return True
+    return False
+
+
+def threshold(cell, pin, inputs):
+    """Whether pin follows equation (1) of its inputs: set by all 1, reset by all 0, else held."""
+    if written_as_threshold(read_function(cell, pin).tree, pin, inputs):
+        return True
+    if len(inputs) > MOST_STATE_INPUTS:
+        return False
+    _, rows = state_table(cell, pin)
+    return all(level == (vector[0] if len(set(vector)) == 1 else None) for vector, level in rows)
+
+
+def complement_outputs(cell, pin):
+    """Outputs whose function is exactly !pin."""
+    return [port for port, direction in cell.pininfo.items()
+            if direction == "O" and port != pin and port in cell.functions
+            and read_function(cell, port).tree == ("!", pin)]
+
+
+def stored_state(cell, pin, complements):
+    names = check_names(cell, pin, own=True)
+    inputs = [port for port in inputs_of(cell) if port in names]
+    if threshold(cell, pin, inputs) and (len(inputs) > PRIMITIVE_THMM_INPUTS or complements):
+        if pin in ("I", "M"):
+            raise VerilogError(f"{cell.name}: a stored output named {pin} clashes with the "
+                               "state module's own names I and M")
+        return State(pin, inputs, None, complements)
+    if complements:
+        raise VerilogError(f"{cell.name}: {', '.join(complements)} is the complement of {pin}, "
+                           f"whose function ({cell.functions[pin]}) is not a THmm gate; a "
+                           "complement output is written for THmm gates only")
+    if len(inputs) > MOST_STATE_INPUTS:
+        raise VerilogError(f"{cell.name}: the function of {pin} reads {len(inputs)} inputs and "
+                           f"is not written as a THmm gate (all inputs ANDed | {pin} & all inputs "
+                           f"ORed); a sequential primitive is written for at most "
+                           f"{MOST_STATE_INPUTS} inputs")
+    inputs, rows = state_table(cell, pin)
+    return State(pin, inputs, rows)
+
+
 def primitive(cell, pin, inputs, rows):
     widths = [len(name) for name in inputs]
     lines = [f"primitive {cell.name}_state ({pin}, {', '.join(inputs)});",
@@ -159,12 +242,50 @@ def primitive(cell, pin, inputs, rows):
     return lines + ["    endtable", "endprimitive", ""]
 
 
+def state_module(cell, state):
+    """Equation (1) at width M; an unknown input makes the state unknown, as in a primitive."""
+    pin = state.pin
+    return [f"module {cell.name}_state #(parameter M = {len(state.inputs)}) "
+            f"(input [M-1:0] I, output reg {pin});", "",
+            f"    initial {pin} = 1'bx;", "",
+            "    // an unknown input leaves the state unknown, as a primitive's table does",
+            "    always @(I)",
+            "        if (^I === 1'bx)",
+            f"            {pin} = 1'bx;",
+            "        else if (&I)",
+            f"            {pin} = 1'b1;",
+            "        else if (~|I)",
+            f"            {pin} = 1'b0;",
+            "endmodule", ""]
+
+
+def instance(cell, state):
+    pin = state.pin
+    if state.rows is not None:
+        return [f"    {cell.name}_state state ({pin}, {', '.join(state.inputs)});"]
+    lines = [f"    {cell.name}_state #(.M({len(state.inputs)})) state "
+             f"(.I({{{', '.join(state.inputs)}}}), .{pin}({pin}));"]
+    return lines + [f"    assign {port} = ~{pin};" for port in state.complements]
+
+
 def behaviour(cell, ports):
-    """Outputs given by an assign, and the stored output with its inputs and table."""
+    """Outputs given by an assign, and the stored output with its model."""
     stored = stored_outputs(cell)
+    complements = {pin: complement_outputs(cell, pin) for pin in stored}
+    held = set(stored).union(*complements.values())
     assigns = [(port, expression(cell, port)) for port, direction in ports
-               if direction == "O" and port not in stored]
-    return assigns, [(pin, *state_table(cell, pin)) for pin in stored]
+               if direction == "O" and port not in held]
+    return assigns, [stored_state(cell, pin, complements[pin]) for pin in stored]
+
+
+def senses(states):
+    """Liberty timing_sense wanted of the arcs into the outputs of each state module."""
+    wanted = {}
+    for state in states:
+        if state.rows is None:
+            wanted[state.pin] = "positive_unate"
+            wanted |= {port: "negative_unate" for port in state.complements}
+    return wanted
 
 
 # ------------------------------------------------------------------------------
@@ -184,8 +305,13 @@ def table_point(table, where):
             table.values[POSITION][POSITION])
 
 
-def delays(library, lib_cell, cell, ports):
-    """Path delays of the cell, (slew ns, load pF, source, output, rise ns, fall ns)."""
+def delays(library, lib_cell, cell, ports, wanted=None):
+    """Path delays of the cell, (slew ns, load pF, source, output, rise ns, fall ns, path).
+
+    An output named in wanted must have arcs of that timing_sense only, and its paths
+    carry the polarity; every other path is written without one.
+    """
+    wanted = wanted or {}
     time_scale = liberty.time_unit(library)
     load_scale = liberty.capacitive_load_unit(library)
     directions = dict(ports)
@@ -227,6 +353,11 @@ def delays(library, lib_cell, cell, ports):
                                    f"{port} have different indices at position {POSITION}")
             if rise[2] < 0 or fall[2] < 0:
                 raise VerilogError(f"{where}: {cell.name} arc to {port} has a negative delay")
+            if port in wanted and arc.timing_sense != wanted[port]:
+                raise VerilogError(f"{where}: {cell.name} arc to {port} is "
+                                   f"{arc.timing_sense or 'without timing_sense'}; the "
+                                   f"state module asks for {wanted[port]}")
+            path = SENSES[wanted[port]] if port in wanted else "=>"
             for source in arc.related_pins:
                 if directions.get(source) not in ("I", "B"):
                     raise VerilogError(f"{where}: related_pin {source} of {cell.name} is not "
@@ -235,7 +366,7 @@ def delays(library, lib_cell, cell, ports):
                     raise VerilogError(f"{where}: {cell.name} has two arcs {source} to {port}")
                 seen.add((source, port))
                 found.append((rise[0] * time_scale, rise[1] * load_scale, source, port,
-                               rise[2] * time_scale, fall[2] * time_scale))
+                               rise[2] * time_scale, fall[2] * time_scale, path))
     return found
 
 
@@ -252,13 +383,16 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
                           "`timescale 1ns / 1ps", "`celldefine",
                           f"module {cell.name} ();", "endmodule", "`endcelldefine", ""])
     assigns, states = behaviour(cell, ports)
-    arcs = delays(library, lib_cell, cell, ports)
-    timed = {(source, port) for _, _, source, port, _, _ in arcs}
-    for port in [port for port, _ in assigns] + [pin for pin, _, _ in states]:
-        for source in parse_function(cell.functions[port]).names():
+    arcs = delays(library, lib_cell, cell, ports, senses(states))
+    timed = {(source, port) for _, _, source, port, *_ in arcs}
+    reads = [(port, parse_function(cell.functions[port]).names(), port) for port, _ in assigns]
+    for state in states:
+        reads += [(port, state.inputs, state.pin) for port in [state.pin, *state.complements]]
+    for port, sources, pin in reads:
+        for source in sources:
             if source != port and (source, port) not in timed:
                 raise VerilogError(f"{library.path}: {cell.name} has no arc from {source} "
-                                   f"to {port}, which the function of {port} reads")
+                                   f"to {port}, which the function of {pin} reads")
     if not ports:
         description = "no signal pins"
     elif states:
@@ -271,8 +405,11 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
     lines = [f"// Generated by ucslice.verilog from {cdl_path} and {lib_path}; do not edit.",
              RULE, f"// {cell.name}.v : {description}", RULE, "",
              "`timescale 1ns / 1ps"]
-    for pin, inputs, rows in states:
-        lines += ["", *primitive(cell, pin, inputs, rows)]
+    for state in states:
+        if state.rows is None:
+            lines += ["", *state_module(cell, state)]
+        else:
+            lines += ["", *primitive(cell, state.pin, state.inputs, state.rows)]
     lines.append("`celldefine")
     if not ports:
         lines += [f"module {cell.name} ();", "endmodule", "`endcelldefine", ""]
@@ -284,8 +421,8 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
     lines.append("")
     for port, text in assigns:
         lines.append(f"    assign {port} = {text};")
-    for pin, inputs, _ in states:
-        lines.append(f"    {cell.name}_state state ({pin}, {', '.join(inputs)});")
+    for state in states:
+        lines += instance(cell, state)
 
     if arcs:
         lines += ["", "    specify"]
@@ -293,9 +430,9 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
         for slew, load in points:
             lines.append(f"        // {library.names[0]} Liberty, input slew {slew:.6g} ns, "
                          f"load {load:.6g} pF")
-            for arc_slew, arc_load, source, port, rise, fall in arcs:
+            for arc_slew, arc_load, source, port, rise, fall, path in arcs:
                 if (arc_slew, arc_load) == (slew, load):
-                    lines.append(f"        ({source} => {port}) = ({rise:.4f}, {fall:.4f});")
+                    lines.append(f"        ({source} {path} {port}) = ({rise:.4f}, {fall:.4f});")
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -14,6 +14,10 @@ module tb_thmm;
     reg  [8*1024:1]  path;
     reg              last;
     wire             Z;
+`ifdef COMPLEMENT
+    wire             ZN;
+    integer          zn_errors;
+`endif
     integer          count, errors, sets, resets;
 
     `CELL dut (`PORTS);
@@ -28,6 +32,9 @@ module tb_thmm;
         sets = 0;
         resets = 0;
         last = 1'bx;
+`ifdef COMPLEMENT
+        zn_errors = 0;
+`endif
 
         // the steps end at the first word that is not all 0 and 1
         while (count < DEPTH && ^steps[count] !== 1'bx) begin
@@ -37,6 +44,12 @@ module tb_thmm;
                 errors = errors + 1;
                 $display("step %0d: inputs %b, Z %b, expected %b", count + 1, drive, Z, steps[count][0]);
             end
+`ifdef COMPLEMENT
+            if (ZN !== ~steps[count][0]) begin
+                zn_errors = zn_errors + 1;
+                $display("step %0d: inputs %b, ZN %b, expected %b", count + 1, drive, ZN, ~steps[count][0]);
+            end
+`endif
             if (last === 1'b0 && Z === 1'b1)
                 sets = sets + 1;
             if (last === 1'b1 && Z === 1'b0)
@@ -49,6 +62,9 @@ module tb_thmm;
         $display("errors %0d", errors);
         $display("sets %0d", sets);
         $display("resets %0d", resets);
+`ifdef COMPLEMENT
+        $display("zn_errors %0d", zn_errors);
+`endif
         $finish;
     end
 endmodule
