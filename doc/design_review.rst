@@ -58,9 +58,11 @@ issue or the part of the order of work that builds it.
      - high
      - Every fault entry has ``build = "make gds"``, and make check-hardening
        depends on the GDS.
-     - The fault open_ring in both configurations, reported caught by the
-       faults check. The faults zb_cut and weak_write are not yet built
-       (part 6 of the order of work, ucEMC8_CC).
+     - The faults open_ring, zb_cut (twice: by logic and by
+       emc8cc_sequence_errors) and weak_write in both configurations, each
+       with ``build = "make gds"`` and reported caught by the faults check;
+       the patches of zb_cut and weak_write change the schematic of
+       ucEMC8_CC and its layout follows.
    * - DR-4
      - The characterisation budget assumed one ngspice process per table
        point, which does not fit the CI time.
@@ -95,7 +97,12 @@ issue or the part of the order of work that builds it.
      - The feedback nMOS and pMOS are sized apart, the feedback pMOS stays at
        least 0.50/0.13, and a schematic sweep records the losing width and
        the margins before the cell is drawn.
-     - Not yet built (part 6 of the order of work).
+     - benches/emc8cc_sweep.py and doc/emc8cc_sizing.rst: at ss and -40 C
+       the write nMOS loses the reset contest at 0.22 um and wins at
+       0.25 um against the feedback pMOS of 0.50/0.13; the feedback nMOS of
+       0.40 um wins the set contest at fs and -40 C in 0.495 ns. The fault
+       weak_write narrows the write nMOS to 0.22 um and is caught by
+       emc8cc_reset.
    * - DR-7
      - Storage-node Activ 0.39 from a cell edge puts two abutted storage
        nodes 0.78 apart, under the 1.00 rule, while a per-cell spacing check

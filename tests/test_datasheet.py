@@ -18,7 +18,7 @@ ROOT = rules.ROOT
 CASES = ROOT / "tests" / "cases"
 SHEETS = ROOT / "doc" / "datasheets"
 CORNERS = ("tt", "ss")
-DRAWN = ["ucINV_X1", "ucBUF_X2", "ucTIEHI", "ucTIELO", "ucC2", "ucTH44"]
+DRAWN = ["ucINV_X1", "ucBUF_X2", "ucTIEHI", "ucTIELO", "ucC2", "ucTH44", "ucEMC8_CC"]
 CHECKS = ("drc", "lvs", "pex", "lef", "abutment", "original", "logic", "liberty", "arcs")
 TIME = {"ps": 1e-3, "ns": 1.0}
 LOAD = {"ff": 1e-3, "pf": 1.0}
@@ -191,6 +191,19 @@ def check_function(sheet, cell_path, libs):
     inputs = [pin for pin, direction in cell.pininfo.items() if direction == "I"]
     behaviour = logic.Behaviour(inputs, {pin: cell.functions[pin] for pin in outputs})
     rows = rows_of(only_table(sheet, "1. Function"))
+    if rows and "Inputs" in rows[0]:
+        # a wide THmm gate in three rows, each checked on its vectors by hand
+        assert [row["Inputs"] for row in rows] == ["all 1", "all 0", "mixed"]
+        width = len(inputs)
+        vectors = {"all 1": [(1,) * width], "all 0": [(0,) * width],
+                   "mixed": [(1,) * (width - 1) + (0,), (0,) * (width - 1) + (1,), (0, 1) * (width // 2)]}
+        states = sorted({side.outputs for side in behaviour.states()})
+        for row in rows:
+            for vector in vectors[row["Inputs"]]:
+                for at, pin in enumerate(outputs):
+                    levels = {behaviour.settle(vector, dict(zip(outputs, start)))[at] for start in states}
+                    assert row[pin] == (str(levels.pop()) if len(levels) == 1 else "no change")
+        return rows
     assert len(rows) == 2 ** len(inputs)
     for row in rows:
         vector = tuple(int(row[pin]) for pin in inputs)
@@ -199,10 +212,21 @@ def check_function(sheet, cell_path, libs):
                 pin = liberty.pins(liberty.cell(liberty.read(path), cell.name))[outputs[0]]
                 stated = logic.Expression(str(pin.attributes["function"]))
                 assert row[outputs[0]] == str(stated.value(dict(zip(inputs, vector))))
-        for pin in outputs:
-            levels = {behaviour.settle(vector, {pin: start})[0] for start in (0, 1)}
+        states = sorted({side.outputs for side in behaviour.states()})
+        for at, pin in enumerate(outputs):
+            levels = {behaviour.settle(vector, dict(zip(outputs, start)))[at] for start in states}
             assert row[pin] == (str(levels.pop()) if len(levels) == 1 else "no change")
     return rows
+
+
+def test_wide_stored_state_that_is_no_thmm_gate_is_refused():
+    from ucslice import datasheet
+    inputs = [f"I{at}" for at in range(1, 7)]
+    cell = cdl.Subckt("ucWIDE", inputs + ["Z", "VDD", "VSS"],
+                      pininfo={**{pin: "I" for pin in inputs}, "Z": "O", "VDD": "B", "VSS": "B"},
+                      functions={"Z": "I1&I2 | Z&(I1|I2)"})
+    with pytest.raises(datasheet.DatasheetError, match="only for a THmm gate"):
+        datasheet.function(cell)
 
 
 # ------------------------------------------------------------------------------

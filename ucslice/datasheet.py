@@ -29,10 +29,14 @@ PG_TYPES = {"primary_power": "power", "primary_ground": "ground"}
 LAYER_PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 PICTURE_LIMIT = 100_000
 PIXELS_PER_UM = 150
+MOST_PIXELS = 1000      # a wide cell is drawn smaller, so that its picture stays small
 MARGIN_UM = 0.2
 WIDTH = 78
 RULE = ".. " + "=" * 76
 SPECIAL = re.compile(r"([\\*`|_])")
+
+
+LISTED_INPUTS = 4       # a wider stored-state cell is tabled in three rows
 
 
 class DatasheetError(Exception):
@@ -108,13 +112,35 @@ def function(cell):
         rows = [stateful_row(cell.name, behaviour, vector) for vector in vectors]
     except logic.LogicError as error:
         raise DatasheetError(f"{cell.name}: {error}") from None
+    if len(inputs) > LISTED_INPUTS:
+        return threshold_summary(cell.name, inputs, outputs, texts, rows)
     return Function(inputs, outputs, texts, True, inputs + outputs + ["Row"], rows)
 
 
+def threshold_summary(name, inputs, outputs, texts, rows):
+    """The rows of a wide THmm gate in three: every input 1, every input 0, and the inputs mixed."""
+    width = len(inputs)
+    classes = {"all 1": [], "all 0": [], "mixed": []}
+    for row in rows:
+        vector = row[:width]
+        key = "all 1" if set(vector) == {"1"} else "all 0" if set(vector) == {"0"} else "mixed"
+        classes[key].append(row[width:])
+    summary = []
+    for key, found in classes.items():
+        if len({tuple(row) for row in found}) != 1:
+            raise DatasheetError(f"{name}: with {width} inputs the table is written only for a THmm gate, "
+                                 f"and the vectors '{key}' do not all act alike")
+        summary.append([key, *found[0]])
+    if summary[2][-1] != "hold" and not all(word.endswith("hold") for word in summary[2][-1].split(", ")):
+        raise DatasheetError(f"{name}: with {width} inputs the table is written only for a THmm gate, which holds when mixed")
+    return Function(inputs, outputs, texts, True, ["Inputs"] + outputs + ["Row"], summary)
+
+
 def stateful_row(name, behaviour, vector):
-    """Levels of a stored-state cell after `vector`, from every stored state."""
+    """Levels of a stored-state cell after `vector`, from every stored state it can hold."""
     outputs = behaviour.outputs
-    starts = [dict(zip(outputs, start)) for start in itertools.product((0, 1), repeat=len(outputs))]
+    held = sorted({side.outputs for side in behaviour.states()})
+    starts = [dict(zip(outputs, start)) for start in held]
     ends = [dict(zip(outputs, behaviour.settle(vector, start))) for start in starts]
     levels, actions = [], []
     for pin in outputs:
@@ -482,8 +508,9 @@ def picture(gds, name, target):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    width = max(1, round(box.width() * PIXELS_PER_UM))
-    height = max(1, round(box.height() * PIXELS_PER_UM))
+    scale = min(PIXELS_PER_UM, MOST_PIXELS / box.width())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
     view.save_image_with_options(str(target), width, height, 0, 1, 0, box, False)
     if not Path(target).is_file():
         raise DatasheetError(f"{gds}: KLayout wrote no picture of {name}")
