@@ -122,12 +122,7 @@ def build(rules=None):
         return strips[kind][1][(node, x)]
 
     def landing(x, y, side):
-        """A Via1 on a gate pad, its Metal1 widened towards `side` to the least Metal1 area."""
-        draw.via1(d, x, y)
-        height = rules.rule("V1.a") + 2 * rules.rule("V1.c1")
-        width = up(rules.rule("M1.d") / height)
-        x0, x1 = (x - via_half, x - via_half + width) if side > 0 else (x + via_half - width, x + via_half)
-        d.box("Metal1", x0, y - height / 2, x1, y + height / 2)
+        draw.via1_landing(d, x, y, side)
 
     def pads(strips, net, x, length=None):
         """Gate pads of `net` in both bands, contacted at x; {kind: Metal1 span}."""

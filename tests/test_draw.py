@@ -300,3 +300,14 @@ def test_contact_limit_packs_fewer_contacts():
     assert low == (pytest.approx(0.60), pytest.approx(0.76))
     full = draw.contact_column(drawing, 2.0, 0.53, 1.27, 0.07, "low")
     assert full == (pytest.approx(0.60), pytest.approx(1.10))
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_via_landing_reaches_the_least_metal1_area(side):
+    drawing = draw.Drawing("ucTEST")
+    draw.via1_landing(drawing, 1.0, 2.0, side)
+    metal = drawing.region("Metal1").merged()
+    assert metal.area() * draw.DBU ** 2 >= drawing.rules.rule("M1.d") - 1e-9
+    box = metal.bbox()
+    # widened towards its side only: the via's own enclosure stays on the other
+    assert (box.left * draw.DBU == pytest.approx(0.895)) == (side > 0)
