@@ -21,12 +21,9 @@ from ucslice import cdl, draw, rules as rule_table, template, thmm
 NAME = "ucEMC8_CC"
 SITES = 22
 INPUTS = [f"I{at}" for at in range(1, 9)]
-GRID = 0.005
+GRID = thmm.GRID
 SEARCH_STEPS = 200
-
-
-def up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+up = thmm.up
 
 
 def build(rules=None):
@@ -45,8 +42,12 @@ def build(rules=None):
     apart = rules.rule("Act.b")
     size = lambda nmos, pmos: thmm.size(schematic, nmos, pmos)
 
+    # every gate is sized by its item; a strip's own size serves no device
+    least_width = rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c")
+
     def strips_of(items, x_left, align="band", contacts=None, kinds=("n", "p")):
-        found = [draw.Strip(kind, 0.30, 0.13, items, x_left, align=align, contacts=dict(contacts or {}))
+        found = [draw.Strip(kind, least_width, rules.rule("Gat.a"), items, x_left, align=align,
+                            contacts=dict(contacts or {}))
                  for kind in kinds]
         return draw.place_strips(rules, found)
 
