@@ -11,10 +11,9 @@ and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
 Every figure below comes from one run: ``.ci/run`` on a clean clone of
-commit "ucTH44 signed off" (00f8bd2), with an empty HOME, on the 8-core
-machine, on 2026-12-22. Its block and its routed item are used here; the run
-itself ended with exit 1, because its pending list still held a goal row of
-ucTH44's area that the next commit removed. Counts are read from the flow's logs and from the COMPONENTS
+commit "EMC layout script: grid helpers from thmm" (9828a44), with an empty
+HOME, on the 8-core machine, on 2026-12-22. The run ended with exit 0, and
+both configurations ended SIGNOFF OPEN. Counts are read from the flow's logs and from the COMPONENTS
 section of build/block/results/ihp-sg13g2/core/base/6_final.def.
 
 1. The netlist
@@ -31,8 +30,8 @@ pipeline stage. It names 22 instances of the cells drawn so far:
 
 The stage's completion detector is not in it yet, because its gates are not
 drawn. Until it is, ko follows ki through the buffer and the two inverters,
-so the stage does not yet acknowledge its own data. ucEMC8_CC and ucHITLAT
-join the netlist as they are drawn. Until then, sign-off's routed
+so the stage does not yet acknowledge its own data. ucEMC8_CC joins the
+netlist with its ZN load bench, and ucHITLAT once it is drawn. Until then, sign-off's routed
 item lists each of them as a failed item, and each failure has a row in
 signoff/pending.
 
@@ -42,8 +41,11 @@ die and core, and it gives the netlist to the flow as
 SYNTH_NETLIST_FILES, so Yosys does not synthesise it. It also turns off
 timing-driven placement, whose first step removes every buffer of the
 netlist. The seed is fixed with OR_SEED = 1. Two runs with the same netlist,
-cells and settings, one in the work tree and one in the clean clone of the
-run below, wrote databases with the same hashes at every step.
+cells and settings, one in the work tree and one in a clean clone (commit
+00f8bd2), wrote databases with the same hashes at every step. The run above
+placed every instance where those runs did (the COMPONENTS sections of the
+final DEF are equal); its databases differ in their hashes because the
+platform's LEF now also holds ucEMC8_CC.
 
 2. Result
 =========
@@ -86,12 +88,13 @@ run below, wrote databases with the same hashes at every step.
    * - Sign-off, routed
      - lvs pass, "264 devices match"; drc/KLayout pass, "no violation";
        uses/ucBUF_X2, ucC2, ucFILL, ucINV_X1, ucTAP, ucTH44, ucTIEHI and
-       ucTIELO pass, "as now drawn"; routed_instances = 126. The items
-       ucEMC8_CC and ucHITLAT fail, because those cells are not drawn yet.
-       The check took 9.9 s.
+       ucTIELO pass, "as now drawn"; routed_instances = 126. The item
+       uses/ucEMC8_CC fails, because the cell joins the block in a later
+       issue, and the item ucHITLAT fails, because that cell is not drawn
+       yet. Both stand in signoff/pending. The check took 6.3 s.
    * - Flow run time
-     - ``make block`` took 32 s, as ``.ci/run`` timed the step. The flow's
-       own step table adds up to 5 s. The rest is start-up of the tools and
+     - ``make block`` took 30 s, as ``.ci/run`` timed the step. The flow's
+       own step table adds up to 4 s. The rest is start-up of the tools and
        of make.
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
