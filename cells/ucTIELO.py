@@ -22,11 +22,7 @@ def build(rules=None):
     template.frame(d, SITES)
 
     # devices, source on pin track 1 and drain on track 2
-    source_x = draw.pin_track(rules, 1)
-    x_left = source_x - rules.rule("Cnt.a") / 2 - rules.rule("Cnt.c")
-    strips = draw.device_pair(d, nmos, pmos, ["S", ("G", "net1"), "D"], x_left)
-    gate_x = strips["n"][0].gate_x[0][0]
-    drain_x = strips["n"][0].node_x["D"][0]
+    strips, source_x, gate_x, drain_x = draw.single_pair(d, nmos, pmos, "net1")
     length = nmos.um("l")
     contact = rules.rule("Cnt.a") / 2
     cap = rules.rule("M1.c1")

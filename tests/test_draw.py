@@ -311,3 +311,14 @@ def test_via_landing_reaches_the_least_metal1_area(side):
     box = metal.bbox()
     # widened towards its side only: the via's own enclosure stays on the other
     assert (box.left * draw.DBU == pytest.approx(0.895)) == (side > 0)
+
+
+def test_single_pair_puts_the_source_on_its_track():
+    drawing = draw.Drawing("ucTEST")
+    device = type("Device", (), {"um": lambda self, key: {"w": 0.74, "l": 0.13}[key]})()
+    strips, source_x, gate_x, drain_x = draw.single_pair(drawing, device, device, "A", track=2)
+    assert source_x == pytest.approx(draw.pin_track(drawing.rules, 2))
+    # Cnt.a / 2 + Cnt.f + Gat.a / 2 = 0.255 between the centres, again to the drain
+    assert gate_x == pytest.approx(source_x + 0.255)
+    assert drain_x == pytest.approx(gate_x + 0.255)
+    assert strips["n"][0].node_x["S"] == [pytest.approx(source_x)]

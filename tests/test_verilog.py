@@ -59,6 +59,17 @@ def specify(text):
 # models
 # ------------------------------------------------------------------------------
 
+def icarus(tmp_path, bench, *models):
+    """Compiles a testbench with models in Icarus and runs it; the lines it printed."""
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
+                               str(bench), *map(str, models)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert simulated.returncode == 0, simulated.stderr
+    return simulated.stdout.splitlines()
+
+
 def test_delays_are_the_stated_entries(cells):
     result, out = run(cells, LIB, *GOOD)
     assert result.returncode == 0, result.stderr
@@ -150,13 +161,7 @@ module bench;
     end
 endmodule
 """)
-    binary = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(binary), str(bench),
-                               *map(str, sorted(out.glob("*.v")))], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert simulated.returncode == 0, simulated.stderr
-    lines = simulated.stdout.splitlines()
+    lines = icarus(tmp_path, bench, *sorted(out.glob("*.v")))
     assert lines[:4] == ["low 0 1", "A rise 0.511", "A fall 0.711", "B rise 0.911"]
 
 
@@ -352,13 +357,7 @@ module bench;
     end
 endmodule
 """)
-    binary = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
-                               str(bench), str(model)], capture_output=True, text=True)
-    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert simulated.returncode == 0, simulated.stderr
-    assert simulated.stdout.splitlines()[:7] == ["01 x", "11 1", "01 1", "00 0", "10 0",
+    assert icarus(tmp_path, bench, model)[:7] == ["01 x", "11 1", "01 1", "00 0", "10 0",
                                                  "11 early 0", "11 1"]
 
 
@@ -546,13 +545,7 @@ module bench;
     end
 endmodule
 """)
-    binary = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
-                               str(bench), str(model)], capture_output=True, text=True)
-    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert simulated.returncode == 0, simulated.stderr
-    assert simulated.stdout.splitlines()[:8] == [
+    assert icarus(tmp_path, bench, model)[:8] == [
         "seven x x", "I1 rise Z 0.311", "I1 rise ZN 0.369", "one 1 0", "unknown x x",
         "one again x x", "I1 fall Z 0.258", "I1 fall ZN 0.323"]
 

@@ -317,6 +317,19 @@ def device_pair(drawing, nmos, pmos, items, x_left):
     return {strip.kind: (strip, draw_strip(drawing, strip)) for strip in strips}
 
 
+def single_pair(drawing, nmos, pmos, gate, track=1):
+    """One nMOS and one pMOS of one gate, source column on a pin track and drain beside it.
+
+    Returns the strips (as device_pair) and the x of the source, the gate and the drain.
+    """
+    rules = drawing.rules
+    source_x = pin_track(rules, track)
+    x_left = source_x - rules.rule("Cnt.a") / 2 - rules.rule("Cnt.c")
+    strips = device_pair(drawing, nmos, pmos, ["S", ("G", gate), "D"], x_left)
+    layout = strips["n"][0]
+    return strips, source_x, layout.gate_x[0][0], layout.node_x["D"][0]
+
+
 def sources_to_rails(drawing, strips, node, xs):
     """Metal1 from each contact column of `node` to its rail: nMOS to VSS, pMOS to VDD."""
     rules = drawing.rules
