@@ -4,6 +4,7 @@
 
 import pytest
 
+from ucslice import logic
 from ucslice.logic import Behaviour, Expression, LogicError, Side
 
 
@@ -84,3 +85,17 @@ def test_oscillation_fails():
     cell = Behaviour([], {"Y": "!Y"})
     with pytest.raises(LogicError):
         cell.settle((), {"Y": 0})
+
+
+# ------------------------------------------------------------------------------
+# stored outputs
+# ------------------------------------------------------------------------------
+
+def test_next_levels_of_a_c_element_by_hand():
+    rows = logic.next_levels(logic.Expression("A&B | Z&(A|B)"), "Z", ["A", "B"])
+    assert rows == [((0, 0), 0), ((0, 1), None), ((1, 0), None), ((1, 1), 1)]
+
+
+def test_next_levels_refuse_a_toggle():
+    with pytest.raises(logic.Toggle, match="toggles Z for A=1"):
+        logic.next_levels(logic.Expression("A ^ Z"), "Z", ["A"])

@@ -743,14 +743,10 @@ def next_states(cell):
     """{input vector: 0, 1 or None for hold} of a cell with one stored output."""
     behaviour = cell.behaviour
     pin = stored_output(cell)
-    found = {}
-    for vector in itertools.product((0, 1), repeat=len(behaviour.inputs)):
-        levels = dict(zip(behaviour.inputs, vector))
-        after = tuple(behaviour.functions[pin].value(levels | {pin: held}) for held in (0, 1))
-        if after == (1, 0):
-            raise CharacteriseError(f"{cell.name}: {pin} toggles at inputs {vector}, which a statetable of hold, set and reset cannot say")
-        found[vector] = after[0] if after[0] == after[1] else None
-    return found
+    try:
+        return dict(logic.next_levels(behaviour.functions[pin], pin, behaviour.inputs))
+    except logic.Toggle as error:
+        raise CharacteriseError(f"{cell.name}: {error}, which a statetable of hold, set and reset cannot say") from None
 
 
 def statetable_rows(cell):

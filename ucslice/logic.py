@@ -120,6 +120,34 @@ class Expression:
 
 
 # ------------------------------------------------------------------------------
+# stored outputs
+# ------------------------------------------------------------------------------
+
+class Toggle(LogicError):
+    """A function that turns its own stored level over."""
+
+    def __init__(self, pin, levels):
+        self.pin, self.levels = pin, levels
+        super().__init__(f"toggles {pin} for {' '.join(f'{name}={level}' for name, level in levels.items())}")
+
+
+def next_levels(expression, pin, inputs):
+    """[(input vector, 1, 0 or None for hold)] of a stored output over every vector of `inputs`.
+
+    The function is evaluated with pin at 0 and at 1: both 1 sets, both 0 resets, and
+    0 then 1 holds. 1 then 0 would turn the level over, and raises Toggle.
+    """
+    rows = []
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, vector))
+        low, high = expression.value(levels | {pin: 0}), expression.value(levels | {pin: 1})
+        if (low, high) == (1, 0):
+            raise Toggle(pin, levels)
+        rows.append((vector, low if low == high else None))
+    return rows
+
+
+# ------------------------------------------------------------------------------
 # cell behaviour
 # ------------------------------------------------------------------------------
 

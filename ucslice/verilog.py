@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import itertools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -146,16 +145,11 @@ def state_table(cell, pin):
                            f"sequential primitive is written for at most {MOST_STATE_INPUTS}")
     function = read_function(cell, pin)
 
-    # next level from a stored 0 and a stored 1
-    rows = []
-    for vector in itertools.product((0, 1), repeat=len(inputs)):
-        levels = dict(zip(inputs, vector))
-        low, high = function.value(levels | {pin: 0}), function.value(levels | {pin: 1})
-        if (low, high) == (1, 0):
-            raise VerilogError(f"{cell.name}: the function of {pin} ({text}) toggles {pin} "
-                               f"for {' '.join(f'{name}={level}' for name, level in levels.items())}; "
-                               "only set, reset and hold are modelled")
-        rows.append((vector, low if low == high else None))
+    try:
+        rows = logic.next_levels(function, pin, inputs)
+    except logic.Toggle as error:
+        raise VerilogError(f"{cell.name}: the function of {pin} ({text}) {error}; "
+                           "only set, reset and hold are modelled") from None
     decided = {level for _, level in rows}
     for level, word in ((1, "sets"), (0, "resets")):
         if level not in decided:
