@@ -17,6 +17,10 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ucslice import contest, kit, liberty
+
 ROOT   = Path(__file__).resolve().parent.parent
 CELL   = "ucEMC8_CC"
 OUTPUT = "Z"
@@ -39,6 +43,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(set|reset)_ns = ({NUMBER})$")
 DEFEAT = re.compile(r"^contest: \S+ (set|reset) contest lost: ")
 WIDTH  = re.compile(r"\bw=[0-9.]+u")
+LENGTH = re.compile(r"\bl=[0-9.]+u")
 
 
 class SweepError(Exception):
@@ -72,15 +77,18 @@ def runs():
     return found
 
 
-def resize(text, device, width):
-    """The CDL text with `device` drawn `width` um wide."""
+def resize(text, device, width, length=None):
+    """The CDL text with `device` drawn `width` um wide and, if given, `length` um long."""
     lines, changed = [], 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0] == device:
-            line, count = WIDTH.subn(f"w={width:.2f}u", line)
-            if count != 1:
-                raise SweepError(f"{device} has {count} widths on its line")
+            for pattern, key, size in ((WIDTH, "w", width), (LENGTH, "l", length)):
+                if size is None:
+                    continue
+                line, count = pattern.subn(f"{key}={size:.2f}u", line)
+                if count != 1:
+                    raise SweepError(f"{device} has {count} {('widths', 'lengths')[key == 'l']} on its line")
             changed += 1
         lines.append(line)
     if changed != 1:
@@ -136,22 +144,22 @@ def execute(run, source, out):
     return outcome(result.returncode, result.stdout, result.stderr, run.name)
 
 
-def sweep(chosen, source, out, workers):
-    """Every run in a pool; the first failed run stops the sweep."""
+def pool(items, work, workers):
+    """work(item) for every item in a pool; the first failure stops the rest and is raised."""
+    # A worker sets the stop itself, so that no queued run starts after a failure.
     results, stopped = {}, threading.Event()
 
-    # A worker sets the stop itself, so that no queued run starts after a failure.
-    def work(run):
+    def guarded(item):
         if stopped.is_set():
             return None
         try:
-            return execute(run, source, out)
+            return work(item)
         except BaseException:
             stopped.set()
             raise
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(work, run): run for run in chosen}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as executor:
+        futures = {executor.submit(guarded, item): item for item in items}
         for future in concurrent.futures.as_completed(futures):
             try:
                 results[futures[future]] = future.result()
@@ -160,6 +168,10 @@ def sweep(chosen, source, out, workers):
                     other.cancel()
                 raise
     return results
+
+
+def sweep(chosen, source, out, workers):
+    return pool(chosen, lambda run: execute(run, source, out), workers)
 
 
 # ------------------------------------------------------------------------------
@@ -255,11 +267,453 @@ def revision():
 
 
 # ------------------------------------------------------------------------------
+# resistor study
+# ------------------------------------------------------------------------------
+
+# Each point is run on the schematic with both active resistors resized. The
+# ceiling and the hold bound are stated, with their reasons, in
+# doc/emc8cc_sizing.rst before any point was run.
+CEILING_UA   = 80.0       # greatest mixed current at ff, 1.32 V, -40 C
+HOLD_PCT     = 10.0       # greatest move of Z with inputs mixed, share of supply
+LOAD_FF      = 5.0
+SLEW_NS      = 0.08       # 20 to 80 %, the Liberty's second slew index
+SPREAD_NS    = 0.5        # first to last input of a wave in the cycle run
+OPTIONS      = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
+
+MRN_SIZES = ((0.15, 1.00), (0.15, 0.70), (0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18),
+             (0.15, 0.13))
+MRP_SIZES = ((0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18), (0.15, 0.13), (0.22, 0.13),
+             (0.30, 0.13))
+
+DELAY_CORNERS   = (("tt", 27), ("ss", 125))
+CURRENT_CORNERS = (("tt", 27), ("ss", 125), ("ff", -40))
+HOLD_CORNERS    = (("sf", -40), ("fs", -40), ("tt", 150), ("ss", 150))
+CEILING_CORNER  = ("ff", -40)
+
+HIGH    = (1, 4, 7)       # inputs at 1 while mixed, I1 upwards
+MIXED_NS = (1.0, 21.0)    # inputs move at the first time; the run ends at the second
+PHASES  = {"set": (1.0, 3.0), "reset": (7.0, 9.0)}   # first inputs, last input (ns)
+STOP_NS = 13.0
+SETTLED = 0.1          # share of the supply that counts as at a rail
+VALUE   = re.compile(rf"^\s*(ucm_\w+)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+@dataclass(frozen=True)
+class Point:
+    mrn: tuple     # (w, l) um
+    mrp: tuple
+
+    @property
+    def name(self):
+        size = lambda pair: f"{pair[0]:.2f}x{pair[1]:.2f}".replace(".", "p")
+        return f"mrn_{size(self.mrn)}_mrp_{size(self.mrp)}"
+
+
+def points():
+    return [Point(mrn, mrp) for mrn in MRN_SIZES for mrp in MRP_SIZES]
+
+
+def corner_name(corner, temp):
+    return f"{corner}_{temp:g}".replace("-", "m")
+
+
+def ramp_ns():
+    """A straight ramp whose 20 to 80 % time is SLEW_NS."""
+    return SLEW_NS / 0.6
+
+
+def pwl(node, edges, vdd):
+    """A source from 0 or vdd through (time ns, level) edges, each a ramp."""
+    level = edges[0][1] if edges and edges[0][0] is None else 0
+    words = [f"0 {level * vdd:g}"]
+    for time, new in edges:
+        if time is None:
+            continue
+        words += [f"{time:.4f}n {level * vdd:g}", f"{time + ramp_ns():.4f}n {new * vdd:g}"]
+        level = new
+    return f"v{node} {node} 0 pwl({' '.join(words)})"
+
+
+def header(netlist, corner, temp, title):
+    return [f"* ucEMC8_CC resistor study, {title}, {corner} {temp:g} C",
+            f'.lib "{kit.models()}" mos_{corner}', f'.include "{netlist}"', f".temp {temp:g}",
+            f".option {OPTIONS}", "vvss vss 0 0"]
+
+
+def mixed_deck(netlist, corner, temp):
+    """Both stored states with 1, 4 and 7 inputs at 1, each with its own supply."""
+    vdd = SUPPLY[corner]
+    lines = header(netlist, corner, temp, "mixed inputs")
+    start, stop = MIXED_NS
+    measures, ics = [], []
+    for stored in (0, 1):
+        for high in HIGH:
+            tag = f"s{stored}h{high}"
+            lines.append(f"vdd{tag} vdd{tag} 0 {vdd:g}")
+            for at in range(1, 9):
+                new = 1 if at <= high else 0
+                edges = [(None, stored)] + ([(start, new)] if new != stored else [])
+                lines.append(pwl(f"{tag}i{at}", edges, vdd))
+            inputs = " ".join(f"{tag}i{at}" for at in range(1, 9))
+            lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {CELL}", f"c{tag} {tag}z 0 {LOAD_FF:g}f"]
+            ics += [f"v({tag}z)={stored * vdd:g}", f"v({tag}zn)={(1 - stored) * vdd:g}"]
+            extreme = ("max", "min")[stored]
+            measures += [f"meas tran ucm_{tag}_z {extreme} v({tag}z) from={start}n to={stop}n",
+                         f"meas tran ucm_{tag}_i avg i(vdd{tag}) from={stop - 1}n to={stop}n"]
+    lines.append(".ic " + " ".join(ics))
+    lines += [".control", f"tran 10p {stop}n", *measures, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timing_deck(netlist, corner, temp, spread_ns=SPREAD_NS):
+    """Set and reset from the last input at 5 fF, and the charge of one NCL cycle."""
+    vdd = SUPPLY[corner]
+    lines = header(netlist, corner, temp, "delay and cycle charge")
+    lines += [f"vdd{tag} vdd{tag} 0 {vdd:g}" for tag in ("d", "c")]
+    (set_first, set_last), (reset_first, reset_last) = PHASES["set"], PHASES["reset"]
+    for at in range(1, 9):
+        first, second = (set_last, reset_last) if at == 8 else (set_first, reset_first)
+        lines.append(pwl(f"di{at}", [(first, 1), (second, 0)], vdd))
+        offset = (at - 1) * spread_ns / 7
+        lines.append(pwl(f"ci{at}", [(set_first + offset, 1), (reset_first + offset, 0)], vdd))
+    for tag in ("d", "c"):
+        inputs = " ".join(f"{tag}i{at}" for at in range(1, 9))
+        lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {CELL}", f"c{tag} {tag}z 0 {LOAD_FF:g}f"]
+    lines.append(".ic " + " ".join(f"v({tag}z)=0 v({tag}zn)={vdd:g}" for tag in ("d", "c")))
+    middle = f"{vdd / 2:.6g}"
+    lines += [".control", f"tran 5p {STOP_NS}n",
+              f"meas tran ucm_set trig v(di8) val={middle} rise=1 targ v(dz) val={middle} rise=1",
+              f"meas tran ucm_reset trig v(di8) val={middle} fall=1 targ v(dz) val={middle} fall=1",
+              f"meas tran ucm_charge integ i(vddc) from=0.5n to={STOP_NS}n"]
+    for tag in ("d", "c"):
+        lines += [f"meas tran ucm_{tag}_high find v({tag}z) at={reset_first - 0.1:.4f}n",
+                  f"meas tran ucm_{tag}_low find v({tag}z) at={STOP_NS}n"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck, allowed=()):
+    """Runs a deck; returns its ucm_ values. Measures in `allowed` may fail."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        environment = os.environ | kit.start_up(folder)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+    except kit.KitError as error:
+        raise SweepError(str(error)) from None
+    except FileNotFoundError:
+        raise SweepError("ngspice is not installed") from None
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    where = folder / f"{name}.log"
+    if result.returncode != 0:
+        raise SweepError(f"{where}: ngspice exited with {result.returncode}")
+    return measures(text, allowed, where)
+
+
+def measures(text, allowed, where):
+    bad = contest.failures(text, allowed=allowed)
+    if bad:
+        raise SweepError(f"{where}: {bad[0]}")
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SweepError(f"{where}: {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    return found
+
+
+def mixed_figures(values, vdd, where):
+    """Greatest mixed current (A) and greatest move of Z (share of vdd), over both states."""
+    currents, moves = [], []
+    for stored in (0, 1):
+        for high in HIGH:
+            tag = f"s{stored}h{high}"
+            for key in (f"ucm_{tag}_z", f"ucm_{tag}_i"):
+                if key not in values:
+                    raise SweepError(f"{where}: ngspice printed no {key}")
+            currents.append(-values[f"ucm_{tag}_i"])
+            z = values[f"ucm_{tag}_z"]
+            moves.append(z / vdd if stored == 0 else 1 - z / vdd)
+    if min(currents) < 0:
+        raise SweepError(f"{where}: a mixed state returns current to the supply")
+    return max(currents), max(moves)
+
+
+def timing_figures(values, vdd, where):
+    """Set and reset time (ns, or LOST) and cycle charge (C, None if the cycle did not switch)."""
+    for key in ("ucm_charge", "ucm_d_high", "ucm_d_low", "ucm_c_high", "ucm_c_low"):
+        if key not in values:
+            raise SweepError(f"{where}: ngspice printed no {key}")
+    high = lambda tag: values[f"ucm_{tag}_high"] >= (1 - SETTLED) * vdd
+    low = lambda tag: values[f"ucm_{tag}_low"] <= SETTLED * vdd
+    found = {"set": values.get("ucm_set") if high("d") else None,
+             "reset": values.get("ucm_reset") if high("d") and low("d") else None}
+    for kind, value in found.items():
+        if value is not None and value <= 0:
+            raise SweepError(f"{where}: {kind} time {value:.4g} s is not positive")
+        found[kind] = LOST if value is None else value * 1e9
+    found["charge"] = -values["ucm_charge"] if high("c") and low("c") else None
+    return found
+
+
+def study_point(point, source, out):
+    """Every figure of one point, from its own folder."""
+    folder = out / point.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    text = resize(resize(source.read_text(), "MRN", *point.mrn), "MRP", *point.mrp)
+    (folder / f"{CELL}.cdl").write_text(text)
+    try:
+        netlist = contest.convert(folder / f"{CELL}.cdl", CELL, folder / f"{CELL}.spice")
+    except contest.ContestError as error:
+        raise SweepError(f"{point.name}: {error}") from None
+    figures = {}
+    for corner, temp in sorted(set(CURRENT_CORNERS + HOLD_CORNERS)):
+        name = f"mixed_{corner_name(corner, temp)}"
+        values = simulate(folder, name, mixed_deck(netlist, corner, temp))
+        figures["current", corner, temp], figures["move", corner, temp] = \
+            mixed_figures(values, SUPPLY[corner], folder / f"{name}.log")
+    for corner, temp in sorted(set(DELAY_CORNERS + CURRENT_CORNERS)):
+        name = f"timing_{corner_name(corner, temp)}"
+        values = simulate(folder, name, timing_deck(netlist, corner, temp), allowed=("ucm_set", "ucm_reset"))
+        found = timing_figures(values, SUPPLY[corner], folder / f"{name}.log")
+        for kind in ("set", "reset", "charge"):
+            figures[kind, corner, temp] = found[kind]
+    return figures
+
+
+def usable(figures):
+    """The reasons a point cannot be drawn; none if it can."""
+    reasons = []
+    current = figures["current", *CEILING_CORNER]
+    if current * 1e6 > CEILING_UA:
+        reasons.append(f"mixed current {current * 1e6:.1f} uA over {CEILING_UA:g} uA")
+    for corner, temp in HOLD_CORNERS:
+        move = figures["move", corner, temp]
+        if move * 100 > HOLD_PCT:
+            reasons.append(f"Z moves {move * 100:.1f} % at {corner} {temp:g} C")
+    for corner, temp in DELAY_CORNERS:
+        reasons += [f"{kind} lost at {corner} {temp:g} C" for kind in KINDS if figures[kind, corner, temp] == LOST]
+    for corner, temp in CURRENT_CORNERS:
+        if figures["charge", corner, temp] is None:
+            reasons.append(f"the cycle run did not switch at {corner} {temp:g} C")
+    return reasons
+
+
+def candidates(results):
+    """Usable points, the longest resistors first."""
+    found = [point for point, figures in results.items() if not usable(figures)]
+    return sorted(found, key=lambda point: (-point.mrn[1], point.mrn[0], -point.mrp[1], point.mrp[0]))
+
+
+def resistor_table(results):
+    """The trade-off table, one row a point, and the usable points."""
+    lines = ["resistor study: schematic, 5 fF on Z, 80 ps inputs",
+             f"  {'MRN w/l':<10} {'MRP w/l':<10} {'set tt':>7} {'reset tt':>8} {'set ss':>7} {'reset ss':>8} "
+             f"{'I tt':>6} {'I ss':>6} {'I ff':>6} {'Q tt':>6} {'Q ff':>6} {'move':>5}  usable",
+             f"  {'(um)':<10} {'(um)':<10} {'(ns)':>7} {'(ns)':>8} {'(ns)':>7} {'(ns)':>8} "
+             f"{'(uA)':>6} {'(uA)':>6} {'(uA)':>6} {'(fC)':>6} {'(fC)':>6} {'(%)':>5}"]
+    size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    charge = lambda value: "-" if value is None else f"{value * 1e15:.1f}"
+    for point in sorted(results, key=lambda point: (-point.mrn[1], point.mrn[0], -point.mrp[1], point.mrp[0])):
+        figures = results[point]
+        move = max(figures["move", corner, temp] for corner, temp in HOLD_CORNERS)
+        reasons = usable(figures)
+        lines.append(
+            f"  {size(point.mrn):<10} {size(point.mrp):<10} {figure(figures['set', 'tt', 27]):>7} "
+            f"{figure(figures['reset', 'tt', 27]):>8} {figure(figures['set', 'ss', 125]):>7} "
+            f"{figure(figures['reset', 'ss', 125]):>8} "
+            + " ".join(f"{figures['current', corner, temp] * 1e6:>6.1f}" for corner, temp in CURRENT_CORNERS)
+            + f" {charge(figures['charge', 'tt', 27]):>6} {charge(figures['charge', 'ff', -40]):>6} "
+            f"{move * 100:>5.1f}  {'yes' if not reasons else '; '.join(reasons)}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# the EMC gate against a ucTH44 driving a ucC2
+# ------------------------------------------------------------------------------
+
+STAGED = ("ucTH44", "ucC2")
+SLEW_AXIS = "input_net_transition"
+LOAD_AXIS = "total_output_net_capacitance"
+
+
+def lookup(table, slew, load, where):
+    """Bilinear value of a slew-by-load table inside its index; slew and load in the table's units."""
+    if sorted(table.variables) != sorted([SLEW_AXIS, LOAD_AXIS]) or len(table.indices) != 2:
+        raise SweepError(f"{where}: table is indexed by {table.variables}, not slew and load")
+    point = {SLEW_AXIS: slew, LOAD_AXIS: load}
+    first, second = (point[name] for name in table.variables)
+    rows, columns = table.indices
+
+    def bracket(index, value, name):
+        if not index[0] - 1e-12 <= value <= index[-1] + 1e-12:
+            raise SweepError(f"{where}: {name} {value:.6g} lies outside the index {index[0]:g} to {index[-1]:g}")
+        upper = next(at for at in range(1, len(index)) if value <= index[at] + 1e-12)
+        share = (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+        return upper - 1, upper, share
+
+    row0, row1, down = bracket(rows, first, table.variables[0])
+    col0, col1, across = bracket(columns, second, table.variables[1])
+    value = lambda row, column: table.values[row][column]
+    near = value(row0, col0) * (1 - across) + value(row0, col1) * across
+    far = value(row1, col0) * (1 - across) + value(row1, col1) * across
+    return near * (1 - down) + far * down
+
+
+def arcs_of(folder, cell):
+    path = Path(folder) / f"{cell}.lib"
+    try:
+        library = liberty.read(path)
+        group = liberty.cell(library, cell)
+        pins = liberty.pins(group)
+        time_scale, load_scale = liberty.time_unit(library), liberty.capacitive_load_unit(library)
+    except liberty.LibertyError as error:
+        raise SweepError(str(error)) from None
+    return path, pins, time_scale, load_scale
+
+
+def timing_tables(path, pins, output, related):
+    found = [arc for arc in liberty.timing(pins[output]) if related in arc.related_pins and not arc.when]
+    if len(found) != 1:
+        raise SweepError(f"{path}: {len(found)} arcs from {related} to {output}, not one")
+    tables = found[0].tables
+    missing = [kind for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+               if kind not in tables]
+    if missing:
+        raise SweepError(f"{path}: the arc from {related} to {output} has no {' or '.join(missing)}")
+    return tables
+
+
+def inputs_of(pins):
+    return [name for name, group in pins.items() if str(group.attributes.get("direction", "")) == "input"]
+
+
+def emc_delays(folder, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
+    """{edge: (ns, slowest input)} from every input to Z of ucEMC8_CC."""
+    path, pins, time_scale, load_scale = arcs_of(folder, CELL)
+    found = {}
+    for related in inputs_of(pins):
+        tables = timing_tables(path, pins, OUTPUT, related)
+        for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            ns = lookup(tables[kind], slew_ns / time_scale, load_pf / load_scale,
+                        f"{path} {related} {kind}") * time_scale
+            if edge not in found or ns > found[edge][0]:
+                found[edge] = (ns, related)
+    if not found:
+        raise SweepError(f"{path}: {CELL} has no inputs")
+    return found
+
+
+def staged_delays(folder, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
+    """{edge: (ns, path)}: the slowest input of ucTH44 through each input of the ucC2 it drives."""
+    first = arcs_of(folder, STAGED[0])
+    second = arcs_of(folder, STAGED[1])
+    found = {}
+    for receiver in inputs_of(second[1]):
+        group = second[1][receiver]
+        if "capacitance" not in group.attributes:
+            raise SweepError(f"{second[0]}: pin {receiver} has no capacitance")
+        load = float(group.attributes["capacitance"]) * second[3]
+        out = timing_tables(second[0], second[1], OUTPUT, receiver)
+        for related in inputs_of(first[1]):
+            tables = timing_tables(first[0], first[1], OUTPUT, related)
+            for edge, kind, slew_kind in (("rise", "cell_rise", "rise_transition"),
+                                          ("fall", "cell_fall", "fall_transition")):
+                where = f"{first[0]} {related} {kind}"
+                at = lambda table, slew, cap, scales, name: lookup(
+                    table, slew / scales[2], cap / scales[3], name) * scales[2]
+                middle = at(tables[kind], slew_ns, load, first, where)
+                slope = at(tables[slew_kind], slew_ns, load, first, where)
+                ns = middle + at(out[kind], slope, load_pf, second, f"{second[0]} {receiver} {kind}")
+                if edge not in found or ns > found[edge][0]:
+                    found[edge] = (ns, f"{related} of {STAGED[0]} into {receiver} of {STAGED[1]}")
+    return found
+
+
+def compare_staged(folder):
+    """The lines of the comparison and whether the EMC gate is no slower on both edges."""
+    emc, staged = emc_delays(folder), staged_delays(folder)
+    lines = [f"last input to Z at {SLEW_NS * 1000:g} ps and {LOAD_FF:g} fF, from {folder}",
+             f"  {'edge':<5} {CELL + ' (ps)':>16} {'staged (ps)':>12}  slowest staged path"]
+    faster = True
+    for edge in ("rise", "fall"):
+        lines.append(f"  {edge:<5} {emc[edge][0] * 1000:>16.1f} {staged[edge][0] * 1000:>12.1f}  {staged[edge][1]}")
+        faster &= emc[edge][0] <= staged[edge][0]
+    lines.append(f"  {CELL} is {'no slower' if faster else 'slower'} than the staged gate")
+    return lines, faster
+
+
+# ------------------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------------------
 
+def heading(argv, count, workers, sigma=True):
+    print(f"date     {datetime.date.today().isoformat()}")
+    print(f"commit   {revision()}")
+    print(f"command  {shlex.join(['benches/emc8cc_sweep.py', *(sys.argv[1:] if argv is None else argv)])}")
+    print(f"runs     {count}{' at sigma 0' if sigma else ''} with {workers} workers")
+    print()
+
+
+def widths_study(args, argv, source, out):
+    chosen = runs()
+    text = source.read_text()
+    for device in {run.device for run in chosen if run.device}:
+        resize(text, device, 1.0)
+    heading(argv, len(chosen), args.workers)
+    results = sweep(chosen, source, out, args.workers)
+    return report(results)
+
+
+def resistors_study(args, argv, source, out):
+    chosen = points()
+    text = source.read_text()
+    for device in ("MRN", "MRP"):
+        resize(text, device, 1.0, 1.0)
+    heading(argv, len(chosen), args.workers, sigma=False)
+    results = pool(chosen, lambda point: study_point(point, source, out / "resistors"), args.workers)
+    lines = resistor_table(results) + ["", "usable points, longest resistors first"]
+    found = candidates(results)
+    size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    lines += [f"  MRN {size(point.mrn)}  MRP {size(point.mrp)}" for point in found] or ["  none"]
+    return lines, []
+
+
+def reference_study(args, argv, source, out):
+    """The charge of one cycle with every input together, from which the ceiling is set."""
+    corner, temp = CEILING_CORNER
+    heading(argv, 1, 1, sigma=False)
+    folder = out / "reference"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    try:
+        netlist = contest.convert(source, CELL, folder / f"{CELL}.spice")
+    except contest.ContestError as error:
+        raise SweepError(str(error)) from None
+    name = f"timing_{corner_name(corner, temp)}"
+    values = simulate(folder, name, timing_deck(netlist, corner, temp, spread_ns=0.0),
+                      allowed=("ucm_set", "ucm_reset"))
+    found = timing_figures(values, SUPPLY[corner], folder / f"{name}.log")
+    if found["charge"] is None:
+        raise SweepError(f"{folder / name}.log: the cycle run did not switch")
+    share = found["charge"] / (2 * SPREAD_NS * 1e-9)
+    return [f"cycle with every input together at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
+            f"{LOAD_FF:g} fF on Z",
+            f"  charge from the supply         {found['charge'] * 1e15:.1f} fC",
+            f"  over two waves of {SPREAD_NS:g} ns mixed    {share * 1e6:.1f} uA"], []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="emc8cc_sweep")
+    parser.add_argument("--study", choices=("widths", "resistors", "reference"), default="widths")
+    parser.add_argument("--staged", metavar="LIBDIR",
+                        help="compare the Liberty of ucEMC8_CC in LIBDIR with ucTH44 into ucC2 and run nothing")
     parser.add_argument("--cdl", default=str(ROOT / "cells" / f"{CELL}.cdl"))
     parser.add_argument("--out", default=str(ROOT / "build" / "sweep"))
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
@@ -267,25 +721,25 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
+    if args.staged:
+        try:
+            lines, faster = compare_staged(args.staged)
+        except SweepError as error:
+            print(f"emc8cc_sweep: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0 if faster else 3
+
     source, out = Path(args.cdl).resolve(), Path(args.out).resolve()
-    chosen = runs()
     try:
         if not source.is_file():
             raise SweepError(f"CDL {source} is missing")
-        text = source.read_text()
-        for device in {run.device for run in chosen if run.device}:
-            resize(text, device, 1.0)
-        print(f"date     {datetime.date.today().isoformat()}")
-        print(f"commit   {revision()}")
-        print(f"command  {shlex.join(['benches/emc8cc_sweep.py', *(sys.argv[1:] if argv is None else argv)])}")
-        print(f"runs     {len(chosen)} at sigma 0 with {args.workers} workers")
-        print()
-        results = sweep(chosen, source, out, args.workers)
+        study = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study}[args.study]
+        lines, problems = study(args, argv, source, out)
     except (SweepError, OSError, UnicodeDecodeError) as error:
         print(f"emc8cc_sweep: {error}", file=sys.stderr)
         return 1
 
-    lines, problems = report(results)
     print("\n".join(lines))
     for problem in problems:
         print(f"emc8cc_sweep: {problem}", file=sys.stderr)

@@ -178,7 +178,46 @@ sf and -40 C, not ss, sets the reset margin. MNF still wins the set when
 widened by 37.5 % at fs. Each boundary is known only to the step of its
 sweep.
 
-5. Limits of the sweep
+5. Active resistors
+===================
+
+5.1 Ceiling on the mixed current
+--------------------------------
+
+While the inputs of an NCL wave arrive, the gate is mixed and a current
+flows from VDD through the input pMOS at 0, the conducting resistor and the
+input nMOS at 1. It is highest at ff, 1.32 V and -40 C. The ceiling on it
+is 80 uA at that corner, and it was set before any point of the resistor
+study was run.
+
+The ceiling keeps the charge that a waiting gate wastes no larger than the
+charge it needs to switch. With the drawn sizes at ff, 1.32 V and -40 C,
+one NCL cycle with every input moving together draws 80.8 fC from the
+supply (5 fF on Z, 80 ps input edges). The inputs of a wave are taken to
+arrive over 0.5 ns, so the gate is mixed for about 1 ns a cycle, and
+80.8 fC over 1 ns gives 80.8 uA. The ceiling is that figure rounded down.
+A gate whose inputs are spread further, or that waits on a late input,
+spends more while mixed, so the ceiling bounds the current, not the cycle.
+
+The reference charge comes from this run, on 2026-12-22 at commit 6031a64
+with benches/emc8cc_sweep.py as in the commit that added this section:
+
+::
+
+    $PYTHON_EXE benches/emc8cc_sweep.py --study reference
+
+5.2 Hold against the resistors
+------------------------------
+
+One input device must hold X or Y against the conducting resistor. With Z
+at 0 and seven inputs at 1, one input pMOS holds X up against MRN while
+seven input nMOS hold Y at VSS. If X falls, the write pMOS MWP turns on and
+starts a false set against MNF. With Z at 1 and seven inputs at 0, one
+input nMOS holds Y down against MRP in the same way. A point is usable only
+if, with 1, 4 and 7 inputs at 1 in both stored states, Z moves by no more
+than 10 % of the supply at sf and fs at -40 C and at tt and ss at 150 C.
+
+6. Limits of the sweep
 ======================
 
 The following was not run or not swept:
