@@ -86,12 +86,16 @@ def build(rules=None):
     layout = inputs["n"][0]
 
     # ------------------------------------------------------------------ resistors
-    # each zone on its own, so that the longer nMOS puts its far column past the pMOS's
+    # each zone on its own; the nMOS's far column goes right of the pMOS's by a
+    # Metal2 strap and space at least, since both columns cross on Metal2
     x_resistor = up(layout.x_right + apart)
-    resistor_n = drawn(strips_of(["Y", ("G", "ZN", size("MRN", "MRP")), "X"], x_resistor, "far", kinds=("n",)))
+    items_n = ["Y", ("G", "ZN", size("MRN", "MRP")), "X"]
     resistor_p = drawn(strips_of(["X", ("G", "ZN", size("MRN", "MRP")), "Y"], x_resistor, "far", kinds=("p",)))
-    x_a = resistor_n["n"][0].node_x["X"][0]
     x_b = resistor_p["p"][0].node_x["Y"][0]
+    probe = strips_of(items_n, x_resistor, "far", kinds=("n",))[0]
+    shift = max(0.0, x_b + 2 * strap_side + rules.rule("Mn.b") - probe.node_x["X"][0])
+    resistor_n = drawn(strips_of(items_n, up(x_resistor + shift), "far", kinds=("n",)))
+    x_a = resistor_n["n"][0].node_x["X"][0]
     right = max(resistor_n["n"][0].x_right, resistor_p["p"][0].x_right)
 
     # ------------------------------------------------------------------ output inverter

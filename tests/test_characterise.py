@@ -346,3 +346,19 @@ def test_output_reading_an_output_without_state_is_refused():
     cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z", "Q": "!ZN"}, ["A", "B"])
     with pytest.raises(ch.CharacteriseError, match="reads the output ZN"):
         ch.cdl_function(cell, "Q")
+
+
+# ------------------------------------------------------------------------------
+# negative delays
+# ------------------------------------------------------------------------------
+
+def test_negative_delay_after_the_input_edge_starts_is_kept():
+    # a 2.5 ns slew is a 4.167 ns ramp, whose 50 % point comes 2.083 ns after it starts
+    ch.earliest(-2.08e-9, 2.5e-9, ch.settings(SETTINGS), "arc")
+    ch.earliest(1e-12, 0.02e-9, ch.settings(SETTINGS), "arc")
+
+
+@pytest.mark.parametrize("delay", [-2.0837e-9, -3e-9])
+def test_crossing_before_the_input_edge_starts_fails(delay):
+    with pytest.raises(ch.CharacteriseError, match="earlier than the input edge's start"):
+        ch.earliest(delay, 2.5e-9, ch.settings(SETTINGS), "arc")

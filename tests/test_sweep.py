@@ -182,3 +182,322 @@ def test_lost_run_end_to_end(tmp_path):
     assert found["reset"] == LOST
     assert 0.4 < found["set"] < 0.8
     assert "w=0.15u" in (tmp_path / run.name / "ucEMC8_CC.cdl").read_text()
+
+
+# ------------------------------------------------------------------------------
+# resistor study: CDL copies
+# ------------------------------------------------------------------------------
+
+def test_resize_width_and_length():
+    text = sweep.resize(CDL.read_text(), "MRN", 0.15, 0.35)
+    changed = [line for line in text.splitlines() if line.startswith("MRN ")]
+    assert changed and "w=0.15u l=0.35u" in changed[0]
+    others = [line for line in text.splitlines() if not line.startswith("MRN ")]
+    assert others == [line for line in CDL.read_text().splitlines() if not line.startswith("MRN ")]
+
+
+def test_resize_device_without_length_fails():
+    text = CDL.read_text().replace("MRP Y ZN X VDD sg13_lv_pmos w=0.15u l=0.50u", "MRP Y ZN X VDD sg13_lv_pmos w=0.15u")
+    with pytest.raises(sweep.SweepError, match="0 lengths"):
+        sweep.resize(text, "MRP", 0.15, 0.25)
+
+
+# ------------------------------------------------------------------------------
+# resistor study: figures from the measures
+# ------------------------------------------------------------------------------
+
+def mixed_values(currents=None, moves=None, vdd=1.2):
+    values = {}
+    for stored in (0, 1):
+        for high in sweep.HIGH:
+            tag = f"s{stored}h{high}"
+            current = (currents or {}).get(tag, 10e-6)
+            move = (moves or {}).get(tag, 0.01)
+            values[f"ucm_{tag}_i"] = -current
+            values[f"ucm_{tag}_z"] = move * vdd if stored == 0 else (1 - move) * vdd
+    return values
+
+
+def test_mixed_figures_greatest_current_in_both_states():
+    for tag in ("s0h4", "s1h1"):
+        current, _ = sweep.mixed_figures(mixed_values(currents={tag: 30e-6}), 1.2, "deck")
+        assert current == pytest.approx(30e-6)
+
+
+def test_mixed_figures_greatest_move_in_both_states():
+    for tag in ("s0h7", "s1h1"):
+        _, move = sweep.mixed_figures(mixed_values(moves={tag: 0.2}), 1.2, "deck")
+        assert move == pytest.approx(0.2)
+
+
+def test_mixed_figures_missing_measure_fails():
+    values = mixed_values()
+    del values["ucm_s1h4_z"]
+    with pytest.raises(sweep.SweepError, match="no ucm_s1h4_z"):
+        sweep.mixed_figures(values, 1.2, "deck")
+
+
+def test_mixed_figures_current_into_the_supply_fails():
+    with pytest.raises(sweep.SweepError, match="returns current"):
+        sweep.mixed_figures(mixed_values(currents={"s0h1": -1e-6}), 1.2, "deck")
+
+
+def timing_values(vdd=1.2, **changes):
+    values = {"ucm_set": 0.4e-9, "ucm_reset": 0.5e-9, "ucm_charge": -80e-15,
+              "ucm_d_high": vdd, "ucm_d_low": 0.0, "ucm_c_high": vdd, "ucm_c_low": 0.0}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_timing_figures():
+    found = sweep.timing_figures(timing_values(), 1.2, "deck")
+    assert found == {"set": pytest.approx(0.4), "reset": pytest.approx(0.5), "charge": pytest.approx(80e-15)}
+
+
+def test_timing_figures_lost_set_loses_both():
+    found = sweep.timing_figures(timing_values(ucm_set=None, ucm_reset=None, ucm_d_high=0.2), 1.2, "deck")
+    assert found["set"] == LOST and found["reset"] == LOST
+
+
+def test_timing_figures_reset_that_ends_high_is_lost():
+    found = sweep.timing_figures(timing_values(ucm_d_low=0.3), 1.2, "deck")
+    assert found["set"] == pytest.approx(0.4) and found["reset"] == LOST
+
+
+def test_timing_figures_cycle_that_does_not_switch_has_no_charge():
+    assert sweep.timing_figures(timing_values(ucm_c_high=0.5), 1.2, "deck")["charge"] is None
+
+
+def test_timing_figures_missing_measure_fails():
+    with pytest.raises(sweep.SweepError, match="no ucm_charge"):
+        sweep.timing_figures(timing_values(ucm_charge=None), 1.2, "deck")
+
+
+def test_measures_failure_line_fails():
+    with pytest.raises(sweep.SweepError, match="ucm_charge"):
+        sweep.measures("ucm_set = 4e-10\nmeas ucm_charge failed!\n", ("ucm_set", "ucm_reset"), "deck")
+
+
+def test_measures_allowed_failure_passes():
+    found = sweep.measures("meas ucm_set failed!\nucm_reset = 5e-10 targ= 1 trig= 2\n", ("ucm_set",), "deck")
+    assert found == {"ucm_reset": 5e-10}
+
+
+# ------------------------------------------------------------------------------
+# resistor study: usable points
+# ------------------------------------------------------------------------------
+
+def figures(current_ua=50.0, move_pct=1.0, set_ns=0.4, charge=80e-15):
+    found = {}
+    for corner, temp in set(sweep.CURRENT_CORNERS + sweep.HOLD_CORNERS):
+        found["current", corner, temp] = 20e-6
+        found["move", corner, temp] = 0.01
+    found["current", *sweep.CEILING_CORNER] = current_ua * 1e-6
+    found["move", "fs", -40] = move_pct / 100
+    for corner, temp in set(sweep.DELAY_CORNERS + sweep.CURRENT_CORNERS):
+        found["set", corner, temp], found["reset", corner, temp] = set_ns, 0.5
+        found["charge", corner, temp] = charge
+    return found
+
+
+def test_usable_just_under_the_limits():
+    assert sweep.usable(figures(current_ua=79.9, move_pct=9.9)) == []
+
+
+def test_usable_current_just_over_the_ceiling():
+    assert sweep.usable(figures(current_ua=80.1)) == ["mixed current 80.1 uA over 80 uA"]
+
+
+def test_usable_move_just_over_the_bound():
+    assert sweep.usable(figures(move_pct=10.1)) == ["Z moves 10.1 % at fs -40 C"]
+
+
+def test_usable_lost_write_and_dead_cycle():
+    reasons = sweep.usable(figures(set_ns=LOST, charge=None))
+    assert "set lost at tt 27 C" in reasons and "set lost at ss 125 C" in reasons
+    assert "the cycle run did not switch at ff -40 C" in reasons
+
+
+def test_candidates_longest_first_in_both_orders():
+    good, bad = figures(), figures(current_ua=90)
+    long_, short = sweep.Point((0.15, 1.00), (0.15, 0.50)), sweep.Point((0.15, 0.50), (0.15, 0.25))
+    worse = sweep.Point((0.15, 0.70), (0.15, 0.35))
+    for order in ([long_, short, worse], [worse, short, long_]):
+        results = {point: (bad if point is worse else good) for point in order}
+        assert sweep.candidates(results) == [long_, short]
+
+
+# ------------------------------------------------------------------------------
+# staged comparison from Liberty
+# ------------------------------------------------------------------------------
+
+def library(cell, inputs, rise, fall, capacitance=0.004, slews="0.02, 0.08", loads="0.001, 0.005"):
+    """A per-cell Liberty with one arc from each input to Z; rise and fall are ns at every point
+    unless a dict gives one input its own."""
+    pins = []
+    for pin in inputs:
+        pins += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {capacitance};", "    }"]
+    arcs = []
+    for pin in inputs:
+        up = rise.get(pin, rise[None]) if isinstance(rise, dict) else rise
+        down = fall.get(pin, fall[None]) if isinstance(fall, dict) else fall
+        rows = lambda value: ", ".join(f'"{value}, {value}"' for _ in range(2))
+        arcs += ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
+                 f"        cell_rise (delay) {{ values ({rows(up)}); }}",
+                 f"        rise_transition (delay) {{ values ({rows(0.05)}); }}",
+                 f"        cell_fall (delay) {{ values ({rows(down)}); }}",
+                 f"        fall_transition (delay) {{ values ({rows(0.05)}); }}", "      }"]
+    return "\n".join([f"library ({cell}_tt) {{", '  time_unit : "1ns";', "  capacitive_load_unit (1,pf);",
+                      "  lu_table_template (delay) {", "    variable_1 : input_net_transition;",
+                      "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
+                      f'    index_2 ("{loads}");', "  }", f"  cell ({cell}) {{", *pins,
+                      "    pin (Z) {", "      direction : output;", *arcs, "    }", "  }", "}", ""])
+
+
+def write_libs(folder, emc_rise=0.30, emc_fall=0.40, th44=(0.20, 0.25), c2=(0.15, 0.18)):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ucEMC8_CC.lib").write_text(library("ucEMC8_CC", [f"I{at}" for at in range(1, 9)], emc_rise, emc_fall))
+    (folder / "ucTH44.lib").write_text(library("ucTH44", list("ABCD"), th44[0], th44[1]))
+    (folder / "ucC2.lib").write_text(library("ucC2", list("AB"), c2[0], c2[1]))
+    return folder
+
+
+def test_staged_sum_and_emc_no_slower(tmp_path):
+    lines, faster = sweep.compare_staged(write_libs(tmp_path))
+    assert faster
+    assert any(line.split()[:3] == ["rise", "300.0", "350.0"] for line in lines)
+    assert any(line.split()[:3] == ["fall", "400.0", "430.0"] for line in lines)
+
+
+def test_staged_one_edge_slower_fails(tmp_path):
+    _, faster = sweep.compare_staged(write_libs(tmp_path, emc_fall=0.431))
+    assert not faster
+
+
+def test_staged_slowest_input_in_both_orders(tmp_path):
+    for slow in ("I1", "I8"):
+        folder = write_libs(tmp_path / slow, emc_rise={None: 0.30, slow: 0.36})
+        lines, faster = sweep.compare_staged(folder)
+        assert not faster
+        assert any(line.split()[:2] == ["rise", "360.0"] for line in lines)
+
+
+def test_emc_delays_name_the_slowest_input(tmp_path):
+    for slow in ("I2", "I7"):
+        folder = write_libs(tmp_path / slow, emc_fall={None: 0.40, slow: 0.45})
+        assert sweep.emc_delays(folder)["fall"] == (pytest.approx(0.45), slow)
+
+
+def test_lookup_interpolates_between_points():
+    table = sweep.liberty.Table("delay", [sweep.SLEW_AXIS, sweep.LOAD_AXIS], [[0.0, 1.0], [0.0, 10.0]],
+                                [[0.0, 10.0], [100.0, 110.0]], 1)
+    assert sweep.lookup(table, 0.5, 5.0, "table") == pytest.approx(55.0)
+    swapped = sweep.liberty.Table("delay", [sweep.LOAD_AXIS, sweep.SLEW_AXIS], [[0.0, 10.0], [0.0, 1.0]],
+                                  [[0.0, 100.0], [10.0, 110.0]], 1)
+    assert sweep.lookup(swapped, 0.25, 10.0, "table") == pytest.approx(35.0)
+
+
+def test_lookup_outside_the_index_fails():
+    table = sweep.liberty.Table("delay", [sweep.SLEW_AXIS, sweep.LOAD_AXIS], [[0.0, 1.0], [0.0, 10.0]],
+                                [[0.0, 10.0], [100.0, 110.0]], 1)
+    with pytest.raises(sweep.SweepError, match="outside the index"):
+        sweep.lookup(table, 1.01, 5.0, "table")
+
+
+def test_staged_missing_library_fails(tmp_path):
+    folder = write_libs(tmp_path)
+    (folder / "ucC2.lib").unlink()
+    with pytest.raises(sweep.SweepError, match="ucC2.lib is missing"):
+        sweep.compare_staged(folder)
+
+
+def test_staged_garbled_library_fails(tmp_path):
+    folder = write_libs(tmp_path)
+    (folder / "ucTH44.lib").write_text((folder / "ucTH44.lib").read_text().replace("0.2, 0.2", "0.2, x"))
+    with pytest.raises(sweep.SweepError, match="cannot read"):
+        sweep.compare_staged(folder)
+
+
+def test_staged_command_exit_codes(tmp_path, capsys):
+    assert sweep.main(["--staged", str(write_libs(tmp_path / "fast"))]) == 0
+    assert sweep.main(["--staged", str(write_libs(tmp_path / "slow", emc_rise=0.5))]) == 3
+    assert sweep.main(["--staged", str(tmp_path / "none")]) == 1
+    assert "is missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# resistor study: figures against a hand calculation and a second bench
+# ------------------------------------------------------------------------------
+
+def converted(tmp_path, mrn=None, mrp=None):
+    text = CDL.read_text()
+    if mrn:
+        text = sweep.resize(text, "MRN", *mrn)
+    if mrp:
+        text = sweep.resize(text, "MRP", *mrp)
+    (tmp_path / "ucEMC8_CC.cdl").write_text(text)
+    return sweep.contest.convert(tmp_path / "ucEMC8_CC.cdl", "ucEMC8_CC", tmp_path / "ucEMC8_CC.spice")
+
+
+def lone_resistor_current(tmp_path):
+    """Drain current of MRN alone, gate and drain at VDD, as drawn in the schematic."""
+    line = next(line for line in CDL.read_text().splitlines() if line.startswith("MRN "))
+    sizes = " ".join(word for word in line.split() if word.startswith(("w=", "l=")))
+    deck = "\n".join(["* MRN alone at tt", f'.lib "{sweep.kit.models()}" mos_tt', ".temp 27",
+                      "vd d 0 1.2", "vg g 0 1.2", f"xm d g 0 0 sg13_lv_nmos {sizes}",
+                      ".control", "op", "print i(vd)", "quit", ".endc", ".end", ""])
+    (tmp_path / "lone.sp").write_text(deck)
+    result = sweep.subprocess.run(["ngspice", "-b", "lone.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                  env=sweep.os.environ | sweep.kit.start_up(tmp_path))
+    return -float(next(line for line in result.stdout.splitlines() if "i(vd)" in line).split("=")[1])
+
+
+def test_mixed_current_is_the_conducting_resistor(tmp_path):
+    # With Z = 0 and four inputs at 1, X sits near VDD and Y near VSS, so the
+    # current is MRN's saturation current (20.1 uA alone against 19.6 uA in the gate at tt)
+    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(converted(tmp_path), "tt", 27))
+    ratio = -values["ucm_s0h4_i"] / lone_resistor_current(tmp_path)
+    assert 0.85 < ratio < 1.1
+
+
+def test_spread_adds_the_mixed_charge(tmp_path):
+    # Spreading each wave over 0.5 ns adds about the mixed current of each stored
+    # state times 0.5 ns; the inputs cross half supply inside the spread, so the
+    # added charge comes out 0.75 of that estimate at ff and -40 C
+    netlist = converted(tmp_path)
+    mixed = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "ff", -40))
+    mean = lambda stored: sum(-mixed[f"ucm_s{stored}h{high}_i"] for high in sweep.HIGH) / len(sweep.HIGH)
+    estimate = (mean(0) + mean(1)) * sweep.SPREAD_NS * 1e-9
+    charges = [sweep.timing_figures(sweep.simulate(tmp_path, f"timing{spread}", sweep.timing_deck(
+        netlist, "ff", -40, spread_ns=spread), allowed=("ucm_set", "ucm_reset")), 1.32, "deck")["charge"]
+        for spread in (0.0, sweep.SPREAD_NS)]
+    assert 0.6 < (charges[1] - charges[0]) / estimate < 1.0
+
+
+def test_delays_agree_with_the_contest_bench(tmp_path, monkeypatch):
+    # a short MRN and a long MRP make the set three times faster than the reset,
+    # so a swapped edge fails as well as a factor of 2; both benches take the
+    # contest's default 0.1 ns ramp
+    monkeypatch.setattr(sweep, "SLEW_NS", 0.06)
+    netlist = converted(tmp_path, mrn=(0.15, 0.13), mrp=(0.15, 0.50))
+    found = sweep.timing_figures(sweep.simulate(tmp_path, "timing", sweep.timing_deck(netlist, "tt", 27),
+                                                allowed=("ucm_set", "ucm_reset")), 1.2, "deck")
+    assert found["reset"] > 2.5 * found["set"]
+    command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_CC", "--schematic",
+               str(tmp_path / "ucEMC8_CC.cdl"), "--output", "Z", "--sigma", "0", "--load-ff", "5",
+               "--ramp-ns", "0.1", "--models", "mos_tt", "--vdd", "1.2", "--temp", "27",
+               "--netlist", str(tmp_path / "ucEMC8_CC.cdl"), "--dir", str(tmp_path / "contest")]
+    result = sweep.subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                  env=sweep.os.environ | {"PYTHONPATH": str(ROOT)})
+    assert result.returncode == 0, result.stderr
+    bench = sweep.outcome(0, result.stdout, result.stderr, "contest")
+    for kind in ("set", "reset"):
+        assert bench[kind] == pytest.approx(found[kind], rel=0.05)
+
+
+def test_short_wide_resistor_breaks_the_hold(tmp_path):
+    # MRN at 1.00/0.13 outpulls the single input pMOS, so a false set starts
+    netlist = converted(tmp_path, mrn=(1.00, 0.13))
+    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "fs", -40))
+    _, move = sweep.mixed_figures(values, 1.08, "deck")
+    assert move > sweep.HOLD_PCT / 100

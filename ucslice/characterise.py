@@ -427,6 +427,18 @@ def parse_points(text, count):
     return found
 
 
+def earliest(delay, slew, options, where):
+    """Refuses an output crossing from before its input edge began.
+
+    A fast gate fed a slow edge may cross half supply before its input does,
+    so a negative delay is kept as long as the input had started to move.
+    """
+    bound = -ramp(slew, options) * options["thresholds"]["delay_pct"] / 100
+    if not delay > bound:
+        raise CharacteriseError(f"{where}: delay {delay:.4g} s is earlier than the input edge's start "
+                                f"({bound:.4g} s)")
+
+
 def measure(job, corner_, options, folder):
     """Runs one job; returns ({point index: Point}, seconds)."""
     deck, expected, (_, settled) = arc_deck(job, corner_, options)
@@ -457,8 +469,7 @@ def measure(job, corner_, options, folder):
                     raise CharacteriseError(f"{where}: {output} is at {end_level:.4g} V at the end of edge {number}, "
                                             f"not within {settled:.3g} V of the rail; the window is too short")
                 delay = got[f"ucm_d{tag}"]
-                if delay <= 0:
-                    raise CharacteriseError(f"{where}: delay {delay:.4g} s of {output} at edge {number} is not positive")
+                earliest(delay, slew, options, f"{where}: {output} at edge {number}")
                 point.delay[output, edge] = delay
                 point.slew[output, edge] = abs(got[f"ucm_hi{tag}"] - got[f"ucm_lo{tag}"])
                 # outputs that switch together share the edge's internal energy
