@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_contest.py : write contest bench on the ucC2 schematic
+# test_contest.py : write contest bench on the ucC2 and ucEMC8_CC schematics
 # ==============================================================================
 
 import math
@@ -11,9 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from ucslice import cdl, contest
+from ucslice import cdl, contest, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "tests" / "cases")]
+
+from emc8cc_sides import EMC_MISSES, EMC_RESET_SIDES, EMC_SET_SIDES, family
+
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 NMOS_DELVTO_MM, NMOS_FACTUO_MM = 0.0039, 0.005
@@ -240,6 +244,142 @@ def test_extracted_form_runs_with_its_own_device_names(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# the contest on the ucEMC8_CC schematic
+# ------------------------------------------------------------------------------
+
+EMC = ROOT / "cells/ucEMC8_CC.cdl"
+SUPPLY = {"tt": 1.20, "ss": 1.08, "sf": 1.08, "fs": 1.08, "ff": 1.32}
+SIDE = {+1: "weaker", -1: "stronger"}
+
+
+def emc_copy(tmp_path, device, width):
+    """ucEMC8_CC's schematic with `device` drawn `width` um wide."""
+    text, count = re.subn(rf"(?m)^({device} .*\bw=)[0-9.]+u", rf"\g<1>{width}u", EMC.read_text())
+    assert count == 1
+    path = tmp_path / "ucEMC8_CC.cdl"
+    path.write_text(text)
+    return path
+
+
+def ruled(sides, kind):
+    """The sides that mismatch.directions() gives, the listed misses left out."""
+    return {device: side for device, side in sides.items() if (kind, device) not in EMC_MISSES}
+
+
+@pytest.fixture(scope="module")
+def emc_typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("emc")
+    status, figures, text = command("--cell", "ucEMC8_CC", "--output", "Z", "--sigma", 5, "--models", "mos_tt",
+                                    "--vdd", 1.2, "--temp", 27, "--netlist", EMC, "--dir", folder)
+    return folder, status, figures, text
+
+
+def test_emc_contest_prints_both_times(emc_typical):
+    folder, status, figures, text = emc_typical
+    assert status == 0, text
+    assert set(figures) == {"set_ns", "reset_ns"}
+    for value in figures.values():
+        assert 0.1 < value < 2.0
+
+
+@pytest.mark.parametrize("kind, sides", [("set", EMC_SET_SIDES), ("reset", EMC_RESET_SIDES)])
+def test_emc_devices_are_shifted_on_their_sides(emc_typical, kind, sides):
+    found = shifts_file(emc_typical[0] / f"{kind}_shifts.txt")
+    assert len(found) == 24
+    wanted = ruled(sides, kind)
+    for name, (side, delvto, factuo) in found.items():
+        if family(name) in wanted:
+            assert side == SIDE[wanted[family(name)]], name
+        assert (delvto > 0) == (side == "weaker") and (factuo < 1) == (side == "weaker")
+
+
+@pytest.mark.parametrize("corner, temp", [(corner, temp) for corner in SUPPLY for temp in (-40, 27, 125, 150)])
+def test_emc_directions_at_every_corner(tmp_path, corner, temp):
+    schematic = cdl.read(EMC, "ucEMC8_CC")
+    setup = contest.standalone_setup(f"mos_{corner}", SUPPLY[corner], temp, EMC, tmp_path, "ucEMC8_CC")
+    netlist = mismatch.read_netlist(setup.netlist, "ucEMC8_CC")
+    for kind, sides in (("set", EMC_SET_SIDES), ("reset", EMC_RESET_SIDES)):
+        chosen = contest.plan(schematic, kind, "Z")
+        text = contest.run_deck(setup, f"{kind}_op", contest.op_deck(setup, schematic, netlist, chosen))
+        found = contest.voltages(setup, text, f"{kind}_op")
+        signs = mismatch.directions(netlist, found, setup.vdd, expected={"z": chosen.after})
+        wanted = ruled(sides, kind)
+        assert {name: sign for name, sign in signs.items() if family(name) in wanted} == {
+            device.name: wanted[family(device.name)] for device in netlist.devices if family(device.name) in wanted}
+
+
+def test_emc_set_time_agrees_with_a_hand_deck(emc_typical, tmp_path):
+    folder, status, figures, text = emc_typical
+    assert status == 0, text
+    # 5 sigma against a set, on the sides that the contest gives (MRP stronger),
+    # with sizes read from the schematic
+    sides = {"MPI": -1, "MNI": +1, "MRP": -1, "MRN": +1, "MWP": +1,
+             "MWN": -1, "MPO": -1, "MNO": +1, "MPF": +1, "MNF": -1}
+    alters = []
+    for device in cdl.read(EMC, "ucEMC8_CC").devices:
+        kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
+        sign = sides[family(device.name)]
+        delvto_mm, factuo_mm = (NMOS_DELVTO_MM, NMOS_FACTUO_MM) if kind == "nmos" else (PMOS_DELVTO_MM, PMOS_FACTUO_MM)
+        root_area = math.sqrt(device.um("w") * device.um("l"))
+        name = "x" + device.name.lower()
+        alters.append(f"alter @n.xdut.{name}.nsg13_lv_{kind}[delvto] = {sign * 5 * delvto_mm / root_area:.9g}")
+        alters.append(f"alter @n.xdut.{name}.nsg13_lv_{kind}[factuo] = {1 - sign * 5 * factuo_mm / root_area:.9g}")
+    assert len(alters) == 48
+    netlist = contest.convert(EMC, "ucEMC8_CC", tmp_path / "ucEMC8_CC.spice")
+    first = "\n".join(f"vi{index} i{index} 0 pwl(0 0 0.5n 0 0.6n 1.2)" for index in range(1, 8))
+    newline = "\n"
+    deck = f"""* ucEMC8_CC set at 5 sigma, by hand
+.lib "{MODELS}/models/cornerMOSlv.lib" mos_tt
+.temp 27
+.include "{netlist}"
+xdut i1 i2 i3 i4 i5 i6 i7 i8 z zn vdd vss ucEMC8_CC
+vvdd vdd 0 1.2
+vvss vss 0 0
+{first}
+vi8 i8 0 pwl(0 0 3n 0 3.1n 1.2)
+cz z 0 10f
+.control
+{newline.join(alters)}
+tran 0.5p 8n 0 0.5p
+meas tran hand_set trig v(i8) val=0.6 rise=1 targ v(z) val=0.6 rise=1
+quit
+.endc
+.end
+"""
+    found = ngspice(tmp_path, deck)
+    assert figures["set_ns"] == pytest.approx(found["hand_set"] * 1e9, rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# the standalone helper for sweeps
+# ------------------------------------------------------------------------------
+
+def test_standalone_helper_matches_the_command(emc_typical, tmp_path):
+    found = contest.standalone("ucEMC8_CC", EMC, "mos_tt", 1.2, 27, tmp_path, output="Z")
+    assert found == {kind: pytest.approx(emc_typical[2][f"{kind}_ns"], rel=1e-5) for kind in ("set", "reset")}
+
+
+def test_standalone_helper_reports_a_lost_contest(tmp_path):
+    # a feedback nMOS wider than the write pMOS holds Z low against any set
+    schematic = emc_copy(tmp_path, "MNF", 2.0)
+    found = contest.standalone("ucEMC8_CC", schematic, "mos_tt", 1.2, 27, tmp_path / "run", output="Z")
+    assert found["set"] == contest.LOST and isinstance(found["reset"], float)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"schematic": Path("none.cdl")}, "none.cdl"),
+    ({"section": "mos_nokit"}, "no section mos_nokit"),
+    ({"sigma": -1.0}, "must not be negative"),
+    ({"output": "Q"}, "no output Q"),
+])
+def test_standalone_helper_fails_on_bad_input(tmp_path, changes, message):
+    values = {"cell": "ucEMC8_CC", "schematic": EMC, "section": "mos_tt", "vdd": 1.2, "temp": 27,
+              "folder": tmp_path, "output": "Z"} | changes
+    with pytest.raises(contest.ContestError, match=message):
+        contest.standalone(**values)
+
+
+# ------------------------------------------------------------------------------
 # inputs that must fail
 # ------------------------------------------------------------------------------
 
@@ -377,3 +517,11 @@ def test_altered_values_must_read_back():
         contest.check_shifts(text, {"XMN1": (0.0629, 0.9193968)}, "here")
     with pytest.raises(contest.ContestError, match="XMN2 holds delvto None"):
         contest.check_shifts(text, {"XMN2": (0.06287052, 0.9193968)}, "here")
+
+
+def test_garbled_operating_point_line_fails(tmp_path):
+    setup = contest.Setup(tmp_path / "header.spice", tmp_path / "cell.spice", tmp_path, 1.2, {})
+    assert contest.voltages(setup, "v(xdut.x) = 3.133332e-01\nv(z) = 1.2\n", "set_op") == {"x": 0.3133332, "z": 1.2}
+    for line in ("v(xdut.x) = 3.1x", "v(xdut.x) = nan", "v(xdut.x) ="):
+        with pytest.raises(contest.ContestError, match="cannot read"):
+            contest.voltages(setup, f"v(z) = 1.2\n{line}\n", "set_op")

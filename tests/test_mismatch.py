@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,9 @@ import pytest
 from ucslice import mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "tests" / "cases")]
+
+from emc8cc_sides import EMC_MISSES, EMC_RESET, EMC_RESET_SIDES, EMC_SET, EMC_SET_SIDES, family
 
 # the kit's one-sigma area constants, as sg13g2_moslv_mismatch.lib gives them
 NMOS_DELVTO_MM = 0.0039
@@ -24,19 +28,23 @@ RESET_SIDES = {"XMP1": +1, "XMP2": +1, "XMN2": -1, "XMN1": -1,
                "XMPO": -1, "XMNO": +1, "XMPK": +1, "XMNK": -1}
 
 
-def c2_netlist(tmp_path, change=None):
-    """ucC2 from its schematic with the kit's devices called as X instances."""
+def converted(tmp_path, cell, change=None):
+    """A cell from its schematic with the kit's devices called as X instances."""
     lines = []
-    for line in (ROOT / "cells/ucC2.cdl").read_text().splitlines():
+    for line in (ROOT / f"cells/{cell}.cdl").read_text().splitlines():
         if line.startswith("M"):
             line = "X" + line
             if change:
                 line = change(line)
         if not line.startswith("*"):
             lines.append(line)
-    path = tmp_path / "ucC2.spice"
+    path = tmp_path / f"{cell}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def c2_netlist(tmp_path, change=None):
+    return converted(tmp_path, "ucC2", change)
 
 
 def write(tmp_path, text, name="cell.spice"):
@@ -198,19 +206,158 @@ def test_c2_devices_drive_x_or_z(tmp_path):
                      "XMPO": ["z"], "XMNO": ["z"], "XMPK": ["x"], "XMNK": ["x"]}
 
 
-def test_level_margins_just_inside_and_just_past():
-    netlist = mismatch.Netlist("c", [])
-    assert mismatch.level(netlist, "x", 0.2 * 1.2, 1.2) == 0
-    assert mismatch.level(netlist, "x", 0.8 * 1.2, 1.2) == 1
-    for volts in (0.2 * 1.2 + 1e-6, 0.8 * 1.2 - 1e-6):
-        with pytest.raises(mismatch.MismatchError, match="not within"):
-            mismatch.level(netlist, "x", volts, 1.2)
-
-
 def test_missing_node_voltage_fails(tmp_path):
     netlist = mismatch.read_netlist(c2_netlist(tmp_path), "ucC2")
     with pytest.raises(mismatch.MismatchError, match="no voltage of x"):
         mismatch.directions(netlist, {"z": 1.2}, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# levels after a write
+# ------------------------------------------------------------------------------
+
+LOW, HIGH = mismatch.MARGIN * 1.2, (1 - mismatch.MARGIN) * 1.2
+WEAK_LOW, WEAK_HIGH = mismatch.DEGRADED * 1.2, (1 - mismatch.DEGRADED) * 1.2
+
+
+@pytest.fixture
+def emc(tmp_path):
+    return mismatch.read_netlist(converted(tmp_path, "ucEMC8_CC"), "ucEMC8_CC")
+
+
+def at(state, **changes):
+    return {**state, **changes}
+
+
+def test_limits_are_the_ones_the_tests_assume():
+    assert (mismatch.MARGIN, mismatch.DEGRADED) == (0.2, 0.4)
+
+
+@pytest.mark.parametrize("state, net, inside, past, wanted", [
+    (EMC_SET, "y", LOW, LOW + 1e-6, 0),
+    (EMC_RESET, "x", HIGH, HIGH - 1e-6, 1),
+])
+def test_node_held_from_its_rail_must_reach_the_margin(emc, state, net, inside, past, wanted):
+    # Y after a set hangs on the input nMOS, X after a reset on the input pMOS:
+    # both pass their level well, so nothing but the margin holds
+    assert mismatch.level(emc, net, at(state, **{net: inside}), 1.2) == wanted
+    with pytest.raises(mismatch.MismatchError, match="is on between it and"):
+        mismatch.level(emc, net, at(state, **{net: past}), 1.2)
+
+
+@pytest.mark.parametrize("state, net, volts, wanted", [
+    (EMC_SET, "x", LOW, 0), (EMC_SET, "x", LOW + 1e-6, 0), (EMC_SET, "x", WEAK_LOW, 0),
+    (EMC_RESET, "y", HIGH, 1), (EMC_RESET, "y", HIGH - 1e-6, 1), (EMC_RESET, "y", WEAK_HIGH, 1),
+])
+def test_node_one_threshold_off_its_rail_is_a_degraded_level(emc, state, net, volts, wanted):
+    assert mismatch.level(emc, net, at(state, **{net: volts}), 1.2) == wanted
+
+
+@pytest.mark.parametrize("state, net, volts", [
+    (EMC_SET, "x", WEAK_LOW + 1e-6), (EMC_RESET, "y", WEAK_HIGH - 1e-6),
+    (EMC_SET, "x", 0.6), (EMC_RESET, "y", 0.6),
+])
+def test_node_past_the_degraded_limit_or_at_mid_supply_is_refused(emc, state, net, volts):
+    with pytest.raises(mismatch.MismatchError, match="nor within 40%"):
+        mismatch.level(emc, net, at(state, **{net: volts}), 1.2)
+
+
+@pytest.mark.parametrize("volts, vdd", [(0.3133332, 1.2), (0.3647258, 1.08), (0.3195832, 1.08)])
+def test_emc_x_after_a_set_at_its_real_voltage(emc, volts, vdd):
+    # tt 27 C; sf 150 C, the highest of the 20 corners and temperatures; ss -40 C
+    voltages = {net: value * vdd / 1.2 for net, value in EMC_SET.items()} | {"x": volts}
+    assert mismatch.level(emc, "x", voltages, vdd) == 0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"y": 1.2}, "XMRP is on between it and y"),
+    ({"zn": 1.2}, "XMRN is on between it and y"),
+    ({"x": 0.9}, "XMRP is on between it and y, so it is not one threshold off level 1"),
+    ({"zn": 0.6}, "the gate of XMRP on it is not at a rail"),
+    ({"i3": 0.0}, "XMPI3 is on between it and vdd"),
+])
+def test_x_at_the_wrong_level_or_in_a_fight_is_refused(emc, changes, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.level(emc, "x", at(EMC_SET, **changes), 1.2)
+
+
+def test_node_with_every_device_off_is_refused(tmp_path):
+    text = (".subckt c A B Z VDD VSS\nX0 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+            "X1 n1 B VDD VDD sg13_lv_pmos w=1u l=0.13u\nX2 Z n1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    netlist = mismatch.read_netlist(write(tmp_path, text), "c")
+    voltages = {"a": 0.0, "b": 1.2, "vdd": 1.2, "vss": 0.0, "z": 1.2}
+    assert mismatch.level(netlist, "n1", voltages | {"n1": LOW}, 1.2) == 0
+    with pytest.raises(mismatch.MismatchError, match="no pass device holds it one threshold off level 0"):
+        mismatch.level(netlist, "n1", voltages | {"n1": LOW + 1e-6}, 1.2)
+
+
+@pytest.mark.parametrize("volts", [LOW + 1e-6, HIGH - 1e-6])
+def test_port_off_the_margins_is_refused(emc, volts):
+    with pytest.raises(mismatch.MismatchError, match="a port must reach its rail"):
+        mismatch.level(emc, "z", at(EMC_SET, z=volts), 1.2)
+
+
+@pytest.mark.parametrize("volts, message", [
+    (None, "no voltage of x"), ("0.31", "not a number"), (True, "not a number"),
+    (math.nan, "not a number"), (math.inf, "not a number"),
+    (-0.2 * 1.2 - 1e-6, "off the 1.2 V supply"), (1.2 * 1.2 + 1e-6, "off the 1.2 V supply"),
+])
+def test_missing_or_garbled_voltage_is_refused(emc, volts, message):
+    voltages = at(EMC_SET, x=volts)
+    if volts is None:
+        del voltages["x"]
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.level(emc, "x", voltages, 1.2)
+
+
+def test_missing_gate_voltage_of_a_degraded_node_is_refused(emc):
+    voltages = at(EMC_SET)
+    del voltages["zn"]
+    with pytest.raises(mismatch.MismatchError, match="no voltage of zn"):
+        mismatch.level(emc, "x", voltages, 1.2)
+
+
+def test_voltages_just_inside_the_supply_are_read(emc):
+    assert mismatch.level(emc, "y", at(EMC_SET, y=-0.2 * 1.2), 1.2) == 0
+    assert mismatch.level(emc, "x", at(EMC_RESET, x=1.2 * 1.2), 1.2) == 1
+
+
+@pytest.mark.parametrize("state, wanted", [(EMC_SET, 0), (EMC_RESET, 1)])
+def test_output_at_the_wrong_level_is_refused(emc, state, wanted):
+    mismatch.directions(emc, state, 1.2, expected={"z": 1 - wanted})
+    with pytest.raises(mismatch.MismatchError, match=f"z is at level {1 - wanted} after the write, not {wanted}"):
+        mismatch.directions(emc, state, 1.2, expected={"z": wanted})
+
+
+# ------------------------------------------------------------------------------
+# directions of ucEMC8_CC
+# ------------------------------------------------------------------------------
+
+def emc_cases():
+    cases = []
+    for kind, sides in (("set", EMC_SET_SIDES), ("reset", EMC_RESET_SIDES)):
+        for device, side in sides.items():
+            marks = ()
+            if (kind, device) in EMC_MISSES:
+                marks = pytest.mark.xfail(strict=True, reason=EMC_MISSES[kind, device])
+            cases.append(pytest.param(kind, device, side, marks=marks, id=f"{kind}-{device}"))
+    return cases
+
+
+@pytest.mark.parametrize("kind, device, side", emc_cases())
+def test_every_emc_device_works_against_the_write(emc, kind, device, side):
+    state = EMC_SET if kind == "set" else EMC_RESET
+    signs = mismatch.directions(emc, state, 1.2, expected={"z": int(kind == "set")})
+    found = {sign for name, sign in signs.items() if family(name) == device}
+    assert found == {side}
+
+
+def test_emc_devices_drive_their_nodes(emc):
+    found = mismatch.groups(emc)
+    nodes = {family(group.first.name): mismatch.driven(emc, group, found) for group in found}
+    assert nodes == {"MPI": ["x"], "MNI": ["y"], "MRP": ["x", "y"], "MRN": ["x", "y"], "MWP": ["z"],
+                     "MWN": ["z"], "MPO": ["zn"], "MNO": ["zn"], "MPF": ["z"], "MNF": ["z"]}
+    assert len(found) == 24
 
 
 # ------------------------------------------------------------------------------

@@ -25,6 +25,7 @@ FAILURE = re.compile(r"(?i)^\s*(error|warning)\b|failed!|timestep too small|abor
 # input level at the end of each contest
 KINDS   = {"set": 1, "reset": 0}
 SETTLED = 0.1     # share of the supply that counts as at a rail
+LOST    = "lost"
 
 
 class ContestError(Exception):
@@ -266,6 +267,8 @@ def voltages(setup, text, name):
         if match:
             net = match.group(1).lower()
             found[net[len("xdut."):] if net.startswith("xdut.") else net] = float(match.group(2))
+        elif re.match(r"\s*v\(", line, re.I):
+            raise ContestError(f"operating point: cannot read {line.strip()!r}; see {setup.folder / name}.log")
     return found
 
 
@@ -288,7 +291,8 @@ def contest(setup, schematic, netlist, spreads, kind, options):
     if options.sigma:
         text = run_deck(setup, f"{kind}_op", op_deck(setup, schematic, netlist, chosen))
         found = voltages(setup, text, f"{kind}_op")
-        signs = mismatch.directions(netlist, found, setup.vdd)
+        written = {node(pin): level for pin, level in chosen.end.items()} | {node(chosen.output): chosen.after}
+        signs = mismatch.directions(netlist, found, setup.vdd, expected=written)
     else:
         # with no shift, no device needs a direction
         signs = {name: 1 for group in mismatch.groups(netlist) for name in group.names}
@@ -329,6 +333,43 @@ def judge(values, chosen, vdd, window_ns, where):
     if values["ucm_delay"] <= 0:
         raise ContestError(f"{where}: time {values['ucm_delay']:.4g} s is not positive")
     return values["ucm_delay"] * 1e9
+
+
+def devices(setup, cell):
+    """The kit's spreads and the netlist's transistors, checked to run in ngspice."""
+    spreads = mismatch.read_kit()
+    netlist = mismatch.read_netlist(setup.netlist, cell)
+    running = [device.name for device in netlist.devices if device.name[0] not in "Xx"]
+    if running:
+        raise ContestError(f"{setup.netlist}: {' '.join(running)} are M lines, which ngspice cannot "
+                           "run with the kit's subcircuit models")
+    if shutil.which("ngspice") is None:
+        raise ContestError("ngspice is not installed")
+    return spreads, netlist
+
+
+def standalone(cell, schematic, section, vdd, temp, folder, netlist=None, sigma=5.0, output=None):
+    """{kind: time in ns, or LOST} of both contests outside sign-off, for sweeps.
+
+    Anything but a lost contest that keeps a time from being measured raises
+    ContestError.
+    """
+    if not sigma >= 0:
+        raise ContestError(f"sigma {sigma} must not be negative")
+    options = arguments(["--cell", cell, "--sigma", f"{sigma:g}"] + (["--output", output] if output else []))
+    try:
+        subckt = cdl.read(schematic, cell)
+        setup = standalone_setup(section, vdd, temp, netlist or schematic, folder, cell)
+        spreads, found = devices(setup, cell)
+        results = {}
+        for kind in KINDS:
+            try:
+                results[kind] = contest(setup, subckt, found, spreads, kind, options)
+            except ContestLost:
+                results[kind] = LOST
+    except (cdl.CdlError, mismatch.MismatchError, logic.LogicError) as error:
+        raise ContestError(str(error)) from None
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -375,14 +416,7 @@ def main(argv=None):
             setup = standalone_setup(args.models, args.vdd, args.temp, args.netlist, folder, args.cell)
         else:
             setup = signoff_setup()
-        spreads = mismatch.read_kit()
-        netlist = mismatch.read_netlist(setup.netlist, args.cell)
-        running = [device.name for device in netlist.devices if device.name[0] not in "Xx"]
-        if running:
-            raise ContestError(f"{setup.netlist}: {' '.join(running)} are M lines, which ngspice cannot "
-                               "run with the kit's subcircuit models")
-        if shutil.which("ngspice") is None:
-            raise ContestError("ngspice is not installed")
+        spreads, netlist = devices(setup, args.cell)
     except (ContestError, cdl.CdlError, mismatch.MismatchError) as error:
         print(f"contest: {error}", file=sys.stderr)
         return 1

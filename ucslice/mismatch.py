@@ -251,6 +251,10 @@ def sigma(group, spreads):
 # directions in a write
 # ------------------------------------------------------------------------------
 
+MARGIN   = 0.2      # share of the supply within which a node is at its rail
+DEGRADED = 0.4      # share within which a degraded level may sit, short of mid-supply
+
+
 def connections(found):
     channels, gates = {}, set()
     for group in found:
@@ -299,29 +303,91 @@ def driven(netlist, group, found=None, rails=("VDD", "VSS")):
     return sorted(ends)
 
 
-def level(netlist, net, volts, vdd, margin=0.2):
-    """0 or 1 from a node voltage; a node between the margins is not a level."""
-    if volts is None:
+def volts(netlist, net, voltages, vdd):
+    """A node's voltage after the write, refused when missing, garbled or off the supply."""
+    value = voltages.get(net)
+    if value is None:
         raise MismatchError(f"{netlist.name}: no voltage of {net} after the write")
-    if volts <= margin * vdd:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MismatchError(f"{netlist.name}: the voltage of {net} is {value!r}, not a number")
+    if not -MARGIN * vdd <= value <= (1 + MARGIN) * vdd:
+        raise MismatchError(f"{netlist.name}: {net} is at {value:.4g} V after the write, "
+                            f"off the {vdd:g} V supply")
+    return value
+
+
+def firm(value, vdd):
+    """0 or 1 of a voltage within MARGIN of a rail, else None."""
+    if value <= MARGIN * vdd:
         return 0
-    if volts >= (1 - margin) * vdd:
+    if value >= (1 - MARGIN) * vdd:
         return 1
-    raise MismatchError(f"{netlist.name}: {net} is at {volts:.4g} V after the write, "
-                        f"not within {margin:.0%} of a rail")
+    return None
 
 
-def directions(netlist, voltages, vdd, rails=("VDD", "VSS")):
+def level(netlist, net, voltages, vdd, found=None):
+    """0 or 1 of a node after the write.
+
+    An inner node off the margins but within DEGRADED of a rail is taken at a
+    degraded level when every device on it is firmly off except on pass devices
+    that pass the level badly (pMOS for 0, nMOS for 1) from a node firmly at it.
+    The EMC gate leaves X so after a set, a pMOS threshold above ground through
+    MRP, while a node at mid-supply, in a fight or fed from the other level is
+    still refused.
+    """
+    value = volts(netlist, net, voltages, vdd)
+    state = firm(value, vdd)
+    if state is not None:
+        return state
+    refused = (f"{netlist.name}: {net} is at {value:.4g} V after the write, "
+               f"not within {MARGIN:.0%} of a rail")
+    if value <= DEGRADED * vdd:
+        state = 0
+    elif value >= (1 - DEGRADED) * vdd:
+        state = 1
+    else:
+        raise MismatchError(f"{refused} nor within {DEGRADED:.0%}")
+    if net in netlist.ports:
+        raise MismatchError(f"{refused}, and a port must reach its rail")
+
+    found = found if found is not None else groups(netlist)
+    passes = []
+    for group in found:
+        if net not in group.channel:
+            continue
+        names = "/".join(group.names)
+        gate = firm(volts(netlist, group.first.gate, voltages, vdd), vdd)
+        if gate is None:
+            raise MismatchError(f"{refused}, and the gate of {names} on it is not at a rail")
+        if gate == group.first.pull:
+            continue
+        # on: the pass device of the poor polarity from a node firmly at the level
+        other = next(iter(group.channel - {net}), net)
+        if group.first.pull == state or firm(volts(netlist, other, voltages, vdd), vdd) != state:
+            raise MismatchError(f"{refused}, and {names} is on between it and {other}, "
+                                f"so it is not one threshold off level {state}")
+        passes.append(names)
+    if not passes:
+        raise MismatchError(f"{refused}, and no pass device holds it one threshold off level {state}")
+    return state
+
+
+def directions(netlist, voltages, vdd, rails=("VDD", "VSS"), expected=None):
     """{device name: +1 made weaker, -1 made stronger} for a write that ends at `voltages`.
 
     A device that pulls towards the level its node holds after the write helps
-    the write and is weakened; every other device works against it.
+    the write and is weakened; every other device works against it. `expected`
+    holds levels that nets must have, to refuse a write that went wrong.
     """
     found = groups(netlist)
+    for net, wanted in (expected or {}).items():
+        got = level(netlist, net, voltages, vdd, found)
+        if got != wanted:
+            raise MismatchError(f"{netlist.name}: {net} is at level {got} after the write, not {wanted}")
     signs = {}
     for group in found:
         nets = driven(netlist, group, found, rails)
-        levels = {net: level(netlist, net, voltages.get(net), vdd) for net in nets}
+        levels = {net: level(netlist, net, voltages, vdd, found) for net in nets}
         if len(set(levels.values())) > 1:
             named = ", ".join(f"{net} at {value}" for net, value in levels.items())
             raise MismatchError(f"{netlist.name}: {'/'.join(group.names)} drives {named}, "
