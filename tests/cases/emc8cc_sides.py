@@ -16,9 +16,9 @@ EMC_RESET = {**dict.fromkeys(INPUTS, 0.0), "vdd": 1.2, "vss": 0.0,
 # down to Y, MWP raises Z against MNF (on while ZN is high) and MWN (off), and
 # MNO pulls ZN down to turn MNF off and MPF on. A reset mirrors this, with MRP
 # raising Y from X and MWN pulling Z down. Where effects compete, the side is
-# the one that made the contest slower with that device alone flipped, in the
-# contest's decks on the schematic at 5 sigma (tt 27 C, ss 125 C, ss -40 C and
-# fs -40 C).
+# the one that made the contest slower with that device alone flipped: the
+# contest's decks at 5 sigma on the schematic of commit 6031a64, at tt 27 C,
+# ss 125 C, ss -40 C and fs -40 C.
 EMC_SET_SIDES = {
     "MPI": -1, "MNI": +1, "MRN": +1, "MRP": +1, "MWP": +1,
     "MWN": -1, "MPO": -1, "MNO": +1, "MPF": +1, "MNF": -1,
@@ -33,7 +33,9 @@ EMC_RESET_SIDES = {
 # 0.017 ps longer at tt 27 C and 0.029 ps at ss 125 C with MRP weaker. In a
 # reset, MNO holding ZN low keeps MPF on but also keeps MRP on to raise Y: the
 # reset took 0.2 ps (tt 27 C), 0.25 ps (ss 125 C), 3.6 ps (fs -40 C) and 14 ps
-# (ss -40 C) longer with MNO weaker.
+# (ss -40 C) longer with MNO weaker. MRN, off through a reset, did not mirror
+# MRP (the reset was 0.001 to 0.038 ps shorter with MRN weaker), so it keeps
+# the rule's side.
 EMC_MISSES = {
     ("set", "MRP"): "polarity rule makes MRP stronger, though its leakage helps a set",
     ("reset", "MNO"): "polarity rule makes MNO stronger, though holding ZN low keeps MRP on in a reset",
