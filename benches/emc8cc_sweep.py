@@ -29,15 +29,18 @@ LOST   = "lost"
 
 SUPPLY = {"tt": 1.20, "ss": 1.08, "sf": 1.08, "fs": 1.08, "ff": 1.32}
 
-# name, swept device, contest, corner, temperature (C), widths (um)
+# name, swept device, contest, corner, temperature (C), widths (um), sigma against the write
 SWEEPS = (
-    ("write",    "MWN", "reset", "ss", -40, (0.74, 0.60, 0.50, 0.40, 0.30, 0.25, 0.22, 0.20, 0.15)),
-    ("write_sf", "MWN", "reset", "sf", -40, (0.74, 0.60, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25)),
-    ("feedback", "MNF", "set",   "fs", -40, (0.74, 0.60, 0.55, 0.50, 0.45, 0.40, 0.30)),
+    ("write",       "MWN", "reset", "ss", -40, (0.74, 0.60, 0.50, 0.40, 0.30, 0.25, 0.22, 0.20, 0.15), 0),
+    ("write_sf",    "MWN", "reset", "sf", -40, (0.74, 0.60, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25), 0),
+    ("feedback",    "MNF", "set",   "fs", -40, (0.74, 0.60, 0.55, 0.50, 0.45, 0.40, 0.30), 0),
+    ("feedback_fs", "MNF", "set",   "fs", -40, (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), 5),
+    ("feedback_ss", "MNF", "set",   "ss", -40, (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), 5),
 )
 
-# corners of the committed sizes
+# corners of the committed sizes, each at 0 and 5 sigma
 CHOSEN = (("tt", -40), ("ss", -40), ("sf", -40), ("fs", -40), ("ss", 125), ("ff", 125))
+SIGMAS = (0, 5)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(set|reset)_ns = ({NUMBER})$")
@@ -61,19 +64,20 @@ class Run:
     width: float
     corner: str
     temp: float
+    sigma: float = 0
 
     @property
     def name(self):
         temp = f"{self.temp:g}".replace("-", "m")
         size = f"_{self.device}_{self.width:.2f}".replace(".", "p") if self.device else ""
-        return f"{self.sweep}{size}_{self.corner}_{temp}"
+        return f"{self.sweep}{size}_{self.corner}_{temp}_s{self.sigma:g}"
 
 
 def runs():
     found = []
-    for name, device, _, corner, temp, widths in SWEEPS:
-        found += [Run(name, device, width, corner, temp) for width in widths]
-    found += [Run("chosen", None, None, corner, temp) for corner, temp in CHOSEN]
+    for name, device, _, corner, temp, widths, sigma in SWEEPS:
+        found += [Run(name, device, width, corner, temp, sigma) for width in widths]
+    found += [Run("chosen", None, None, corner, temp, sigma) for sigma in SIGMAS for corner, temp in CHOSEN]
     return found
 
 
@@ -134,7 +138,7 @@ def execute(run, source, out):
     text = source.read_text()
     copy.write_text(resize(text, run.device, run.width) if run.device else text)
     command = [sys.executable, "-m", "ucslice.contest", "--cell", CELL, "--schematic", str(copy),
-               "--output", OUTPUT, "--sigma", "0", "--models", f"mos_{run.corner}",
+               "--output", OUTPUT, "--sigma", f"{run.sigma:g}", "--models", f"mos_{run.corner}",
                "--vdd", f"{SUPPLY[run.corner]:.2f}", "--temp", f"{run.temp:g}",
                "--netlist", str(copy), "--dir", str(folder)]
     path = os.pathsep.join(filter(None, (str(ROOT), os.environ.get("PYTHONPATH"))))
@@ -217,11 +221,12 @@ def width_table(title, device, rows):
 
 def corner_table(results):
     lines = ["committed sizes",
-             f"  {'corner':<7} {'vdd (V)':>8} {'temp (C)':>9} {'set (ns)':>10} {'reset (ns)':>11}"]
-    for corner, temp in CHOSEN:
-        found = results[corner, temp]
-        lines.append(f"  {corner:<7} {SUPPLY[corner]:>8.2f} {temp:>9g} {figure(found['set']):>10} "
-                     f"{figure(found['reset']):>11}")
+             f"  {'corner':<7} {'vdd (V)':>8} {'temp (C)':>9} {'sigma':>6} {'set (ns)':>10} {'reset (ns)':>11}"]
+    for sigma in SIGMAS:
+        for corner, temp in CHOSEN:
+            found = results[corner, temp, sigma]
+            lines.append(f"  {corner:<7} {SUPPLY[corner]:>8.2f} {temp:>9g} {sigma:>6g} {figure(found['set']):>10} "
+                         f"{figure(found['reset']):>11}")
     return lines
 
 
@@ -232,10 +237,10 @@ def width(value):
 def report(results):
     """The tables and their findings; returns (lines, problems)."""
     lines, problems = [], []
-    for label, device, kind, corner, temp, _ in SWEEPS:
+    for label, device, kind, corner, temp, _, sigma in SWEEPS:
         rows = [(run.width, found) for run, found in results.items() if run.sweep == label]
-        lines += width_table(f"{label}: {device} at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C",
-                             device, rows)
+        lines += width_table(f"{label}: {device} at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
+                             f"{sigma:g} sigma", device, rows)
         try:
             widest, narrowest, widest_won, narrowest_won = bounds(rows, kind)
         except SweepError as error:
@@ -249,10 +254,10 @@ def report(results):
         if label == "write" and widest is None:
             problems.append(f"write: no {device} width loses the {kind} contest")
 
-    chosen = {(run.corner, run.temp): found for run, found in results.items() if run.sweep == "chosen"}
+    chosen = {(run.corner, run.temp, run.sigma): found for run, found in results.items() if run.sweep == "chosen"}
     lines += corner_table(chosen)
-    for (corner, temp), found in chosen.items():
-        problems += [f"committed sizes lose the {kind} contest at {corner} and {temp:g} C"
+    for (corner, temp, sigma), found in chosen.items():
+        problems += [f"committed sizes lose the {kind} contest at {corner} and {temp:g} C at {sigma:g} sigma"
                      for kind in KINDS if found[kind] == LOST]
     return lines, problems
 
@@ -653,11 +658,11 @@ def compare_staged(folder):
 # command line
 # ------------------------------------------------------------------------------
 
-def heading(argv, count, workers, sigma=True):
+def heading(argv, count, workers):
     print(f"date     {datetime.date.today().isoformat()}")
     print(f"commit   {revision()}")
     print(f"command  {shlex.join(['benches/emc8cc_sweep.py', *(sys.argv[1:] if argv is None else argv)])}")
-    print(f"runs     {count}{' at sigma 0' if sigma else ''} with {workers} workers")
+    print(f"runs     {count} with {workers} workers")
     print()
 
 
@@ -676,7 +681,7 @@ def resistors_study(args, argv, source, out):
     text = source.read_text()
     for device in ("MRN", "MRP"):
         resize(text, device, 1.0, 1.0)
-    heading(argv, len(chosen), args.workers, sigma=False)
+    heading(argv, len(chosen), args.workers)
     results = pool(chosen, lambda point: study_point(point, source, out / "resistors"), args.workers)
     lines = resistor_table(results) + ["", "usable points, longest resistors first"]
     found = candidates(results)
@@ -688,7 +693,7 @@ def resistors_study(args, argv, source, out):
 def reference_study(args, argv, source, out):
     """The charge of one cycle with every input together, from which the ceiling is set."""
     corner, temp = CEILING_CORNER
-    heading(argv, 1, 1, sigma=False)
+    heading(argv, 1, 1)
     folder = out / "reference"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

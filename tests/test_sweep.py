@@ -474,18 +474,16 @@ def test_spread_adds_the_mixed_charge(tmp_path):
     assert 0.6 < (charges[1] - charges[0]) / estimate < 1.0
 
 
-def test_delays_agree_with_the_contest_bench(tmp_path, monkeypatch):
+def test_delays_agree_with_the_contest_bench(tmp_path):
     # a short MRN and a long MRP make the set three times faster than the reset,
-    # so a swapped edge fails as well as a factor of 2; both benches take the
-    # contest's default 0.1 ns ramp
-    monkeypatch.setattr(sweep, "SLEW_NS", 0.06)
+    # so a swapped edge fails as well as a factor of 2
     netlist = converted(tmp_path, mrn=(0.15, 0.13), mrp=(0.15, 0.50))
     found = sweep.timing_figures(sweep.simulate(tmp_path, "timing", sweep.timing_deck(netlist, "tt", 27),
                                                 allowed=("ucm_set", "ucm_reset")), 1.2, "deck")
     assert found["reset"] > 2.5 * found["set"]
     command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_CC", "--schematic",
                str(tmp_path / "ucEMC8_CC.cdl"), "--output", "Z", "--sigma", "0", "--load-ff", "5",
-               "--ramp-ns", "0.1", "--models", "mos_tt", "--vdd", "1.2", "--temp", "27",
+               "--ramp-ns", f"{sweep.ramp_ns():.6f}", "--models", "mos_tt", "--vdd", "1.2", "--temp", "27",
                "--netlist", str(tmp_path / "ucEMC8_CC.cdl"), "--dir", str(tmp_path / "contest")]
     result = sweep.subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                   env=sweep.os.environ | {"PYTHONPATH": str(ROOT)})

@@ -222,7 +222,8 @@ def tran_deck(setup, schematic, netlist, contest, shifted, options):
     step = options.step_ps * 1e-12
     out, sense = node(contest.output), ("fall", "rise")[contest.after]
     edge = ("fall", "rise")[contest.end[contest.last]]
-    lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    # the run goes one step past the last measure, which ngspice misses when it falls on the stop time
+    lines += [f"tran {step:.4e} {stop + step:.6e} 0 {step:.4e}",
               f"meas tran ucm_delay trig v({node(contest.last)}) val={middle:.6g} td={last:.6e} {edge}=1 "
               f"targ v({out}) val={middle:.6g} td={last:.6e} {sense}=1",
               f"meas tran ucm_before find v({out}) at={last:.6e}",
