@@ -12,11 +12,17 @@ export SYNTH_NETLIST_FILES = $(UCSLICE_ROOT)/block/core/core_stage.v
 export SDC_FILE            = $(UCSLICE_ROOT)/block/core/constraint.sdc
 
 # die and core on the template's grid: x on 0.48, y on 0.42, rows of 5.04
-export DIE_AREA  = 0 0 34.56 45.36
-export CORE_AREA = 4.80 5.04 29.76 40.32
+export DIE_AREA  = 0 0 38.40 50.40
+export CORE_AREA = 4.80 5.04 33.60 45.36
 
-# timing-driven placement would first remove every buffer of the netlist
-export GPL_TIMING_DRIVEN  = 0
+# The flow must not restructure the netlist. Timing-driven placement and the
+# timing repair would remove its buffers (the rail drivers go first, because
+# the virtual clock shows negative slack), clone gates and add new buffers.
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_BUFFER_REMOVAL     = 1
+export SKIP_PIN_SWAP           = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # fixed seed for placement and routing
 export OR_SEED = 1

@@ -1,26 +1,25 @@
-// core_stage: the core block, a four-bit dual-rail NCL pipeline stage in the
-// core cells of ucslice. Structural: the flow places it as written and adds
-// only port buffers, tie copies, taps and fillers (block/core/config.mk).
+// ==============================================================================
+// core_stage.v : four-bit dual-rail NCL stage of the core block
+// ==============================================================================
+// Structural. The flow places it as written and adds only port buffers, tie
+// copies, taps and fillers (block/core/config.mk).
 //
-// Ports
-//   aN_t, aN_f   input bit N, dual-rail (DATA: one rail high; NULL: both low)
-//   ki0..ki3     requests for data from the four next stages (high asks for DATA)
-//   yN_t, yN_f   output bit N, dual-rail
-//   ko           request for data to the previous stage
-//   hi, lo       fixed levels for the neighbouring stage's unused gate inputs
-//
-// The four requests meet in a ucTH44, so the stage asks for DATA or NULL only
-// when every next stage does. Each rail is registered by a ucC2 with the
-// buffered request and driven out by a ucBUF_X2. The stage's completion
-// detector joins this netlist as its gates are drawn; until then ko is the
-// joined request taken through the buffer that drives the registers and the
-// two inverters that will drive ko.
-module core_stage (a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f, ki0, ki1, ki2, ki3,
+// The requests ki0..ki11 of the twelve next stages are joined in two levels, as
+// a completion tree is built: eight in the ucEMC8_CC, four in the ucTH44, and
+// the two results in a ucC2. The stage has no completion detector yet, so ko is
+// the joined request taken through the fan-out buffer and two inverters. ZN of
+// the EMC gate is left open because nothing here needs the complement.
+
+`timescale 1ns / 1ps
+
+module core_stage (a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f,
+                   ki0, ki1, ki2, ki3, ki4, ki5, ki6, ki7, ki8, ki9, ki10, ki11,
                    y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f, ko, hi, lo);
-  input  a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f, ki0, ki1, ki2, ki3;
+  input  a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f;
+  input  ki0, ki1, ki2, ki3, ki4, ki5, ki6, ki7, ki8, ki9, ki10, ki11;
   output y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f, ko, hi, lo;
 
-  wire ki, ki_buf, ko_n;
+  wire ki_eight, ki_four, ki, ki_buf, ko_n;
   wire r0_t, r0_f, r1_t, r1_f, r2_t, r2_f, r3_t, r3_f;
 
   // rail registers
@@ -43,8 +42,13 @@ module core_stage (a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f, ki0, ki1, ki2
   ucBUF_X2 u_drv3_t (.A(r3_t), .X(y3_t));
   ucBUF_X2 u_drv3_f (.A(r3_f), .X(y3_f));
 
-  // request: the four joined, a fan-out buffer, and the inverters of ko
-  ucTH44   u_join (.A(ki0), .B(ki1), .C(ki2), .D(ki3), .Z(ki));
+  // request join
+  ucEMC8_CC u_join8 (.I1(ki0), .I2(ki1), .I3(ki2), .I4(ki3), .I5(ki4), .I6(ki5),
+                     .I7(ki6), .I8(ki7), .Z(ki_eight), .ZN());
+  ucTH44    u_join4 (.A(ki8), .B(ki9), .C(ki10), .D(ki11), .Z(ki_four));
+  ucC2      u_join  (.A(ki_eight), .B(ki_four), .Z(ki));
+
+  // fan-out and ko
   ucBUF_X2 u_ki   (.A(ki),     .X(ki_buf));
   ucINV_X1 u_ko_n (.A(ki_buf), .Y(ko_n));
   ucINV_X1 u_ko   (.A(ko_n),   .Y(ko));
