@@ -10,45 +10,86 @@ The core block shows that the template routes. OpenROAD-flow-scripts places
 and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
-Every figure below comes from one run: ``.ci/run`` on a clean clone of
-commit "EMC layout script: grid helpers from thmm" (9828a44), with an empty
-HOME, on the 8-core machine, on 2026-12-22. The run ended with exit 0, and
-both configurations ended SIGNOFF OPEN. Counts are read from the flow's logs and from the COMPONENTS
-section of build/block/results/ihp-sg13g2/core/base/6_final.def.
+The figures of section 2 come from one run on 2026-12-22, in a clean work
+tree at commit "Icarus wave testbench of the core block netlist, with three
+planted faults and one listed miss" (258455f), on the 8-core machine:
+``make block WORKERS=2``, then ``signoff run signoff/core.toml --only routed
+-j 2``. Both ended with exit 0, and sign-off ended SIGNOFF PARTIAL with the
+routed item open. The Liberty and Verilog views were the committed ones of
+commit 6031a64. Counts are read from the flow's logs and reports and from the
+COMPONENTS section of build/block/results/ihp-sg13g2/core/base/6_final.def.
+The figures of section 3 come from ``make test`` at the same commit on the
+same day.
 
 1. The netlist
 ==============
 
 block/core/core_stage.v is a structural netlist of a four-bit dual-rail NCL
-pipeline stage. It names 22 instances of the cells drawn so far:
+pipeline stage that feeds twelve next stages. It names 24 instances of the
+cells drawn so far, listed below.
 
-- a ucTH44 that joins the requests ki0 to ki3 of four next stages into ki;
-- eight ucC2 rail registers, each joining one rail with the buffered ki;
-- eight ucBUF_X2 rail drivers behind the registers;
-- a ucBUF_X2 fan-out buffer on ki, and two ucINV_X1 that drive ko;
-- one ucTIEHI and one ucTIELO, which drive the ports hi and lo.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
 
-The stage's completion detector is not in it yet, because its gates are not
-drawn. Until it is, ko follows ki through the buffer and the two inverters,
-so the stage does not yet acknowledge its own data. ucEMC8_CC joins the
-netlist with its ZN load bench, and ucHITLAT once it is drawn. Until then, sign-off's routed
-item lists each of them as a failed item, and each failure has a row in
+   * - Cell
+     - Count
+     - Use
+   * - ucEMC8_CC
+     - 1
+     - u_join8 joins the requests ki0 to ki7 into ki_eight. ZN is left
+       open.
+   * - ucTH44
+     - 1
+     - u_join4 joins the requests ki8 to ki11 into ki_four.
+   * - ucC2
+     - 9
+     - u_join joins ki_eight and ki_four into ki. Eight rail registers
+       each join one input rail with the buffered request ki_buf.
+   * - ucBUF_X2
+     - 9
+     - u_ki drives ki_buf to the registers and to ko. Eight rail drivers
+       follow the registers.
+   * - ucINV_X1
+     - 2
+     - u_ko_n and u_ko drive ko from ki_buf.
+   * - ucTIEHI, ucTIELO
+     - 1 each
+     - They drive the ports hi and lo.
+
+The requests are joined in two levels, as a completion tree is built, so the
+EMC gate and the staged TH44 sit side by side. The stage asks for DATA only
+when all twelve next stages do, and for NULL only when all twelve do. The
+join of C-elements is a C-element of all twelve requests, because a request
+never turns back before the stage has answered it. ZN of the EMC gate is left
+open because nothing in the stage needs the complement.
+
+The stage's completion detector is not in it yet, because its OR gates
+(ucTH12) are not part of the core. Until it is, ko follows the joined request
+through the buffer and the two inverters, so the stage does not yet
+acknowledge its own data. ucHITLAT joins the netlist once it is drawn. Until
+then, sign-off's routed item lists it as a failed item, with a row in
 signoff/pending.
 
 The constraints (block/core/constraint.sdc) time the clockless stage from
 port to port with a virtual clock of 2 ns. block/core/config.mk gives the
-die and core, and it gives the netlist to the flow as
-SYNTH_NETLIST_FILES, so Yosys does not synthesise it. It also turns off
-timing-driven placement, whose first step removes every buffer of the
-netlist. The seed is fixed with OR_SEED = 1. Two runs with the same netlist,
-cells and settings, one in the work tree and one in a clean clone (commit
-00f8bd2), wrote databases with the same hashes at every step. The run above
-placed every instance where those runs did (the COMPONENTS sections of the
-final DEF are equal); its databases differ in their hashes because the
-platform's LEF now also holds ucEMC8_CC.
+die and core, and it gives the netlist to the flow as SYNTH_NETLIST_FILES,
+so Yosys does not synthesise it. The flow must place the netlist as written.
+Timing-driven placement is turned off, because its first step removes every
+buffer of the netlist. The timing repair is turned off as well
+(SKIP_BUFFER_REMOVAL, SKIP_PIN_SWAP, SKIP_CTS_REPAIR_TIMING and
+SKIP_INCREMENTAL_REPAIR). With the EMC gate in the request path the virtual
+clock shows negative slack, and in a run with the repair on, the repair after
+clock-tree synthesis removed the eight rail drivers and cloned a ucBUF_X2,
+and the repair after global routing added a buffer. The seed is fixed with
+OR_SEED = 1. Two runs in the same work tree, one before the timescale line
+was added to the netlist and the run above, wrote databases with the
+same hashes at every step from 1_synth on.
 
 2. Result
 =========
+
+The placed and routed block is summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -57,52 +98,171 @@ platform's LEF now also holds ucEMC8_CC.
    * - Quantity
      - Value
    * - Die
-     - 34.56 x 45.36 um
+     - 38.40 x 50.40 um
    * - Core
-     - 24.96 x 35.28 um: 7 rows of 52 ucSlice sites, rows alternately
-       flipped (N, FS)
+     - 28.80 x 40.32 um at (4.80, 5.04): 8 rows of 60 ucSlice sites, rows
+       alternately flipped (N, FS)
    * - Instances in the netlist
-     - 22
+     - 24
    * - Instances after routing
-     - 126: 1 ucTH44, 8 ucC2, 30 ucBUF_X2, 2 ucINV_X1, 1 ucTIEHI,
-       1 ucTIELO, 4 ucTAP and 79 ucFILL
+     - 173: 1 ucEMC8_CC, 1 ucTH44, 9 ucC2, 38 ucBUF_X2, 2 ucINV_X1,
+       1 ucTIEHI, 1 ucTIELO, 5 ucTAP and 115 ucFILL. Every instance of the
+       netlist is in the final DEF under its own name, except the two ties
+       (see below).
    * - Added by the flow
-     - 12 ucBUF_X2 input and 9 output buffers (buffer_ports), 4 ucTAP
-       (tapcell) and 79 ucFILL (filler_placement). repair_tie_fanout
+     - 20 ucBUF_X2 input and 9 output buffers (buffer_ports), 5 ucTAP
+       (tapcell) and 115 ucFILL (filler_placement). repair_tie_fanout
        replaced each tie with one new tie ("Inserted 1 tie ucTIEHI
        instances", the same for ucTIELO), named core_stage and
-       core_stage_1, on nets net and net1.
+       core_stage_1, on nets net and net1. Nothing was removed, resized or
+       cloned.
    * - Utilisation
-     - 43 % after floorplan (375 um2), 78 % after placement with port
-       buffers and taps (689 um2), 100 % after filling (881 um2)
+     - 39 % after floorplan (450 um2), 76 % after placement with port
+       buffers and taps (883 um2, 365 sites of 2.42 um2), 100 % after
+       filling (1161 um2)
    * - Sites
-     - 364. The 285 sites of logic cells and taps plus the 79 fillers
-       fill them all, so no gap is left (design review DR-1)
+     - 480. The 365 sites of logic cells and taps plus the 115 fillers
+       fill them all, and each of the 8 rows in the final DEF is covered
+       from end to end with no gap (design review DR-1)
    * - Nets
-     - 55 signal nets, with VDD and VSS as special nets
+     - 73 signal nets, with VDD and VSS as special nets
    * - Detailed route
-     - "Number of violations = 0" (5_2_route.log); antennas: 0 net and 0
-       pin violations
+     - "Number of violations = 0" after the last iteration (5_2_route.log;
+       the first iteration left 4); antennas: 0 net and 0 pin violations
    * - Timing (tt, virtual clock)
-     - worst slack 0.42 ns, total negative slack 0.00 (6_finish.rpt)
+     - worst slack -0.18 ns, total negative slack -1.47 ns (6_finish.rpt),
+       on the path from ki7 through u_join8 (0.64 ns from I8 to Z, falling),
+       u_join, u_ki, u_reg1_t and u_drv1_t to y1_t
    * - Sign-off, routed
-     - lvs pass, "264 devices match"; drc/KLayout pass, "no violation";
-       uses/ucBUF_X2, ucC2, ucFILL, ucINV_X1, ucTAP, ucTH44, ucTIEHI and
-       ucTIELO pass, "as now drawn"; routed_instances = 126. The item
-       uses/ucEMC8_CC fails, because the cell joins the block in a later
-       issue, and the item ucHITLAT fails, because that cell is not drawn
-       yet. Both stand in signoff/pending. The check took 6.3 s.
+     - lvs pass, "344 devices match"; drc/KLayout pass, "no violation";
+       uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucINV_X1, ucTAP, ucTH44,
+       ucTIEHI and ucTIELO pass, "as now drawn"; routed_instances = 173.
+       The item ucHITLAT fails, because that cell is not drawn yet, and
+       stands in signoff/pending. The check took 9 s.
    * - Flow run time
-     - ``make block`` took 30 s, as ``.ci/run`` timed the step. The flow's
-       own step table adds up to 4 s. The rest is start-up of the tools and
-       of make.
+     - ``make block`` took 50 s, as ``time`` measured it. The flow's own
+       step table adds up to 21 s. The rest is start-up of the tools and of
+       make.
+
+The device count agrees with the schematics: 38 ucBUF_X2 of 6 devices, 9
+ucC2 of 8, ucEMC8_CC of 24, ucTH44 of 12, two ucINV_X1 and two ties of 2 each
+give 344. The placed area agrees with the sites: 365 sites of 0.48 x 5.04 um
+are 883 um2, which is 76 % of the core's 1161 um2.
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
 block's flattened GDS, and compares the block with the cells' CDL after
 extraction by Magic and Netgen. It does not check timing, antennas or
 density. The flow's own DRC (``make drc``) and its ``make lvs`` were not run.
 
-3. The platform copy
+Every figure of this section depends on the layout, Liberty and Verilog of
+ucEMC8_CC as of commit 6031a64, and must be taken again when they change.
+
+3. The block testbench
+======================
+
+tests/block/tb_core_stage.v drives the structural netlist in Icarus Verilog
+with the committed cell models (verilog/), whose specify blocks give each arc
+its tt delay. ``make test`` compiles and runs it (tests/test_block.py). All
+random choices follow from one seed, which is 1.
+
+The testbench starts with every rail and request low, which takes every
+C-element out of its unknown state, and then checks that the outputs are
+NULL with ko low. A producer and twelve consumers then run the handshake:
+
+- When ko rises, the producer waits up to 1 ns and presents a DATA wave, a
+  random four-bit value with one rail high for each bit. The rails rise in a
+  random order, up to 0.5 ns apart. When ko falls, it lowers the rails in a
+  random order.
+- Each consumer stands for one next stage and drives its own request. It
+  lowers its request up to 2 ns after the outputs hold a complete DATA wave,
+  and raises it up to 2 ns after they are NULL again. In each half wave one
+  consumer, drawn at random, waits 8 ns longer, so that it moves last by at
+  least 6 ns.
+
+The checks below are made at every change of an output, and any one that
+fails counts as an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Rule
+   * - DATA value
+     - A complete DATA output equals the value presented.
+   * - Rails
+     - No output bit has both rails high, and no rail is unknown.
+   * - Waves
+     - Output rails rise only in a DATA wave that has been presented and
+       fall only in a NULL wave that has started. A rail rises only while
+       its input rail is high and falls only while it is low.
+   * - Requests
+     - Output rails rise only while every request is high and fall only
+       while every request is low.
+   * - ko, hi and lo
+     - ko rises only while the input is NULL and falls only while it is a
+       complete DATA wave. hi and lo never change.
+   * - Hang
+     - Each output wave completes within 100 ns of simulation time after
+       the one before, or the run stops as hung.
+
+The test passes when a run of 256 DATA and 256 NULL waves ends with no error
+and no hang, with all 16 values presented and each of the twelve requests
+the last to rise and the last to fall at least once. The stage must also
+answer the last request within the 6 ns by which it trails the others
+(reply_ps), since only then does a request left out of the join show. The
+run at commit 258455f gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Required
+   * - DATA and NULL waves
+     - 256 and 256
+     - 256 each, at least 200
+   * - Errors, hangs
+     - 0, 0
+     - 0, 0
+   * - Values presented
+     - 16
+     - 16
+   * - Requests last to rise, last to fall
+     - 12, 12
+     - 12, 12
+   * - Longest time between output waves
+     - 13.365 ns
+     - under 100 ns
+   * - Longest reply to the last request
+     - 2.751 ns
+     - under 6 ns
+
+Two figures were compared with a second calculation. With the producer set
+to answer at once, the longest reply is the path from the last request
+through u_join8, u_join, u_ki, the two inverters, a register and a driver,
+and it equals the sum of those model delays within the rounding of each to
+1 ps (1.288 ns). With the hang bound set 1 ps below the longest time
+between waves, the run hangs, and with it 1 ps above, it passes.
+
+Three planted faults (tests/faults) are applied with ``patch -p1`` to a copy
+of the netlist, and each must make the testbench fail:
+
+- core_stage_swapped_rail swaps the drivers of bit 2. The run reports
+  "output 1100 differs from the value 1000 presented" in the first wave.
+- core_stage_request_left_out feeds ki6 into I8 of u_join8 in place of
+  ki7. The run reports "an output rail rose while ki7 is low" and "an output
+  rail fell while ki7 is high", and only 11 of the 12 requests are ever the
+  last to rise or to fall.
+- core_stage_ko_stuck drives u_ko from hi. The run reports a hang after
+  100 ns with no wave.
+
+A fourth, core_stage_register_on_ki0, makes the register of a1_t wait for
+ki0 alone. The testbench does not catch it, and its test is a strict xfail
+(section 5).
+
+4. The platform copy
 ====================
 
 ``make platform`` writes build/platform. It holds these files:
@@ -185,15 +345,29 @@ kit's ihp-sg13g2 platform.
 The block's die and core areas are set in block/core/config.mk rather than
 through the kit's CORE_MARGIN of 17.5 um, which is sized for the ring.
 
-4. Weaknesses
+5. Weaknesses
 =============
 
 - The stage has no completion detector yet, so ko does not follow its data
-  (section 1).
-- The block is small. At 78 % utilisation after placement it shows that the
-  pins on Metal2 are reached and that filled, flipped rows pass the deck. It
-  does not show how much denser the library can be placed.
+  (section 1). For the same reason the testbench cannot tell a register that
+  waits for one request from one that waits for the join: the producer
+  presents DATA only when every request is high and NULL only when every one
+  is low, so such a register sees the same inputs in the same order. The
+  fault core_stage_register_on_ki0 stays in as a listed miss.
+- The testbench runs the tt delays of the committed models only, with one
+  seed. It shows the handshake and the logic of the netlist, not its timing
+  at other corners or with the routed parasitics.
+- The block is small. At 76 % utilisation after placement it shows that the
+  pins on Metal2, the 22-site EMC gate among them, are reached and that
+  filled, flipped rows pass the deck. It does not show how much denser the
+  library can be placed.
 - The flow's timing uses the tt Liberty alone, with a virtual clock. The
-  stage has no clock, and its timing is not judged.
+  stage has no clock, and its timing is not judged. The negative slack of
+  section 2 has no meaning beyond the virtual clock, but with the timing
+  repair off nothing in the flow would act on a real violation either.
+- Nothing checks that the routed block still holds every instance of the
+  netlist. The routed item's lvs compares the layout with the flow's own
+  netlist, so a buffer removed by the flow would pass. The instances were
+  compared by hand for the run above.
 - The taps are placed by distance (20 um). No rule of the kit was used to
   choose that distance, because every cell is tied on its own.
