@@ -29,5 +29,5 @@ MWN Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MPO ZN Z VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 MNO ZN Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MPF Z ZN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-MNF Z ZN VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+MNF Z ZN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ENDS
