@@ -346,3 +346,109 @@ def test_output_reading_an_output_without_state_is_refused():
     cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z", "Q": "!ZN"}, ["A", "B"])
     with pytest.raises(ch.CharacteriseError, match="reads the output ZN"):
         ch.cdl_function(cell, "Q")
+
+
+# ------------------------------------------------------------------------------
+# leakage
+# ------------------------------------------------------------------------------
+
+def threshold_cell(count, name="ucTEST"):
+    inputs = [f"I{at}" for at in range(1, count + 1)]
+    function = f"{'&'.join(inputs)} | Z&({'|'.join(inputs)})"
+    return ch.Cell(name, [], inputs, ["Z", "ZN"], logic.Behaviour(inputs, {"Z": function, "ZN": "!Z"}),
+                   Path("none"), 1.0, 1.0)
+
+
+def leakage_line(lines):
+    (line,) = [line for line in lines if "cell_leakage_power" in line]
+    return line
+
+
+REST_LOW = logic.Side((0, 0), (0, 1))
+REST_HIGH = logic.Side((1, 1), (1, 0))
+
+
+@pytest.mark.parametrize("order", [(REST_LOW, REST_HIGH), (REST_HIGH, REST_LOW)])
+def test_c_element_takes_the_mean_of_its_rest_states(order):
+    cell = threshold_cell(2)
+    watts = {REST_LOW: 2.0e-10, REST_HIGH: 4.0e-10}
+    mixed = {logic.Side((0, 1), (0, 1)): 2.0e-5, logic.Side((1, 0), (1, 0)): 1.0e-5}
+    leakage = {side: watts[side] for side in order} | mixed
+    assert ch.leakage_figure(cell, leakage)[0] == pytest.approx(3.0e-10)
+    lines = ch.cell_group(cell, options(), {}, leakage, {"I1": (1e-15, 1e-15), "I2": (1e-15, 1e-15)})
+    assert leakage_line(lines) == ("    cell_leakage_power : 300; "
+                                   "/* mean of the two rest states, every input 0 and every input 1 */")
+    # every state keeps its own group and condition
+    text = "\n".join(lines)
+    assert text.count("leakage_power () {") == 4
+    assert 'when : "!I1&!I2&!Z&ZN";\n      value : 200;' in text
+    assert 'when : "I1&I2&Z&!ZN";\n      value : 400;' in text
+    assert 'when : "!I1&I2&!Z&ZN";\n      value : 2e+07;' in text
+
+
+def test_other_cells_take_the_mean_of_their_states():
+    cell = ch.Cell("ucAND", [], ["A", "B"], ["Y"], logic.Behaviour(["A", "B"], {"Y": "A&B"}),
+                   Path("none"), 1.0, 1.0)
+    leakage = {logic.Side((0, 0), (0,)): 1e-10, logic.Side((1, 1), (1,)): 5e-10,
+               logic.Side((0, 1), (0,)): 3e-10}
+    lines = ch.cell_group(cell, options(), {}, leakage, {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)})
+    assert leakage_line(lines) == "    cell_leakage_power : 300; /* mean of the 3 states listed below */"
+
+
+def test_tie_cell_says_what_its_figure_is():
+    cell = ch.Cell("ucTIEHI", ["Y", "VDD", "VSS"], [], ["Y"], logic.Behaviour([], {"Y": "1"}),
+                   Path("x"), 9.6768, 1.0)
+    lines = ch.cell_group(cell, options(), {}, {logic.Side((), (1,)): 1.5e-11}, {})
+    assert leakage_line(lines) == "    cell_leakage_power : 15; /* the one state of the cell */"
+
+
+@pytest.mark.parametrize("missing", [REST_LOW, REST_HIGH])
+def test_c_element_without_a_rest_state_fails(missing):
+    cell = threshold_cell(2)
+    leakage = {REST_LOW: 2e-10, REST_HIGH: 4e-10, logic.Side((0, 1), (0, 1)): 2e-5}
+    del leakage[missing]
+    with pytest.raises(ch.CharacteriseError, match=f"no leakage of the rest state {cell.behaviour.when(missing, True)}"):
+        ch.leakage_figure(cell, leakage)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -2e-10, 0.0, "2e-10", None, True])
+def test_garbled_leakage_value_fails(value):
+    cell = threshold_cell(2)
+    with pytest.raises(ch.CharacteriseError, match="is not a positive number"):
+        ch.leakage_figure(cell, {REST_LOW: value, REST_HIGH: 4e-10})
+
+
+@pytest.mark.parametrize("line", ["p0 = 1.2.3e-10", "p0 = e", "p0 = --4"])
+def test_garbled_printed_value_fails(line):
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.printed(f"p1 = 2e-10\n{line}\n", "ucTEST leakage at tt")
+
+
+def test_printed_value_that_is_no_number_is_no_power():
+    assert "p0" not in ch.printed("p0 = nan\np1 = 2e-10\n", "ucTEST leakage at tt")
+
+
+@pytest.mark.parametrize("count", [8, 16, 32])
+def test_sampled_states_hold_both_rest_states(count):
+    cell = threshold_cell(count)
+    sampled = ch.leakage_states(cell, options())
+    assert len(sampled) == min(64, len(cell.behaviour.states()))
+    assert len(set(sampled)) == len(sampled)
+    rests = cell.behaviour.rests()
+    assert [side.inputs for side in rests] == [(0,) * count, (1,) * count]
+    assert all(side in sampled for side in rests)
+
+
+def test_sampling_past_the_whole_vectors_adds_the_rest_state():
+    # past 12 inputs the last state is no rest state, which the first and last alone would miss
+    cell = threshold_cell(16)
+    states = cell.behaviour.states()
+    assert states[-1].inputs != (1,) * 16
+    sampled = ch.leakage_states(cell, options())
+    assert logic.Side((1,) * 16, (1, 0)) in sampled
+
+
+def test_too_few_leakage_states_fail():
+    with pytest.raises(ch.CharacteriseError, match="leave no room"):
+        ch.leakage_states(threshold_cell(16), options(leakage_states=3))
+    assert len(ch.leakage_states(threshold_cell(16), options(leakage_states=4))) == 4

@@ -99,3 +99,30 @@ def test_next_levels_of_a_c_element_by_hand():
 def test_next_levels_refuse_a_toggle():
     with pytest.raises(logic.Toggle, match="toggles Z for A=1"):
         logic.next_levels(logic.Expression("A ^ Z"), "Z", ["A"])
+
+
+# ------------------------------------------------------------------------------
+# rest states
+# ------------------------------------------------------------------------------
+
+def test_c_element_rests_at_both_rails():
+    behaviour = Behaviour(["A", "B"], {"Z": "A&B | Z&(A|B)", "ZN": "!Z"})
+    assert behaviour.rests() == [Side((0, 0), (0, 1)), Side((1, 1), (1, 0))]
+
+
+def test_wide_threshold_gate_rests_at_both_rails():
+    inputs = [f"I{at}" for at in range(1, 17)]
+    behaviour = Behaviour(inputs, {"Z": f"{'&'.join(inputs)} | Z&({'|'.join(inputs)})"})
+    assert behaviour.rests() == [Side((0,) * 16, (0,)), Side((1,) * 16, (1,))]
+
+
+@pytest.mark.parametrize("inputs, functions", [
+    (["A", "B"], {"Y": "A&B"}),                         # no stored output
+    (["A", "B"], {"Q": "A | Q&!B"}),                    # a latch sets and resets on mixed inputs
+    (["A", "B", "C"], {"Z": "A&B | Z&(A|B|C)"}),        # C does not take part in the set
+    (["A", "B"], {"Z": "A&B | Z&A"}),                   # B alone resets
+    (["A"], {"Z": "A | Z&A"}),                          # one input holds nothing
+    (["A", "B"], {"Z": "A&B | Z&(A|B)", "P": "A | P&!B"}),  # two stored outputs
+])
+def test_other_cells_have_no_rest_states(inputs, functions):
+    assert Behaviour(inputs, functions).rests() == []

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import itertools
+import math
 import os
 import re
 import shutil
@@ -472,14 +473,52 @@ def measure(job, corner_, options, folder):
 # ------------------------------------------------------------------------------
 
 def leakage_states(cell, options):
+    """The states whose leakage is simulated: every state, or the first, the last, the
+    rest states of a THmm gate and an even spread of the others, `leakage_states` in all."""
     states = cell.behaviour.states()
+    rests = cell.behaviour.rests()
+    missing = [side for side in rests if side not in states]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the rest state {cell.behaviour.when(missing[0], True)} "
+                                "is not among the cell's states")
     most = options["simulation"]["leakage_states"]
     if len(states) > most:
-        ends = [states[0], states[-1]]
-        rest = [side for side in states if side not in ends]
-        step = len(rest) / (most - 2)
-        states = ends + [rest[int(k * step)] for k in range(most - 2)]
+        ends = list(dict.fromkeys([states[0], states[-1], *rests]))
+        if most <= len(ends):
+            raise CharacteriseError(f"{cell.name}: {most} leakage states leave no room "
+                                    f"beside the {len(ends)} that are always simulated")
+        others = [side for side in states if side not in ends]
+        step = len(others) / (most - len(ends))
+        states = ends + [others[int(k * step)] for k in range(most - len(ends))]
     return states
+
+
+def leakage_figure(cell, leakage):
+    """(cell_leakage_power in W, what it is) from {state: W}.
+
+    A C-element idles between waves with every input 0 or every input 1, so it takes the
+    mean of those two rest states. Its mixed states pass, and in an EMC gate they draw
+    microamps through the active resistors, which a block's static power must not take.
+    Every other cell takes the mean of all its states.
+    """
+    if not leakage:
+        raise CharacteriseError(f"{cell.name}: no leakage state to take a figure from")
+    for side, watts in leakage.items():
+        if isinstance(watts, bool) or not isinstance(watts, (int, float)) or not math.isfinite(watts) or watts <= 0:
+            raise CharacteriseError(f"{cell.name}: leakage {watts!r} of state "
+                                    f"{cell.behaviour.when(side, True) or 'without inputs'} is not a positive number")
+    rests = cell.behaviour.rests()
+    if rests:
+        missing = [side for side in rests if side not in leakage]
+        if missing:
+            raise CharacteriseError(f"{cell.name}: no leakage of the rest state "
+                                    f"{cell.behaviour.when(missing[0], True)}")
+        mean = sum(leakage[side] for side in rests) / len(rests)
+        return mean, "mean of the two rest states, every input 0 and every input 1"
+    mean = sum(leakage.values()) / len(leakage)
+    if len(leakage) == 1:
+        return mean, "the one state of the cell"
+    return mean, f"mean of the {len(leakage)} states listed below"
 
 
 def leakage_deck(cell, corner_, states, options, clamped=False, nodesets=None):
@@ -531,7 +570,10 @@ def printed(text, what):
             raise CharacteriseError(f"{what}: {line.strip()}")
         match = VALUE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{what}: cannot read {line.strip()!r}") from None
     return found
 
 
@@ -561,6 +603,8 @@ def measure_leakage(cell, corner_, options, folder):
             volts = found.get(f"o{at}_{node(pin)}")
             if volts is None or abs(volts - level * corner_.vdd) > 0.1 * corner_.vdd:
                 raise CharacteriseError(f"{where}: {pin} is at {volts} V, not at its level {level}")
+        if not found[f"p{at}"] > 0:
+            raise CharacteriseError(f"{where}: the power {found[f'p{at}']:g} W is not positive")
         watts[side] = found[f"p{at}"]
     return watts, seconds
 
@@ -659,8 +703,8 @@ def cell_group(cell, options, arcs, leakage, capacitance):
     behaviour = cell.behaviour
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
     if leakage:
-        mean = sum(leakage.values()) / len(leakage)
-        lines.append(f"    cell_leakage_power : {mean / 1e-12:.6g};")
+        idle, said = leakage_figure(cell, leakage)
+        lines.append(f"    cell_leakage_power : {idle / 1e-12:.6g}; /* {said} */")
         for side, watts in leakage.items():
             # a cell without inputs has one state, which cell_leakage_power gives
             if not behaviour.when(side, behaviour.stateful):

@@ -211,6 +211,26 @@ class Behaviour:
         self._states = list(found)
         return self._states
 
+    def rests(self):
+        """The two states a THmm gate rests in, every input 0 and every input 1; none for other cells.
+
+        A THmm gate has one stored output, which every input at 1 sets, every input at 0
+        resets and any mixed vector holds. Past WHOLE_INPUTS inputs the vectors are those
+        within two flips of the rails, as for the states.
+        """
+        stored = [pin for pin in self.outputs if pin in self.functions[pin].names()]
+        if len(stored) != 1 or len(self.inputs) < 2:
+            return []
+        pin, expression = stored[0], self.functions[stored[0]]
+        for vector in self.vectors():
+            levels = dict(zip(self.inputs, vector))
+            low, high = expression.value(levels | {pin: 0}), expression.value(levels | {pin: 1})
+            wanted = 1 if all(vector) else 0 if not any(vector) else None
+            if (low, high) != ((0, 1) if wanted is None else (wanted, wanted)):
+                return []
+        count, start = len(self.inputs), dict.fromkeys(self.outputs, 0)
+        return [Side(vector, self.settle(vector, start)) for vector in ((0,) * count, (1,) * count)]
+
     def flip(self, side, pin):
         inputs = list(side.inputs)
         at = self.inputs.index(pin)
