@@ -19,6 +19,7 @@ CASES = ROOT / "tests" / "cases"
 SHEETS = ROOT / "doc" / "datasheets"
 CORNERS = ("tt", "ss")
 DRAWN = ["ucINV_X1", "ucBUF_X2", "ucTIEHI", "ucTIELO", "ucC2", "ucTH44", "ucEMC8_CC"]
+C_ELEMENTS = {"ucC2", "ucTH44", "ucEMC8_CC"}
 CHECKS = ("drc", "lvs", "pex", "lef", "abutment", "original", "logic", "liberty", "arcs")
 TIME = {"ps": 1e-3, "ns": 1.0}
 LOAD = {"ff": 1e-3, "pf": 1.0}
@@ -181,7 +182,37 @@ def check_sheet(text, name, libs, lef, shown=None):
     width, height = map(float, stated.groups())
     assert same(size["Width (um)"], width, 6) and same(size["Height (um)"], height, 6)
     assert same(size["Area (um2)"], width * height, 6)
+
+    # rest and mixed currents of a C-element
+    found = tables(sheet["5. Leakage and area"])
+    assert len(found) == (3 if name in C_ELEMENTS else 2)
+    if name in C_ELEMENTS:
+        currents = rows_of(found[2])
+        assert [row["Corner"] for row in currents] == list(libs)
+        for row in currents:
+            expected = leakage_currents(libraries[row["Corner"]], cells[row["Corner"]])
+            for column, value in expected.items():
+                assert same(row[column], value), (row["Corner"], column)
     return sheet
+
+
+def leakage_currents(library, cell):
+    """{column: nA} of the rest and mixed states, read from each leakage_power's when by hand."""
+    power = unit(library, "leakage_power_unit", POWER)
+    chosen = str(library.attributes["default_operating_conditions"])
+    (conditions,) = [group for group in library.children("operating_conditions") if str(group.names[0]) == chosen]
+    volts = conditions.attributes["voltage"]
+    inputs = [pin for pin, group in liberty.pins(cell).items() if group.attributes.get("direction") == "input"]
+    kinds = {0: [], 1: [], None: []}
+    for group in cell.children("leakage_power"):
+        levels = {word.lstrip("!"): int(not word.startswith("!")) for word in str(group.attributes["when"]).split("&")}
+        rail = {levels[pin] for pin in inputs}
+        kinds[rail.pop() if len(rail) == 1 else None].append(group.attributes["value"] * power / volts * 1e-3)
+    assert len(kinds[0]) == len(kinds[1]) == 1 and kinds[None]
+    mean = (kinds[0][0] + kinds[1][0]) * volts * 1e3 / 2
+    assert cell.attributes["cell_leakage_power"] * power == pytest.approx(mean, rel=1e-4)
+    return {"Every input 0 (nA)": kinds[0][0], "Every input 1 (nA)": kinds[1][0],
+            "Mixed, least (nA)": min(kinds[None]), "Mixed, greatest (nA)": max(kinds[None])}
 
 
 def check_function(sheet, cell_path, libs):
@@ -409,6 +440,43 @@ def test_c_element_rows_and_figures(c2):
         ("B", "fall", "tt", "811", "911"), ("B", "fall", "ss", "1811", "1911")]
     figures = rows_of(only_table(sheet, "5. Leakage and area"))
     assert (figures[0]["tt"], figures[0]["ss"]) == ("40.5", "234.5")
+    currents = [list(row.values()) for row in rows_of(only_table(sheet, "5. Leakage and area", 2))]
+    assert currents == [["tt", "0.03", "0.0375", "0.08", "0.176"], ["ss", "0.2", "0.2343", "0.7", "1.2"]]
+    assert "least and the greatest current of the 4 states with mixed" in " ".join(sheet["5. Leakage and area"])
+
+
+def test_leakage_groups_in_either_order_give_one_table(c2):
+    tmp_path, data = c2
+    groups = re.findall(r"    leakage_power \(\) \{.*?\n    \}\n", C2_TT, re.S)
+    assert len(groups) == 6
+    text = C2_TT.replace("".join(groups), "".join(reversed(groups)))
+    assert text != C2_TT
+    (tmp_path / "datasheet_tt.lib").write_text(text)
+    (tmp_path / "datasheet_ss.lib").write_text((CASES / "datasheet_ss.lib").read_text())
+    done, out = run(tmp_path, ["ucC2"], tmp_path / "datasheet_{corner}.lib", write_report(tmp_path, data))
+    assert done.returncode == 0, done.stderr
+    sheet = sections((out / "ucC2.rst").read_text())
+    (row, _) = rows_of(only_table(sheet, "5. Leakage and area", 2))
+    assert list(row.values()) == ["tt", "0.03", "0.0375", "0.08", "0.176"]
+
+
+@pytest.mark.parametrize("figure, passes", [("40.5036", True), ("40.4964", True),
+                                             ("40.5045", False), ("40.4955", False)])
+def test_cell_figure_within_a_ten_thousandth_of_the_rest_mean(c2, figure, passes):
+    tmp_path, data = c2
+    path = c2_lib(tmp_path, "cell_leakage_power : 40.5;", f"cell_leakage_power : {figure};")
+    done, _ = run(tmp_path, ["ucC2"], path, write_report(tmp_path, data))
+    assert (done.returncode == 0) == passes, done.stderr
+    if not passes:
+        assert "is not the mean 40.5 of its two rest states" in done.stderr
+
+
+def test_cell_without_rest_state_has_no_current_table(drawn):
+    _, out, _ = drawn
+    for name in sorted(set(DRAWN) - C_ELEMENTS):
+        sheet = sections((out / f"{name}.rst").read_text())
+        assert len(tables(sheet["5. Leakage and area"])) == 2
+        assert "rest" not in " ".join(sheet["5. Leakage and area"])
 
 
 def test_passing_run_is_signed_off(c2):
@@ -473,6 +541,16 @@ def c2_lib(tmp_path, old, new):
     return tmp_path / "datasheet_{corner}.lib"
 
 
+REST_HIGH = '    leakage_power () {\n      when : "A&B&Z";\n      value : 45;\n    }\n'
+
+
+def mixed_groups():
+    """The four leakage_power groups of the mixed states, which stand together in the tt case."""
+    found = re.search(r'    leakage_power \(\) \{\n      when : "!A&B&!Z";.*?"A&!B&Z";\n.*?\n    \}\n', C2_TT, re.S)
+    assert found and found.group(0).count("leakage_power") == 4
+    return found.group(0)
+
+
 def one_point(tmp_path):
     path = c2_lib(tmp_path, 'index_2 ("0.002, 0.01, 0.04");', 'index_2 ("0.002");')
     text = (tmp_path / "datasheet_tt.lib").read_text()
@@ -501,6 +579,28 @@ BAD_LIBERTY = {
                                                "      capacitance : 0.001;\n    }\n    pin (Z) {"),
                        "missing from the CDL ['C']"),
     "one_point":      (one_point, "no entry at position 1"),
+    "no_rest_state":  (lambda tmp_path: c2_lib(tmp_path, REST_HIGH, ""),
+                       "has no leakage_power group for its rest state at every input 1"),
+    "no_state":       (lambda tmp_path: c2_lib(tmp_path, 'when : "A&B&Z";', 'when : "A&B&!Z";'),
+                       "meets no state the cell can hold"),
+    "overlap":        (lambda tmp_path: c2_lib(tmp_path, 'when : "A&!B&Z";', 'when : "A&!B";'),
+                       "meets a state that another leakage_power group meets too"),
+    "two_rest_states": (lambda tmp_path: c2_lib(tmp_path, 'when : "A&!B&Z";', 'when : "!A&!B";'),
+                        "meets a state that another leakage_power group meets too"),
+    "rest_and_mixed": (lambda tmp_path: c2_lib(tmp_path, 'when : "!A&!B&!Z";', 'when : "!A&!Z";'),
+                       "meets a rest state and other states"),
+    "no_mixed":       (lambda tmp_path: c2_lib(tmp_path, mixed_groups(), ""),
+                       "has no leakage_power group of a mixed state"),
+    "no_when":        (lambda tmp_path: c2_lib(tmp_path, 'when : "A&!B&Z";', ""),
+                       "a leakage_power group of ucC2 has no when"),
+    "strange_when":   (lambda tmp_path: c2_lib(tmp_path, 'when : "A&!B&Z";', 'when : "A&!B&Q";'),
+                       "reads Q, which is neither an input nor an output"),
+    "garbled_when":   (lambda tmp_path: c2_lib(tmp_path, 'when : "A&!B&Z";', 'when : "A&!B&";'),
+                       "cannot read the function"),
+    "garbled_value":  (lambda tmp_path: c2_lib(tmp_path, "value : 211.2;", "value : 211.2.5;"),
+                       "leakage_power has no value that reads as a number"),
+    "not_the_mean":   (lambda tmp_path: c2_lib(tmp_path, "cell_leakage_power : 40.5;", "cell_leakage_power : 40.6;"),
+                       "cell_leakage_power 40.6 of ucC2 is not the mean 40.5 of its two rest states"),
 }
 
 

@@ -325,6 +325,8 @@ class Corner:
     arcs: dict = field(default_factory=dict)
     leakage: float = 0.0
     area: float = 0.0
+    rests: tuple = None     # pW at every input 0 and every input 1 of a C-element
+    mixed: list = None      # pW of its states with mixed inputs
 
 
 def number(group, key, what):
@@ -343,6 +345,57 @@ def power_unit(library):
         raise DatasheetError(f"{library.where()}: library leakage_power_unit {text!r} is not read "
                              "(expected e.g. \"1pW\")")
     return float(match.group(1)) * POWER_UNITS[match.group(2).lower()]
+
+
+def rest_leakage(library, lib_cell, behaviour, stated):
+    """(pW at every input 0 and at every input 1, [pW of each mixed state]) of a C-element,
+    from its leakage_power groups; None for other cells.
+
+    Each group's when is matched against every state the cell can hold, so it must meet
+    one rest state alone or mixed states alone, and no state that another group meets.
+    The cell's own figure must be the mean of the two rest states, as the sheet says.
+    """
+    rests = behaviour.rests()
+    if not rests:
+        return None
+    name, scale = lib_cell.names[0], power_unit(library)
+    pins = set(behaviour.inputs) | set(behaviour.outputs)
+    states = [(side, dict(zip(behaviour.inputs, side.inputs)) | dict(zip(behaviour.outputs, side.outputs)))
+              for side in behaviour.states()]
+    found, seen = {0: [], 1: [], None: []}, set()
+    for group in lib_cell.children("leakage_power"):
+        if "when" not in group.attributes:
+            raise DatasheetError(f"{group.where()}: a leakage_power group of {name} has no when")
+        when = str(group.attributes["when"])
+        expression = parse(when, group.where())
+        strange = [word for word in expression.names() if word not in pins]
+        if strange:
+            raise DatasheetError(f"{group.where()}: when {when!r} of {name} reads {strange[0]}, "
+                                 "which is neither an input nor an output")
+        try:
+            met = [side for side, levels in states if expression.value(levels)]
+        except logic.LogicError as error:
+            raise DatasheetError(f"{group.where()}: {error}") from None
+        kinds = {rests.index(side) if side in rests else None for side in met}
+        if len(kinds) != 1:
+            said = "no state the cell can hold" if not met else "a rest state and other states"
+            raise DatasheetError(f"{group.where()}: when {when!r} of {name} meets {said}")
+        if seen & set(met):
+            raise DatasheetError(f"{group.where()}: when {when!r} of {name} meets a state "
+                                 "that another leakage_power group meets too")
+        seen |= set(met)
+        found[kinds.pop()].append(number(group, "value", "leakage_power") * scale)
+    for rail in (0, 1):
+        if not found[rail]:
+            raise DatasheetError(f"{lib_cell.where()}: {name} has no leakage_power group "
+                                 f"for its rest state at every input {rail}")
+    if not found[None]:
+        raise DatasheetError(f"{lib_cell.where()}: {name} has no leakage_power group of a mixed state")
+    mean = (found[0][0] + found[1][0]) / 2
+    if abs(stated - mean) > 1e-4 * mean:
+        raise DatasheetError(f"{lib_cell.where()}: cell_leakage_power {stated / scale:g} of {name} is not "
+                             f"the mean {mean / scale:g} of its two rest states")
+    return (found[0][0], found[1][0]), found[None]
 
 
 def conditions(library):
@@ -449,6 +502,10 @@ def corner(name, path, cell, signals):
     found.area = number(lib_cell, "area", cell.name)
     inputs = [pin for pin, direction in signals if direction == "I"]
     agree(cell.name, lib_cell, {pin: cell.functions[pin] for pin in outputs}, inputs, outputs)
+    behaviour = logic.Behaviour(inputs, {pin: cell.functions[pin] for pin in outputs})
+    rests = rest_leakage(library, lib_cell, behaviour, found.leakage)
+    if rests is not None:
+        found.rests, found.mixed = rests
     return found
 
 
@@ -690,6 +747,8 @@ def render(name, sources, function_, corners, size, report_path, report, signoff
     lines += paragraph("The LEF gives the cell the size below.")
     lines += simple_table(["Width (um)", "Height (um)", "Area (um2)"],
                           [[figure(size[0], 6), figure(size[1], 6), figure(size[0] * size[1], 6)]]) + [""]
+    if corners[0].rests is not None:
+        lines += rest_currents(name, corners)
 
     # sign-off
     lines += heading("6. Sign-off")
@@ -713,6 +772,26 @@ def render(name, sources, function_, corners, size, report_path, report, signoff
         lines += heading("7. Notes")
         lines += notes.rstrip().splitlines() + [""]
     return "\n".join(lines[:-1]) + "\n"
+
+
+def rest_currents(name, corners):
+    """Supply current of a C-element at rest and with mixed inputs, per corner."""
+    counts = {len(c.mixed) for c in corners}
+    if len(counts) != 1 or any(c.rests is None for c in corners):
+        raise DatasheetError(f"{name}: the leakage states of the corners differ")
+    count = counts.pop()
+    lines = paragraph(f"{name} is a C-element, and the leakage above is the mean of its two rest",
+                      "states, every input 0 and every input 1. The supply current of each state",
+                      "below is the Liberty's leakage_power of that state over the supply. The",
+                      "mixed columns give the least and the greatest current of the",
+                      f"{count} {'state' if count == 1 else 'states'} with mixed inputs that the Liberty lists.")
+    rows = []
+    for c in corners:
+        # pW over V is pA
+        currents = [watts / c.voltage * 1e-3 for watts in (*c.rests, min(c.mixed), max(c.mixed))]
+        rows.append([c.name, *map(figure, currents)])
+    header = ["Corner", "Every input 0 (nA)", "Every input 1 (nA)", "Mixed, least (nA)", "Mixed, greatest (nA)"]
+    return lines + simple_table(header, rows) + [""]
 
 
 # ------------------------------------------------------------------------------

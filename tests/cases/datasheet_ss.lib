@@ -5,7 +5,8 @@
    The C-element of the tt test library in picoseconds, femtofarads and
    nanowatts, so a unit that is not converted shows up, and with the load as
    the first table variable. Every table entry is its table's base plus 10 per
-   row and 1 per column, and the bases differ from those at tt. */
+   row and 1 per column, and the bases differ from those at tt. The
+   leakage_power groups are in the reverse order of those at tt. */
 
 library (ucslice_datasheet_ss) {
   delay_model : table_lookup;
@@ -34,6 +35,30 @@ library (ucslice_datasheet_ss) {
   cell (ucC2) {
     area : 12.096;
     cell_leakage_power : 0.2345;
+    leakage_power () {
+      when : "A&B&Z";
+      value : 0.253;
+    }
+    leakage_power () {
+      when : "A&!B&Z";
+      value : 1.296;
+    }
+    leakage_power () {
+      when : "A&!B&!Z";
+      value : 0.972;
+    }
+    leakage_power () {
+      when : "!A&B&Z";
+      value : 0.756;
+    }
+    leakage_power () {
+      when : "!A&B&!Z";
+      value : 1.134;
+    }
+    leakage_power () {
+      when : "!A&!B&!Z";
+      value : 0.216;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

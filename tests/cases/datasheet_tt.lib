@@ -4,7 +4,9 @@
 
    Every table entry is its table's base plus 0.01 per row and 0.001 per column,
    and no two tables share a base, so an entry read from the wrong position,
-   the wrong table or the wrong arc shows up as a different number. */
+   the wrong table or the wrong arc shows up as a different number. The
+   leakage_power of each state is a round current at 1.2 V, and
+   cell_leakage_power is the mean of the two rest states. */
 
 library (ucslice_datasheet_tt) {
   delay_model : table_lookup;
@@ -33,6 +35,30 @@ library (ucslice_datasheet_tt) {
   cell (ucC2) {
     area : 12.096;
     cell_leakage_power : 40.5;
+    leakage_power () {
+      when : "!A&!B&!Z";
+      value : 36;
+    }
+    leakage_power () {
+      when : "!A&B&!Z";
+      value : 120.6;
+    }
+    leakage_power () {
+      when : "!A&B&Z";
+      value : 96;
+    }
+    leakage_power () {
+      when : "A&!B&!Z";
+      value : 211.2;
+    }
+    leakage_power () {
+      when : "A&!B&Z";
+      value : 151.2;
+    }
+    leakage_power () {
+      when : "A&B&Z";
+      value : 45;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
