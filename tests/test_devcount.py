@@ -56,8 +56,25 @@ def run(*argv, netlist=None):
 
 
 # ------------------------------------------------------------------------------
-# extracted cells against their schematics
+# netlists in extracted form against the schematics
 # ------------------------------------------------------------------------------
+
+# The cases are written in the form signoff extract writes. The extracted cells
+# themselves are counted by the sign-off rows th44_devices and emc8cc_devices,
+# since make test runs before any layout is built.
+CASE_FILES = sorted(CASES.glob("devcount_*.spice"))
+
+
+@pytest.mark.parametrize("path", CASE_FILES, ids=lambda path: path.name)
+def test_cases_say_they_were_written_for_the_tests(path):
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("* ") and "written for the tests" in first
+
+
+def test_every_case_file_is_listed():
+    assert [path.name for path in CASE_FILES] == [
+        "devcount_ucBUF_X2.spice", "devcount_ucC2.spice", "devcount_ucTH44.spice"]
+
 
 @pytest.mark.parametrize("cell, expected", [("ucC2", 8), ("ucTH44", 12)])
 def test_extracted_count_equals_the_schematic(cell, expected):

@@ -1,4 +1,4 @@
-* ucC2 in the form of an extracted netlist: renumbered devices and wire capacitors
+* ucC2, written for the tests in the form of an extracted netlist: renumbered devices and wire capacitors
 .subckt ucC2 A B Z VDD VSS
 X0 n1 A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
 X1 X B n1 VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
