@@ -123,14 +123,20 @@ def via1(drawing, x, y, metal1_endcap="y"):
     drawing.box("Metal2", x - half - m2, y - half - m2, x + half + m2, y + half + m2)
 
 
+def landing_span(rules, x, side):
+    """x extent of the Metal1 that via1_landing draws at x, widened towards `side`."""
+    half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
+    height = rules.rule("V1.a") + 2 * rules.rule("V1.c1")
+    width = round(math.ceil(rules.rule("M1.d") / height / 0.005 - 1e-6) * 0.005, 3)
+    return (x - half, x - half + width) if side > 0 else (x + half - width, x + half)
+
+
 def via1_landing(drawing, x, y, side):
     """A Via1 on a short piece of Metal1, which is widened towards `side` (+1 or -1) to the least Metal1 area."""
     rules = drawing.rules
     via1(drawing, x, y)
-    half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
     height = rules.rule("V1.a") + 2 * rules.rule("V1.c1")
-    width = round(math.ceil(rules.rule("M1.d") / height / 0.005 - 1e-6) * 0.005, 3)
-    x0, x1 = (x - half, x - half + width) if side > 0 else (x + half - width, x + half)
+    x0, x1 = landing_span(rules, x, side)
     drawing.box("Metal1", x0, y - height / 2, x1, y + height / 2)
 
 

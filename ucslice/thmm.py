@@ -4,11 +4,23 @@
 
 import math
 
+import klayout.db as db
+
 from ucslice import draw, template
 
 GRID = 0.005
 SEARCH_STEPS = 96       # placements tried, one grid step apart (one track pitch)
 FIRST_TRACKS = 3        # tracks tried for the first input
+
+# drawn layers checked before a layout is returned: least width and space
+DRAWN_RULES = (
+    ("Activ",   "Act.a", "Act.b"),
+    ("GatPoly", "Gat.a", "Gat.b"),
+    ("Cont",    None,    "Cnt.b"),
+    ("Metal1",  "M1.a",  "M1.b"),
+    ("Via1",    None,    "V1.b"),
+    ("Metal2",  "Mn.a",  "Mn.b"),
+)
 
 
 class ThmmError(ValueError):
@@ -94,10 +106,109 @@ def first_track_at_least(rules, x):
     return math.ceil((x - rules.t("pin_track_offset")) / rules.t("pin_track_pitch") - 1e-9)
 
 
+def check_sizes(name, schematic, rules):
+    """Every device on the grid, at least Act.a wide and Gat.a long, and no wider than its zone."""
+    for device in schematic.devices:
+        kind = "n" if "nmos" in device.model else "p"
+        zone = rules.t(f"{kind}mos_zone")
+        height = round(zone[1] - zone[0], 3)
+        width, length = device.um("w"), device.um("l")
+        if abs(width / GRID - round(width / GRID)) > 1e-6:
+            raise ThmmError(f"{name}: {device.name} is {width} um wide, off the {GRID} um grid")
+        if abs(length / (2 * GRID) - round(length / (2 * GRID))) > 1e-6:
+            raise ThmmError(f"{name}: {device.name} is {length} um long, which puts the edges of its "
+                            f"centred gate off the {GRID} um grid")
+        if width < rules.rule("Act.a") - 1e-9:
+            raise ThmmError(f"{name}: {device.name} is {width} um wide, under Act.a ({rules.rule('Act.a')} um)")
+        if length < rules.rule("Gat.a") - 1e-9:
+            raise ThmmError(f"{name}: {device.name} is {length} um long, under Gat.a ({rules.rule('Gat.a')} um)")
+        if width > height + 1e-9:
+            raise ThmmError(f"{name}: {device.name} is {width} um wide, more than the {kind}MOS zone of {height} um")
+
+
+def narrow_inputs(strips, inputs):
+    """(device, width, widest column beside it) of each input gate narrower than a column beside it."""
+    found = []
+    for strip in strips:
+        for at, net in enumerate(inputs, 1):
+            x, _, width, _ = next(gate for gate in strip.gates if gate[1] == net)
+            left = [node for node in strip.nodes if node[1] < x]
+            right = [node for node in strip.nodes if node[1] > x]
+            beside = [max(left, key=lambda node: node[1])[2]] if left else []
+            beside += [min(right, key=lambda node: node[1])[2]] if right else []
+            if beside and width < max(beside) - 1e-9:
+                found.append((f"M{strip.kind.upper()}{at}", width, max(beside)))
+    return found
+
+
+def check_ring_clearance(name, sites, strips, inputs, rules):
+    """Both ends of the row Act.b inside the ring bars, else a refusal naming the devices there."""
+    bar = rules.t("bar_half_width")
+    apart = rules.rule("Act.b")
+    width = template.cell_width(rules, sites)
+    ends = [(min(strip.x_left for strip in strips) - bar, "MN1 and MP1", "the rail column's"),
+            (width - bar - max(strip.x_right for strip in strips), "MNO and MPO", "Z's")]
+    for space, devices, column in ends:
+        if space >= apart - 1e-9:
+            continue
+        space = round(space, 3)
+        where = f"{space} um from the ring" if space > 0 else f"{-space} um into the ring"
+        reason = (f"{name}: {devices} do not fit in {sites} sites: {column} diffusion would be "
+                  f"{where}, under Act.b ({apart} um)")
+        for device, narrow, wide in narrow_inputs(strips, inputs):
+            reason += (f"; {device} ({narrow} um) is narrower than the {wide} um diffusion "
+                       f"beside it, which widens its gaps")
+        raise ThmmError(reason)
+
+
+def nearest_device(strips, inputs, rules, x, y):
+    """The device whose gate lies nearest to (x, y), in the nMOS half of the cell or the pMOS half."""
+    if not strips:
+        return None
+    middle = (rules.t("nmos_gate_band")[1] + rules.t("pmos_gate_band")[0]) / 2
+    strip = next(each for each in strips if each.kind == ("n" if y < middle else "p"))
+    suffixes = {net: f"{at}" for at, net in enumerate(inputs, 1)}
+    suffixes.update({"Z": "K", "X": "O"})
+    net = min(strip.gates, key=lambda gate: abs(gate[0] - x))[1]
+    return f"M{strip.kind.upper()}{suffixes[net]}"
+
+
+def check_drawn(name, drawing, strips, inputs):
+    """Least width, space and Metal1 area and the grid of the drawn layers, else a refusal at the first error."""
+    rules = drawing.rules
+    scale = 1 / draw.DBU
+    grid = round(GRID * scale)
+    errors = []
+
+    def note(rule, value, box):
+        centre = box.center()
+        errors.append((rule, value, round(centre.x / scale, 3), round(centre.y / scale, 3)))
+
+    for layer, width_rule, space_rule in DRAWN_RULES:
+        region = drawing.region(layer).merged()
+        for rule, check in ((width_rule, region.width_check), (space_rule, region.space_check)):
+            if rule is None:
+                continue
+            for pair in check(round(rules.rule(rule) * scale), False, db.Metrics.Euclidian).each():
+                note(rule, f"{rules.rule(rule)} um", pair.bbox())
+        for pair in region.grid_check(grid, grid).each():
+            note("grid", f"{GRID} um", pair.bbox())
+    least = round(rules.rule("M1.d") * scale * scale)
+    for polygon in drawing.region("Metal1").merged().with_area(0, least, False).each():
+        note("M1.d", f"{rules.rule('M1.d')} um2", polygon.bbox())
+    if errors:
+        rule, value, x, y = min(errors, key=lambda error: (error[2], error[3], error[0]))
+        device = nearest_device(strips, inputs, rules, x, y)
+        beside = f" beside {device}" if device else ""
+        more = f" ({len(errors) - 1} more)" if len(errors) > 1 else ""
+        raise ThmmError(f"{name}: the layout breaks {rule} ({value}) at ({x}, {y}){beside}{more}")
+
+
 def build(name, schematic, inputs, sites, rules=None):
     """The layout of a semi-static THmm gate: inputs on Metal2 from the first track that fits, Z on Metal2."""
     d = draw.Drawing(name, rules)
     rules = d.rules
+    check_sizes(name, schematic, rules)
     template.frame(d, sites)
     contact = rules.rule("Cnt.a") / 2
     cap = rules.rule("M1.c1")
@@ -112,25 +223,36 @@ def build(name, schematic, inputs, sites, rules=None):
         except ThmmError:
             continue
     else:
-        raise ThmmError(f"{name}: no placement puts the input pads on tracks 1 to {FIRST_TRACKS + len(inputs) - 1}")
+        raise ThmmError(f"{name}: no placement puts the gate pads of MN1 to MN{len(inputs)} and MP1 to "
+                        f"MP{len(inputs)} on tracks 1 to {FIRST_TRACKS + len(inputs) - 1}")
     stack = {"n": schematic.device("MN1"), "p": schematic.device("MP1")}
 
-    # the output gates' pad on a track of its own, Gat.b clear of the keeper and its
-    # Metal1 clear of the Z column, widening the space after the keeper as needed
-    for step in range(SEARCH_STEPS):
+    # the output gates' pad on a track of its own, Gat.b clear of the keeper, its
+    # via landing M1.b clear of the landing on Z's pin and its Metal1 clear of the
+    # Z column, widening the space after the keeper as needed
+    landing_reach = -draw.landing_span(rules, 0.0, -1)[0]
+    for step in range(round(template.cell_width(rules, sites) / GRID)):
         gap_out = round(step * GRID, 3)
         probe = draw.place_strips(rules, [draw.Strip(kind, device.um("w"), device.um("l"),
                                                      items_of(schematic, inputs, gap, gap_out), x_left)
                                           for kind, device in stack.items()])
         keeper_right = max(x + length / 2 for strip in probe for x, net, _, length in strip.gates if net == "Z")
         output_gate = next(x for x, net, _, _ in probe[0].gates if net == "X")
-        lowest = keeper_right + rules.rule("Gat.b") + contact + rules.rule("Cnt.d")
+        z_pin = draw.pin_track(rules, first_track_at_least(
+            rules, probe[0].node_x["X"][0] + contact + rules.rule("M1.b") + via_half))
+        lowest = max(keeper_right + rules.rule("Gat.b") + contact + rules.rule("Cnt.d"),
+                     draw.landing_span(rules, z_pin, 1)[1] + rules.rule("M1.b") + landing_reach)
         highest = probe[0].node_x["Z"][0] - contact - rules.rule("M1.b") - via_half
         x_track = first_track_at_least(rules, lowest)
         if draw.pin_track(rules, x_track) <= min(highest, output_gate) + 1e-9:
             break
     else:
-        raise ThmmError(f"{name}: no track within {SEARCH_STEPS} grid steps takes the output gates' pad")
+        raise ThmmError(f"{name}: no track after the keeper (MNK, MPK) takes the pad of MNO and MPO "
+                        f"within {sites} sites")
+
+    # A row that has grown by a track reaches the ring bar, where the extraction
+    # joins Z's diffusion to both rails, so it is refused rather than drawn.
+    check_ring_clearance(name, sites, probe, inputs, rules)
     strips = draw.device_pair(d, stack["n"], stack["p"], items_of(schematic, inputs, gap, gap_out), x_left)
     layout = strips["n"][0]
     gates = {net: [x for x, each in layout.gate_x if each == net] for net in [*inputs, "Z", "X"]}
@@ -198,4 +320,5 @@ def build(name, schematic, inputs, sites, rules=None):
 
     # sources to the rails
     draw.sources_to_rails(d, strips, "S", layout.node_x["S"])
+    check_drawn(name, d, [strips["n"][0], strips["p"][0]], inputs)
     return d
