@@ -29,6 +29,7 @@ up = thmm.up
 def build(rules=None):
     rules = rules or rule_table.load()
     schematic = cdl.read(Path(__file__).with_suffix(".cdl"), NAME)
+    thmm.check_sizes(NAME, schematic, rules)
     d = draw.Drawing(NAME, rules)
     template.frame(d, SITES)
 
@@ -247,6 +248,7 @@ def build(rules=None):
     d.box("Metal1", x_pad - contact, found["n"][0], x_pad + contact, found["p"][1])
     d.box("Metal1", x_gate - contact, x_line - contact, x_pad + contact, x_line + contact)
     draw.sources_to_rails(d, write, "S", write["n"][0].node_x["S"])
+    thmm.check_drawn(NAME, d, [], INPUTS)
     return d
 
 
