@@ -346,3 +346,162 @@ def test_output_reading_an_output_without_state_is_refused():
     cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z", "Q": "!ZN"}, ["A", "B"])
     with pytest.raises(ch.CharacteriseError, match="reads the output ZN"):
         ch.cdl_function(cell, "Q")
+
+
+# ------------------------------------------------------------------------------
+# stated loads of the other outputs
+# ------------------------------------------------------------------------------
+
+def chain_netlist(folder):
+    """ucTESTN from its schematic, with the kit's devices called as subcircuits."""
+    lines = ["X" + line[1:] if line.startswith("M") else line
+             for line in (ROOT / "tests/cases/ucTESTN.cdl").read_text().splitlines() if not line.startswith("*")]
+    path = folder / "ucTESTN.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def stated_options(stated=None, limits=None, **kwargs):
+    found = options(**kwargs)
+    found["stated_load_pf"] = {"ucTESTN": {"Z": 0.001, "ZN": 0.05} if stated is None else stated}
+    found["max_capacitance_pf"] = {"ucTESTN": {"Z": 0.02, "ZN": 0.01} if limits is None else limits}
+    return found
+
+
+def chain_cell(tmp_path, settings_):
+    return ch.load_cell("ucTESTN", ROOT / "tests/cases", chain_netlist(tmp_path), None, settings_)
+
+
+def test_stated_loads_are_read(tmp_path):
+    cell = chain_cell(tmp_path, stated_options())
+    assert cell.stated == {"Z": pytest.approx(1e-15), "ZN": pytest.approx(5e-14)}
+    assert cell.max_capacitance == {"Z": pytest.approx(2e-14), "ZN": pytest.approx(1e-14)}
+    assert chain_cell(tmp_path, options()).stated == {}
+
+
+@pytest.mark.parametrize("section, entry, message", [
+    ("stated_load_pf", {"Z": "0.001", "ZN": 0.001}, "Z is '0.001', not a load"),
+    ("stated_load_pf", {"Z": -0.001, "ZN": 0.001}, "Z is -0.001, not a load"),
+    ("stated_load_pf", {"Z": True, "ZN": 0.001}, "Z is True, not a load"),
+    ("stated_load_pf", {"Z": float("nan"), "ZN": 0.001}, "Z is nan, not a load"),
+    ("stated_load_pf", 0.001, "not a table of outputs"),
+    ("stated_load_pf", {"A": 0.001, "Z": 0.001, "ZN": 0.001}, "names A, which is no output"),
+    ("stated_load_pf", {"Z": 0.001}, "gives no load for ZN"),
+    ("max_capacitance_pf", {"Z": 0.02, "ZN": 0.0}, "ZN is 0.0, not a load in pF above 0"),
+    ("max_capacitance_pf", {"Z": 0.02, "ZN": "x"}, "ZN is 'x', not a load"),
+    ("max_capacitance_pf", {"Z": 0.02}, "gives no value for ZN"),
+    ("max_capacitance_pf", {"Z": 0.02, "ZN": 0.0201}, "beyond the table's last load"),
+])
+def test_garbled_or_missing_output_loads_fail(tmp_path, section, entry, message):
+    settings_ = stated_options()
+    settings_[section]["ucTESTN"] = entry
+    with pytest.raises(ch.CharacteriseError, match=re.escape(message)):
+        chain_cell(tmp_path, settings_)
+
+
+def test_unreadable_output_loads_fail(tmp_path):
+    text = SETTINGS.read_text().replace("ucEMC8_CC      = {Z = 0.001, ZN = 0.001}",
+                                        "ucEMC8_CC      = {Z = , ZN = 0.001}")
+    assert text != SETTINGS.read_text()
+    path = tmp_path / "garbled.toml"
+    path.write_text(text)
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.settings(path)
+
+
+def test_the_settings_state_the_loads_of_ucEMC8_CC():
+    settings_ = ch.settings(SETTINGS)
+    assert set(settings_["stated_load_pf"]["ucEMC8_CC"]) == {"Z", "ZN"}
+    assert set(settings_["max_capacitance_pf"]["ucEMC8_CC"]) == {"Z", "ZN"}
+    assert settings_["max_capacitance_pf"]["ucEMC8_CC"]["ZN"] < settings_["tables"]["loads_pf"][-1]
+
+
+def test_stated_loads_give_each_output_its_own_jobs(tmp_path):
+    cell = chain_cell(tmp_path, stated_options())
+    jobs = ch.arc_jobs(cell, [(2e-11, 1e-15)])
+    assert sorted((job.related, tuple(job.outputs), tuple(job.others)) for job in jobs) == [
+        ("A", ("Z",), ("ZN",)), ("A", ("ZN",), ("Z",))]
+    assert all(job.outputs[pin] != job.others[other] for job in jobs
+               for pin in job.outputs for other in job.others)
+
+
+def test_the_decks_carry_the_stated_load(tmp_path):
+    settings_ = stated_options()
+    cell = chain_cell(tmp_path, settings_)
+    points = [(8e-11, 2e-14), (8e-11, 8e-14)]
+    for job in ch.arc_jobs(cell, points):
+        deck, _, _ = ch.arc_deck(job, ch.corner(LIMITS, "tt"), settings_)
+        measured, = job.outputs
+        other, = job.others
+        params = dict(re.findall(r"(\w+)=(\S+)", next(line for line in deck.splitlines() if line.startswith(".param"))))
+        assert float(params[f"c{other.lower()}"]) == pytest.approx(cell.stated[other])
+        altered = re.findall(r"(?m)^alterparam (c\w+)=(\S+)$", deck)
+        assert [name for name, _ in altered] == [f"c{measured.lower()}"] * len(points)
+        assert [float(value) for _, value in altered] == pytest.approx([load for _, load in points])
+        assert f"cload{other.lower()} {other.lower()} 0 {{c{other.lower()}}}" in deck
+
+
+def test_the_liberty_names_the_stated_load_beside_the_pin():
+    behaviour = logic.Behaviour(["A"], {"ZN": "!A", "Z": "A"})
+    cell = ch.Cell("ucTESTN", ["A", "Z", "ZN", "VDD", "VSS"], ["A"], ["Z", "ZN"], behaviour, Path("x"), 1.0, 1.0,
+                   stated={"Z": 1e-15, "ZN": 5e-14}, max_capacitance={"Z": 3e-13, "ZN": 3e-15})
+    settings_ = options(slews=(0.02,), loads=(0.001, 0.3))
+    tables = {edge: {kind: [1e-11, 2e-11] for kind in ("delay", "slew", "energy")} for edge in (0, 1)}
+    arcs = {("Z", "A"): ("positive_unate", tables), ("ZN", "A"): ("negative_unate", tables)}
+    lines = ch.cell_group(cell, settings_, arcs, {logic.Side((0,), (0, 1)): 1e-11}, {"A": (1e-15, 1e-15)})
+    at = {pin: lines.index(f"    pin ({pin}) {{") for pin in ("Z", "ZN")}
+    assert lines[at["Z"] - 1] == "    /* Z arcs characterised with ZN at 0.05 pF */"
+    assert lines[at["ZN"] - 1] == "    /* ZN arcs characterised with Z at 0.001 pF */"
+    assert "      max_capacitance : 0.003;" in lines[at["ZN"]:]
+    assert "      max_capacitance : 0.3;" in lines[at["Z"]:at["ZN"]]
+
+
+def test_a_cell_without_stated_loads_has_no_comment():
+    cell = stateful({"Z": "A&B | Z&(A|B)", "ZN": "!Z"}, ["A", "B"])
+    tables = {edge: {kind: [1e-11] for kind in ("delay", "slew", "energy")} for edge in (0, 1)}
+    lines = ch.cell_group(cell, options(slews=(0.02,), loads=(0.3,)), {("ZN", "A"): ("negative_unate", tables)},
+                          {}, {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)})
+    assert not any("/*" in line for line in lines)
+    assert "      max_capacitance : 0.3;" in lines
+
+
+def hand_chain_delay(tmp_path, netlist, zn_load):
+    """A rising at 80 ps slew to Z rising, 20 fF on Z and zn_load F on ZN, with a fixed 0.2 ps step."""
+    root = os.environ["PDK_ROOT"]
+    ramp = 0.08e-9 / 0.6
+    deck = f"""* hand check of a ucTESTN delay
+.lib "{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
+.include "{netlist}"
+.temp 27
+xdut a z zn vdd vss ucTESTN
+vdd vdd 0 1.2
+vss vss 0 0
+va a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6e} 1.2)
+cz z 0 20f
+czn zn 0 {zn_load:.6e}
+.tran 0.2p 4n 0 0.2p
+.meas tran hand trig v(a) val=0.6 rise=1 targ v(z) val=0.6 rise=1
+.end
+"""
+    folder = tmp_path / f"hand_{zn_load:.0e}"
+    folder.mkdir()
+    ch.spiceinit(folder, ch.settings(SETTINGS))
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    match = re.search(r"^hand\s*=\s*(\S+)", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1)) * 1e9
+
+
+def test_z_delay_agrees_with_a_hand_deck_at_the_stated_zn_load(tmp_path):
+    settings_ = stated_options(slews=(0.08,), loads=(0.02,), limits={"Z": 0.02, "ZN": 0.02})
+    netlist = chain_netlist(tmp_path)
+    written, _ = ch.characterise(["ucTESTN"], [ch.corner(LIMITS, "tt")], settings_, ROOT / "tests/cases", netlist,
+                                 None, tmp_path / "lib", 2, log=lambda text: None)
+    text = written["tt"][0].read_text()
+    z_timing = text.split("pin (Z)")[1].split("pin (ZN)")[0]
+    stated = hand_chain_delay(tmp_path, netlist, 5e-14)
+    shared = hand_chain_delay(tmp_path, netlist, 2e-14)
+    assert stated > shared * 1.1
+    assert table_value(z_timing, "cell_rise") == pytest.approx(stated, rel=0.01)

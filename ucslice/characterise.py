@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import itertools
+import math
 import os
 import re
 import shutil
@@ -120,6 +121,8 @@ class Cell:
     area: float
     drive: float
     inner_storage: tuple = ()   # storage nets that are not ports
+    stated: dict = field(default_factory=dict)           # output: its load in F while others are measured
+    max_capacitance: dict = field(default_factory=dict)  # output: F, where not the table's last load
 
 
 def read_netlist(path, name, ports):
@@ -185,7 +188,46 @@ def load_cell(name, cells, netlists, gds, options):
     area = boundary_area(first_found(gds, name), name) if gds else 0.0
     drive = float(options.get("drive", {}).get(name, 1))
     inner = tuple(net for net in schematic.storage if net not in schematic.ports)
-    return Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive, inner)
+    cell = Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive, inner)
+    cell.stated = output_loads(options, "stated_load_pf", cell, least=0.0)
+    if cell.stated and len(cell.stated) != len(outputs):
+        unstated = [pin for pin in outputs if pin not in cell.stated]
+        raise CharacteriseError(f"stated_load_pf.{name} gives no load for {' '.join(unstated)}, "
+                                "which the arcs of the other outputs need")
+    cell.max_capacitance = output_loads(options, "max_capacitance_pf", cell, least=None)
+    # the tables hold the other outputs at their stated loads only, so each limit is stated too
+    if cell.stated and len(cell.max_capacitance) != len(outputs):
+        unstated = [pin for pin in outputs if pin not in cell.max_capacitance]
+        raise CharacteriseError(f"max_capacitance_pf.{name} gives no value for {' '.join(unstated)}, "
+                                "which a cell with stated loads needs for every output")
+    _, loads, _ = grid(options, cell)
+    for pin, farads in cell.max_capacitance.items():
+        if farads > loads[-1] * (1 + 1e-9):
+            raise CharacteriseError(f"max_capacitance_pf.{name}.{pin} is {farads / 1e-12:g} pF, "
+                                    f"beyond the table's last load of {loads[-1] / 1e-12:g} pF")
+    return cell
+
+
+def output_loads(options, section, cell, least):
+    """{output: F} of the cell's entry in a settings section of output loads in pF.
+
+    A load must be at least `least` pF, or above 0 where `least` is None."""
+    entry = options.get(section, {})
+    if not isinstance(entry, dict):
+        raise CharacteriseError(f"settings {section} is {entry!r}, not a table of cells")
+    entry = entry.get(cell.name, {})
+    if not isinstance(entry, dict):
+        raise CharacteriseError(f"{section}.{cell.name} is {entry!r}, not a table of outputs")
+    found = {}
+    for pin, value in entry.items():
+        if pin not in cell.outputs:
+            raise CharacteriseError(f"{section}.{cell.name} names {pin}, which is no output of the cell")
+        number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        if not number or (value <= 0 if least is None else value < least):
+            bound = "above 0" if least is None else f"of at least {least:g}"
+            raise CharacteriseError(f"{section}.{cell.name}.{pin} is {value!r}, not a load in pF {bound}")
+        found[pin] = value * 1e-12
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +239,8 @@ class Job:
     """One ngspice process: the arcs of one input at one side state, every table point.
 
     Outputs that switch on the same input sequence (Z and ZN) are measured in one
-    transient, each loaded with the table's load.
+    transient, each loaded with the table's load. A cell with stated loads has a job
+    for each output, and the outputs that it does not measure carry their stated loads.
     """
     cell: Cell
     related: str
@@ -206,6 +249,7 @@ class Job:
     outputs: dict              # output: its edge at the first and the second measured edge
     points: list               # (slew s, load F)
     name: str = ""
+    others: dict = field(default_factory=dict)   # edges of the outputs that switch too, unmeasured
 
 
 @dataclass
@@ -247,7 +291,14 @@ def arc_jobs(cell, points):
         count = sum(1 for job in jobs if job.related == related)
         jobs.append(Job(cell, related, side, list(moves), outputs, points,
                         f"{related}-{'-'.join(outputs)}-{count}"))
-    return jobs
+    if not cell.stated:
+        return jobs
+
+    # each output in its own transient, the others at their stated loads
+    return [Job(cell, job.related, job.first, job.moves, {output: edges}, points,
+                f"{job.related}-{output}-{job.name.rsplit('-', 1)[1]}",
+                {other: pair for other, pair in job.outputs.items() if other != output})
+            for job in jobs for output, edges in job.outputs.items()]
 
 
 def ramp(slew, options):
@@ -261,9 +312,15 @@ def settle(job, options):
     return options.get("settle_ns", {}).get(job.cell.name, options["simulation"]["settle_ns"]) * 1e-9
 
 
+def held_loads(job):
+    """{output: F} of the outputs that the job does not measure and whose load is stated."""
+    return {pin: load for pin, load in job.cell.stated.items() if pin not in job.outputs}
+
+
 def window(job, slew, load, options):
     per_pf = options["simulation"]["settle_ns_per_pf"] * 1e-9
-    return ramp(slew, options) + settle(job, options) + per_pf * load * 1e12 / job.cell.drive
+    heaviest = max([load, *held_loads(job).values()])
+    return ramp(slew, options) + settle(job, options) + per_pf * heaviest * 1e12 / job.cell.drive
 
 
 def schedule(job, slew, load, options):
@@ -343,6 +400,7 @@ def arc_deck(job, corner_, options):
     first_events, _ = schedule(job, *job.points[0], options)
     params = event_params(cell, first_events) | {f"c{node(pin)}": min(load for _, load in job.points)
                                                   for pin in cell.outputs}
+    params |= {f"c{node(pin)}": load for pin, load in held_loads(job).items()}
     lines = [f"* {cell.name} {job.related} to {' '.join(job.outputs)}, corner {corner_.name}",
              *model_lines(corner_, options),
              f'.include "{cell.netlist.resolve()}"',
@@ -449,7 +507,8 @@ def measure(job, corner_, options, folder):
             supplied = -got[f"ucm_q{number}"] * vdd - (-got[f"ucm_i{number}"] * vdd) * span
             point.charge[new] = abs(got[f"ucm_qin{number}"])
             rising = sum(1 for edges in job.outputs.values() if edges[number - 1] == 1)
-            internal = supplied - rising * load * vdd * vdd
+            held = sum(held_loads(job).get(pin, 0.0) for pin, edges in job.others.items() if edges[number - 1] == 1)
+            internal = supplied - (rising * load + held) * vdd * vdd
             for output, edges in job.outputs.items():
                 edge, tag = edges[number - 1], f"{number}_{node(output)}"
                 end_level = got[f"ucm_v{tag}"]
@@ -462,7 +521,7 @@ def measure(job, corner_, options, folder):
                 point.delay[output, edge] = delay
                 point.slew[output, edge] = abs(got[f"ucm_hi{tag}"] - got[f"ucm_lo{tag}"])
                 # outputs that switch together share the edge's internal energy
-                point.energy[output, edge] = internal / len(job.outputs)
+                point.energy[output, edge] = internal / (len(job.outputs) + len(job.others))
         results[index] = point
     return results, seconds
 
@@ -679,11 +738,14 @@ def cell_group(cell, options, arcs, leakage, capacitance):
                   f"      fall_capacitance : {fall / 1e-12:.6g};",
                   f"      max_transition : {slews[-1] / 1e-9:g};", "    }"]
     for pin in cell.outputs:
+        held = ", ".join(f"{other} at {load / 1e-12:g} pF" for other, load in cell.stated.items() if other != pin)
+        if held:
+            lines.append(f"    /* {pin} arcs characterised with {held} */")
         lines += [f"    pin ({pin}) {{", '      direction : "output";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f'      function : "{cdl_function(cell, pin)}";']
         if any(output == pin for output, _ in arcs):
-            lines.append(f"      max_capacitance : {loads[-1] / 1e-12:g};")
+            lines.append(f"      max_capacitance : {cell.max_capacitance.get(pin, loads[-1]) / 1e-12:g};")
         for (output, related), (sense, tables) in arcs.items():
             if output != pin:
                 continue
