@@ -544,6 +544,12 @@ def resistor_table(results):
 # ------------------------------------------------------------------------------
 
 STAGED = ("ucTH44", "ucC2")
+
+# points drawn, extracted and characterised at tt: the chosen one and one step
+# longer on each resistor, and the next shorter MRN
+EXTRACTED = (Point((0.15, 1.00), (0.15, 0.25)), Point((0.15, 0.70), (0.15, 0.35)),
+             Point((0.15, 0.70), (0.15, 0.25)), Point((0.15, 0.50), (0.15, 0.25)))
+COPIED = ("cells", "signoff", "tech", "ucslice")
 SLEW_AXIS = "input_net_transition"
 LOAD_AXIS = "total_output_net_capacitance"
 
@@ -714,9 +720,51 @@ def reference_study(args, argv, source, out):
             f"  over two waves of {SPREAD_NS:g} ns mixed    {share * 1e6:.1f} uA"], []
 
 
+def command(words, folder, where):
+    """Runs one step of a drawn point in its copy of the project; its output goes to a log."""
+    path = os.pathsep.join(filter(None, (str(folder), os.environ.get("PYTHONPATH"))))
+    try:
+        result = subprocess.run(words, cwd=folder, capture_output=True, text=True,
+                                env=os.environ | {"PYTHONPATH": path})
+    except FileNotFoundError:
+        raise SweepError(f"{where}: {words[0]} is not installed") from None
+    log = folder / f"{where}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SweepError(f"{where} exited with {result.returncode}; see {log}")
+    return result.stdout
+
+
+def drawn_point(point, source, out, workers):
+    """The staged comparison of one point, drawn and extracted in a copy of the project."""
+    folder = out / point.name
+    shutil.rmtree(folder, ignore_errors=True)
+    for name in COPIED:
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    text = resize(resize(source.read_text(), "MRN", *point.mrn), "MRP", *point.mrp)
+    (folder / "cells" / f"{CELL}.cdl").write_text(text)
+    (folder / "build" / "gds").mkdir(parents=True)
+    cells = (CELL, *STAGED)
+    for cell in cells:
+        command([sys.executable, f"cells/{cell}.py", f"build/gds/{cell}.gds"], folder, f"layout_{cell}")
+    command(["signoff", "extract", "signoff/ucslice.toml", *cells], folder, "extract")
+    command([sys.executable, "-m", "ucslice.characterise", "--corner", "tt", "--limits", "signoff/core.limits.toml",
+             "--workers", str(workers), "--out", "build/lib", *cells], folder, "characterise")
+    return compare_staged(folder / "build" / "lib" / "tt")
+
+
+def extracted_study(args, argv, source, out):
+    heading(argv, len(EXTRACTED), args.workers)
+    lines, size = [], lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    for point in EXTRACTED:
+        found, faster = drawn_point(point, source, out / "extracted", args.workers)
+        lines += [f"MRN {size(point.mrn)}  MRP {size(point.mrp)}", *found, ""]
+    return lines, []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="emc8cc_sweep")
-    parser.add_argument("--study", choices=("widths", "resistors", "reference"), default="widths")
+    parser.add_argument("--study", choices=("widths", "resistors", "reference", "extracted"), default="widths")
     parser.add_argument("--staged", metavar="LIBDIR",
                         help="compare the Liberty of ucEMC8_CC in LIBDIR with ucTH44 into ucC2 and run nothing")
     parser.add_argument("--cdl", default=str(ROOT / "cells" / f"{CELL}.cdl"))
@@ -739,7 +787,8 @@ def main(argv=None):
     try:
         if not source.is_file():
             raise SweepError(f"CDL {source} is missing")
-        study = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study}[args.study]
+        study = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study,
+                 "extracted": extracted_study}[args.study]
         lines, problems = study(args, argv, source, out)
     except (SweepError, OSError, UnicodeDecodeError) as error:
         print(f"emc8cc_sweep: {error}", file=sys.stderr)

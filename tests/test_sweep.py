@@ -499,3 +499,26 @@ def test_short_wide_resistor_breaks_the_hold(tmp_path):
     values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "fs", -40))
     _, move = sweep.mixed_figures(values, 1.08, "deck")
     assert move > sweep.HOLD_PCT / 100
+
+
+# ------------------------------------------------------------------------------
+# drawn points
+# ------------------------------------------------------------------------------
+
+def test_failed_step_of_a_drawn_point_names_its_log(tmp_path):
+    with pytest.raises(sweep.SweepError, match=r"layout exited with 3; see .*layout.log"):
+        sweep.command([sweep.sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path, "layout")
+    assert (tmp_path / "layout.log").is_file()
+
+
+def test_missing_tool_of_a_drawn_point_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="nosuchtool is not installed"):
+        sweep.command(["nosuchtool"], tmp_path, "extract")
+
+
+def test_drawn_point_refused_by_the_layout_script_fails(tmp_path):
+    # MRN 0.15/0.35 breaks M1.b in the EMC layout, which its script refuses
+    point = sweep.Point((0.15, 0.35), (0.15, 0.25))
+    with pytest.raises(sweep.SweepError, match=r"layout_ucEMC8_CC exited with 1"):
+        sweep.drawn_point(point, CDL, tmp_path, 1)
+    assert "M1.b" in (tmp_path / point.name / "layout_ucEMC8_CC.log").read_text()
