@@ -433,20 +433,20 @@ def measures(text, allowed, where):
 
 
 def mixed_figures(values, vdd, where):
-    """Greatest mixed current (A) and greatest move of Z (share of vdd), over both states."""
-    currents, moves = [], []
+    """Greatest mixed current (A) with Z at 0 and at 1, and greatest move of Z (share of vdd)."""
+    currents, moves = {0: [], 1: []}, []
     for stored in (0, 1):
         for high in HIGH:
             tag = f"s{stored}h{high}"
             for key in (f"ucm_{tag}_z", f"ucm_{tag}_i"):
                 if key not in values:
                     raise SweepError(f"{where}: ngspice printed no {key}")
-            currents.append(-values[f"ucm_{tag}_i"])
+            currents[stored].append(-values[f"ucm_{tag}_i"])
             z = values[f"ucm_{tag}_z"]
             moves.append(z / vdd if stored == 0 else 1 - z / vdd)
-    if min(currents) < 0:
+    if min(currents[0] + currents[1]) < 0:
         raise SweepError(f"{where}: a mixed state returns current to the supply")
-    return max(currents), max(moves)
+    return max(currents[0]), max(currents[1]), max(moves)
 
 
 def timing_figures(values, vdd, where):
@@ -481,8 +481,9 @@ def study_point(point, source, out):
     for corner, temp in sorted(set(CURRENT_CORNERS + HOLD_CORNERS)):
         name = f"mixed_{corner_name(corner, temp)}"
         values = simulate(folder, name, mixed_deck(netlist, corner, temp))
-        figures["current", corner, temp], figures["move", corner, temp] = \
-            mixed_figures(values, SUPPLY[corner], folder / f"{name}.log")
+        low, high, figures["move", corner, temp] = mixed_figures(values, SUPPLY[corner], folder / f"{name}.log")
+        figures["current", corner, temp] = max(low, high)
+        figures["current_z0", corner, temp], figures["current_z1", corner, temp] = low, high
     for corner, temp in sorted(set(DELAY_CORNERS + CURRENT_CORNERS)):
         name = f"timing_{corner_name(corner, temp)}"
         values = simulate(folder, name, timing_deck(netlist, corner, temp), allowed=("ucm_set", "ucm_reset"))
@@ -508,6 +509,31 @@ def usable(figures):
         if figures["charge", corner, temp] is None:
             reasons.append(f"the cycle run did not switch at {corner} {temp:g} C")
     return reasons
+
+
+def curve_table(results, resistor):
+    """One resistor's sizes with the other at its longest: its write, the current of the state it
+    conducts in, and the cycle charge."""
+    own, other = ("mrn", "mrp") if resistor == "MRN" else ("mrp", "mrn")
+    kind, state = ("set", "current_z0") if resistor == "MRN" else ("reset", "current_z1")
+    longest = (MRP_SIZES if resistor == "MRN" else MRN_SIZES)[0]
+    rows = {getattr(point, own): figures for point, figures in results.items() if getattr(point, other) == longest}
+    lines = [f"{resistor} with {other.upper()} at {longest[0]:.2f}/{longest[1]:.2f}: {kind}, and the current with Z at "
+             f"{'0' if resistor == 'MRN' else '1'}",
+             f"  {'w/l (um)':<10} {kind + ' tt':>9} {kind + ' ss':>9} {'I tt':>6} {'I ss':>6} {'I ff':>6} "
+             f"{'Q tt':>6} {'Q ff':>6} {'move':>5}"]
+    for size in (MRN_SIZES if resistor == "MRN" else MRP_SIZES):
+        if size not in rows:
+            raise SweepError(f"no point has {resistor} {size[0]:.2f}/{size[1]:.2f} with {other.upper()} at its longest")
+        figures = rows[size]
+        move = max(figures["move", corner, temp] for corner, temp in HOLD_CORNERS)
+        charge = lambda value: "-" if value is None else f"{value * 1e15:.1f}"
+        lines.append(f"  {size[0]:.2f}/{size[1]:.2f}  {figure(figures[kind, 'tt', 27]):>9} "
+                     f"{figure(figures[kind, 'ss', 125]):>9} "
+                     + " ".join(f"{figures[state, corner, temp] * 1e6:>6.1f}" for corner, temp in CURRENT_CORNERS)
+                     + f" {charge(figures['charge', 'tt', 27]):>6} {charge(figures['charge', 'ff', -40]):>6} "
+                     f"{move * 100:>5.1f}")
+    return lines
 
 
 def candidates(results):
@@ -689,7 +715,8 @@ def resistors_study(args, argv, source, out):
         resize(text, device, 1.0, 1.0)
     heading(argv, len(chosen), args.workers)
     results = pool(chosen, lambda point: study_point(point, source, out / "resistors"), args.workers)
-    lines = resistor_table(results) + ["", "usable points, longest resistors first"]
+    lines = resistor_table(results) + [""] + curve_table(results, "MRN") + [""] + curve_table(results, "MRP")
+    lines += ["", "usable points, longest resistors first"]
     found = candidates(results)
     size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
     lines += [f"  MRN {size(point.mrn)}  MRP {size(point.mrp)}" for point in found] or ["  none"]

@@ -180,7 +180,8 @@ def test_lost_run_end_to_end(tmp_path):
     run = sweep.Run("write", "MWN", 0.15, "ss", -40)
     found = sweep.execute(run, CDL, tmp_path)
     assert found["reset"] == LOST
-    assert 0.4 < found["set"] < 0.8
+    # the set of the drawn sizes at ss and -40 C takes 0.39 ns in the width sweep
+    assert 0.3 < found["set"] < 0.5
     assert "w=0.15u" in (tmp_path / run.name / "ucEMC8_CC.cdl").read_text()
 
 
@@ -197,7 +198,8 @@ def test_resize_width_and_length():
 
 
 def test_resize_device_without_length_fails():
-    text = CDL.read_text().replace("MRP Y ZN X VDD sg13_lv_pmos w=0.15u l=0.50u", "MRP Y ZN X VDD sg13_lv_pmos w=0.15u")
+    text = "\n".join(" ".join(word for word in line.split() if not word.startswith("l="))
+                     if line.startswith("MRP ") else line for line in CDL.read_text().splitlines())
     with pytest.raises(sweep.SweepError, match="0 lengths"):
         sweep.resize(text, "MRP", 0.15, 0.25)
 
@@ -219,14 +221,17 @@ def mixed_values(currents=None, moves=None, vdd=1.2):
 
 
 def test_mixed_figures_greatest_current_in_both_states():
-    for tag in ("s0h4", "s1h1"):
-        current, _ = sweep.mixed_figures(mixed_values(currents={tag: 30e-6}), 1.2, "deck")
-        assert current == pytest.approx(30e-6)
+    low, high, _ = sweep.mixed_figures(mixed_values(currents={"s0h4": 30e-6}), 1.2, "deck")
+    assert (low, high) == (pytest.approx(30e-6), pytest.approx(10e-6))
+    low, high, _ = sweep.mixed_figures(mixed_values(currents={"s1h1": 30e-6, "s1h7": 20e-6}), 1.2, "deck")
+    assert (low, high) == (pytest.approx(10e-6), pytest.approx(30e-6))
+    low, high, _ = sweep.mixed_figures(mixed_values(currents={"s1h7": 30e-6, "s1h1": 20e-6}), 1.2, "deck")
+    assert high == pytest.approx(30e-6)
 
 
 def test_mixed_figures_greatest_move_in_both_states():
     for tag in ("s0h7", "s1h1"):
-        _, move = sweep.mixed_figures(mixed_values(moves={tag: 0.2}), 1.2, "deck")
+        _, _, move = sweep.mixed_figures(mixed_values(moves={tag: 0.2}), 1.2, "deck")
         assert move == pytest.approx(0.2)
 
 
@@ -290,7 +295,8 @@ def test_measures_allowed_failure_passes():
 def figures(current_ua=50.0, move_pct=1.0, set_ns=0.4, charge=80e-15):
     found = {}
     for corner, temp in set(sweep.CURRENT_CORNERS + sweep.HOLD_CORNERS):
-        found["current", corner, temp] = 20e-6
+        found["current", corner, temp] = found["current_z0", corner, temp] = 20e-6
+        found["current_z1", corner, temp] = 10e-6
         found["move", corner, temp] = 0.01
     found["current", *sweep.CEILING_CORNER] = current_ua * 1e-6
     found["move", "fs", -40] = move_pct / 100
@@ -497,7 +503,7 @@ def test_short_wide_resistor_breaks_the_hold(tmp_path):
     # MRN at 1.00/0.13 outpulls the single input pMOS, so a false set starts
     netlist = converted(tmp_path, mrn=(1.00, 0.13))
     values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "fs", -40))
-    _, move = sweep.mixed_figures(values, 1.08, "deck")
+    _, _, move = sweep.mixed_figures(values, 1.08, "deck")
     assert move > sweep.HOLD_PCT / 100
 
 
@@ -522,3 +528,21 @@ def test_drawn_point_refused_by_the_layout_script_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match=r"layout_ucEMC8_CC exited with 1"):
         sweep.drawn_point(point, CDL, tmp_path, 1)
     assert "M1.b" in (tmp_path / point.name / "layout_ucEMC8_CC.log").read_text()
+
+
+def test_curves_take_the_current_of_the_conducting_state():
+    results = {point: figures() for point in sweep.points()}
+    for point, found in results.items():
+        found["current_z0", "ff", -40] = point.mrn[1] * 1e-6
+        found["current_z1", "ff", -40] = point.mrp[0] * 1e-5
+    mrn = sweep.curve_table(results, "MRN")
+    assert len(mrn) == 2 + len(sweep.MRN_SIZES)
+    assert mrn[2].split()[0] == "0.15/1.00" and mrn[2].split()[5] == "1.0"
+    mrp = sweep.curve_table(results, "MRP")
+    assert mrp[-1].split()[0] == "0.30/0.13" and mrp[-1].split()[5] == "3.0"
+
+
+def test_curve_without_a_size_fails():
+    results = {point: figures() for point in sweep.points() if point.mrn != (0.15, 0.35)}
+    with pytest.raises(sweep.SweepError, match="no point has MRN 0.15/0.35"):
+        sweep.curve_table(results, "MRN")

@@ -27,7 +27,7 @@ KINDS = {"set": 1, "reset": 0}
 
 # standalone corners of the search: model section, supply, temperature
 SEARCH_CORNERS = (("mos_tt", 1.20, -40), ("mos_tt", 1.20, 125), ("mos_ss", 1.08, -40), ("mos_ss", 1.08, 125))
-SEARCH_LOADS_FF = (1, 2, 3, 4, 5, 10, 20, 40, 80, 160, 300)
+SEARCH_LOADS_FF = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 20, 40, 80, 160, 300)
 
 
 class ZnLoadError(Exception):
