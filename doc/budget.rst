@@ -14,10 +14,14 @@ and each pairing of side states that serves both output edges. The process
 loads the models and the netlist once, then loops over the 25 table points
 (5 input slews by 5 loads) with ``alterparam``, ``reset`` and ``tran``. Each
 transient starts from ``.ic`` levels on the outputs and measures the rising
-and the falling output edge. Outputs that switch on the same input sequence,
-such as Z and ZN of an EMC gate, are measured in the same transient, so one
-process serves both arcs of an input. The pool is as wide as the machine's
-cores, with one ngspice thread each.
+and the falling output edge. Outputs that switch on the same input sequence
+are measured in the same transient, so one process serves both arcs of an
+input. A cell with stated loads in tech/characterise.toml is the exception:
+each of its outputs takes transients of its own while the other outputs
+carry their stated loads. ucEMC8_CC is such a cell since its ZN load was
+bounded, so its Z and ZN arcs take two processes an input, and the EMC16
+figures below, measured before that, count one. The pool is as wide as the
+machine's cores, with one ngspice thread each.
 
 The largest time step of a point is a tenth of the faster of the input ramp
 and a bound on the output edge (20 ps plus 3 kOhm times the load, divided by
