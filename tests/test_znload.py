@@ -19,7 +19,7 @@ HEAVY_ZN = ROOT / "tests/faults/emc8cc_zn_heavy.patch"
 VDD = 1.2
 
 # the schematic at tt and 27 C dips a few % with this load on ZN
-DIPPING_FF = 5.0
+DIPPING_FF = 8.0
 
 
 def timing():
