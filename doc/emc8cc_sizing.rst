@@ -131,23 +131,43 @@ on the schematic. Each point is measured as follows.
 - Cycle charge: one DATA and one NULL wave whose inputs arrive I1 to I8
   over 0.5 ns, 5 fF on Z, the charge drawn from VDD over the cycle.
 
-In the 49 points the set time depends only on MRN and the reset time only
-on MRP. The current with Z at 0 flows through MRN and the current with Z at
+In the 49 points the set time depends on MRN and the reset time on MRP.
+The other resistor moves them by 6 ps at most, at MRP 0.30/0.13. The current with Z at 0 flows through MRN and the current with Z at
 1 through MRP, so each resistor is given below with the other at its
 longest. The hold bound is never approached: the largest move of Z over
 every point and corner is 1.2 % of the supply, at MRN 0.15/0.13. A wide
 and short MRN does break the hold (MRN 1.00/0.13 lets a false set start at
 fs and -40 C, tests/test_sweep.py), but no size of the list is that strong.
 
-The table below gives MRN's curve: the set time and the mixed current with
-Z at 0.
+The table below gives MRN's curve, with MRP at 0.15/0.50: the set time, the
+mixed current with Z at 0, the cycle charge and the largest move of Z.
 
-RESISTORS_MRN
+==========  ============  ============  ==========  ==========  ==========  ==========  ==========  =========
+MRN (um)    Set tt (ns)   Set ss (ns)   I tt (uA)   I ss (uA)   I ff (uA)   Q tt (fC)   Q ff (fC)   Move (%)
+==========  ============  ============  ==========  ==========  ==========  ==========  ==========  =========
+0.15/1.00   0.355         0.663         19.7        9.7         34.5        74.0        89.3        0.4
+0.15/0.70   0.262         0.489         26.4        13.1        46.0        72.7        90.1        0.4
+0.15/0.50   0.200         0.373         34.0        17.1        58.8        73.0        92.8        0.4
+0.15/0.35   0.153         0.285         43.1        22.1        74.0        74.5        96.9        0.4
+0.15/0.25   0.121         0.226         52.4        27.3        89.1        76.7        101.6       0.4
+0.15/0.18   0.096         0.181         62.0        32.7        104.0       79.2        106.2       0.4
+0.15/0.13   0.074         0.140         73.2        39.7        119.5       82.2        111.0       1.2
+==========  ============  ============  ==========  ==========  ==========  ==========  ==========  =========
 
-The table below gives MRP's curve: the reset time and the mixed current
-with Z at 1.
+The table below gives MRP's curve, with MRN at 0.15/1.00: the reset time,
+the mixed current with Z at 1, the cycle charge and the largest move of Z.
 
-RESISTORS_MRP
+==========  ==============  ==============  ==========  ==========  ==========  ==========  ==========  =========
+MRP (um)    Reset tt (ns)   Reset ss (ns)   I tt (uA)   I ss (uA)   I ff (uA)   Q tt (fC)   Q ff (fC)   Move (%)
+==========  ==============  ==============  ==========  ==========  ==========  ==========  ==========  =========
+0.15/0.50   0.419           0.785           10.6        5.3         18.1        74.0        89.3        0.4
+0.15/0.35   0.307           0.570           14.7        7.5         24.4        72.7        88.6        0.4
+0.15/0.25   0.227           0.420           20.2        10.4        32.6        72.7        89.7        0.4
+0.15/0.18   0.163           0.306           28.5        14.6        44.8        74.1        92.6        0.4
+0.15/0.13   0.105           0.210           43.9        21.9        68.8        78.1        100.2       0.4
+0.22/0.13   0.103           0.191           45.4        24.3        82.5        78.8        104.8       0.4
+0.30/0.13   0.080           0.148           56.9        31.6        100.7       82.5        111.2       0.3
+==========  ==============  ==============  ==========  ==========  ==========  ==========  ==========  =========
 
 The ceiling of 80 uA at ff and -40 C leaves MRN 0.15/0.35 and longer and
 MRP 0.15/0.13 and longer. Every shorter or wider size draws more. Of the 49
