@@ -155,7 +155,15 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
      - Liberty of every CC gate gives a max_capacitance on ZN. A bench per
        CC gate loads ZN to that limit, keeps Z light and changes the next
        input as soon as Z crosses half supply, at every corner.
-     - Not built yet (ucEMC8_CC, part 6). Listed in signoff/pending.
+     - ucEMC8_CC: the bench emc8cc_zn_load (ucslice.znload) loads ZN with
+       the Liberty's max_capacitance and Z with an extracted ucINV_X1 input,
+       and withdraws one input a receiver delay after Z crosses half supply.
+       Its rows emc8cc_zn_set, emc8cc_zn_reset, emc8cc_zn_set_hold and
+       emc8cc_zn_reset_hold run at tt and ss, -40 C and 125 C, in both
+       configurations. ``python -m ucslice.znload --search`` sets
+       max_capacitance to 7 fF, the largest load that holds at every
+       corner (doc/emc8cc_sizing.rst). The later CC gates stand in
+       signoff/pending as plan:bench:zn_load.
    * - R2-2
      - The write contests are sized at process corners only. A cell whose
        write pMOS is weak and whose feedback nMOS is strong by local mismatch
@@ -172,8 +180,14 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        (0.444 ns set at sf, 0.503 ns reset at fs, doc/c2_contest.rst), because
        the configurations hold no such corner. ucTH44: the bench
        th44_contest, rows th44_set and th44_reset (at most 1.0 ns) at the
-       same corners; slowest 0.691 ns (reset, ss, -40 C). ucEMC8_CC is not
-       drawn yet. Listed in signoff/pending.
+       same corners; slowest 0.691 ns (reset, ss, -40 C). ucEMC8_CC: the
+       bench emc8cc_contest, rows emc8cc_set_5sigma and emc8cc_reset_5sigma
+       (at most 2.0 ns) at the same corners, which settled the feedback nMOS
+       at 0.30 um (doc/emc8cc_sizing.rst, section 4.3); standalone on the
+       extracted cell at -40 C it gave 0.533 / 0.691 ns (set / reset) at sf
+       and 0.920 / 0.636 ns at fs. sf and fs are not judged in sign-off
+       until signoff/corners.toml exists (part 12), listed in
+       signoff/pending.
    * - R2-3
      - The characteriser measures delay and slew only. A HIT pulse too short
        to set ucHITLAT, or RESET_B of ucCNTB released just before a rising
@@ -208,3 +222,80 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        On a library cell it first ran on ucC2: make check-hardening prints
        storage_edge X 1.375 (left) and 2.100 (right), Z 3.325 and 0.655, and
        storage_spacing X-Z 1.540 outside and 1.105 inside the NWell.
+
+3. Findings of the review of the work orders
+============================================
+
+The work orders after the first central cells were reviewed against the
+requirements and the plan, with the measured state of the cells. Each row
+gives the failing case, its severity, the fix taken into the orders and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - Choosing the EMC resistors for speed alone allows the least length,
+       whose mixed current is several times the drawn gate's, and a strong
+       MRN lets seven nMOS pull X down against the one input pMOS at 0, so
+       the write pMOS can start a false set at fs and -40 C.
+     - high
+     - A ceiling on the mixed current at ff, 1.32 V and -40 C is stated
+       before the sweep. A point is usable only if, with seven inputs
+       against one in both states, Z moves by less than 10 % of the supply
+       at sf and fs at -40 C and tt and ss at 150 C. The longest usable
+       resistors that meet the speed goal are drawn.
+     - The resistor study of benches/emc8cc_sweep.py (doc/emc8cc_sizing.rst,
+       section 3): the ceiling of 80 uA was committed at 521afcc before the
+       first run, 20 of 49 points are usable, Z moves 1.2 % at most, and
+       the extracted study draws MRN 0.15/0.70 and MRP 0.15/0.25. Tests in
+       tests/test_sweep.py put the current and the move just past each
+       limit, and a wide MRN (1.00/0.13) breaks the hold at fs and -40 C.
+   * - R3-2
+     - The fault-score survivor (ucTH44 with its keeper at L 1.12) listed
+       under a core key would hold the core sign-off open, and a study that
+       gates nothing cannot catch it.
+     - high
+     - The survivor is listed under the project's own key until a binding
+       check catches it; the critical-charge study catches it only with a
+       binding floor per storage node.
+     - signoff/pending row plan:score:th44_weak_keeper. The critical-charge
+       study is not built yet (part 11 of the order of work).
+   * - R3-3
+     - A ZN-load bench that only times the set and reset cannot fail on the
+       hazard a slow ZN creates: while ZN is still high after a set, the
+       feedback nMOS pulls Z down and a fast next stage may already
+       withdraw an input, so Z can reset with seven inputs still at 1.
+     - medium
+     - The bench withdraws one input one ucINV_X1 delay after Z crosses half
+       supply (and raises one after a reset). Its rows fail if Z moves back,
+       and max_capacitance is the largest ZN load that passes at every
+       corner.
+     - Bench emc8cc_zn_load with the hold rows emc8cc_zn_set_hold and
+       emc8cc_zn_reset_hold (at most 10 %) in both configurations. The
+       search finds Z thrown back by 10 % or more from 8 fF on ZN (tt and
+       ss at 125 C), so ZN takes 7 fF. tests/test_znload.py plants 1 pF on
+       ZN inside a copy of the schematic (tests/faults/emc8cc_zn_heavy.patch),
+       which fails both hold figures.
+   * - R3-4
+     - ucTH12 placed in both configurations adds a routed use row to the
+       core, whose block has no ucTH12, so the core could not reach SIGNOFF
+       PASS.
+     - medium
+     - ucTH12 goes into signoff/ucslice.toml only.
+     - Not built yet (ucTH12 comes with the library block, part 8 of the
+       order of work).
+   * - R3-5
+     - A 'tool:' row left open keeps the core at SIGNOFF OPEN while the
+       ucHITLAT order asked for PASS.
+     - medium
+     - The core may end OPEN with 'tool:' rows alone, named in the closing
+       note; the smallest own check stands in.
+     - Not built yet (the core sign-off at PASS comes with ucHITLAT, part 7
+       of the order of work).
