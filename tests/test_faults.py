@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -56,3 +57,27 @@ def test_stale_patch_fails(tmp_path):
     cdl = tree / "cells/ucEMC8_CC.cdl"
     cdl.write_text(cdl.read_text().replace("MRN X ZN Y VSS sg13_lv_nmos w=0.15u", "MRN X ZN Y VSS sg13_lv_nmos w=0.16u"))
     assert apply(patch, tree).returncode != 0
+
+
+def built_faults():
+    """(name, patch) of every fault that is built with make gds and judged by a check."""
+    found = {}
+    for config in CONFIGS:
+        for entry in tomllib.loads((ROOT / config).read_text()).get("fault", []):
+            if entry.get("build") == "make gds" and "fails" in entry:
+                found[entry["name"]] = entry["patch"]
+    return sorted(found.items())
+
+
+@pytest.mark.parametrize("name, patch", built_faults())
+def test_fault_layout_is_drawn(tmp_path, name, patch):
+    # a fault whose layout script refuses it would fail its build, which is no catch
+    tree = tmp_path / "tree"
+    for folder in ("cells", "ucslice", "tech"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    result = apply(patch, tree)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for cell in sorted(set(re.findall(r"(?m)^\+\+\+ b/cells/(\w+)\.(?:cdl|py)", (ROOT / patch).read_text()))):
+        drawn = subprocess.run([sys.executable, f"cells/{cell}.py", str(tmp_path / f"{cell}.gds")], cwd=tree,
+                               capture_output=True, text=True)
+        assert drawn.returncode == 0, f"{name}: {drawn.stderr.strip().splitlines()[-1:]}"
