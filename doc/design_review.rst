@@ -59,10 +59,13 @@ issue or the part of the order of work that builds it.
      - Every fault entry has ``build = "make gds"``, and make check-hardening
        depends on the GDS.
      - The faults open_ring, zb_cut (twice: by logic and by
-       emc8cc_sequence_errors) and weak_write in both configurations, each
-       with ``build = "make gds"`` and reported caught by the faults check;
-       the patches of zb_cut and weak_write change the schematic of
-       ucEMC8_CC and its layout follows.
+       emc8cc_sequence_errors), weak_write (twice: by emc8cc_reset and by
+       emc8cc_reset_5sigma), strong_c2_keeper and strong_th44_keeper in both
+       configurations, each with ``build = "make gds"`` and reported caught
+       by the faults check. Their patches change a schematic and the layout
+       follows. ``test_fault_layout_is_drawn`` in tests/test_faults.py draws
+       each of these layouts, so that a layout script that refuses a fault
+       fails make test rather than the build of the fault.
    * - DR-4
      - The characterisation budget assumed one ngspice process per table
        point, which does not fit the CI time.
@@ -86,9 +89,11 @@ issue or the part of the order of work that builds it.
        and bounds sets and resets (2 and 2 over tests/cases/c2_sequence.txt),
        and the bench c2_sequence on the extracted netlist met the locked rows
        at tt and ss in ``signoff run signoff/core.toml`` (0 errors, 17 steps,
-       2 sets, 2 resets). The NCL-wave sequences of the EMC gates are not yet
-       built (part 6 of the order of work); their rows stand in
-       signoff/pending.
+       2 sets, 2 resets). ucEMC8_CC: tests/cases/emc8cc_sequence.txt holds
+       NCL waves of 2,100 steps with 82 sets and 81 resets, run by the Icarus
+       proof and by the bench emc8cc_sequence on the extracted netlist. The
+       sequences of ucEMC16_CC and ucEMC32_CC come with those cells (parts
+       9 and 13) and stand in signoff/pending.
    * - DR-6
      - With the feedback inverter weakened as a whole, even the narrowest
        write nMOS still resets Z at ss and -40 C, so the weak_write fault has
@@ -99,10 +104,12 @@ issue or the part of the order of work that builds it.
        the margins before the cell is drawn.
      - benches/emc8cc_sweep.py and doc/emc8cc_sizing.rst: at ss and -40 C
        the write nMOS loses the reset contest at 0.22 um and wins at
-       0.25 um against the feedback pMOS of 0.50/0.13; the feedback nMOS of
-       0.40 um wins the set contest at fs and -40 C in 0.495 ns. The fault
-       weak_write narrows the write nMOS to 0.22 um and is caught by
-       emc8cc_reset.
+       0.25 um against the feedback pMOS of 0.50/0.13. The feedback nMOS is
+       drawn at 0.30 um, because with 5 sigma of mismatch the set at fs and
+       -40 C is lost from 0.35 um; at 0.30 um it takes 0.310 ns at 0 sigma
+       and 0.781 ns at 5 sigma on the schematic. The fault weak_write
+       narrows the write nMOS to 0.22 um and is caught by emc8cc_reset and
+       emc8cc_reset_5sigma.
    * - DR-7
      - Storage-node Activ 0.39 from a cell edge puts two abutted storage
        nodes 0.78 apart, under the 1.00 rule, while a per-cell spacing check
