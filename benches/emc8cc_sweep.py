@@ -42,7 +42,7 @@ SWEEPS = (
 CHOSEN = (("tt", -40), ("ss", -40), ("sf", -40), ("fs", -40), ("ss", 125), ("ff", 125))
 SIGMAS = (0, 5)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = contest.NUMBER
 FIGURE = re.compile(rf"^(set|reset)_ns = ({NUMBER})$")
 DEFEAT = re.compile(r"^contest: \S+ (set|reset) contest lost: ")
 WIDTH  = re.compile(r"\bw=[0-9.]+u")
@@ -300,7 +300,6 @@ MIXED_NS = (1.0, 21.0)    # inputs move at the first time; the run ends at the s
 PHASES  = {"set": (1.0, 3.0), "reset": (7.0, 9.0)}   # first inputs, last input (ns)
 STOP_NS = 13.0
 SETTLED = 0.1          # share of the supply that counts as at a rail
-VALUE   = re.compile(rf"^\s*(ucm_\w+)\s*=\s*({NUMBER})(?:\s|$)")
 
 
 @dataclass(frozen=True)
@@ -418,18 +417,10 @@ def simulate(folder, name, deck, allowed=()):
 
 
 def measures(text, allowed, where):
-    bad = contest.failures(text, allowed=allowed)
-    if bad:
-        raise SweepError(f"{where}: {bad[0]}")
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise SweepError(f"{where}: {match.group(1)} is {value}")
-            found[match.group(1)] = value
-    return found
+    try:
+        return contest.printed(text, allowed)
+    except contest.ContestError as error:
+        raise SweepError(f"{where}: {error}") from None
 
 
 def mixed_figures(values, vdd, where):

@@ -525,3 +525,26 @@ def test_garbled_operating_point_line_fails(tmp_path):
     for line in ("v(xdut.x) = 3.1x", "v(xdut.x) = nan", "v(xdut.x) ="):
         with pytest.raises(contest.ContestError, match="cannot read"):
             contest.voltages(setup, f"v(z) = 1.2\n{line}\n", "set_op")
+
+
+# ------------------------------------------------------------------------------
+# printed measures
+# ------------------------------------------------------------------------------
+
+def test_printed_measures():
+    text = "ucm_delay = 4.5e-10 targ= 1 trig= 2\nucm_end = 1.2\nother = 3\n"
+    assert contest.printed(text) == {"ucm_delay": 4.5e-10, "ucm_end": 1.2}
+
+
+def test_printed_allowed_failure_passes_and_another_fails():
+    text = "meas ucm_delay failed!\nucm_end = 1.2\n"
+    assert contest.printed(text, allowed=("ucm_delay",)) == {"ucm_end": 1.2}
+    with pytest.raises(contest.ContestError, match="ucm_delay failed"):
+        contest.printed(text)
+
+
+@pytest.mark.parametrize("text, message", [("ucm_end = 1.2\nucm_end = 1.1\n", "printed twice"),
+                                           ("ucm_end = 1e999\n", "ucm_end is inf")])
+def test_printed_garbled_fails(text, message):
+    with pytest.raises(contest.ContestError, match=message):
+        contest.printed(text)

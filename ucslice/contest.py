@@ -258,6 +258,28 @@ def failures(text, allowed=()):
     return found
 
 
+def printed(text, allowed=()):
+    """{name: value} of the ucm_ measures of a log.
+
+    A failure line, other than of a measure in `allowed`, a name printed twice
+    or a value that is no finite number raises ContestError.
+    """
+    bad = failures(text, allowed=allowed)
+    if bad:
+        raise ContestError(bad[0])
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            name, value = match.group(1), float(match.group(2))
+            if name in found:
+                raise ContestError(f"{name} was printed twice")
+            if not math.isfinite(value):
+                raise ContestError(f"{name} is {value}")
+            found[name] = value
+    return found
+
+
 def voltages(setup, text, name):
     bad = failures(text)
     if bad:
@@ -305,14 +327,10 @@ def contest(setup, schematic, netlist, spreads, kind, options):
 
     text = run_deck(setup, kind, tran_deck(setup, schematic, netlist, chosen, shifted, options))
     where = f"{netlist.name} {kind} contest"
-    bad = failures(text, allowed=("ucm_delay",))
-    if bad:
-        raise ContestError(f"{where}: {bad[0]}; see {setup.folder / kind}.log")
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    try:
+        values = printed(text, allowed=("ucm_delay",))
+    except ContestError as error:
+        raise ContestError(f"{where}: {error}; see {setup.folder / kind}.log") from None
     check_shifts(text, shifted, where)
     return judge(values, chosen, setup.vdd, options.window_ns, where)
 

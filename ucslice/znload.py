@@ -18,7 +18,6 @@ from ucslice import cdl, contest, kit, liberty
 
 OPTIONS   = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 NUMBER    = contest.NUMBER
-VALUE     = re.compile(rf"^\s*(ucm_\w+)\s*=\s*({NUMBER})(?:\s|$)")
 SETTLED   = 0.1       # share of the supply that counts as at a rail
 AGREE_S   = 1e-12     # the replay must cross where the first pass did
 
@@ -294,16 +293,10 @@ def run_deck(setup, name, text):
 
 def measures(text, where, allowed=("ucm_output", "ucm_receiver")):
     """{name: value} of the measures; a failure line, other than of an allowed measure, raises."""
-    bad = contest.failures(text, allowed=allowed)
-    if bad:
-        raise ZnLoadError(f"{where}: {bad[0]}")
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            if match.group(1) in found:
-                raise ZnLoadError(f"{where}: {match.group(1)} was printed twice")
-            found[match.group(1)] = float(match.group(2))
+    try:
+        found = contest.printed(text, allowed)
+    except contest.ContestError as error:
+        raise ZnLoadError(f"{where}: {error}") from None
     missing = [name for name in ("ucm_input", "ucm_before", "ucm_end", "ucm_stop") if name not in found]
     if missing:
         raise ZnLoadError(f"{where}: ngspice printed no {' '.join(missing)}")
