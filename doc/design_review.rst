@@ -233,10 +233,11 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
 3. Findings of the review of the work orders
 ============================================
 
-The work orders after the first central cells were reviewed against the
-requirements and the plan, with the measured state of the cells. Each row
-gives the failing case, its severity, the fix taken into the orders and the
-test or run that covers it.
+The findings below are those of the design review of the plan, section
+"Review of the work orders after the first central cells", on the orders
+for the ucEMC8_CC finish, ucHITLAT with the core sign-off, and ucEMC8_SA with
+ucTH12 and the library block. Each row gives the failing case, its severity,
+the fix taken into the orders and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -202,7 +202,11 @@ cy y 0 20f
 .meas tran hand trig v(a) val=0.6 {'rise' if input_rises else 'fall'}=1 targ v(y) val=0.6 {'fall' if input_rises else 'rise'}=1
 .end
 """
-    folder = tmp_path / ("hand_rise" if input_rises else "hand_fall")
+    return run_hand(tmp_path / ("hand_rise" if input_rises else "hand_fall"), deck)
+
+
+def run_hand(folder, deck):
+    """The measure 'hand' of a deck run in its own folder, in ns."""
     folder.mkdir()
     ch.spiceinit(folder, ch.settings(SETTINGS))
     (folder / "deck.sp").write_text(deck)
@@ -599,15 +603,7 @@ czn zn 0 {zn_load:.6e}
 .meas tran hand trig v(a) val=0.6 rise=1 targ v(z) val=0.6 rise=1
 .end
 """
-    folder = tmp_path / f"hand_{zn_load:.0e}"
-    folder.mkdir()
-    ch.spiceinit(folder, ch.settings(SETTINGS))
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    match = re.search(r"^hand\s*=\s*(\S+)", result.stdout, re.M)
-    assert match, result.stdout + result.stderr
-    return float(match.group(1)) * 1e9
+    return run_hand(tmp_path / f"hand_{zn_load:.0e}", deck)
 
 
 def test_z_delay_agrees_with_a_hand_deck_at_the_stated_zn_load(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ucslice import cdl, liberty, logic
+from ucslice import cdl, kit, liberty, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
@@ -48,13 +48,7 @@ OFF = {
 
 
 def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FileNotFoundError("PDK_ROOT is not set")
-    path = Path(root) / relative
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    return path
+    return kit.path(relative, "kit file")
 
 
 def levels_of(name):
@@ -191,10 +185,10 @@ def test_a_factor_of_two_is_caught(name, factor):
 
 def test_missing_kit_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(FileNotFoundError, match="is missing"):
+    with pytest.raises(kit.KitError, match="is missing"):
         kit_leakage_per_um()
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         kit_inverter_widths()
 
 
