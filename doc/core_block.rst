@@ -10,16 +10,13 @@ The core block shows that the template routes. OpenROAD-flow-scripts places
 and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
-The figures of section 2 come from one run on 2026-12-22, in a clean work
-tree at commit "Icarus wave testbench of the core block netlist, with three
-planted faults and one listed miss" (258455f), on the 8-core machine:
-``make block WORKERS=2``, then ``signoff run signoff/core.toml --only routed
--j 2``. Both ended with exit 0, and sign-off ended SIGNOFF PARTIAL with the
-routed item open. The Liberty and Verilog views were the committed ones of
-commit 6031a64. Counts are read from the flow's logs and reports and from the
-COMPONENTS section of build/block/results/ihp-sg13g2/core/base/6_final.def.
-The figures of section 3 come from ``make test`` at the same commit on the
-same day.
+The figures of section 2 come from ``.ci/run`` on a clean clone of commit
+193c317 on 2026-12-22, with an empty HOME, on the 8-core machine. It ran
+``make block`` and then ``signoff run signoff/core.toml``, which ended
+SIGNOFF OPEN with the routed item open only on ucHITLAT. Counts are read
+from the flow's logs and reports and from the COMPONENTS section of
+build/block/results/ihp-sg13g2/core/base/6_final.def. The figures of section
+3 come from ``make test`` in the same run.
 
 1. The netlist
 ==============
@@ -127,22 +124,22 @@ The placed and routed block is summarised below.
    * - Nets
      - 73 signal nets, with VDD and VSS as special nets
    * - Detailed route
-     - "Number of violations = 0" after the last iteration (5_2_route.log;
-       the first iteration left 4); antennas: 0 net and 0 pin violations
+     - "Number of violations = 0" (5_2_route.log, from the first iteration
+       on); antennas: 0 net and 0 pin violations
    * - Timing (tt, virtual clock)
-     - worst slack -0.18 ns, total negative slack -1.47 ns (6_finish.rpt),
-       on the path from ki7 through u_join8 (0.64 ns from I8 to Z, falling),
-       u_join, u_ki, u_reg1_t and u_drv1_t to y1_t
+     - worst slack 0.13 ns, no negative slack (6_finish.rpt), on the path
+       from ki7 through u_join8 (0.35 ns from I8 to Z, falling), u_join,
+       u_ki, u_reg1_t and u_drv1_t to y1_t
    * - Sign-off, routed
      - lvs pass, "344 devices match"; drc/KLayout pass, "no violation";
        uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucINV_X1, ucTAP, ucTH44,
        ucTIEHI and ucTIELO pass, "as now drawn"; routed_instances = 173.
        The item ucHITLAT fails, because that cell is not drawn yet, and
-       stands in signoff/pending. The check took 9 s.
+       stands in signoff/pending. The check took 7 s.
    * - Flow run time
-     - ``make block`` took 50 s, as ``time`` measured it. The flow's own
-       step table adds up to 21 s. The rest is start-up of the tools and of
-       make.
+     - ``make block`` took 43 s, as .ci/run timed its step. The flow's
+       own step table adds up to 15 s. The rest is start-up of the tools and
+       of make.
 
 The device count agrees with the schematics: 38 ucBUF_X2 of 6 devices, 9
 ucC2 of 8, ucEMC8_CC of 24, ucTH44 of 12, two ucINV_X1 and two ties of 2 each
@@ -155,7 +152,7 @@ extraction by Magic and Netgen. It does not check timing, antennas or
 density. The flow's own DRC (``make drc``) and its ``make lvs`` were not run.
 
 Every figure of this section depends on the layout, Liberty and Verilog of
-ucEMC8_CC as of commit 6031a64, and must be taken again when they change.
+ucEMC8_CC as of commit 193c317, and must be taken again when they change.
 
 3. The block testbench
 ======================
@@ -211,7 +208,7 @@ and no hang, with all 16 values presented and each of the twelve requests
 the last to rise and the last to fall at least once. The stage must also
 answer the last request within the 6 ns by which it trails the others
 (reply_ps), since only then does a request left out of the join show. The
-run at commit 258455f gave these figures.
+run at commit 193c317 gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -233,17 +230,17 @@ run at commit 258455f gave these figures.
      - 12, 12
      - 12, 12
    * - Longest time between output waves
-     - 13.365 ns
+     - 13.175 ns
      - under 100 ns
    * - Longest reply to the last request
-     - 2.751 ns
+     - 2.469 ns
      - under 6 ns
 
 Two figures were compared with a second calculation. With the producer set
 to answer at once, the longest reply is the path from the last request
 through u_join8, u_join, u_ki, the two inverters, a register and a driver,
 and it equals the sum of those model delays within the rounding of each to
-1 ps (1.288 ns). With the hang bound set 1 ps below the longest time
+1 ps (1.004 ns). With the hang bound set 1 ps below the longest time
 between waves, the run hangs, and with it 1 ps above, it passes.
 
 Three planted faults (tests/faults) are applied with ``patch -p1`` to a copy

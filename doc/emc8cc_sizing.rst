@@ -309,20 +309,25 @@ Every contest is won at every corner of the list.
 5. The chosen cell
 ==================
 
-The figures below come from the Liberty of one `make lib` run at commit
-LIBCOMMIT, at 80 ps and 5 fF, slowest input.
+The figures below come from the Liberty that ``.ci/run`` built on a clean
+clone of commit 193c317 on 2026-12-22, read by ``benches/emc8cc_sweep.py
+--staged build/lib/tt`` (and ``build/lib/ss``) at 80 ps and 5 fF, slowest
+input.
 
 ================  ===============  ===============
 Delay (ps)        ucEMC8_CC        ucTH44 to ucC2
 ================  ===============  ===============
-tt, rise          TT_EMC_RISE      TT_ST_RISE
-tt, fall          TT_EMC_FALL      TT_ST_FALL
-ss, rise          SS_EMC_RISE      SS_ST_RISE
-ss, fall          SS_EMC_FALL      SS_ST_FALL
+tt, rise          324.0            335.8
+tt, fall          341.6            444.2
+ss, rise          605.2            536.0
+ss, fall          631.2            669.4
 ================  ===============  ===============
 
-At ss the rise of ucEMC8_CC is slower than the staged gate. The resistor
-choice was made at tt only.
+At ss, 1.08 V and 125 C the rise of ucEMC8_CC is 69 ps slower than the
+staged gate, while its fall is 38 ps faster. The resistor choice was made
+at tt only, and MRN 0.15/0.50 would have beaten the staged gate at ss as
+well (466.0 ps against 536.0 ps, from ``make lib`` at commit f7cee3a,
+which drew MRN 0.15/0.50 with the same feedback nMOS).
 
 6. Limits of the studies
 ========================
