@@ -461,3 +461,8 @@ def test_a_standalone_run_without_a_load_fails(tmp_path):
     status, _, text = command("--models", "mos_tt", "--vdd", VDD, "--temp", 27, "--netlist",
                               ROOT / "cells/ucEMC8_CC.cdl", "--dir", tmp_path)
     assert status == 1 and "no load" in text
+
+
+def test_standalone_run_without_netlists_fails(tmp_path):
+    with pytest.raises(zn.ZnLoadError, match="no netlist"):
+        zn.standalone_setup("mos_tt", 1.2, 27, [], tmp_path, ["ucEMC8_CC", "ucINV_X1"])

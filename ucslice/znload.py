@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ucslice import cdl, contest, kit, liberty
+from ucslice import cdl, contest, liberty
 
 OPTIONS   = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 NUMBER    = contest.NUMBER
@@ -135,53 +135,33 @@ class Setup:
 
 
 def signoff_setup():
-    """The run that sign-off asks for, from its SIGNOFF_* variables."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ZnLoadError(f"{' '.join(missing)} not set; outside sign-off, give --models, --vdd, --temp and --netlist")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        raise ZnLoadError("SPICE_USERINIT_DIR is not set, so ngspice would load no compiled models")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for kind, path in (("header", header), ("netlist", netlist)):
-        if not path.is_file():
-            raise ZnLoadError(f"sign-off {kind} {path} is missing")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    """The run that sign-off asks for, as the contest bench reads it."""
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise ZnLoadError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    return Setup(header.resolve(), [netlist.resolve()], folder, vdd, os.environ | {"OMP_NUM_THREADS": "1"})
+        found = contest.signoff_setup()
+    except contest.ContestError as error:
+        raise ZnLoadError(str(error)) from None
+    return Setup(found.header, [found.netlist], found.folder, found.vdd, found.environment)
 
 
 def standalone_setup(section, vdd, temp, netlists, folder, cells):
     """A run at a model section of the kit, outside sign-off; a .cdl netlist is converted."""
-    folder = Path(folder).resolve()
-    try:
-        models = kit.models()
-        sections = re.findall(r"(?im)^\s*\.lib\s+(\w+)\s*$", models.read_text())
-        if section.lower() not in (name.lower() for name in sections):
-            raise ZnLoadError(f"{models} has no section {section}")
-        environment = os.environ | kit.start_up(folder)
-    except kit.KitError as error:
-        raise ZnLoadError(str(error)) from None
+    if not netlists:
+        raise ZnLoadError("no netlist of the cell and the receiver was given")
     found = []
     for netlist in map(Path, netlists):
         if not netlist.is_file():
             raise ZnLoadError(f"netlist {netlist} is missing")
+        names = cells[:1]
         if netlist.suffix.lower() == ".cdl":
             names = [cell for cell in cells if re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist.read_text())]
             if len(names) != 1:
                 raise ZnLoadError(f"{netlist} holds {len(names)} of the cells {' '.join(cells)}, not one")
-            try:
-                netlist = contest.convert(netlist, names[0], folder / f"{names[0]}.spice")
-            except contest.ContestError as error:
-                raise ZnLoadError(str(error)) from None
-        found.append(netlist.resolve())
-    header = folder / "header.spice"
-    header.write_text(f'.lib "{models}" {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n')
-    return Setup(header, found, folder, vdd, environment)
+        try:
+            setup = contest.standalone_setup(section, vdd, temp, netlist, folder, names[0])
+        except contest.ContestError as error:
+            raise ZnLoadError(str(error)) from None
+        found.append(setup.netlist)
+    return Setup(setup.header, found, setup.folder, vdd, setup.environment)
 
 
 # ------------------------------------------------------------------------------
