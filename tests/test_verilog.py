@@ -64,7 +64,8 @@ def icarus(tmp_path, bench, *models):
     binary = tmp_path / "bench.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(binary),
                                str(bench), *map(str, models)], capture_output=True, text=True)
-    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    assert compiled.returncode == 0, compiled.stderr
+    assert not verilog.icarus_complaints(compiled.stdout + compiled.stderr), compiled.stderr
     simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert simulated.returncode == 0, simulated.stderr
     return simulated.stdout.splitlines()
@@ -549,3 +550,286 @@ endmodule
         "seven x x", "I1 rise Z 0.311", "I1 rise ZN 0.369", "one 1 0", "unknown x x",
         "one again x x", "I1 fall Z 0.258", "I1 fall ZN 0.323"]
 
+
+
+# ------------------------------------------------------------------------------
+# hit latch: one-edge paths and timing checks
+# ------------------------------------------------------------------------------
+
+HITLAT_LIB = CASES / "hitlat_tt.lib"
+HITLAT_TEXT = HITLAT_LIB.read_text()
+HITLAT_SPECIFY = """\
+    specify
+        // ucslice_hitlat_tt Liberty, input slew 0.08 ns, load 0.005 pF
+        // HIT to Q: the Liberty gives the rise alone, written for every edge
+        (HIT => Q) = 0.1610;
+        (RST => Q) = (0.3610, 0.5610);
+
+        // ucslice_hitlat_tt Liberty, constrained and related pin slew 0.08 ns as for the path delays
+        $width(posedge HIT, 0.0620);
+        $width(posedge RST, 0.0720);
+        $recovery(negedge RST, negedge HIT, 0.1000);
+        $removal(negedge RST, negedge HIT, 0.0400);
+    endspecify
+"""
+HITLAT_TABLE = """\
+    table
+        // HIT RST : Q : next
+           0   0   : ? : -;
+           0   1   : ? : 0;
+           1   0   : ? : 1;
+           1   1   : ? : 0;
+    endtable
+"""
+GROUPS = {
+    "HIT pulse": r'      timing \(\) \{\n        related_pin : "HIT";\n        timing_type : min_pulse_width;.*?\n      \}\n',
+    "RST pulse": r'      timing \(\) \{\n        related_pin : "RST";\n        timing_type : min_pulse_width;.*?\n      \}\n',
+    "recovery": r'      timing \(\) \{\n        related_pin : "HIT";\n        timing_type : recovery_falling;.*?\n      \}\n',
+    "removal": r'      timing \(\) \{\n        related_pin : "HIT";\n        timing_type : removal_falling;.*?\n      \}\n',
+}
+
+
+def write_hitlat(tmp_path, lib=HITLAT_LIB):
+    out = tmp_path / "verilog"
+    verilog.build(rules.ROOT / "cells", lib, out, ["ucHITLAT"])
+    return (out / "ucHITLAT.v").read_text()
+
+
+def edited_hitlat(tmp_path, old, new, regex=False):
+    if regex:
+        text, count = re.subn(old, new, HITLAT_TEXT, flags=re.S)
+    else:
+        count = HITLAT_TEXT.count(old)
+        text = HITLAT_TEXT.replace(old, new, 1)
+    assert count == 1, old
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def hitlat_refused(tmp_path, lib, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        write_hitlat(tmp_path, lib)
+    assert not (tmp_path / "verilog").exists()
+
+
+def test_hitlat_is_a_reset_dominant_primitive_with_its_checks(tmp_path):
+    text = write_hitlat(tmp_path)
+    assert text.splitlines()[2] == "// ucHITLAT.v : stored state, path delays and timing checks"
+    assert HITLAT_TABLE in text
+    assert "    ucHITLAT_state state (Q, HIT, RST);\n" in text
+    assert HITLAT_SPECIFY in text
+
+
+def entry(table, **slews):
+    """The entry of a constraint table at the named slews, looked up by its variables."""
+    at = [table.indices[axis].index(slews[str(variable)]) for axis, variable in enumerate(table.variables)]
+    return table.values[0][at[0]] if len(at) == 1 else table.values[at[0]][at[1]]
+
+
+def test_hitlat_figures_are_the_entries_at_the_path_slew(tmp_path):
+    text = write_hitlat(tmp_path)
+    pins = liberty.pins(liberty.cell(liberty.read(HITLAT_LIB), "ucHITLAT"))
+    groups = {(pin, arc.timing_type): arc for pin in ("HIT", "RST") for arc in liberty.timing(pins[pin])}
+    slew = 0.08
+    expected = {
+        "$width(posedge HIT": entry(groups["HIT", "min_pulse_width"].tables["rise_constraint"],
+                                    constrained_pin_transition=slew),
+        "$width(posedge RST": entry(groups["RST", "min_pulse_width"].tables["rise_constraint"],
+                                    constrained_pin_transition=slew),
+        "$recovery(negedge RST, negedge HIT": entry(
+            groups["RST", "recovery_falling"].tables["fall_constraint"],
+            constrained_pin_transition=slew, related_pin_transition=slew),
+        "$removal(negedge RST, negedge HIT": entry(
+            groups["RST", "removal_falling"].tables["fall_constraint"],
+            constrained_pin_transition=slew, related_pin_transition=slew),
+    }
+    assert list(expected.values()) == [0.062, 0.072, 0.1, 0.04]
+    for start, value in expected.items():
+        assert f"        {start}, {value:.4f});\n" in text
+    (arc,) = [arc for arc in liberty.timing(pins["Q"]) if arc.related_pins == ["RST"]]
+    assert f"(RST => Q) = ({arc.tables['cell_rise'].values[1][1]:.4f}, " \
+           f"{arc.tables['cell_fall'].values[1][1]:.4f});" in text
+
+
+@pytest.mark.parametrize("group, message", [
+    ("HIT pulse", "has no min_pulse_width group on HIT with a rise_constraint"),
+    ("RST pulse", "has no min_pulse_width group on RST with a rise_constraint"),
+    ("recovery", "has no recovery_falling group on RST related to HIT with a fall_constraint"),
+    ("removal", "has no removal_falling group on RST related to HIT with a fall_constraint"),
+])
+def test_hitlat_without_a_constraint_is_refused(tmp_path, group, message):
+    hitlat_refused(tmp_path, edited_hitlat(tmp_path, GROUPS[group], "", regex=True), message)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the path slew missing from either axis of a race table, or from a pulse table
+    ('index_1 ("0.02, 0.05, 0.08");', 'index_1 ("0.02, 0.05, 0.09");',
+     "constrained_pin_transition of table race_3x2 holds no 0.08 ns"),
+    ('index_2 ("0.08, 0.25");', 'index_2 ("0.07, 0.25");',
+     "related_pin_transition of table race_3x2 holds no 0.08 ns"),
+    ('index_1 ("0.02, 0.05, 0.08, 0.25");', 'index_1 ("0.02, 0.05, 0.0801, 0.25");',
+     "constrained_pin_transition of table pulse_4 holds no 0.08 ns"),
+    ("    variable_1 : constrained_pin_transition;\n    index_1 (\"0.02, 0.05, 0.08, 0.25\");",
+     "    variable_1 : input_net_transition;\n    index_1 (\"0.02, 0.05, 0.08, 0.25\");",
+     "table pulse_4 is not indexed by constrained_pin_transition"),
+    # a high pulse stated as a low one, and a release stated on the wrong edge
+    ('rise_constraint (pulse_4) {\n          values ("0.0600', 'fall_constraint (pulse_4) {\n          values ("0.0600',
+     "has fall_constraint, and its function asks for rise_constraint alone"),
+    ("timing_type : recovery_falling;", "timing_type : recovery_rising;",
+     "has a recovery_rising group on RST related to HIT, which its function does not ask for"),
+    ('        timing_type : removal_falling;\n        fall_constraint (race_3x2) {',
+     '        timing_type : removal_falling;\n        rise_constraint (race_3x2) {',
+     "has rise_constraint, and its function asks for fall_constraint alone"),
+    # a check the function has no use for, and a conditional one
+    ('related_pin : "RST";\n        timing_type : min_pulse_width;',
+     'related_pin : "HIT";\n        timing_type : setup_rising;',
+     "has a setup_rising group on RST related to HIT, which its function does not ask for"),
+    ('related_pin : "HIT";\n        timing_type : min_pulse_width;',
+     'related_pin : "HIT";\n        when : "!RST";\n        timing_type : min_pulse_width;',
+     "has a min_pulse_width group on HIT when !RST"),
+])
+def test_hitlat_constraint_the_writer_cannot_use_is_refused(tmp_path, old, new, message):
+    hitlat_refused(tmp_path, edited_hitlat(tmp_path, old, new), message)
+
+
+def test_hitlat_constraint_given_twice_is_refused(tmp_path):
+    removal = re.search(GROUPS["removal"], HITLAT_TEXT, re.S).group(0)
+    lib = edited_hitlat(tmp_path, removal, removal + removal)
+    hitlat_refused(tmp_path, lib, "has two removal_falling groups on RST related to HIT")
+
+
+def test_hitlat_path_without_an_edge_the_function_makes_is_refused(tmp_path):
+    rise = re.search(r'        timing_sense : negative_unate;\n        timing_type : combinational;\n'
+                     r'(        cell_rise \(delay_3x3\) \{.*?\n        \}\n)', HITLAT_TEXT, re.S).group(1)
+    lib = edited_hitlat(tmp_path, rise, "")
+    hitlat_refused(tmp_path, lib, "arc to Q has no cell_rise, and by the function RST makes Q rise")
+
+
+def test_hitlat_path_with_both_edges_writes_both(tmp_path):
+    fall = ("        cell_fall (delay_3x3) {\n          values (\"0.2000, 0.2010, 0.2020\", \\\n"
+            "                  \"0.2100, 0.2110, 0.2120\", \\\n"
+            "                  \"0.2200, 0.2210, 0.2220\");\n        }\n")
+    old = '        timing_sense : positive_unate;\n        timing_type : combinational;\n'
+    text = write_hitlat(tmp_path, edited_hitlat(tmp_path, old, old + fall))
+    assert "        (HIT => Q) = (0.1610, 0.2110);\n" in text
+    assert "the Liberty gives the rise alone" not in text
+
+
+@pytest.mark.parametrize("value, written, noted", [
+    ("-0.0001", "0.0000", True),
+    ("0.0000", "0.0000", False),
+    ("0.0001", "0.0001", False),
+])
+def test_negative_removal_is_written_as_0(tmp_path, value, written, noted):
+    lib = edited_hitlat(tmp_path, '"0.0400, 0.0410"', f'"{value}, 0.0410"')
+    text = write_hitlat(tmp_path, lib)
+    assert f"        $removal(negedge RST, negedge HIT, {written});\n" in text
+    note = ("        // removal_falling of RST is -0.0001 ns in the Liberty; a Verilog limit "
+            "is never negative, so 0 is written\n")
+    assert (note in text) is noted
+
+
+def test_hitlat_units_are_converted(tmp_path):
+    lib = tmp_path / "scaled.lib"
+    lib.write_text(HITLAT_TEXT.replace('time_unit : "1ns"', 'time_unit : "100ps"'))
+    text = write_hitlat(tmp_path, lib)
+    assert "// ucslice_hitlat_tt Liberty, input slew 0.008 ns, load 0.005 pF" in text
+    assert "slew 0.008 ns as for the path delays" in text
+    assert "        $width(posedge HIT, 0.0062);\n" in text
+    assert "        (RST => Q) = (0.0361, 0.0561);\n" in text
+
+
+def state_of(function, inputs):
+    cell = stored_cell({"Q": function}, inputs)
+    _, (state,) = model(cell)
+    return state
+
+
+@pytest.mark.parametrize("function, inputs, checks", [
+    ("!R & (S | Q)", ("S", "R"), [
+        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S"),
+        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R"),
+        ("R", "recovery_falling", "S", "fall_constraint", "$recovery", "negedge R, negedge S"),
+        ("R", "removal_falling", "S", "fall_constraint", "$removal", "negedge R, negedge S")]),
+    # set dominant: the set is the input that decides alone
+    ("S | !R & Q", ("S", "R"), [
+        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S"),
+        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R"),
+        ("S", "recovery_falling", "R", "fall_constraint", "$recovery", "negedge S, negedge R"),
+        ("S", "removal_falling", "R", "fall_constraint", "$removal", "negedge S, negedge R")]),
+    # an active-low reset and an active-low set
+    ("RN & (!SN | Q)", ("SN", "RN"), [
+        ("SN", "min_pulse_width", "SN", "fall_constraint", "$width", "negedge SN"),
+        ("RN", "min_pulse_width", "RN", "fall_constraint", "$width", "negedge RN"),
+        ("RN", "recovery_rising", "SN", "rise_constraint", "$recovery", "posedge RN, posedge SN"),
+        ("RN", "removal_rising", "SN", "rise_constraint", "$removal", "posedge RN, posedge SN")]),
+    ("A&B | Q&(A|B)", ("A", "B"), []),
+])
+def test_timing_checks_follow_the_function(function, inputs, checks):
+    found = verilog.timing_checks(state_of(function, inputs))
+    assert [tuple(vars(check).values()) for check in found] == checks
+
+
+def test_thmm_state_module_asks_for_no_check():
+    inputs = [f"I{at}" for at in range(1, 6)]
+    _, (state,) = model(stored_cell({"Z": threshold_function(inputs)}, inputs))
+    assert state.rows is None and verilog.timing_checks(state) == []
+
+
+def test_timing_checks_need_one_path_slew(tmp_path):
+    library = liberty.read(HITLAT_LIB)
+    cell = cdl.read(rules.ROOT / "cells" / "ucHITLAT.cdl")
+    ports = verilog.signal_ports(cell)
+    _, states = verilog.behaviour(cell, ports)
+    lib_cell = liberty.cell(library, "ucHITLAT")
+    for slews, message in (([0.08, 0.25], "path delays at 2 input slews"),
+                           ([], "path delays at 0 input slews")):
+        with pytest.raises(verilog.VerilogError, match=message):
+            verilog.limits(library, lib_cell, cell, ports, states, slews)
+    found = verilog.limits(library, lib_cell, cell, ports, states, [0.08])
+    assert [(check.task, value) for check, value in found] == [
+        ("$width", 0.062), ("$width", 0.072), ("$recovery", 0.1), ("$removal", 0.04)]
+
+
+def test_hitlat_sets_resets_and_delays_in_icarus(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    model = tmp_path / "ucHITLAT.v"
+    model.write_text(write_hitlat(tmp_path))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""\
+`timescale 1ns / 1ps
+module bench;
+    reg hit = 0, rst = 0;
+    wire q;
+    realtime start;
+    ucHITLAT latch (.HIT(hit), .RST(rst), .Q(q));
+    initial begin
+        #5 $display("start %b", q);
+        rst = 1; #5 $display("reset %b", q);
+        rst = 0; #5 $display("released %b", q);
+        start = $realtime; hit = 1;
+        @(posedge q) $display("HIT rise Q %.3f", $realtime - start);
+        #5 hit = 0; #5 $display("held %b", q);
+        hit = 1; #5 start = $realtime; rst = 1;
+        @(negedge q) $display("RST rise Q %.3f", $realtime - start);
+        #5 start = $realtime; rst = 0;
+        @(posedge q) $display("RST fall Q %.3f", $realtime - start);
+        $finish;
+    end
+endmodule
+""")
+    assert icarus(tmp_path, bench, model)[:7] == [
+        "start x", "reset 0", "released 0", "HIT rise Q 0.161", "held 1", "RST rise Q 0.561",
+        "RST fall Q 0.361"]
+
+
+def test_icarus_notes_on_skipped_checks_alone_are_dropped(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text("module m;\n    specify\n        $width(posedge A, 0.1);\n"
+                     "        (A => Y) = 0.1;\n    endspecify\nendmodule\n")
+    note = "warning: Timing checks are not supported."
+    assert verilog.icarus_complaints(f"{model}:3: {note}\n") == ""
+    for output in (f"{model}:4: {note}", f"{tmp_path / 'absent.v'}:3: {note}", f"{model}:9: {note}",
+                   f"{model}:3: warning: Port 1 of m is unconnected."):
+        assert verilog.icarus_complaints(output + "\n") == output

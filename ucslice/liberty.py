@@ -21,6 +21,7 @@ INTEGER = re.compile(r"[-+]?\d+")
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 LOAD_UNITS = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 class LibertyError(Exception):
@@ -315,7 +316,7 @@ def timing(pin):
                                "has no related_pin")
         tables = {}
         for child in group.groups:
-            if child.kind in DELAY_TABLES:
+            if child.kind in DELAY_TABLES + CONSTRAINT_TABLES:
                 if child.kind in tables:
                     raise LibertyError(f"{child.where()}: {child.kind} is given twice")
                 if child.table is None:

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -26,6 +27,15 @@ RULE = "// " + "=" * 78
 # including the THmm gates ucC2 and ucTH44, is written as a sequential primitive.
 PRIMITIVE_THMM_INPUTS = 4
 SENSES = {"positive_unate": "+=>", "negative_unate": "-=>"}
+
+EDGE_TABLES = {1: "cell_rise", 0: "cell_fall"}
+EDGE_WORDS = {1: "rise", 0: "fall"}
+CHECK_EDGES = {1: "rising", 0: "falling"}
+VERILOG_EDGES = {1: "posedge", 0: "negedge"}
+CONSTRAINT_TABLES = {1: "rise_constraint", 0: "fall_constraint"}
+PULSE = "min_pulse_width"
+CONSTRAINED = "constrained_pin_transition"
+RELATED = "related_pin_transition"
 
 
 class VerilogError(Exception):
@@ -324,34 +334,38 @@ def delays(library, lib_cell, cell, ports, wanted=None):
             raise VerilogError(f"{lib_pins[port].where()}: pin {port} of {cell.name} is "
                                f"{stated} in the Liberty and {DIRECTIONS[direction]} in the CDL")
 
-    # arcs
+    # arcs, each with the edges that its source can make by the function
+    behaviour = cell_behaviour(cell, ports)
     found = []
     seen = set()
     for port, direction in ports:
+        if direction != "O":
+            continue
         for arc in liberty.timing(lib_pins[port]):
             where = f"{library.path}:{arc.line}"
-            if direction != "O":
-                raise VerilogError(f"{where}: {cell.name} has timing on its input {port}; "
-                                   "constraint arcs are not written yet")
             if arc.timing_type != "combinational" or arc.when:
                 raise VerilogError(f"{where}: {cell.name} arc to {port} is {arc.timing_type}"
                                    f"{' when ' + arc.when if arc.when else ''}; only plain "
                                    "combinational arcs are written")
-            for table in ("cell_rise", "cell_fall"):
-                if table not in arc.tables:
-                    raise VerilogError(f"{where}: {cell.name} arc to {port} has no {table}")
-            rise = table_point(arc.tables["cell_rise"], where)
-            fall = table_point(arc.tables["cell_fall"], where)
-            if rise[:2] != fall[:2]:
+            points = {}
+            for edge, table in EDGE_TABLES.items():
+                if table in arc.tables:
+                    points[edge] = table_point(arc.tables[table], where)
+            if not points:
+                raise VerilogError(f"{where}: {cell.name} arc to {port} has neither cell_rise "
+                                   "nor cell_fall")
+            if len({point[:2] for point in points.values()}) > 1:
                 raise VerilogError(f"{where}: cell_rise and cell_fall of {cell.name} arc to "
                                    f"{port} have different indices at position {POSITION}")
-            if rise[2] < 0 or fall[2] < 0:
+            if any(point[2] < 0 for point in points.values()):
                 raise VerilogError(f"{where}: {cell.name} arc to {port} has a negative delay")
             if port in wanted and arc.timing_sense != wanted[port]:
                 raise VerilogError(f"{where}: {cell.name} arc to {port} is "
                                    f"{arc.timing_sense or 'without timing_sense'}; the "
                                    f"state module asks for {wanted[port]}")
             path = SENSES[wanted[port]] if port in wanted else "=>"
+            slew, load, _ = next(iter(points.values()))
+            rise, fall = (points[edge][2] * time_scale if edge in points else None for edge in (1, 0))
             for source in arc.related_pins:
                 if directions.get(source) not in ("I", "B"):
                     raise VerilogError(f"{where}: related_pin {source} of {cell.name} is not "
@@ -359,9 +373,184 @@ def delays(library, lib_cell, cell, ports, wanted=None):
                 if (source, port) in seen:
                     raise VerilogError(f"{where}: {cell.name} has two arcs {source} to {port}")
                 seen.add((source, port))
-                found.append((rise[0] * time_scale, rise[1] * load_scale, source, port,
-                               rise[2] * time_scale, fall[2] * time_scale, path))
+                for edge, table in EDGE_TABLES.items():
+                    if edge not in points and behaviour.sides(port, source, edge):
+                        raise VerilogError(f"{where}: {cell.name} arc to {port} has no {table}, "
+                                           f"and by the function {source} makes {port} "
+                                           f"{EDGE_WORDS[edge]}")
+                found.append((slew * time_scale, load * load_scale, source, port, rise, fall, path))
     return found
+
+
+def cell_behaviour(cell, ports):
+    outputs = [port for port, direction in ports if direction == "O"]
+    try:
+        return logic.Behaviour(inputs_of(cell), {pin: cell.functions[pin] for pin in outputs})
+    except logic.LogicError as error:
+        raise VerilogError(f"{cell.name}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# timing checks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Check:
+    """A timing check that a stored state asks of the Liberty, and its Verilog form."""
+    pin: str
+    timing_type: str
+    related: str
+    table: str
+    task: str
+    events: str
+
+
+def pulse(pin, level):
+    return Check(pin, PULSE, pin, CONSTRAINT_TABLES[level], "$width", f"{VERILOG_EDGES[level]} {pin}")
+
+
+def timing_checks(state):
+    """Pulse widths, recovery and removal that the table of a stored state asks for.
+
+    An input that decides the state alone at one level (a reset) asks for its pulse
+    width. Every input whose pulse changes the state while the reset is released then
+    races it: the reset's release against the edge that ends that pulse, and that
+    pulse's width too. A THmm gate has no such input and asks for nothing.
+    """
+    if state.rows is None:
+        return []
+    following = dict(state.rows)
+    found = {}
+    for at, pin in enumerate(state.inputs):
+        for level in (0, 1):
+            decided = {level_ for vector, level_ in state.rows if vector[at] == level}
+            if len(decided) != 1 or None in decided:
+                continue
+            (forced,) = decided
+            released = 1 - level
+            found.setdefault(pulse(pin, level), None)
+            for other_at, other in enumerate(state.inputs):
+                for active in (0, 1):
+                    if other_at == at or not any(
+                            vector[at] == released and vector[other_at] == active
+                            and level_ == 1 - forced and following[flipped(vector, other_at)] is None
+                            for vector, level_ in state.rows):
+                        continue
+                    found.setdefault(pulse(other, active), None)
+                    ending = 1 - active
+                    for kind in ("recovery", "removal"):
+                        found.setdefault(Check(pin, f"{kind}_{CHECK_EDGES[ending]}", other,
+                                               CONSTRAINT_TABLES[released], f"${kind}",
+                                               f"{VERILOG_EDGES[released]} {pin}, "
+                                               f"{VERILOG_EDGES[ending]} {other}"), None)
+    order = {"$width": 0, "$recovery": 1, "$removal": 2}
+    return sorted(found, key=lambda check: (order[check.task], state.inputs.index(check.pin)))
+
+
+def flipped(vector, at):
+    return vector[:at] + (1 - vector[at],) + vector[at + 1:]
+
+
+def constraint_point(table, slew, where, time_scale):
+    """The table's entry at slew (ns) on its constrained and related pin axes, in ns."""
+    variables = list(map(str, table.variables))
+    axes = [CONSTRAINED] if len(table.indices) == 1 else [CONSTRAINED, RELATED]
+    if sorted(variables) != sorted(axes):
+        raise VerilogError(f"{where}: table {table.template} is not indexed by "
+                           f"{' and '.join(axes)} (variables {table.variables})")
+    positions = []
+    for variable, index in zip(variables, table.indices):
+        at = [position for position, value in enumerate(index)
+              if math.isclose(value * time_scale, slew, rel_tol=1e-6)]
+        if not at:
+            raise VerilogError(f"{where}: {variable} of table {table.template} holds no "
+                               f"{slew:g} ns, the input slew of the path delays "
+                               f"(index {', '.join(f'{value:g}' for value in index)})")
+        positions.append(at[0])
+    row, column = (0, positions[0]) if len(positions) == 1 else positions
+    return table.values[row][column] * time_scale
+
+
+def limits(library, lib_cell, cell, ports, states, slews):
+    """[(check, Liberty figure ns)] of every timing check the stored states ask for.
+
+    Each figure is read at the slew of the path delays, on both axes of a race table.
+    Any other constraint group on an input is refused.
+    """
+    needed = {(check.pin, check.timing_type, check.related): check
+              for state in states for check in timing_checks(state)}
+    time_scale = liberty.time_unit(library)
+    lib_pins = liberty.pins(lib_cell)
+    found = {}
+    for port, direction in ports:
+        if direction == "O":
+            continue
+        for arc in liberty.timing(lib_pins[port]):
+            where = f"{library.path}:{arc.line}"
+            if arc.when:
+                raise VerilogError(f"{where}: {cell.name} has a {arc.timing_type} group on "
+                                   f"{port} when {arc.when}; conditional checks are not written")
+            for related in arc.related_pins:
+                key = (port, arc.timing_type, related)
+                check = needed.get(key)
+                if check is None:
+                    raise VerilogError(f"{where}: {cell.name} has a {arc.timing_type} group on "
+                                       f"{port} related to {related}, which its function does "
+                                       "not ask for")
+                if key in found:
+                    raise VerilogError(f"{where}: {cell.name} has two {arc.timing_type} groups "
+                                       f"on {port} related to {related}")
+                others = sorted(set(arc.tables) - {check.table})
+                if others:
+                    raise VerilogError(f"{where}: the {arc.timing_type} group of {cell.name} on "
+                                       f"{port} has {', '.join(others)}, and its function asks "
+                                       f"for {check.table} alone")
+                if check.table not in arc.tables:
+                    raise VerilogError(f"{where}: the {arc.timing_type} group of {cell.name} on "
+                                       f"{port} has no {check.table}")
+                if len(slews) != 1:
+                    raise VerilogError(f"{where}: {cell.name} has path delays at "
+                                       f"{len(slews)} input slews, and its timing checks are "
+                                       "read at the one slew of its path delays")
+                found[key] = (check, constraint_point(arc.tables[check.table], slews[0], where,
+                                                      time_scale))
+    for key, check in needed.items():
+        if key not in found:
+            related = "" if check.related == check.pin else f" related to {check.related}"
+            raise VerilogError(f"{library.path}: {cell.name} has no {check.timing_type} group "
+                               f"on {check.pin}{related} with a {check.table}, which its "
+                               "function asks for")
+    return [found[key] for key in needed]
+
+
+# ------------------------------------------------------------------------------
+# Icarus
+# ------------------------------------------------------------------------------
+
+SKIPPED_CHECK = re.compile(r"(?P<path>.+):(?P<line>\d+): warning: Timing checks are not supported\.")
+TIMING_CHECK = re.compile(r"\s*\$(width|recovery|removal)\s*\(")
+
+
+def icarus_complaints(output):
+    """Lines of Icarus output other than its note on each timing check it skips.
+
+    Icarus 13 parses timing checks under -gspecify without running them, and warns once
+    for each. A warning is dropped only where its file and line hold such a check.
+    """
+    kept = []
+    for line in output.splitlines():
+        match = SKIPPED_CHECK.fullmatch(line.strip())
+        if match:
+            try:
+                text = Path(match["path"]).read_text().splitlines()
+            except (OSError, UnicodeDecodeError):
+                text = []
+            at = int(match["line"]) - 1
+            if 0 <= at < len(text) and TIMING_CHECK.match(text[at]):
+                continue
+        if line.strip():
+            kept.append(line)
+    return "\n".join(kept)
 
 
 # ------------------------------------------------------------------------------
@@ -387,8 +576,12 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
             if source != port and (source, port) not in timed:
                 raise VerilogError(f"{library.path}: {cell.name} has no arc from {source} "
                                    f"to {port}, which the function of {pin} reads")
+    slews = list(dict.fromkeys(slew for slew, *_ in arcs))
+    checks = limits(library, lib_cell, cell, ports, states, slews)
     if not ports:
         description = "no signal pins"
+    elif checks:
+        description = "stored state, path delays and timing checks"
     elif states:
         description = "stored state and path delays"
     elif arcs:
@@ -425,8 +618,23 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
             lines.append(f"        // {library.names[0]} Liberty, input slew {slew:.6g} ns, "
                          f"load {load:.6g} pF")
             for arc_slew, arc_load, source, port, rise, fall, path in arcs:
-                if (arc_slew, arc_load) == (slew, load):
+                if (arc_slew, arc_load) != (slew, load):
+                    continue
+                if rise is not None and fall is not None:
                     lines.append(f"        ({source} {path} {port}) = ({rise:.4f}, {fall:.4f});")
+                    continue
+                word = "rise" if fall is None else "fall"
+                lines += [f"        // {source} to {port}: the Liberty gives the {word} alone, "
+                          "written for every edge",
+                          f"        ({source} {path} {port}) = {rise if fall is None else fall:.4f};"]
+        if checks:
+            lines += ["", f"        // {library.names[0]} Liberty, constrained and related pin "
+                          f"slew {slews[0]:.6g} ns as for the path delays"]
+        for check, value in checks:
+            if value < 0:
+                lines.append(f"        // {check.timing_type} of {check.pin} is {value:.4f} ns in "
+                             "the Liberty; a Verilog limit is never negative, so 0 is written")
+            lines.append(f"        {check.task}({check.events}, {max(value, 0.0):.4f});")
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
