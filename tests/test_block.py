@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from ucslice import rules
+from ucslice import rules, verilog
 
 TESTS = rules.ROOT / "tests"
 BENCH = TESTS / "block" / "tb_core_stage.v"
@@ -98,7 +98,7 @@ def simulate(netlist, work, models=MODELS, **changes):
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", *overrides,
                                "-o", str(binary), str(BENCH), str(netlist), *map(str, models)],
                               capture_output=True, text=True)
-    if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
+    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
         raise BenchError(f"iverilog on {netlist} failed or warned:\n"
                          f"{compiled.stdout}{compiled.stderr}")
 

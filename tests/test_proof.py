@@ -2,6 +2,7 @@
 # test_proof.py : Icarus proof of the THmm models
 # ==============================================================================
 
+import itertools
 import re
 import shutil
 import subprocess
@@ -19,6 +20,11 @@ EMC8_SEQUENCE = TESTS / "cases" / "emc8cc_sequence.txt"
 EMC8_LIB = TESTS / "cases" / "emc8cc_tt.lib"
 HOLDS_AT_REST = TESTS / "faults" / "emc8cc_holds_at_rest.patch"
 ZN_FOLLOWS_Z = TESTS / "faults" / "emc8cc_zn_follows_z.patch"
+HITLAT_BENCH = TESTS / "proof" / "tb_hitlat.v"
+HITLAT_LIB = TESTS / "cases" / "hitlat_tt.lib"
+SET_DOMINANT = TESTS / "faults" / "hitlat_set_dominant.patch"
+HITLAT_LENGTH = 3
+HITLAT_SEQUENCES = "sequences"
 COMMITTED = rules.ROOT / "verilog"
 SETTLE = 10                     # ns a step
 LEAST_SETS = 2
@@ -27,7 +33,8 @@ EMC8_LEAST = {"least_steps": 2000, "least_sets": 20, "least_resets": 20}
 COUNTS = ("steps", "errors", "sets", "resets")
 COMPLEMENT_COUNT = "zn_errors"
 COUNT = re.compile(r"(\w+) (\d+)")
-PATH_DELAY = re.compile(r"^\s*\((\w+) [+-]?=> (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$")
+PATH_DELAY = re.compile(r"^\s*\((\w+) [+-]?=> (\w+)\) = (?:\(([^,()]+), ([^,()]+)\)|([^,()\s]+));\s*$")
+TIMING_CHECK = re.compile(r"^\s*\$(width|recovery|removal)\s*\((.*),\s*([^,()]+)\)\s*;\s*$")
 COMPLAINT = re.compile(r"^\s*(WARNING|ERROR|FATAL|VVP error)\b", re.M)
 
 
@@ -48,7 +55,7 @@ def path_delays(text):
         match = PATH_DELAY.fullmatch(line)
         if match is None:
             raise ProofError(f"cannot read the module path {line.strip()!r}")
-        for value in match.group(3, 4):
+        for value in (match.group(3, 4) if match.group(5) is None else (match.group(5),)):
             try:
                 found.append(float(value))
             except ValueError:
@@ -58,10 +65,26 @@ def path_delays(text):
     return found
 
 
-def check_settle(delays, settle):
+def check_limits(text):
+    """Limits of every timing check, in ns."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip().startswith("$"):
+            continue
+        match = TIMING_CHECK.fullmatch(line)
+        if match is None:
+            raise ProofError(f"cannot read the timing check {line.strip()!r}")
+        try:
+            found.append(float(match.group(3)))
+        except ValueError:
+            raise ProofError(f"cannot read the limit {match.group(3)!r}") from None
+    return found
+
+
+def check_settle(delays, settle, what="path delay"):
     longest = max(delays)
     if longest >= settle:
-        raise ProofError(f"a path delay of {longest} ns is not shorter than the {settle} ns step")
+        raise ProofError(f"a {what} of {longest} ns is not shorter than the {settle} ns step")
 
 
 def write_steps(found, path):
@@ -70,8 +93,8 @@ def write_steps(found, path):
     path.write_text("\n".join(words + ["x" * (len(found.inputs) + 1)]) + "\n")
 
 
-def read_counts(output, complement=False):
-    names = COUNTS + ((COMPLEMENT_COUNT,) if complement else ())
+def read_counts(output, complement=False, extra=()):
+    names = COUNTS + ((COMPLEMENT_COUNT,) if complement else ()) + tuple(extra)
     counts = {}
     for line in output.splitlines():
         match = COUNT.fullmatch(line.strip())
@@ -141,7 +164,7 @@ def simulate(model, sequence_path, work, state_width=None, complement=None):
          f"-Ptb_thmm.DEPTH={len(found.steps) + 1}", f"-Ptb_thmm.SETTLE={SETTLE}",
          "-o", str(binary), str(BENCH), str(model)],
         capture_output=True, text=True)
-    if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
+    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
         raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
 
     simulated = subprocess.run(["vvp", "-n", str(binary), f"+steps={steps}"],
@@ -270,6 +293,173 @@ def test_emc8cc_zn_following_z_is_caught(tmp_path):
     assert counts["zn_errors"] == counts["steps"] == len(found.steps)
     assert judge(counts, found, **EMC8_LEAST) == [f"{len(found.steps)} steps with ZN not the "
                                                   "complement of Z"]
+
+
+# ------------------------------------------------------------------------------
+# hit latch
+# ------------------------------------------------------------------------------
+
+def hitlat_counts(length=HITLAT_LENGTH):
+    """The counts of tb_hitlat.v worked out from Q = !RST & (HIT | Q) alone."""
+    counts = dict.fromkeys((*COUNTS, HITLAT_SEQUENCES), 0)
+    held = {"Q": None}
+
+    def apply(hit, rst):
+        level = 0 if rst else 1 if hit else held["Q"]
+        if held["Q"] == 0 and level == 1:
+            counts["sets"] += 1
+        if held["Q"] == 1 and level == 0:
+            counts["resets"] += 1
+        held["Q"] = level
+        counts["steps"] += 1
+
+    for start in (0, 1):
+        for steps in itertools.product(itertools.product((0, 1), repeat=2), repeat=length):
+            apply(0, 1)
+            if start:
+                apply(1, 0)
+            apply(0, 0)
+            for hit, rst in steps:
+                apply(hit, rst)
+            counts[HITLAT_SEQUENCES] += 1
+    return counts
+
+
+def simulate_hitlat(model, work):
+    """Run tb_hitlat.v on the model in Icarus; the testbench's counts."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ProofError(f"{tool} is not on PATH")
+    if not model.is_file():
+        raise ProofError(f"there is no model {model}")
+    text = model.read_text()
+    check_settle(path_delays(text), SETTLE)
+    limits = check_limits(text)
+    if limits:
+        check_settle(limits, SETTLE, "timing check limit")
+
+    binary = work / "hitlat.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-Ptb_hitlat.SETTLE={SETTLE}",
+         f"-Ptb_hitlat.LENGTH={HITLAT_LENGTH}", "-o", str(binary), str(HITLAT_BENCH), str(model)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
+        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
+
+    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    output = simulated.stdout + simulated.stderr
+    print(output)
+    if simulated.returncode != 0 or COMPLAINT.search(output):
+        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    return read_counts(output, extra=(HITLAT_SEQUENCES,))
+
+
+def judge_hitlat(counts):
+    expected = hitlat_counts()
+    problems = [f"{counts['errors']} steps differ from the function"] if counts["errors"] else []
+    problems += [f"{counts[name]} {name}, where the function gives {expected[name]}"
+                 for name in (HITLAT_SEQUENCES, "steps", "sets", "resets")
+                 if counts[name] != expected[name]]
+    return problems
+
+
+def written_hitlat(tmp_path, patch=None):
+    out = tmp_path / "written"
+    verilog.build(rules.ROOT / "cells", HITLAT_LIB, out, ["ucHITLAT"])
+    model = out / "ucHITLAT.v"
+    if patch:
+        apply_patch(patch, model)
+    return model
+
+
+def test_hitlat_counts_by_hand():
+    # 64 sequences of 3 steps from each state, after 2 steps to Q = 0 or 3 steps to Q = 1
+    assert hitlat_counts()["steps"] == 64 * (2 + 3) + 64 * (3 + 3) == 704
+    # one step, walked by hand: 4 x 3 + 4 x 4 steps; sets by HIT alone from Q = 0 and by the
+    # 4 prefixes to Q = 1; resets by RST with and without HIT from Q = 1, and by the 3
+    # prefixes that follow a sequence ending at Q = 1
+    assert hitlat_counts(1) == {"steps": 28, "errors": 0, "sets": 5, "resets": 5,
+                                HITLAT_SEQUENCES: 8}
+
+
+def test_written_hitlat_model_follows_its_function(tmp_path):
+    counts = simulate_hitlat(written_hitlat(tmp_path), tmp_path)
+    assert counts == hitlat_counts()
+    assert counts["errors"] == 0 and counts["steps"] == 704
+    assert judge_hitlat(counts) == []
+
+
+@pytest.mark.xfail(not (COMMITTED / "ucHITLAT.v").is_file(), strict=True,
+                   reason="verilog/ucHITLAT.v is written from the characterised Liberty, "
+                          "which is not built yet")
+def test_committed_hitlat_model_follows_its_function(tmp_path):
+    counts = simulate_hitlat(COMMITTED / "ucHITLAT.v", tmp_path)
+    assert judge_hitlat(counts) == []
+
+
+def test_hitlat_set_dominant_is_caught(tmp_path):
+    counts = simulate_hitlat(written_hitlat(tmp_path, SET_DOMINANT), tmp_path)
+    assert counts["errors"] > 0
+    assert judge_hitlat(counts)
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"errors": 1}, "1 steps differ from the function"),
+    ({"steps": 703}, "703 steps, where the function gives 704"),
+    ({"sets": 0}, "0 sets, where the function gives"),
+    ({"resets": 0}, "0 resets, where the function gives"),
+    ({HITLAT_SEQUENCES: 127}, "127 sequences, where the function gives 128"),
+])
+def test_hitlat_counts_other_than_the_function_fail(change, problem):
+    problems = judge_hitlat(hitlat_counts() | change)
+    assert len(problems) == 1 and problems[0].startswith(problem)
+
+
+def test_hitlat_model_missing_or_without_its_bench_count_fails(tmp_path):
+    with pytest.raises(ProofError, match="there is no model"):
+        simulate_hitlat(tmp_path / "ucHITLAT.v", tmp_path)
+    with pytest.raises(ProofError, match="no sequences line"):
+        read_counts(SUMMARY, extra=(HITLAT_SEQUENCES,))
+
+
+@pytest.mark.parametrize("limits, passes", [
+    ("0.1, 9.9", True),
+    ("9.9, 0.1", True),
+    ("0.1, 10.0", False),
+    ("10.0, 0.1", False),
+])
+def test_step_outlasts_the_longest_timing_check(tmp_path, limits, passes):
+    first, second = limits.split(", ")
+    model = written_hitlat(tmp_path)
+    text = model.read_text()
+    for old, new in (("$width(posedge HIT, 0.0620)", f"$width(posedge HIT, {first})"),
+                     ("$recovery(negedge RST, negedge HIT, 0.1000)",
+                      f"$recovery(negedge RST, negedge HIT, {second})")):
+        assert old in text
+        text = text.replace(old, new)
+    model.write_text(text)
+    if passes:
+        assert judge_hitlat(simulate_hitlat(model, tmp_path)) == []
+    else:
+        with pytest.raises(ProofError, match="timing check limit of 10.0 ns"):
+            simulate_hitlat(model, tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("        $width(posedge HIT, fast);", "cannot read the limit 'fast'"),
+    ("        $setuphold(posedge HIT, RST, 0.1, 0.1);", "cannot read the timing check"),
+    ("        $width(posedge HIT);", "cannot read the timing check"),
+])
+def test_garbled_timing_check_fails(line, message):
+    with pytest.raises(ProofError, match=re.escape(message)):
+        check_limits(f"        (HIT => Q) = 0.1;\n{line}\n")
+
+
+def test_single_path_delay_is_read():
+    assert path_delays("        (HIT => Q) = 0.1610;\n        (RST => Q) = (0.3610, 0.5610);\n") \
+        == [0.161, 0.361, 0.561]
+    assert check_limits("        $width(posedge HIT, 0.0620);\n"
+                        "        $removal(negedge RST, negedge HIT, 0.0000);\n") == [0.062, 0.0]
 
 
 # ------------------------------------------------------------------------------
