@@ -663,13 +663,15 @@ def test_hitlat_without_a_constraint_is_refused(tmp_path, group, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    # the path slew missing from either axis of a race table, or from a pulse table
-    ('index_1 ("0.02, 0.05, 0.08");', 'index_1 ("0.02, 0.05, 0.09");',
-     "constrained_pin_transition of table race_3x2 holds no 0.08 ns"),
-    ('index_2 ("0.08, 0.25");', 'index_2 ("0.07, 0.25");',
-     "related_pin_transition of table race_3x2 holds no 0.08 ns"),
-    ('index_1 ("0.02, 0.05, 0.08, 0.25");', 'index_1 ("0.02, 0.05, 0.0801, 0.25");',
-     "constrained_pin_transition of table pulse_4 holds no 0.08 ns"),
+    # the path slew outside either axis of a race table, or outside a pulse table
+    ('index_1 ("0.02, 0.05, 0.08");', 'index_1 ("0.02, 0.05, 0.0799");',
+     "constrained_pin_transition of table race_3x2 does not span 0.08 ns"),
+    ('index_2 ("0.08, 0.25");', 'index_2 ("0.0801, 0.25");',
+     "related_pin_transition of table race_3x2 does not span 0.08 ns"),
+    ('index_1 ("0.02, 0.05, 0.08, 0.25");', 'index_1 ("0.09, 0.1, 0.2, 0.25");',
+     "constrained_pin_transition of table pulse_4 does not span 0.08 ns"),
+    ('index_1 ("0.02, 0.05, 0.08, 0.25");', 'index_1 ("0.02, 0.1, 0.05, 0.25");',
+     "constrained_pin_transition of table pulse_4 does not span 0.08 ns"),
     ("    variable_1 : constrained_pin_transition;\n    index_1 (\"0.02, 0.05, 0.08, 0.25\");",
      "    variable_1 : input_net_transition;\n    index_1 (\"0.02, 0.05, 0.08, 0.25\");",
      "table pulse_4 is not indexed by constrained_pin_transition"),
@@ -788,8 +790,9 @@ def test_timing_checks_need_one_path_slew(tmp_path):
         with pytest.raises(verilog.VerilogError, match=message):
             verilog.limits(library, lib_cell, cell, ports, states, slews)
     found = verilog.limits(library, lib_cell, cell, ports, states, [0.08])
-    assert [(check.task, value) for check, value in found] == [
-        ("$width", 0.062), ("$width", 0.072), ("$recovery", 0.1), ("$removal", 0.04)]
+    assert [(check.task, value, exact) for check, value, exact in found] == [
+        ("$width", 0.062, True), ("$width", 0.072, True), ("$recovery", 0.1, True),
+        ("$removal", 0.04, True)]
 
 
 def test_hitlat_sets_resets_and_delays_in_icarus(tmp_path):
@@ -833,3 +836,23 @@ def test_icarus_notes_on_skipped_checks_alone_are_dropped(tmp_path):
     for output in (f"{model}:4: {note}", f"{tmp_path / 'absent.v'}:3: {note}", f"{model}:9: {note}",
                    f"{model}:3: warning: Port 1 of m is unconnected."):
         assert verilog.icarus_complaints(output + "\n") == output
+
+
+def test_figure_between_table_slews_is_interpolated(tmp_path):
+    # HIT pulse: 0.08 ns a quarter of the way from 0.05 to 0.17 ns, so 0.061 + 0.25 x 0.001;
+    # recovery: 0.08 ns three quarters of the way from 0.05 to 0.09 on the constrained axis
+    # and a fifth of the way from 0.06 to 0.16 on the related one
+    text = HITLAT_TEXT.replace('index_1 ("0.02, 0.05, 0.08, 0.25");', 'index_1 ("0.02, 0.05, 0.17, 0.25");')
+    text = text.replace('index_1 ("0.02, 0.05, 0.08");\n    index_2 ("0.08, 0.25");',
+                        'index_1 ("0.02, 0.05, 0.09");\n    index_2 ("0.06, 0.16");')
+    lib = tmp_path / "edited.lib"
+    lib.write_text(text)
+    written = write_hitlat(tmp_path, lib)
+    assert "        // interpolated linearly between the slews of a table that lacks this one\n" in written
+    hit = 0.061 + 0.25 * 0.001
+    recovery = sum(row * column * value for row, column, value in (
+        (0.25, 0.8, 0.0900), (0.25, 0.2, 0.0910), (0.75, 0.8, 0.1000), (0.75, 0.2, 0.1010)))
+    assert (round(hit, 6), round(recovery, 6)) == (0.06125, 0.0977)
+    assert f"        $width(posedge HIT, {hit:.4f});\n" in written
+    assert f"        $recovery(negedge RST, negedge HIT, {recovery:.4f});\n" in written
+    assert "interpolated" not in write_hitlat(tmp_path / "plain")

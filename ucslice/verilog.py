@@ -452,27 +452,43 @@ def flipped(vector, at):
 
 
 def constraint_point(table, slew, where, time_scale):
-    """The table's entry at slew (ns) on its constrained and related pin axes, in ns."""
+    """The table's figure at slew (ns) on its constrained and related pin axes, in ns.
+
+    A slew between two of a table's slews is interpolated linearly on that axis; one
+    outside them is refused. The second item says whether every axis held it.
+    """
     variables = list(map(str, table.variables))
     axes = [CONSTRAINED] if len(table.indices) == 1 else [CONSTRAINED, RELATED]
     if sorted(variables) != sorted(axes):
         raise VerilogError(f"{where}: table {table.template} is not indexed by "
                            f"{' and '.join(axes)} (variables {table.variables})")
-    positions = []
+    weights = []
     for variable, index in zip(variables, table.indices):
-        at = [position for position, value in enumerate(index)
-              if math.isclose(value * time_scale, slew, rel_tol=1e-6)]
-        if not at:
-            raise VerilogError(f"{where}: {variable} of table {table.template} holds no "
+        scaled = [value * time_scale for value in index]
+        exact = [at for at, value in enumerate(scaled) if math.isclose(value, slew, rel_tol=1e-6)]
+        if exact:
+            weights.append({exact[0]: 1.0})
+            continue
+        above = [at for at, value in enumerate(scaled) if value > slew]
+        if not above or above[0] == 0 or any(b <= a for a, b in zip(scaled, scaled[1:])):
+            raise VerilogError(f"{where}: {variable} of table {table.template} does not span "
                                f"{slew:g} ns, the input slew of the path delays "
                                f"(index {', '.join(f'{value:g}' for value in index)})")
-        positions.append(at[0])
-    row, column = (0, positions[0]) if len(positions) == 1 else positions
-    return table.values[row][column] * time_scale
+        high = above[0]
+        share = (slew - scaled[high - 1]) / (scaled[high] - scaled[high - 1])
+        weights.append({high - 1: 1 - share, high: share})
+    if len(weights) == 1:
+        value = sum(weight * table.values[0][at] for at, weight in weights[0].items())
+    else:
+        value = sum(row_weight * column_weight * table.values[row][column]
+                    for row, row_weight in weights[0].items()
+                    for column, column_weight in weights[1].items())
+    return value * time_scale, all(len(axis) == 1 for axis in weights)
 
 
 def limits(library, lib_cell, cell, ports, states, slews):
-    """[(check, Liberty figure ns)] of every timing check the stored states ask for.
+    """[(check, Liberty figure ns, whether a table point)] of every timing check the stored
+    states ask for.
 
     Each figure is read at the slew of the path delays, on both axes of a race table.
     Any other constraint group on an input is refused.
@@ -512,8 +528,8 @@ def limits(library, lib_cell, cell, ports, states, slews):
                     raise VerilogError(f"{where}: {cell.name} has path delays at "
                                        f"{len(slews)} input slews, and its timing checks are "
                                        "read at the one slew of its path delays")
-                found[key] = (check, constraint_point(arc.tables[check.table], slews[0], where,
-                                                      time_scale))
+                found[key] = (check, *constraint_point(arc.tables[check.table], slews[0], where,
+                                                       time_scale))
     for key, check in needed.items():
         if key not in found:
             related = "" if check.related == check.pin else f" related to {check.related}"
@@ -630,7 +646,10 @@ def render(cell, cdl_path, lib_path, library, lib_cell):
         if checks:
             lines += ["", f"        // {library.names[0]} Liberty, constrained and related pin "
                           f"slew {slews[0]:.6g} ns as for the path delays"]
-        for check, value in checks:
+        if not all(exact for *_, exact in checks):
+            lines.append("        // interpolated linearly between the slews of a table that "
+                         "lacks this one")
+        for check, value, _ in checks:
             if value < 0:
                 lines.append(f"        // {check.timing_type} of {check.pin} is {value:.4f} ns in "
                              "the Liberty; a Verilog limit is never negative, so 0 is written")
