@@ -143,9 +143,12 @@ def check_sheet(text, name, libs, lef, shown=None):
             else:
                 assert written == "-"
 
-    # timing
+    # timing: the delays, then any timing checks
     arcs = 0
-    for table in tables(sheet["4. Timing"]):
+    found = tables(sheet["4. Timing"])
+    if len(found) > 1:
+        check_constraints(found[1], libraries, cells)
+    for table in found[:1]:
         for row in rows_of(table):
             corner = row["Corner"]
             library = libraries[corner]
@@ -194,6 +197,31 @@ def check_sheet(text, name, libs, lef, shown=None):
             for column, value in expected.items():
                 assert same(row[column], value), (row["Corner"], column)
     return sheet
+
+
+CHECK_TYPES = {"pulse width": "min_pulse_width", "recovery": "recovery", "removal": "removal"}
+
+
+def check_constraints(table, libraries, cells):
+    """Each timing check row against the Liberty table it names, looked up at its slew."""
+    for row in rows_of(table):
+        corner = row["Corner"]
+        scale = unit(libraries[corner], "time_unit", TIME) * 1e3
+        pins = liberty.pins(cells[corner])
+        if row["Check"] == "pulse width":
+            wanted, related = "min_pulse_width", row["Pin"]
+            kind = {"high pulse": "rise_constraint", "low pulse": "fall_constraint"}[row["Edge"]]
+        else:
+            wanted, related = f"{CHECK_TYPES[row['Check']]}_{row['Related edge']}", row["Related"]
+            kind = {"rising": "rise_constraint", "falling": "fall_constraint"}[row["Edge"]]
+        (arc,) = [arc for arc in liberty.timing(pins[row["Pin"]])
+                  if arc.timing_type == wanted and arc.related_pins == [related]]
+        found = arc.tables[kind]
+        at = [[position for position, value in enumerate(index) if same(row["Slew (ps)"], value * scale)]
+              for index in found.indices]
+        assert all(len(positions) == 1 for positions in at), row
+        value = found.values[0][at[0][0]] if len(at) == 1 else found.values[at[0][0]][at[1][0]]
+        assert same(row["Value (ps)"], value * scale), row
 
 
 def leakage_currents(library, cell):
@@ -830,3 +858,114 @@ def test_committed_sheet_matches_committed_views(name):
     picture = SHEETS / f"{name}.png"
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < LIMIT
+
+
+# ------------------------------------------------------------------------------
+# a latch with timing checks
+# ------------------------------------------------------------------------------
+
+HITLAT_LIBS = {corner: CASES / f"hitlat_{corner}.lib" for corner in CORNERS}
+
+
+@pytest.fixture
+def hitlat(tmp_path):
+    """A box layout, a LEF and a report for ucHITLAT, whose layout is drawn elsewhere."""
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "lef").mkdir()
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("ucHITLAT").shapes(layout.layer(189, 0)).insert(kdb.DBox(0, 0, 1.92, 5.04))
+    layout.write(str(tmp_path / "gds" / "ucHITLAT.gds"))
+    (tmp_path / "lef" / "ucHITLAT.lef").write_text("MACRO ucHITLAT\n  SIZE 1.920 BY 5.040 ;\nEND ucHITLAT\n")
+    files = [("cells", ROOT / "cells" / "ucHITLAT.cdl"), ("lef", tmp_path / "lef" / "ucHITLAT.lef"),
+             ("gds", tmp_path / "gds" / "ucHITLAT.gds")]
+    return tmp_path, write_report(tmp_path, report(["ucHITLAT"], files))
+
+
+SS_REMOVAL = ('      timing () {\n        related_pin : "HIT";\n        timing_type : removal_falling;\n'
+              '        fall_constraint (race_2x3) {\n          values ("1020, 1021, 1022", \\\n'
+              '                  "1030, 1031, 1032");\n        }\n      }\n')
+
+
+def hitlat_lib(tmp_path, corner, old, new):
+    texts = {name: path.read_text() for name, path in HITLAT_LIBS.items()}
+    assert texts[corner].count(old) == 1, old
+    texts[corner] = texts[corner].replace(old, new)
+    for name, text in texts.items():
+        (tmp_path / f"edited_{name}.lib").write_text(text)
+    return tmp_path / "edited_{corner}.lib"
+
+
+def test_latch_sheet_gives_delays_and_timing_checks(hitlat):
+    tmp_path, report_path = hitlat
+    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_{corner}.lib", report_path)
+    assert done.returncode == 0, done.stderr
+    text = (out / "ucHITLAT.rst").read_text()
+    sheet = check_sheet(text, "ucHITLAT", HITLAT_LIBS, tmp_path / "lef" / "ucHITLAT.lef")
+    rows = check_function(sheet, ROOT / "cells" / "ucHITLAT.cdl", HITLAT_LIBS)
+    assert [(row["HIT"], row["RST"], row["Q"], row["Row"]) for row in rows] == [
+        ("0", "0", "no change", "hold"), ("0", "1", "0", "reset"), ("1", "0", "1", "set"),
+        ("1", "1", "0", "reset")]
+
+    # the test libraries' entries at 80 ps, by hand
+    delays, checks, definitions = (rows_of(table) for table in tables(sheet["4. Timing"]))
+    assert [(row["From"], row["Edge"], row["Corner"], row["Delay (ps)"]) for row in delays] == [
+        ("HIT", "rise", "tt", "161"), ("HIT", "rise", "ss", "1161"),
+        ("RST", "rise", "tt", "361"), ("RST", "rise", "ss", "1361"),
+        ("RST", "fall", "tt", "561"), ("RST", "fall", "ss", "1561")]
+    assert [list(row.values()) for row in checks] == [
+        ["pulse width", "HIT", "high pulse", "-", "-", "tt", "80", "62"],
+        ["pulse width", "HIT", "high pulse", "-", "-", "ss", "80", "1062"],
+        ["pulse width", "RST", "high pulse", "-", "-", "tt", "80", "72"],
+        ["pulse width", "RST", "high pulse", "-", "-", "ss", "80", "1072"],
+        ["recovery", "RST", "falling", "HIT", "falling", "tt", "80", "100"],
+        ["recovery", "RST", "falling", "HIT", "falling", "ss", "80", "1082"],
+        ["removal", "RST", "falling", "HIT", "falling", "tt", "80", "40"],
+        ["removal", "RST", "falling", "HIT", "falling", "ss", "80", "1022"]]
+    assert [(row["Check"], row["Pin"], row["Definition"]) for row in definitions] == [
+        ("pulse width", "HIT", "least high pulse on HIT that the cell takes"),
+        ("pulse width", "RST", "least high pulse on RST that the cell takes"),
+        ("recovery", "RST", "least time from RST falling to HIT falling for the pulse on HIT "
+                            "to take effect"),
+        ("removal", "RST", "least time from HIT falling to RST falling for the pulse on HIT "
+                           "to have no effect")]
+    assert datasheet.CRITERION in " ".join(sheet["4. Timing"])
+
+
+def test_latch_figure_between_slews_is_marked(hitlat):
+    tmp_path, report_path = hitlat
+    # 80 ps halfway from 50 to 110 ps: 1061 + 0.5 x 1
+    lib = hitlat_lib(tmp_path, "ss", 'index_1 ("20, 50, 80, 250");', 'index_1 ("20, 50, 110, 250");')
+    done, out = run(tmp_path, ["ucHITLAT"], lib, report_path)
+    assert done.returncode == 0, done.stderr
+    (_, checks, _) = (rows_of(table) for table in tables(sections((out / "ucHITLAT.rst").read_text())["4. Timing"]))
+    assert [row["Value (ps)"] for row in checks if row["Corner"] == "ss"][:2] == ["1062 *", "1072 *"]
+    assert [row["Value (ps)"] for row in checks if row["Corner"] == "tt"][:2] == ["62", "72"]
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("tt", "timing_type : recovery_falling;", "timing_type : recovery_rising;",
+     "has a recovery_rising group on RST related to HIT, which its function does not ask for"),
+    ("ss", SS_REMOVAL, "", "has no removal_falling group on RST related to HIT"),
+    ("ss", 'index_1 ("20, 50, 80, 250");', 'index_1 ("90, 100, 110, 250");',
+     "constrained_pin_transition of table pulse_4 does not span 0.08 ns"),
+    ("tt", "rise_constraint (pulse_4) {\n          values (\"0.0700",
+     "fall_constraint (pulse_4) {\n          values (\"0.0700",
+     "has fall_constraint, and its function asks for rise_constraint alone"),
+])
+def test_latch_liberty_without_its_checks_fails(hitlat, corner, old, new, message):
+    tmp_path, report_path = hitlat
+    done, out = run(tmp_path, ["ucHITLAT"], hitlat_lib(tmp_path, corner, old, new), report_path)
+    assert done.returncode == 2
+    assert message in done.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_timing_check_on_a_cell_without_state_fails(c2):
+    tmp_path, data = c2
+    group = ('      timing () {\n        related_pin : "A";\n        timing_type : min_pulse_width;\n'
+             '        rise_constraint (scalar) {\n          values ("0.05");\n        }\n      }\n')
+    path = c2_lib(tmp_path, '      capacitance : 0.0031;\n', '      capacitance : 0.0031;\n' + group)
+    done, _ = run(tmp_path, ["ucC2"], path, write_report(tmp_path, data))
+    assert done.returncode == 2
+    assert "has a min_pulse_width group on A related to A, which its function does not ask for" in done.stderr

@@ -38,6 +38,22 @@ SPECIAL = re.compile(r"([\\*`|_])")
 
 LISTED_INPUTS = 4       # a wider stored-state cell is tabled in three rows
 
+# timing checks
+CHECK_NAMES = {"$width": "pulse width", "$recovery": "recovery", "$removal": "removal"}
+EDGE_NAMES = {"posedge": "rising", "negedge": "falling"}
+DEFINITIONS = {
+    "$width": "least {pin_edge} on {pin} that the cell takes",
+    "$recovery": "least time from {pin} {pin_edge} to {related} {related_edge} for the pulse "
+                 "on {related} to take effect",
+    "$removal": "least time from {related} {related_edge} to {pin} {pin_edge} for the pulse "
+                "on {related} to have no effect",
+}
+
+# The pass criterion of each check is the characteriser's, which does not state it
+# in the Liberty; until it is carried over, the sheet says so in this sentence.
+CRITERION = ("The output level and the delay push-out by which the characteriser judges that the "
+             "cell took a pulse are not stated in this sheet yet.")
+
 
 class DatasheetError(Exception):
     pass
@@ -323,6 +339,7 @@ class Corner:
     voltage: float
     pins: dict = field(default_factory=dict)
     arcs: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)     # (check, ns, whether a table point)
     leakage: float = 0.0
     area: float = 0.0
     rests: tuple = None     # pW at every input 0 and every input 1 of a C-element
@@ -426,11 +443,11 @@ def arcs(library, lib_cell, pins, outputs):
     load_scale = liberty.capacitive_load_unit(library)
     found = {}
     for pin, group in pins.items():
+        # the timing groups of inputs are constraints, read by timing_checks
+        if pin not in outputs:
+            continue
         for arc in liberty.timing(group):
             where = f"{library.path}:{arc.line}"
-            if pin not in outputs:
-                raise DatasheetError(f"{where}: {lib_cell.names[0]} has timing on its input {pin}; "
-                                     "constraint arcs are not written")
             if arc.timing_type not in COMBINATIONAL:
                 raise DatasheetError(f"{where}: {lib_cell.names[0]} arc to {pin} is {arc.timing_type}; "
                                      "only combinational arcs are written")
@@ -457,6 +474,17 @@ def arcs(library, lib_cell, pins, outputs):
             if not edges:
                 raise DatasheetError(f"{where}: {lib_cell.names[0]} arc to {pin} has no delay tables")
     return found
+
+
+def timing_checks(library, lib_cell, cell, arcs_):
+    """Pulse widths, recovery and removal that the function asks for, as the Verilog model reads them."""
+    try:
+        ports = verilog.signal_ports(cell)
+        _, states = verilog.behaviour(cell, ports)
+        slews = list(dict.fromkeys(slew for slew, *_ in arcs_.values()))
+        return verilog.limits(library, lib_cell, cell, ports, states, slews)
+    except verilog.VerilogError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def corner(name, path, cell, signals):
@@ -498,6 +526,7 @@ def corner(name, path, cell, signals):
 
     outputs = [pin for pin, direction in signals if direction == "O"]
     found.arcs = arcs(library, lib_cell, pins, outputs)
+    found.checks = timing_checks(library, lib_cell, cell, found.arcs)
     found.leakage = number(lib_cell, "cell_leakage_power", cell.name) * power_unit(library)
     found.area = number(lib_cell, "area", cell.name)
     inputs = [pin for pin, direction in signals if direction == "I"]
@@ -736,6 +765,8 @@ def render(name, sources, function_, corners, size, report_path, report, signoff
         lines += simple_table(header, rows) + [""]
     else:
         lines += paragraph("The Liberty holds no timing arc for this cell.")
+    if corners[0].checks:
+        lines += check_tables(corners)
 
     # leakage and area
     lines += heading("5. Leakage and area")
@@ -772,6 +803,44 @@ def render(name, sources, function_, corners, size, report_path, report, signoff
         lines += heading("7. Notes")
         lines += notes.rstrip().splitlines() + [""]
     return "\n".join(lines[:-1]) + "\n"
+
+
+def check_tables(corners):
+    """Pulse widths, recovery and removal per corner, and what each one means."""
+    # every corner asks the same checks of its Liberty, since the function asks them
+    lines = paragraph("The timing checks below are read from the Liberty's constraint tables at the",
+                      "input slew of the delays above, on the constrained and on the related pin,",
+                      "as the Verilog model takes them. A slew between two of a table's slews is",
+                      "interpolated linearly, and such a figure is marked with an asterisk.")
+    rows = []
+    for at, (check, *_) in enumerate(corners[0].checks):
+        for c in corners:
+            _, value, exact = c.checks[at]
+            slew = next(iter(c.arcs.values()))[0]
+            rows.append([CHECK_NAMES[check.task], *check_edges(check), c.name,
+                         figure(slew * 1e3), figure(value * 1e3) + ("" if exact else " \\*")])
+    lines += simple_table(["Check", "Pin", "Edge", "Related", "Related edge", "Corner",
+                           "Slew (ps)", "Value (ps)"], rows) + [""]
+
+    lines += paragraph("Each timing check is defined below.")
+    rows = []
+    for check, *_ in corners[0].checks:
+        pin_edge, related_edge = check_edges(check)[1::2]
+        rows.append([CHECK_NAMES[check.task], check.pin,
+                     DEFINITIONS[check.task].format(pin=check.pin, related=check.related,
+                                                    pin_edge=pin_edge, related_edge=related_edge)])
+    lines += simple_table(["Check", "Pin", "Definition"], rows) + [""]
+    lines += paragraph(CRITERION)
+    return lines
+
+
+def check_edges(check):
+    """(pin, its edge, related pin, its edge) of a check as the sheet names them."""
+    if check.task == "$width":
+        level = "high pulse" if check.table == "rise_constraint" else "low pulse"
+        return [check.pin, level, "-", "-"]
+    pin_edge, related_edge = (event.split()[0] for event in check.events.split(", "))
+    return [check.pin, EDGE_NAMES[pin_edge], check.related, EDGE_NAMES[related_edge]]
 
 
 def rest_currents(name, corners):
