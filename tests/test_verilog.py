@@ -683,6 +683,9 @@ def test_hitlat_without_a_constraint_is_refused(tmp_path, group, message):
     ('        timing_type : removal_falling;\n        fall_constraint (race_3x2) {',
      '        timing_type : removal_falling;\n        rise_constraint (race_3x2) {',
      "has rise_constraint, and its function asks for fall_constraint alone"),
+    # a group without its table
+    ('rise_constraint (pulse_4) {\n          values ("0.0700', 'rise_power (pulse_4) {\n          values ("0.0700',
+     "the min_pulse_width group of ucHITLAT on RST has no rise_constraint"),
     # a check the function has no use for, and a conditional one
     ('related_pin : "RST";\n        timing_type : min_pulse_width;',
      'related_pin : "HIT";\n        timing_type : setup_rising;',
