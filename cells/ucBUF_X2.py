@@ -11,9 +11,15 @@ from ucslice import cdl, draw, rules as rule_table, template
 
 NAME = "ucBUF_X2"
 SITES = 6
+A_TRACK = 0
 
-# net1 | A | rail | net1 | X | net1 | rail, the rail column shared by both stages
-ITEMS = ["net1", ("G", "A"), "S", ("G", "net1"), "X", ("G", "net1"), "S"]
+# net1 | A | rail | net1 | X | net1 | rail, the rail column S shared by both stages
+ITEMS = ["net1", ("G", "A"), "S", ("G", "net1"), "X", ("G", "net1"), "R"]
+
+# The net1 drains reach their pads under the bands, across the A gates, so no
+# net1 metal runs beside the A strap. The shared rail column gives up the
+# contacts next to the bands to make room for that crossing.
+RAIL_CONTACTS = {"n": 1, "p": 2}
 
 
 def build(rules=None):
@@ -35,27 +41,27 @@ def build(rules=None):
     bar = rules.t("bar_half_width")
 
     # placement: an A pad over the rail column would come within Gat.b of the
-    # shared net1 pad, so the A pads run left under the net1 column to a
-    # contact clear of the edge bar, and the strip ends Act.b short of the right bar
+    # shared net1 pad, so the A pads run left over the net1 column to a contact
+    # clear of the edge bar. The strip sits Act.b from the left bar to keep those
+    # pads short, since every um of A poly adds to the input capacitance.
     probe = draw.place_strip(rules, draw.Strip("n", nmos.um("w"), length, ITEMS, 0.0))
-    net1_offset = probe.node_x["net1"][0]
-    a_lowest = bar + rules.rule("Gat.d") + rules.rule("Cnt.d") + contact
-    column_gap = 2 * contact + rules.rule("M1.b")
-    lowest = a_lowest + column_gap - net1_offset
-    highest = width - bar - rules.rule("Act.b") - probe.x_right
-    if highest < lowest - 1e-9:
+    a_x = draw.snap(bar + rules.rule("Gat.d") + rules.rule("Cnt.d") + contact)
+    x_left = draw.snap(bar + rules.rule("Act.b") + 0.06)
+    if x_left + probe.x_right > width - bar - rules.rule("Act.b") + 1e-9:
         raise ValueError(f"{NAME}: the strip does not fit in {SITES} sites")
-    x_left = draw.snap((lowest + highest) / 2)
 
     # devices
-    strips = draw.device_pair(d, nmos, pmos, ITEMS, x_left)
+    placed = [draw.Strip(kind, device.um("w"), device.um("l"), ITEMS, x_left,
+                         contacts={"S": RAIL_CONTACTS[kind]})
+              for kind, device in (("n", nmos), ("p", pmos))]
+    draw.place_strips(rules, placed)
+    strips = {strip.kind: (strip, draw.draw_strip(d, strip)) for strip in placed}
     layout = strips["n"][0]
     net1_x = layout.node_x["net1"][0]
     x_x = layout.node_x["X"][0]
     rail_xs = layout.node_x["S"]
     a_gate = layout.gate_x[0][0]
     net1_gates = [x for x, net in layout.gate_x if net == "net1"]
-    a_x = draw.snap((a_lowest + net1_x - column_gap) / 2)
     net1_pad_x = draw.snap(a_gate + length / 2 + rules.rule("Gat.b")
                            + rules.rule("Cnt.d") + contact)
 
@@ -65,27 +71,35 @@ def build(rules=None):
     via_y = draw.snap(6 * pitch)
     via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
     via_cap = rules.rule("V1.a") / 2 + rules.rule("V1.c1")
-    pin_y = (draw.snap(3 * pitch), draw.snap(9 * pitch))
+    pin_y = (draw.snap(5 * pitch), draw.snap(7 * pitch))
 
     # input A: pads left of the net1 column, joined on Metal1, Via1 to the pin
     n_pad = draw.gate_contact(d, "n", a_gate, a_x, length)
     p_pad = draw.gate_contact(d, "p", a_gate, a_x, length)
-    d.box("Metal1", a_x - contact, n_pad[0] - cap, a_x + contact, p_pad[1] + cap)
-    a_track = draw.pin_track(rules, 1)
-    d.box("Metal1", a_x - contact, via_y - via_cap, a_track + via_half, via_y + via_cap)
+    a_track = draw.pin_track(rules, A_TRACK)
+    d.box("Metal1", a_track - contact, n_pad[0] - cap, a_track + contact, p_pad[1] + cap)
+    for pad in (n_pad, p_pad):
+        d.box("Metal1", a_track - contact, pad[0] - cap, a_x + contact, pad[1] + cap)
     draw.via1(d, a_track, via_y)
-    draw.metal2_pin(d, "A", 1, *pin_y)
+    draw.metal2_pin(d, "A", A_TRACK, *pin_y)
 
-    # net1: first-stage drains reach into the bands and meet the shared pads
+    # net1: drains cross under the bands to the shared pads over the rail column
     n_pad = draw.gate_contact(d, "n", net1_gates, net1_pad_x, length)
     p_pad = draw.gate_contact(d, "p", net1_gates, net1_pad_x, length)
     n_drain = drain("n", "net1", net1_x)
     p_drain = drain("p", "net1", net1_x)
-    d.box("Metal1", net1_x - contact, n_drain[0] - cap, net1_x + contact, n_pad[1] + cap)
-    d.box("Metal1", net1_x - contact, n_pad[0] - cap, net1_pad_x + contact, n_pad[1] + cap)
-    d.box("Metal1", net1_x - contact, p_pad[0] - cap, net1_x + contact, p_drain[1] + cap)
-    d.box("Metal1", net1_x - contact, p_pad[0] - cap, net1_pad_x + contact, p_pad[1] + cap)
-    d.box("Metal1", net1_pad_x - contact, n_pad[0] - cap, net1_pad_x + contact, p_pad[1] + cap)
+    n_rail = drain("n", "S", rail_xs[0])
+    p_rail = drain("p", "S", rail_xs[0])
+    spacing = rules.rule("M1.b")
+    n_cross = (draw.snap(n_rail[1] + cap + spacing), draw.snap(n_rail[1] + cap + spacing + 2 * contact))
+    p_cross = (draw.snap(p_rail[0] - cap - spacing - 2 * contact), draw.snap(p_rail[0] - cap - spacing))
+    if n_cross[1] > n_pad[0] - cap - spacing + 1e-9 or p_cross[0] < p_pad[1] + cap + spacing - 1e-9:
+        raise ValueError(f"{NAME}: no room for the net1 crossing between the rail column and a pad")
+    d.box("Metal1", net1_x - contact, n_drain[0] - cap, net1_x + contact, n_cross[1])
+    d.box("Metal1", net1_x - contact, p_cross[0], net1_x + contact, p_drain[1] + cap)
+    d.box("Metal1", net1_x - contact, n_cross[0], net1_pad_x + contact, n_cross[1])
+    d.box("Metal1", net1_x - contact, p_cross[0], net1_pad_x + contact, p_cross[1])
+    d.box("Metal1", net1_pad_x - contact, n_cross[0], net1_pad_x + contact, p_cross[1])
 
     # output X: drains joined on Metal1, Via1 to the pin
     n_drain = drain("n", "X", x_x)
@@ -98,6 +112,7 @@ def build(rules=None):
 
     # sources to the rails
     draw.sources_to_rails(d, strips, "S", rail_xs)
+    draw.sources_to_rails(d, strips, "R", layout.node_x["R"])
     return d
 
 

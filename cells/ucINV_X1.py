@@ -11,6 +11,8 @@ from ucslice import cdl, draw, rules as rule_table, template
 
 NAME = "ucINV_X1"
 SITES = 4
+A_TRACK = 0
+Y_TRACK = 3
 
 
 def build(rules=None):
@@ -25,27 +27,30 @@ def build(rules=None):
     strips, source_x, gate_x, drain_x = draw.single_pair(d, nmos, pmos, "A")
     length = nmos.um("l")
 
-    # input A: gate pads joined on Metal1, Via1 to the pin
+    # input A: gate pads joined by a strap on pin track A_TRACK, away from the Y drain column
     contact = rules.rule("Cnt.a") / 2
     cap = rules.rule("M1.c1")
     n_pad = draw.gate_contact(d, "n", gate_x, source_x, length)
     p_pad = draw.gate_contact(d, "p", gate_x, source_x, length)
     via_half = rules.rule("V1.a") / 2 + rules.rule("V1.c")
-    d.box("Metal1", source_x - via_half, n_pad[0] - cap, source_x + via_half, p_pad[1] + cap)
-    pin_y = (draw.snap(3 * rules.t("track_pitch_y")), draw.snap(9 * rules.t("track_pitch_y")))
+    a_track = draw.pin_track(rules, A_TRACK)
+    d.box("Metal1", a_track - contact, n_pad[0] - cap, a_track + contact, p_pad[1] + cap)
+    for pad in (n_pad, p_pad):
+        d.box("Metal1", a_track - contact, pad[0] - cap, source_x + contact, pad[1] + cap)
+    pin_y = (draw.snap(5 * rules.t("track_pitch_y")), draw.snap(7 * rules.t("track_pitch_y")))
     via_y = draw.snap(6 * rules.t("track_pitch_y"))
-    draw.via1(d, source_x, via_y)
-    draw.metal2_pin(d, "A", 1, *pin_y)
+    draw.via1(d, a_track, via_y)
+    draw.metal2_pin(d, "A", A_TRACK, *pin_y)
 
-    # output Y: drains joined on Metal1, Via1 to the pin
+    # output Y: drain column, jog to the pin two tracks clear of A
     n_drain = strips["n"][1][("D", drain_x)]
     p_drain = strips["p"][1][("D", drain_x)]
-    y_track = draw.pin_track(rules, 2)
-    left = min(drain_x - contact, y_track - via_half)
-    right = max(drain_x + contact, y_track + via_half)
-    d.box("Metal1", left, n_drain[0] - cap, right, p_drain[1] + cap)
+    y_track = draw.pin_track(rules, Y_TRACK)
+    via_cap = rules.rule("V1.a") / 2 + rules.rule("V1.c1")
+    d.box("Metal1", drain_x - contact, n_drain[0] - cap, drain_x + contact, p_drain[1] + cap)
+    d.box("Metal1", drain_x - contact, via_y - via_cap, y_track + via_half, via_y + via_cap)
     draw.via1(d, y_track, via_y)
-    draw.metal2_pin(d, "Y", 2, *pin_y)
+    draw.metal2_pin(d, "Y", Y_TRACK, *pin_y)
 
     # sources to the rails
     draw.sources_to_rails(d, strips, "S", [source_x])
