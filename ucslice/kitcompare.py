@@ -224,7 +224,7 @@ def deck(bench, pair, netlists, ports):
     corner = bench.corner
     lines = [f"* kit comparison {pair[0].cell} beside {pair[1].cell}, corner {corner.name}",
              *ch.model_lines(corner, bench.options),
-             *(f'.include "{Path(netlists[name]).resolve()}"' for name in SIDES),
+             *(f'.include "{path}"' for path in dict.fromkeys(Path(netlists[name]).resolve() for name in SIDES)),
              f".temp {corner.temp:g}",
              f".option {bench.options['simulation']['options']}"]
     names = []
