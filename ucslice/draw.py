@@ -164,6 +164,7 @@ class Strip:
     nodes: list = field(default_factory=list)      # (name, x, width)
     align: str = "band"       # devices against the gate contact band, or "far" from it
     contacts: dict = field(default_factory=dict)   # node name: most contacts of its columns
+    bare: set = field(default_factory=set)         # nodes drawn without contacts or Metal1
     y0: float = 0.0
     y1: float = 0.0
     x_right: float = 0.0
@@ -305,6 +306,8 @@ def draw_strip(drawing, strip):
             drawing.box("GatPoly", x - half, band[1] - endcap, x + half, y1 + endcap)
     spans = {}
     for node, x, width in strip.nodes:
+        if node in strip.bare:
+            continue
         y0, y1 = band_side(rules, strip, width)
         align = "low" if strip.kind == "n" else "high"
         spans[(node, x)] = contact_column(drawing, x, y0, y1, rules.rule("Cnt.c"), align, strip.contacts.get(node))
