@@ -199,8 +199,9 @@ def build(rules=None):
                        for label, x, width in oai["n"][0].nodes if label in ("c1", "c3"))
     if n1[0] < activ_bottom + enclosure - 1e-9 or n1[1] > rules.t("nmos_zone")[1] - enclosure + 1e-9 \
             or n1[1] + wire > centre_n - via_end + 1e-9:
-        raise LayoutError(f"{NAME}: no room for the n1 bar between VSS's contact of MNH and MNQ "
-                          f"and the gate pads")
+        widest = max(item[2] for item in oai["n"][0].gates if item[1] in ("QI", "HIT"))
+        raise LayoutError(f"{NAME}: MNH and MNQ, {widest} um wide at most, leave no room for the n1 bar "
+                          f"between their VSS contact and the gate pads")
     for label in ("c1", "c3"):
         d.box("Cont", column[label] - contact, n1[0], column[label] + contact, n1[1])
     d.box("Metal1", column["c1"] - contact - cap, n1[0], column["c3"] + contact + cap, n1[1])
@@ -248,7 +249,7 @@ def build(rules=None):
     ends = []
     for kind in ("n", "p"):
         y = draw.snap(sum(span(output, kind, "Q")) / 2)
-        draw.via1(d, x_q, y)
+        draw.via1_landing(d, x_q, y, 1)
         ends.append(y)
     draw.metal2_pin(d, "Q", q_track, min(3 * rules.t("track_pitch_y"), ends[0] - via_end),
                     max(9 * rules.t("track_pitch_y"), ends[1] + via_end))

@@ -10,7 +10,7 @@ import pytest
 from ucslice import cdl, draw, rules, template
 
 ROOT = rules.ROOT
-DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2"]
+DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2", "ucHITLAT"]
 
 
 def build(name):
@@ -322,3 +322,16 @@ def test_single_pair_puts_the_source_on_its_track():
     assert gate_x == pytest.approx(source_x + 0.255)
     assert drain_x == pytest.approx(gate_x + 0.255)
     assert strips["n"][0].node_x["S"] == [pytest.approx(source_x)]
+
+
+def test_bare_node_is_drawn_without_contacts():
+    drawing = draw.Drawing("ucTEST")
+    strip = draw.Strip("p", 0.74, 0.13, ["S", ("G", "A"), "M", ("G", "B"), "D"], 0.57, bare={"M"})
+    draw.place_strip(drawing.rules, strip)
+    spans = draw.draw_strip(drawing, strip)
+    assert sorted(node for node, _ in spans) == ["D", "S"]
+    middle = strip.node_x["M"][0] * 1000
+    column = db.Region(db.Box(round(middle) - 80, 0, round(middle) + 80, 5040))
+    assert (region(drawing, "Cont") & column).is_empty()
+    assert (region(drawing, "Metal1") & column).is_empty()
+    assert not (region(drawing, "Activ") & column).is_empty()

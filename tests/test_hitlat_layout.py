@@ -1,0 +1,108 @@
+# ==============================================================================
+# test_hitlat_layout.py : ucHITLAT layout script at other device sizes
+# ==============================================================================
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ucslice import draw, hardening, rules as rule_table, thmm
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "ucHITLAT"
+TABLE = rule_table.load()
+
+
+def build(tmp_path, **sizes):
+    """The layout script run beside a copy of the schematic with the given (w, l) per device."""
+    folder = tmp_path / ("_".join(f"{name}{w}x{l}" for name, (w, l) in sizes.items()) or "drawn")
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / f"{CELL}.py", folder)
+    lines = []
+    for line in (ROOT / "cells" / f"{CELL}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in sizes:
+            w, l = sizes[words[0]]
+            words = [word for word in words if not word.startswith(("w=", "l="))]
+            line = " ".join(words[:6] + [f"w={w}u", f"l={l}u"] + words[6:])
+        lines.append(line)
+    (folder / f"{CELL}.cdl").write_text("\n".join(lines) + "\n")
+    spec = importlib.util.spec_from_file_location(f"hitlat_{folder.name}", folder / f"{CELL}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build()
+
+
+def width(drawing):
+    return round(drawing.region("prBoundary").bbox().width() * draw.DBU, 3)
+
+
+# ------------------------------------------------------------------------------
+# drawn cell
+# ------------------------------------------------------------------------------
+
+def test_pins_sit_on_tracks_in_metal2(tmp_path):
+    drawing = build(tmp_path)
+    tracks = [draw.pin_track(TABLE, index) for index in range(16)]
+    labels = {text.string: text.x * draw.DBU
+              for text in (shape.text for shape in drawing.cell.shapes(drawing.layer_index("Metal2.text")).each())}
+    assert sorted(labels) == ["HIT", "Q", "RST"]
+    for name, x in labels.items():
+        assert min(abs(x - track) for track in tracks) < 1e-6, name
+
+
+def test_storage_nodes_are_apart_and_clear_of_the_edges(tmp_path):
+    drawing = build(tmp_path)
+    gds = drawing.write(tmp_path / "gds" / f"{CELL}.gds")
+    measured = []
+    found = hardening.check_cell(CELL, gds, ROOT / "cells" / f"{CELL}.cdl", TABLE, measured)
+    assert found == []
+    figures = {line.rsplit(" ", 1)[0]: float(line.rsplit(" ", 1)[1]) for line in measured}
+    assert min(value for key, value in figures.items() if key.startswith("storage_spacing")) \
+        >= TABLE.hardening["storage_node_spacing_um"]
+    assert min(value for key, value in figures.items() if key.startswith("storage_edge")) \
+        >= TABLE.hardening["storage_node_edge_um"]
+
+
+# ------------------------------------------------------------------------------
+# other sizes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sizes", [
+    {"MNO": (0.50, 0.13), "MPO": (0.74, 0.13), "MPB": (0.74, 0.13), "MNQ": (0.50, 0.13)},
+    {"MPO": (1.15, 0.13), "MNB": (0.76, 0.13), "MNH": (0.76, 0.13)},
+    {"MNH": (0.50, 0.13), "MNQ": (0.73, 0.13)},
+])
+def test_resized_devices_are_drawn_in_the_same_width(tmp_path, sizes):
+    # a single contact on the output column once left its Metal1 under M1.d
+    drawing = build(tmp_path, **sizes)
+    assert width(drawing) == pytest.approx(12 * TABLE.t("site_width"))
+
+
+def test_longer_gates_widen_the_cell(tmp_path):
+    drawing = build(tmp_path, MNI=(0.30, 0.50), MPI=(0.50, 0.50))
+    assert width(drawing) == pytest.approx(13 * TABLE.t("site_width"))
+
+
+@pytest.mark.parametrize("w, drawn", [(0.73, True), (0.72, False)])
+def test_n1_bar_needs_a_wide_vss_column(tmp_path, w, drawn):
+    # VSS's column beside MNH and MNQ holds its contact under the n1 bar
+    if drawn:
+        build(tmp_path, MNH=(w, 0.13))
+        return
+    with pytest.raises(ValueError, match=r"MNH and MNQ, 0.72 um wide at most, leave no room for the n1 bar"):
+        build(tmp_path, MNH=(w, 0.13))
+
+
+def test_cell_over_sixteen_sites_is_refused(tmp_path):
+    with pytest.raises(ValueError, match=r"the devices need 7.98. um, more than 16 sites"):
+        build(tmp_path, MNI=(0.30, 2.50))
+
+
+@pytest.mark.parametrize("size, rule", [((0.14, 0.13), "under Act.a"), ((0.30, 0.12), "under Gat.a"),
+                                        ((0.303, 0.13), "off the")])
+def test_sizes_under_the_least_or_off_the_grid_are_refused(tmp_path, size, rule):
+    with pytest.raises(thmm.ThmmError, match=rule):
+        build(tmp_path, MNQ=size)
