@@ -121,6 +121,7 @@ class Cell:
     area: float
     drive: float
     inner_storage: tuple = ()   # storage nets that are not ports
+    hidden_state: bool = False  # every storage net is inside, so the outputs alone cannot set the state
     stated: dict = field(default_factory=dict)           # output: its load in F while others are measured
     max_capacitance: dict = field(default_factory=dict)  # output: F, where not the table's last load
 
@@ -189,6 +190,7 @@ def load_cell(name, cells, netlists, gds, options):
     drive = float(options.get("drive", {}).get(name, 1))
     inner = tuple(net for net in schematic.storage if net not in schematic.ports)
     cell = Cell(name, schematic.ports, inputs, outputs, behaviour, netlist, area, drive, inner)
+    cell.hidden_state = behaviour.stateful and bool(schematic.storage) and len(inner) == len(schematic.storage)
     cell.stated = output_loads(options, "stated_load_pf", cell, least=0.0)
     if cell.stated and len(cell.stated) != len(outputs):
         unstated = [pin for pin in outputs if pin not in cell.stated]
@@ -241,6 +243,7 @@ class Job:
     Outputs that switch on the same input sequence (Z and ZN) are measured in one
     transient, each loaded with the table's load. A cell with stated loads has a job
     for each output, and the outputs that it does not measure carry their stated loads.
+    An output edge of None is an edge of the input that leaves the output where it is.
     """
     cell: Cell
     related: str
@@ -250,6 +253,12 @@ class Job:
     points: list               # (slew s, load F)
     name: str = ""
     others: dict = field(default_factory=dict)   # edges of the outputs that switch too, unmeasured
+    lead: tuple = ()           # quick flips from start to first
+    start: logic.Side = None   # the state before the lead, first where there is none
+
+    def __post_init__(self):
+        if self.start is None:
+            self.start = self.first
 
 
 @dataclass
@@ -291,14 +300,75 @@ def arc_jobs(cell, points):
         count = sum(1 for job in jobs if job.related == related)
         jobs.append(Job(cell, related, side, list(moves), outputs, points,
                         f"{related}-{'-'.join(outputs)}-{count}"))
+    jobs += single_edge_jobs(cell, points, covered, jobs)
+    if cell.hidden_state:
+        for job in jobs:
+            job.start, job.lead = forcing_start(cell, job.first, job.related)
     if not cell.stated:
         return jobs
 
     # each output in its own transient, the others at their stated loads
     return [Job(cell, job.related, job.first, job.moves, {output: edges}, points,
                 f"{job.related}-{output}-{job.name.rsplit('-', 1)[1]}",
-                {other: pair for other, pair in job.outputs.items() if other != output})
+                {other: pair for other, pair in job.outputs.items() if other != output},
+                job.lead, job.start)
             for job in jobs for output, edges in job.outputs.items()]
+
+
+def single_edge_jobs(cell, points, covered, jobs):
+    """Jobs of the output edges that no pair of input edges serves, as on a set or reset pin.
+
+    The input edge is made and then undone. Where the second edge leaves the outputs as
+    they are, it is measured for its charge only.
+    """
+    behaviour, found = cell.behaviour, []
+    for related, output in itertools.product(cell.inputs, cell.outputs):
+        for edge in (1, 0):
+            for side in behaviour.sides(output, related, edge):
+                if (output, related, edge, side) in covered:
+                    continue
+                after = behaviour.flip(side, related)
+                back = behaviour.flip(after, related)
+                outputs = {}
+                for at, pin in enumerate(cell.outputs):
+                    first = after.outputs[at] if after.outputs[at] != side.outputs[at] else None
+                    second = back.outputs[at] if back.outputs[at] != after.outputs[at] else None
+                    if first is not None or second is not None:
+                        outputs[pin] = (first, second)
+                for pin, edges in outputs.items():
+                    for at, start in ((0, side), (1, after)):
+                        if edges[at] is not None:
+                            covered.add((pin, related, edges[at], start))
+                count = sum(1 for job in jobs + found if job.related == related)
+                found.append(Job(cell, related, side, [], outputs, points,
+                                 f"{related}-{'-'.join(outputs)}-{count}"))
+    return found
+
+
+def forces(cell, side):
+    """Whether the inputs of side set the outputs whatever they held."""
+    behaviour = cell.behaviour
+    ends = {behaviour.settle(side.inputs, dict(zip(cell.outputs, held)))
+            for held in itertools.product((0, 1), repeat=len(cell.outputs))}
+    return len(ends) == 1
+
+
+def forcing_start(cell, side, related):
+    """(a state whose inputs set the outputs, the quick flips from it to side), without related.
+
+    An initial condition on the outputs cannot set a state that is held inside the cell.
+    """
+    behaviour = cell.behaviour
+    if forces(cell, side):
+        return side, ()
+    for start in behaviour.states():
+        if start.outputs != side.outputs or not forces(cell, start):
+            continue
+        moves = behaviour.path(start, [side], related)
+        if moves is not None:
+            return start, tuple(moves)
+    raise CharacteriseError(f"{cell.name}: no input state sets the outputs of "
+                            f"{behaviour.when(side, True)} and reaches it without moving {related}")
 
 
 def ramp(slew, options):
@@ -330,7 +400,11 @@ def schedule(job, slew, load, options):
     quick_window = quick + settle(job, options)
     behaviour, side = job.cell.behaviour, job.first
     events, now = [], simulation["lead_ns"] * 1e-9
-    levels = dict(zip(job.cell.inputs, side.inputs))
+    levels = dict(zip(job.cell.inputs, job.start.inputs))
+    for pin in job.lead:
+        levels[pin] = 1 - levels[pin]
+        events.append((now, pin, levels[pin], quick, quick_window))
+        now += quick_window
     levels[job.related] = 1 - levels[job.related]
     events.append((now, job.related, levels[job.related], ramp(slew, options), window(job, slew, load, options)))
     now += window(job, slew, load, options)
@@ -410,12 +484,12 @@ def arc_deck(job, corner_, options):
              f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}",
              f"vvdd vdd 0 {vdd:g}",
              "vvss vss 0 0"]
-    for pin, level in zip(cell.inputs, job.first.inputs):
+    for pin, level in zip(cell.inputs, job.start.inputs):
         lines.append(source_line(cell, pin, level, first_events, vdd))
     for pin in cell.outputs:
         lines.append(f"cload{node(pin)} {node(pin)} 0 {{c{node(pin)}}}")
     lines.append(".ic " + " ".join(f"v({node(pin)})={level * vdd:g}"
-                                   for pin, level in zip(cell.outputs, job.first.outputs)))
+                                   for pin, level in zip(cell.outputs, job.start.outputs)))
     lines.append(".control")
     expected = []
     for index, (slew, load) in enumerate(job.points):
@@ -436,6 +510,8 @@ def arc_deck(job, corner_, options):
                       f"meas tran ucm_i{number} find i(vvdd) at={end:.6e}"]
             names += [f"ucm_{kind}{number}" for kind in ("q", "qin", "i")]
             for output, edges in job.outputs.items():
+                if edges[number - 1] is None:
+                    continue
                 out, out_node = EDGES[edges[number - 1]], node(output)
                 tag = f"{number}_{out_node}"
                 lines += [
@@ -523,6 +599,8 @@ def measure(job, corner_, options, folder):
             internal = supplied - (rising * load + held) * vdd * vdd
             for output, edges in job.outputs.items():
                 edge, tag = edges[number - 1], f"{number}_{node(output)}"
+                if edge is None:
+                    continue
                 end_level = got[f"ucm_v{tag}"]
                 if abs(end_level - edge * vdd) > settled:
                     raise CharacteriseError(f"{where}: {output} is at {end_level:.4g} V at the end of edge {number}, "
@@ -653,7 +731,9 @@ def measure_leakage(cell, corner_, options, folder):
     what = f"{cell.name} leakage at {corner_.name}"
     nodesets, seconds = {}, 0.0
     if cell.inner_storage:
-        text, seconds = run_ngspice(folder / "held", leakage_deck(cell, corner_, states, options, clamped=True), options)
+        # a held output cannot set storage that is all inside, so its levels come from a state that sets it
+        held = [forcing_start(cell, side, None)[0] for side in states] if cell.hidden_state else states
+        text, seconds = run_ngspice(folder / "held", leakage_deck(cell, corner_, held, options, clamped=True), options)
         levels = printed(text, what)
         for at in range(len(states)):
             for net in cell.inner_storage:
@@ -806,6 +886,8 @@ def cell_group(cell, options, arcs, leakage, capacitance):
             lines += ["      timing () {", f'        related_pin : "{related}";',
                       f"        timing_sense : {sense};", "        timing_type : combinational;"]
             for kind, edge in (("cell_rise", 1), ("rise_transition", 1), ("cell_fall", 0), ("fall_transition", 0)):
+                if edge not in tables:
+                    continue
                 values = tables[edge]["delay" if kind.startswith("cell") else "slew"]
                 lines += table(kind, "delay_template", slews, loads, values, 1e-9, 8)
             lines.append("      }")
@@ -814,6 +896,8 @@ def cell_group(cell, options, arcs, leakage, capacitance):
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             for kind, edge in (("rise_power", 1), ("fall_power", 0)):
+                if edge not in tables:
+                    continue
                 lines += table(kind, "energy_template", slews, loads, tables[edge]["energy"], 1e-12, 8)
             lines.append("      }")
         lines.append("    }")
@@ -951,7 +1035,8 @@ def assemble(cell, corner_, options, found):
             sense = cell.behaviour.sense(output, job.related)
             entry = arcs.setdefault((output, job.related), (sense, {0: [], 1: []}))
             for edge in edges:
-                entry[1][edge].append(measured)
+                if edge is not None:
+                    entry[1][edge].append(measured)
         if job.related not in capacitance:
             capacitance[job.related] = (measured[0].charge[1] / corner_.vdd, measured[0].charge[0] / corner_.vdd)
     if leakage is None:
@@ -963,6 +1048,8 @@ def assemble(cell, corner_, options, found):
     for (output, related), (sense, by_edge) in arcs.items():
         tables = {}
         for edge, runs in by_edge.items():
+            if not runs:
+                continue
             key = (output, edge)
             tables[edge] = {kind: slowest([[getattr(run[at], kind)[key] for at in range(len(points))]
                                            for run in runs])
