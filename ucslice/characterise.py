@@ -759,6 +759,309 @@ def measure_leakage(cell, corner_, options, folder):
 
 
 # ------------------------------------------------------------------------------
+# constraints of a set-reset latch
+# ------------------------------------------------------------------------------
+# A latch lists its set and reset pins in the settings; both are active high and
+# the reset wins. Each constraint is the least gap, 50 % to 50 %, found by
+# bisection over a counted number of steps between a gap that is known to fail
+# and a long one, at the lightest table load, and stated as the bound that works:
+#   min_pulse_width  high pulse on set (reset) after which Q ends at 1 (0) with
+#                    the delay from the pulse's leading edge pushed out by at most
+#                    pushout_pct over a long pulse
+#   recovery_falling reset falling to set falling, from both high, after which Q
+#                    ends at 1 with the reset to Q delay pushed out by at most
+#                    pushout_pct over a long gap
+#   removal_falling  set falling to reset falling, from both high, after which Q
+#                    ends at 0 having moved by at most moved_pct of the supply more
+#                    than with the reset released long after
+# The delay runs to Q's last crossing of half supply, as sign-off measures it.
+
+@dataclass(frozen=True)
+class Race:
+    kind: str         # pulse, recovery or removal
+    pin: str          # constrained pin
+    related: str
+    start: tuple      # input levels before the lead
+    lead: tuple       # quick flips to the race's start
+    first: str        # pin of the edge that starts the gap
+    second: str       # pin of the edge that ends it
+    output: str
+    before: int       # output level at the first edge
+    after: int        # output level where the cell works
+
+    @property
+    def name(self):
+        return f"{self.kind}-{self.pin}" + (f"-{self.related}" if self.related != self.pin else "")
+
+
+def latch_pins(cell, options):
+    """(set, reset) of a cell listed as a latch, or None; the function must be a reset-dominant latch."""
+    entry = options.get("latch", {})
+    if not isinstance(entry, dict) or not isinstance(entry.get(cell.name, {}), dict):
+        raise CharacteriseError(f"settings latch.{cell.name} is not a table of set and reset")
+    entry = entry.get(cell.name)
+    if entry is None:
+        return None
+    pins = entry.get("set"), entry.get("reset")
+    if (set(entry) != {"set", "reset"} or sorted(map(str, pins)) != sorted(cell.inputs) or len(cell.outputs) != 1
+            or not cell.behaviour.stateful):
+        raise CharacteriseError(f"latch.{cell.name} must name set and reset, the two inputs of a cell "
+                                "with one stored output")
+    wanted = {(1, 0): 1, (0, 1): 0, (1, 1): 0, (0, 0): None}
+    found = next_states(cell)
+    for (set_level, reset_level), level in wanted.items():
+        levels = dict(zip(pins, (set_level, reset_level)))
+        if found[tuple(levels[pin] for pin in cell.inputs)] != level:
+            raise CharacteriseError(f"{cell.name} is no reset-dominant latch of set {pins[0]} and reset {pins[1]}")
+    return pins
+
+
+def constraint_settings(options):
+    limits = options.get("constraints")
+    if not isinstance(limits, dict):
+        raise CharacteriseError("settings have no constraints table, which a latch needs")
+    slews = limits.get("slews_ns")
+    if (not isinstance(slews, list) or not slews or not all(is_number(slew) and slew > 0 for slew in slews)
+            or sorted(set(slews)) != slews):
+        raise CharacteriseError(f"constraints.slews_ns is {slews!r}, not a rising list of slews in ns")
+    for key in ("pushout_pct", "moved_pct"):
+        if not is_number(limits.get(key)) or not 0 < limits[key] < 100:
+            raise CharacteriseError(f"constraints.{key} is {limits.get(key)!r}, not a percentage above 0")
+    steps = limits.get("steps")
+    if not isinstance(steps, int) or isinstance(steps, bool) or not 1 <= steps <= 30:
+        raise CharacteriseError(f"constraints.steps is {steps!r}, not a count of 1 to 30")
+    return limits
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def races(cell, options):
+    """The races whose constraints a latch's Liberty states, none for other cells."""
+    pins = latch_pins(cell, options)
+    if pins is None:
+        return []
+    constraint_settings(options)
+    set_pin, reset_pin = pins
+    output = cell.outputs[0]
+
+    def levels(**given):
+        return tuple(given[pin] for pin in cell.inputs)
+
+    both = levels(**{set_pin: 1, reset_pin: 1})
+    return [Race("pulse", set_pin, set_pin, levels(**{set_pin: 0, reset_pin: 1}), (reset_pin,),
+                 set_pin, set_pin, output, 0, 1),
+            Race("pulse", reset_pin, reset_pin, levels(**{set_pin: 1, reset_pin: 0}), (set_pin,),
+                 reset_pin, reset_pin, output, 1, 0),
+            Race("recovery", reset_pin, set_pin, both, (), reset_pin, set_pin, output, 0, 1),
+            Race("removal", reset_pin, set_pin, both, (), set_pin, reset_pin, output, 0, 0)]
+
+
+def constraint_points(race, options):
+    """[(slew of the constrained pin, slew of the related pin)]; a pulse has one slew."""
+    slews = [slew * 1e-9 for slew in options["constraints"]["slews_ns"]]
+    if race.kind == "pulse":
+        return [(slew, slew) for slew in slews]
+    return list(itertools.product(slews, slews))
+
+
+def slews_of(race, point):
+    return {race.pin: point[0], race.related: point[1]}
+
+
+def bounds(race, point, options, window):
+    """(a gap at which the cell fails, a long gap at which it works) in s."""
+    slews = slews_of(race, point)
+    first, second = ramp(slews[race.first], options), ramp(slews[race.second], options)
+    if race.kind == "pulse":
+        return first / 2, first + window
+    reach = (first + second) / 2
+    if race.kind == "recovery":
+        return -reach, reach + window
+    return -(reach + window), reach + window
+
+
+def shape(level, edges):
+    """PWL (time, share) of a pin starting at level, with straight edges [(middle time, ramp, new level)]."""
+    times = sorted({0.0} | {middle + sign * length / 2 for middle, length, _ in edges for sign in (-1, 1)})
+
+    def share(time):
+        value, now = level, level
+        for middle, length, new in sorted(edges):
+            part = min(max((time - middle + length / 2) / length, 0.0), 1.0)
+            value += (new - now) * part
+            now = new
+        return min(max(value, 0.0), 1.0)
+
+    return [(time, share(time)) for time in times]
+
+
+def race_trial(race, cell, point, gap, load, options):
+    """({pin: PWL points}, first edge's middle, start of the earlier edge, stop time) of one trial."""
+    simulation = options["simulation"]
+    slews = slews_of(race, point)
+    quick = ramp(simulation["quick_slew_ns"] * 1e-9, options)
+    edges = {pin: [] for pin in cell.inputs}
+    levels = dict(zip(cell.inputs, race.start))
+    now = simulation["lead_ns"] * 1e-9
+    for pin in race.lead:
+        levels[pin] = 1 - levels[pin]
+        edges[pin].append((now + quick / 2, quick, levels[pin]))
+        now += quick + settle_time(cell, options)
+    first, second = ramp(slews[race.first], options), ramp(slews[race.second], options)
+    middle = now + max(first / 2, second / 2 - gap)
+    earlier = min(middle - first / 2, middle + gap - second / 2)
+    levels[race.first] = 1 - levels[race.first]
+    edges[race.first].append((middle, first, levels[race.first]))
+    levels[race.second] = 1 - levels[race.second]
+    edges[race.second].append((middle + gap, second, levels[race.second]))
+    stop = max(middle + first / 2, middle + gap + second / 2) + settle_time(cell, options, load)
+    start = dict(zip(cell.inputs, race.start))
+    return {pin: shape(start[pin], found) for pin, found in edges.items()}, middle, earlier, stop
+
+
+def settle_time(cell, options, load=0.0):
+    per_pf = options["simulation"]["settle_ns_per_pf"] * 1e-9
+    own = options.get("settle_ns", {}).get(cell.name, options["simulation"]["settle_ns"]) * 1e-9
+    return own + per_pf * load * 1e12 / cell.drive
+
+
+def race_deck(race, cell, corner_, options, gaps, load):
+    """One ngspice run of a trial at each point with its gap, and the measures of each."""
+    vdd, middle_volts = corner_.vdd, corner_.vdd * options["thresholds"]["delay_pct"] / 100
+    simulation = options["simulation"]
+    out = node(race.output)
+    lines = [f"* {cell.name} {race.name}, corner {corner_.name}",
+             *model_lines(corner_, options),
+             f'.include "{cell.netlist.resolve()}"',
+             f".temp {corner_.temp:g}",
+             f".option {simulation['options']}",
+             f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd:g}",
+             "vvss vss 0 0"]
+    lines += [f"vin{node(pin)} {node(pin)} 0 pwl(0 {level * vdd:g} 1 {level * vdd:g})"
+              for pin, level in zip(cell.inputs, race.start)]
+    lines.append(f"cload{out} {out} 0 {load:.6e}")
+    held = cell.behaviour.settle(race.start, {race.output: 1 - race.after})
+    lines += [f".ic v({out})={held[0] * vdd:g}", ".control"]
+    for index, (point, gap) in enumerate(zip(constraint_points(race, options), gaps)):
+        sources, middle, earlier, stop = race_trial(race, cell, point, gap, load, options)
+        for pin, points in sources.items():
+            pairs = " ".join(f"{time:.6e} {share * vdd:.6g}" for time, share in points)
+            lines.append(f"alter @vin{node(pin)}[pwl] = [ {pairs} {stop * 2:.6e} {points[-1][1] * vdd:.6g} ]")
+        fastest = min(ramp(slew, options) for slew in point)
+        step = max(simulation["least_step_ps"] * 1e-12,
+                   min(fastest, simulation["edge_floor_ps"] * 1e-12 + simulation["edge_ohms"] * load / cell.drive)
+                   / simulation["steps_per_edge"])
+        # the run goes a step past the stop, where ngspice would miss a measure
+        lines += [f"echo @point {index}", f"tran {step:.4e} {stop + step:.6e} 0 {step:.4e}",
+                  f"meas tran ucm_v find v({out}) at={stop:.6e}"]
+        if race.before != race.after:
+            sense = EDGES[race.after]
+            lines.append(f"meas tran ucm_d trig at={middle:.6e} targ v({out}) val={middle_volts:.6g} {sense}=last")
+        else:
+            lines.append(f"meas tran ucm_m {('max', 'min')[race.after]} v({out}) "
+                         f"from={earlier:.6e} to={stop:.6e}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def race_outcomes(race, corner_, options, values, count):
+    """[(whether the cell ends right, delay s or None, move in shares of the supply or None)] of each point."""
+    vdd, settled = corner_.vdd, options["simulation"]["settled_pct"] / 100
+    found = []
+    for index in range(count):
+        got = values[index]
+        if "ucm_v" not in got:
+            raise CharacteriseError(f"point {index}: no value of ucm_v")
+        right = abs(got["ucm_v"] - race.after * vdd) <= settled * vdd
+        if race.before != race.after:
+            found.append((right, got.get("ucm_d"), None))
+            continue
+        if "ucm_m" not in got:
+            raise CharacteriseError(f"point {index}: no value of ucm_m")
+        found.append((right, None, abs(got["ucm_m"] - race.after * vdd) / vdd))
+    return found
+
+
+def parse_race(text, count):
+    """{point: {name: value}}; a failed delay measure is a cell that did not switch, any other failure raises."""
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("@point"):
+            current = int(line.split()[1])
+            found[current] = {}
+            continue
+        if FAILURE.search(line) and not re.search(r"\bucm_d\b", line):
+            raise CharacteriseError(f"at point {current}: {line.strip()}")
+        match = VALUE.match(line)
+        if match and current is not None:
+            if match.group(1) in found[current]:
+                raise CharacteriseError(f"at point {current}: {match.group(1)} printed twice")
+            found[current][match.group(1)] = float(match.group(2))
+    if sorted(found) != list(range(count)):
+        raise CharacteriseError(f"ngspice reached {len(found)} of {count} points")
+    return found
+
+
+def works(race, outcome, reference, options):
+    """Whether a trial meets the constraint's definition against the long gap's trial."""
+    right, delay, moved = outcome
+    if not right:
+        return False
+    limits = options["constraints"]
+    if race.before != race.after:
+        return delay is not None and delay <= reference[1] * (1 + limits["pushout_pct"] / 100)
+    return moved <= reference[2] + limits["moved_pct"] / 100
+
+
+def measure_race(race, cell, corner_, options, folder):
+    """Bisects each point's gap; returns ({point index: stated gap s}, seconds)."""
+    points = constraint_points(race, options)
+    _, loads, _ = grid(options, cell)
+    load, steps = loads[0], options["constraints"]["steps"]
+    window = settle_time(cell, options, load)
+    low, high = zip(*(bounds(race, point, options, window) for point in points))
+    where = f"{cell.name} {race.name} at {corner_.name}"
+    seconds = 0.0
+
+    def run(step, gaps):
+        nonlocal seconds
+        text, spent = run_ngspice(folder / f"step{step}", race_deck(race, cell, corner_, options, gaps, load), options)
+        seconds += spent
+        try:
+            return race_outcomes(race, corner_, options, parse_race(text, len(points)), len(points))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}, step {step}: {error}") from None
+
+    return dict(enumerate(bisect(race, low, high, steps, run, options, where))), seconds
+
+
+def bisect(race, low, high, steps, run, options, where):
+    """The least gap at which each point works, to within (high - low) / 2**steps.
+
+    run(step, gaps) gives the outcome at each point; step 0 is the long gap, which
+    must work, and the bound that works is kept, so a stated gap never falls short.
+    """
+    low, high = list(low), list(high)
+    references = run(0, high)
+    for index, outcome in enumerate(references):
+        if not outcome[0] or (race.before != race.after and outcome[1] is None):
+            raise CharacteriseError(f"{where}, point {index}: the cell fails at the long gap of "
+                                    f"{high[index] * 1e12:.4g} ps")
+    for step in range(1, steps + 1):
+        middles = [(a + b) / 2 for a, b in zip(low, high)]
+        for index, outcome in enumerate(run(step, middles)):
+            if works(race, outcome, references[index], options):
+                high[index] = middles[index]
+            else:
+                low[index] = middles[index]
+    return high
+
+
+# ------------------------------------------------------------------------------
 # side states and tables
 # ------------------------------------------------------------------------------
 
@@ -789,7 +1092,7 @@ def library_name(corner_):
     return f"ucslice_{corner_.name}_{volts}V_{temp}C"
 
 
-def header(corner_, options, name=None, generator=""):
+def header(corner_, options, name=None, generator="", constrained=False):
     thresholds = options["thresholds"]
     lines = [f"/* Generated by ucslice.characterise{generator}; do not edit. */",
              f"library ({name or library_name(corner_)}) {{",
@@ -829,6 +1132,14 @@ def header(corner_, options, name=None, generator=""):
              "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
              "  }"]
+    if constrained:
+        lines += ["  lu_table_template (constraint_template) {",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  "  }",
+                  "  lu_table_template (pulse_template) {",
+                  "    variable_1 : constrained_pin_transition;",
+                  "  }"]
     return lines
 
 
@@ -846,8 +1157,9 @@ def table(kind, template, slews, loads, values, scale, indent):
             f"{pad}  values ( \\", body + " \\", f"{pad}  );", f"{pad}}}"]
 
 
-def cell_group(cell, options, arcs, leakage, capacitance):
-    """Liberty cell group: arcs {(output, related): (sense, {edge: delay, slew, energy tables})}."""
+def cell_group(cell, options, arcs, leakage, capacitance, constraints=None):
+    """Liberty cell group: arcs {(output, related): (sense, {edge: delay, slew, energy tables})},
+    constraints {race: [gap of each constraint point]}."""
     slews, loads, _ = grid(options, cell)
     behaviour = cell.behaviour
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
@@ -870,7 +1182,11 @@ def cell_group(cell, options, arcs, leakage, capacitance):
                   f"      capacitance : {(rise + fall) / 2 / 1e-12:.6g};",
                   f"      rise_capacitance : {rise / 1e-12:.6g};",
                   f"      fall_capacitance : {fall / 1e-12:.6g};",
-                  f"      max_transition : {slews[-1] / 1e-9:g};", "    }"]
+                  f"      max_transition : {slews[-1] / 1e-9:g};"]
+        for race, values in (constraints or {}).items():
+            if race.pin == pin:
+                lines += constraint_group(race, options, values, loads[0])
+        lines.append("    }")
     for pin in cell.outputs:
         held = ", ".join(f"{other} at {load / 1e-12:g} pF" for other, load in cell.stated.items() if other != pin)
         if held:
@@ -905,6 +1221,36 @@ def cell_group(cell, options, arcs, leakage, capacitance):
         lines += statetable_group(cell)
     lines.append("  }")
     return lines
+
+
+DEFINITIONS = {
+    "pulse": "least high pulse after which {output} ends at {after} with its delay pushed out by at most {pushout:g} %",
+    "recovery": "least time from {pin} falling to {related} falling after which {output} ends at {after} "
+                "with its delay pushed out by at most {pushout:g} %",
+    "removal": "least time from {related} falling to {pin} falling after which {output} ends at {after} "
+               "having moved by at most {moved:g} % of the supply",
+}
+
+
+def constraint_group(race, options, values, load):
+    """A timing group of the constrained pin, with the kit's table axes."""
+    limits = options["constraints"]
+    slews = numbers([slew * 1e-9 for slew in limits["slews_ns"]], 1e-9)
+    said = DEFINITIONS[race.kind].format(output=race.output, after=race.after, pin=race.pin, related=race.related,
+                                         pushout=limits["pushout_pct"], moved=limits["moved_pct"])
+    kind = "min_pulse_width" if race.kind == "pulse" else f"{race.kind}_falling"
+    lines = ["      timing () {", f"        /* {said}, {race.output} at {load / 1e-12:g} pF */",
+             f'        related_pin : "{race.related}";', f"        timing_type : {kind};"]
+    if race.kind == "pulse":
+        lines += ["        rise_constraint (pulse_template) {", f'          index_1 ("{slews}");',
+                  "          values ( \\", f'            "{numbers(values, 1e-9)}" \\']
+    else:
+        count = len(limits["slews_ns"])
+        rows = [numbers(values[at * count:(at + 1) * count], 1e-9) for at in range(count)]
+        lines += ["        fall_constraint (constraint_template) {", f'          index_1 ("{slews}");',
+                  f'          index_2 ("{slews}");', "          values ( \\",
+                  ", \\\n".join(f'            "{row}"' for row in rows) + " \\"]
+    return lines + ["          );", "        }", "      }"]
 
 
 def cdl_function(cell, pin):
@@ -986,10 +1332,11 @@ class Task:
     corner: Corner
     cell: Cell
     job: Job = None
+    race: Race = None
 
     @property
     def folder_name(self):
-        return self.job.name if self.job else "leakage"
+        return self.job.name if self.job else self.race.name if self.race else "leakage"
 
 
 def simulate(tasks, options, out, workers, log):
@@ -1003,6 +1350,8 @@ def simulate(tasks, options, out, workers, log):
         folder = Path(out) / "runs" / task.corner.name / task.cell.name / task.folder_name
         if task.job:
             return measure(task.job, task.corner, options, folder)
+        if task.race:
+            return measure_race(task.race, task.cell, task.corner, options, folder)
         return measure_leakage(task.cell, task.corner, options, folder)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -1025,8 +1374,11 @@ def simulate(tasks, options, out, workers, log):
 def assemble(cell, corner_, options, found):
     """The Liberty lines of one cell from its tasks' results [(task, result)]."""
     _, _, points = grid(options, cell)
-    arcs, capacitance, leakage = {}, {}, None
+    arcs, capacitance, leakage, constraints = {}, {}, None, {}
     for task, result in found:
+        if task.race:
+            constraints[task.race] = [result[0][at] for at in range(len(result[0]))]
+            continue
         if task.job is None:
             leakage = result[0]
             continue
@@ -1058,8 +1410,8 @@ def assemble(cell, corner_, options, found):
             tables[edge]["energy"] = [max(runs, key=lambda run: run[at].delay[key])[at].energy[key]
                                       for at in range(len(points))]
         final[output, related] = (sense, tables)
-    return header(corner_, options, generator=f" from {cell.netlist}") + cell_group(
-        cell, options, final, leakage, capacitance) + ["}"]
+    return header(corner_, options, generator=f" from {cell.netlist}", constrained=bool(constraints)) + cell_group(
+        cell, options, final, leakage, capacitance, constraints) + ["}"]
 
 
 def characterise(names, corners, options, cells, netlists, gds, out, workers, log=print, liberty=True):
@@ -1074,6 +1426,7 @@ def characterise(names, corners, options, cells, netlists, gds, out, workers, lo
             shutil.rmtree(Path(out) / "runs" / corner_.name / cell.name, ignore_errors=True)
             _, _, points = grid(options, cell)
             tasks += [Task(corner_, cell, job) for job in arc_jobs(cell, points)]
+            tasks += [Task(corner_, cell, race=race) for race in races(cell, options)]
             tasks.append(Task(corner_, cell))
     results = simulate(tasks, options, out, workers, log)
     written, timing = {}, {}
@@ -1090,6 +1443,10 @@ def characterise(names, corners, options, cells, netlists, gds, out, workers, lo
             arcs = [result for task, result in found if task.job]
             timing[corner_.name, cell.name] = (sum(result[1] for result in arcs),
                                                sum(len(task.job.points) for task, _ in found if task.job))
+            bisected = [(task.race, result) for task, result in found if task.race]
+            if bisected:
+                timing[corner_.name, cell.name] += (sum(result[1] for _, result in bisected),
+                                                    sum(len(constraint_points(race, options)) for race, _ in bisected))
     return written, timing
 
 
@@ -1102,7 +1459,9 @@ def merge(paths, corner_, options, target):
         if not match:
             raise CharacteriseError(f"{path} holds no cell group")
         groups.append(match.group(0))
-    lines = header(corner_, options, name=f"ucslice_{corner_.name}", generator=f" from build/lib/{corner_.name}")
+    constrained = any("(constraint_template)" in group or "(pulse_template)" in group for group in groups)
+    lines = header(corner_, options, name=f"ucslice_{corner_.name}", generator=f" from build/lib/{corner_.name}",
+                   constrained=constrained)
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n" + "\n".join(groups) + "\n}\n")
@@ -1146,9 +1505,12 @@ def main(argv=None):
     except (CharacteriseError, cdl.CdlError, logic.LogicError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    for (corner_name, name), (seconds, points) in timing.items():
+    for (corner_name, name), (seconds, points, *bisected) in timing.items():
         per_point = f", {seconds / points:.3f} s a point" if points else ", no table"
         print(f"characterise {corner_name}: {name}: {points} points in {seconds:.1f} s of ngspice{per_point}")
+        if bisected:
+            print(f"characterise {corner_name}: {name}: {bisected[1]} constraint points bisected "
+                  f"in {bisected[0]:.1f} s of ngspice")
     print(f"characterise: {len(args.names)} cells at {len(chosen)} corners in "
           f"{time.monotonic() - started:.1f} s with {args.workers} workers")
     return 0
