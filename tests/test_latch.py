@@ -89,6 +89,7 @@ def test_a_function_that_is_no_reset_dominant_latch_is_refused(function):
     ("pushout_pct", 0, "percentage"),
     ("pushout_pct", float("nan"), "percentage"),
     ("moved_pct", "1", "percentage"),
+    ("shortfall_pct", 100, "percentage"),
     ("steps", 0, "count"),
     ("steps", 2.5, "count"),
     ("steps", True, "count"),
@@ -222,10 +223,35 @@ def test_delay_just_past_the_pushout_fails(delay, expected):
     assert ch.works(switching_race(), (True, delay, None), reference, options()) is expected
 
 
-@pytest.mark.parametrize("moved, expected", [(0.0299, True), (0.0301, False)])
+@pytest.mark.parametrize("moved, expected", [(0.0399, True), (0.0401, False)])
 def test_move_just_past_its_share_fails(moved, expected):
     reference = (True, None, 0.02)
     assert ch.works(standing_race(), (True, None, moved), reference, options()) is expected
+
+
+@pytest.mark.parametrize("delays", [(102e-12, 100.5e-12), (100.5e-12, 102e-12)])
+def test_a_point_still_met_short_of_its_bound_fails(delays):
+    reference = (True, 100e-12, None)
+    asked = []
+
+    def run(gaps):
+        asked.append(gaps)
+        return [(True, delay, None) for delay in delays]
+
+    with pytest.raises(ch.CharacteriseError, match=f"point {delays.index(100.5e-12)}: the cell still meets"):
+        ch.short_of(switching_race(), [100e-12, 200e-12], [reference] * 2, run, options(), "test")
+    assert asked == [[pytest.approx(70e-12), pytest.approx(140e-12)]]
+
+
+def test_a_negative_bound_is_judged_further_below():
+    asked = []
+
+    def run(gaps):
+        asked.append(gaps)
+        return [(True, None, 0.5)]
+
+    ch.short_of(standing_race(), [-100e-12], [(True, None, 0.0)], run, options(), "test")
+    assert asked == [[pytest.approx(-130e-12)]]
 
 
 def test_an_output_that_ends_wrong_fails_whatever_its_delay():
@@ -239,7 +265,7 @@ def test_bisection_finds_each_point_its_own_least_gap(thresholds):
     def run(step, gaps):
         return [(gap >= threshold, 100e-12, None) for gap, threshold in zip(gaps, thresholds)]
 
-    found = ch.bisect(race, [0.0, 0.0], [1e-9, 1e-9], 14, run, settings_, "test")
+    found, _ = ch.bisect(race, [0.0, 0.0], [1e-9, 1e-9], 14, run, settings_, "test")
     for value, threshold in zip(found, thresholds):
         assert threshold <= value < threshold + 1e-9 / 2 ** 14 + 1e-18
 
@@ -378,5 +404,6 @@ def test_removal_agrees_with_hand_decks(tmp_path):
     above = removal_move(tmp_path, "above", stated + 0.05 * abs(stated))
     below = removal_move(tmp_path, "below", stated - 0.05 * abs(stated))
     assert -300e-12 < stated < 0
-    assert above is not None and above <= long + 0.01
-    assert below is None or below > long + 0.01
+    share = options()["constraints"]["moved_pct"] / 100
+    assert above is not None and above <= long + share
+    assert below is None or below > long + share

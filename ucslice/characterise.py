@@ -775,6 +775,8 @@ def measure_leakage(cell, corner_, options, folder):
 #                    ends at 0 having moved by at most moved_pct of the supply more
 #                    than with the reset released long after
 # The delay runs to Q's last crossing of half supply, as sign-off measures it.
+# Every point is then simulated shortfall_pct short of its stated gap, where the
+# cell must miss the definition, or the characterisation fails.
 
 @dataclass(frozen=True)
 class Race:
@@ -824,7 +826,7 @@ def constraint_settings(options):
     if (not isinstance(slews, list) or not slews or not all(is_number(slew) and slew > 0 for slew in slews)
             or sorted(set(slews)) != slews):
         raise CharacteriseError(f"constraints.slews_ns is {slews!r}, not a rising list of slews in ns")
-    for key in ("pushout_pct", "moved_pct"):
+    for key in ("pushout_pct", "moved_pct", "shortfall_pct"):
         if not is_number(limits.get(key)) or not 0 < limits[key] < 100:
             raise CharacteriseError(f"constraints.{key} is {limits.get(key)!r}, not a percentage above 0")
     steps = limits.get("steps")
@@ -1036,7 +1038,9 @@ def measure_race(race, cell, corner_, options, folder):
         except CharacteriseError as error:
             raise CharacteriseError(f"{where}, step {step}: {error}") from None
 
-    return dict(enumerate(bisect(race, low, high, steps, run, options, where))), seconds
+    stated, references = bisect(race, low, high, steps, run, options, where)
+    short_of(race, stated, references, lambda gaps: run(steps + 1, gaps), options, where)
+    return dict(enumerate(stated)), seconds
 
 
 def bisect(race, low, high, steps, run, options, where):
@@ -1058,7 +1062,21 @@ def bisect(race, low, high, steps, run, options, where):
                 high[index] = middles[index]
             else:
                 low[index] = middles[index]
-    return high
+    return high, references
+
+
+def short_of(race, stated, references, run, options, where):
+    """Refuses a definition that the cell still meets shortfall_pct short of the stated gap at any point.
+
+    Sign-off judges a constraint by the cell working at it and being disturbed that far short of it.
+    """
+    shortfall = options["constraints"]["shortfall_pct"] / 100
+    short = [gap - shortfall * abs(gap) for gap in stated]
+    for index, outcome in enumerate(run(short)):
+        if works(race, outcome, references[index], options):
+            raise CharacteriseError(f"{where}, point {index}: the cell still meets the definition at "
+                                    f"{short[index] * 1e12:.4g} ps, {shortfall:.0%} short of the stated "
+                                    f"{stated[index] * 1e12:.4g} ps")
 
 
 # ------------------------------------------------------------------------------
@@ -1224,11 +1242,12 @@ def cell_group(cell, options, arcs, leakage, capacitance, constraints=None):
 
 
 DEFINITIONS = {
-    "pulse": "least high pulse after which {output} ends at {after} with its delay pushed out by at most {pushout:g} %",
+    "pulse": "least high pulse after which {output} ends at {after} with its delay pushed out by at most "
+             "{pushout:g} % over a long pulse",
     "recovery": "least time from {pin} falling to {related} falling after which {output} ends at {after} "
-                "with its delay pushed out by at most {pushout:g} %",
+                "with its delay pushed out by at most {pushout:g} % over a long gap",
     "removal": "least time from {related} falling to {pin} falling after which {output} ends at {after} "
-               "having moved by at most {moved:g} % of the supply",
+               "having moved by at most {moved:g} % of the supply more than with a long gap",
 }
 
 
