@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from ucslice import characterise as ch
-from ucslice import contest, logic
+from ucslice import contest, logic, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/core.limits.toml"
@@ -407,3 +407,36 @@ def test_removal_agrees_with_hand_decks(tmp_path):
     share = options()["constraints"]["moved_pct"] / 100
     assert above is not None and above <= long + share
     assert below is None or below > long + share
+
+
+# ------------------------------------------------------------------------------
+# margin of the stated set pulse against mismatch
+# ------------------------------------------------------------------------------
+
+def written_set(vdd):
+    """Net levels of the schematic once a set pulse has ended: HIT and RST low, Q high."""
+    return {"hit": 0.0, "rst": 0.0, "q": vdd, "qb": 0.0, "qi": vdd, "rb": vdd, "n1": 0.0, "p1": vdd,
+            "vdd": vdd, "vss": 0.0}
+
+
+@pytest.mark.xfail(strict=True, reason="the HIT pulse stated at ss (about 114 ps on the schematic, 1 % push-out at "
+                   "125 C) does not set Q at ss and -40 C with every device 5 sigma against the write, which takes "
+                   "about 155 ps; sign-off's arcs check disturbs the cell 30 % short of the stated width at ss, so no "
+                   "definition can state 155 ps at ss with the present sizing")
+def test_stated_set_pulse_sets_q_at_ss_cold_with_5_sigma_against_the_write(tmp_path):
+    cell, settings_ = latch_cell(tmp_path), options(steps=10)
+    race = race_named(ch.races(cell, settings_), "pulse-HIT")
+    stated, _ = ch.measure_race(race, cell, ch.corner(LIMITS, "ss"), settings_, tmp_path / "ss")
+    cold = ch.corner(ROOT / "signoff/corners.limits.toml", "ss_cold")
+    netlist = mismatch.read_netlist(cell.netlist, "ucHITLAT")
+    signs = mismatch.directions(netlist, written_set(cold.vdd), cold.vdd)
+    shifted = mismatch.shifts(netlist, mismatch.read_kit(), signs, 5)
+    devices = {device.name: device for device in netlist.devices}
+    alters = []
+    for name, (delvto, factuo) in shifted.items():
+        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
+        alters += [f"alter {path}[delvto] = {delvto:.9e}", f"alter {path}[factuo] = {factuo:.9e}"]
+    deck = ch.race_deck(race, cell, cold, settings_, [stated[0]], 1e-15).replace(".control", ".control\n" + "\n".join(alters))
+    text, _ = ch.run_ngspice(tmp_path / "cold", deck, settings_)
+    ends = ch.race_outcomes(race, cold, settings_, ch.parse_race(text, 1), 1)[0]
+    assert ends[0], f"Q does not set after a {stated[0] * 1e12:.1f} ps HIT pulse"
