@@ -70,15 +70,42 @@ build the same Liberty files. Before Z and ZN shared a transient, the EMC16
 run took 32 processes, 1.73 s a transient and 178 s of wall time, with the
 moves given 1.5 ns.
 
+The constraints of ucHITLAT (pulse widths of HIT and RST, recovery and
+removal of RST against HIT) are searched by bisection. Each constraint takes
+one ngspice process a step, holding every point of its table (3 slews for a
+pulse width, 3 by 3 for recovery and removal), at the lightest table load:
+a run at the long gap, 10 bisection steps and a run 30 % short of the stated
+figures, 12 processes in all. The figures below come from commit 55b6505 on
+the same machine, shared with other runs, with 2 workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Points
+     - ngspice time (s)
+     - Wall time (s)
+   * - ucHITLAT alone at tt and ss, extracted
+     - 150 arc, 48 constraint
+     - 50 arc, 212 constraint
+     - 134.7
+   * - ``make lib WORKERS=2``: 8 cells with logic at tt and ss
+     - 1350 arc, 48 constraint
+     - 698 arc, 216 constraint
+     - 470.4 (472.5 with extraction)
+
+The constraint searches take four fifths of the ngspice time of ucHITLAT.
+
 3. Projection
 =============
 
 The projection below takes the time per transient as 0.053 s a device (the
 EMC16 figure, 2.12 s for 40 devices, and no less than the 0.12 s of
 ucBUF_X2), the number of processes from the inputs of each cell, and two
-corners on 8 workers. It leaves out the constraint searches (setup, hold,
-recovery, removal and pulse width) of ucHITLAT and ucCNTB, whose method is
-not written yet. ucREG16 is not designed, so its line is a guess from 16
+corners on 8 workers. It leaves out the constraint searches of ucHITLAT,
+measured above at 212 s of ngspice for two corners, and of ucCNTB, whose
+method is not written yet. ucREG16 is not designed, so its line is a guess from 16
 two-rail bits and an EMC16 completion (about 300 devices and 33 inputs).
 
 .. list-table::
