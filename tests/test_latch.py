@@ -135,6 +135,12 @@ def test_every_job_of_a_hidden_state_starts_where_the_inputs_set_the_output(tmp_
         assert job.related not in job.lead
 
 
+def test_a_held_state_that_no_input_sets_fails():
+    cell = fake_cell("S&R | Q")
+    with pytest.raises(ch.CharacteriseError, match="no input state sets the outputs"):
+        ch.forcing_start(cell, logic.Side((0, 0), (0,)), "S")
+
+
 def test_lead_comes_before_the_measured_edges(tmp_path):
     cell = latch_cell(tmp_path)
     job = next(job for job in ch.arc_jobs(cell, [(SLEW, 1e-15)]) if job.related == "HIT")
