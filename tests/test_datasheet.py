@@ -8,6 +8,8 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -341,12 +343,14 @@ def write_report(tmp_path, data):
     return path
 
 
-def run(tmp_path, names, lib, report_path, lef=None, gds=None, cells=None, env=None):
+def run(tmp_path, names, lib, report_path, lef=None, gds=None, cells=None, env=None, settings=None):
     out = tmp_path / "out"
     command = [sys.executable, "-m", "ucslice.datasheet", "--cells", str(cells or ROOT / "cells"),
                "--lib", str(lib), "--lef", str(lef or tmp_path / "lef"),
                "--gds", str(gds or tmp_path / "gds"),
                "--report", str(report_path), "--out", str(out)]
+    if settings is not None:
+        command += ["--settings", str(settings)]
     for corner in CORNERS:
         command += ["--corner", corner]
     done = subprocess.run(command + list(names), cwd=ROOT, capture_output=True, text=True,
@@ -922,14 +926,40 @@ def test_latch_sheet_gives_delays_and_timing_checks(hitlat):
         ["recovery", "RST", "falling", "HIT", "falling", "ss", "80", "1082"],
         ["removal", "RST", "falling", "HIT", "falling", "tt", "80", "40"],
         ["removal", "RST", "falling", "HIT", "falling", "ss", "80", "1022"]]
+    limits = tomllib.loads((ROOT / "tech" / "characterise.toml").read_text())["constraints"]
+    pushout, moved = f"{limits['pushout_pct']:g}", f"{limits['moved_pct']:g}"
     assert [(row["Check"], row["Pin"], row["Definition"]) for row in definitions] == [
-        ("pulse width", "HIT", "least high pulse on HIT that the cell takes"),
-        ("pulse width", "RST", "least high pulse on RST that the cell takes"),
-        ("recovery", "RST", "least time from RST falling to HIT falling for the pulse on HIT "
-                            "to take effect"),
-        ("removal", "RST", "least time from HIT falling to RST falling for the pulse on HIT "
-                           "to have no effect")]
-    assert datasheet.CRITERION in " ".join(sheet["4. Timing"])
+        ("pulse width", "HIT", f"least high pulse after which Q ends at 1 with its delay pushed out "
+                               f"by at most {pushout} % over a long pulse"),
+        ("pulse width", "RST", f"least high pulse after which Q ends at 0 with its delay pushed out "
+                               f"by at most {pushout} % over a long pulse"),
+        ("recovery", "RST", f"least time from RST falling to HIT falling after which Q ends at 1 "
+                            f"with its delay pushed out by at most {pushout} % over a long gap"),
+        ("removal", "RST", f"least time from HIT falling to RST falling after which Q ends at 0 "
+                           f"having moved by at most {moved} % of the supply more than with a long gap")]
+    assert "limits of ``tech/characterise.toml``" in " ".join(sheet["4. Timing"])
+    assert text.splitlines()[0].endswith(f"gds/ucHITLAT.gds, tech/characterise.toml and {report_path}; do not edit.")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "settings absent.toml are missing"),
+    ("no_constraints", "settings have no constraints table, which a latch needs"),
+    ("pushout", "constraints.pushout_pct is 0, not a percentage above 0"),
+])
+def test_latch_sheet_without_its_settings_fails(hitlat, change, message):
+    tmp_path, report_path = hitlat
+    text = (ROOT / "tech" / "characterise.toml").read_text()
+    settings = tmp_path / "settings.toml"
+    if change == "missing":
+        settings = Path("absent.toml")
+    elif change == "no_constraints":
+        settings.write_text(re.sub(r"\[constraints\].*?(?=\n\[|\Z)", "", text, flags=re.S))
+    else:
+        settings.write_text(re.sub(r"pushout_pct *= *[0-9.]+", "pushout_pct = 0", text))
+    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_{corner}.lib", report_path, settings=settings)
+    assert done.returncode == 2
+    assert message in done.stderr
+    assert not out.exists() or not any(out.iterdir())
 
 
 def test_latch_figure_between_slews_is_marked(hitlat):

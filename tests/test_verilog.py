@@ -753,22 +753,22 @@ def state_of(function, inputs):
 
 @pytest.mark.parametrize("function, inputs, checks", [
     ("!R & (S | Q)", ("S", "R"), [
-        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S"),
-        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R"),
-        ("R", "recovery_falling", "S", "fall_constraint", "$recovery", "negedge R, negedge S"),
-        ("R", "removal_falling", "S", "fall_constraint", "$removal", "negedge R, negedge S")]),
+        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S", "Q", 1),
+        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R", "Q", 0),
+        ("R", "recovery_falling", "S", "fall_constraint", "$recovery", "negedge R, negedge S", "Q", 1),
+        ("R", "removal_falling", "S", "fall_constraint", "$removal", "negedge R, negedge S", "Q", 0)]),
     # set dominant: the set is the input that decides alone
     ("S | !R & Q", ("S", "R"), [
-        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S"),
-        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R"),
-        ("S", "recovery_falling", "R", "fall_constraint", "$recovery", "negedge S, negedge R"),
-        ("S", "removal_falling", "R", "fall_constraint", "$removal", "negedge S, negedge R")]),
+        ("S", "min_pulse_width", "S", "rise_constraint", "$width", "posedge S", "Q", 1),
+        ("R", "min_pulse_width", "R", "rise_constraint", "$width", "posedge R", "Q", 0),
+        ("S", "recovery_falling", "R", "fall_constraint", "$recovery", "negedge S, negedge R", "Q", 0),
+        ("S", "removal_falling", "R", "fall_constraint", "$removal", "negedge S, negedge R", "Q", 1)]),
     # an active-low reset and an active-low set
     ("RN & (!SN | Q)", ("SN", "RN"), [
-        ("SN", "min_pulse_width", "SN", "fall_constraint", "$width", "negedge SN"),
-        ("RN", "min_pulse_width", "RN", "fall_constraint", "$width", "negedge RN"),
-        ("RN", "recovery_rising", "SN", "rise_constraint", "$recovery", "posedge RN, posedge SN"),
-        ("RN", "removal_rising", "SN", "rise_constraint", "$removal", "posedge RN, posedge SN")]),
+        ("SN", "min_pulse_width", "SN", "fall_constraint", "$width", "negedge SN", "Q", 1),
+        ("RN", "min_pulse_width", "RN", "fall_constraint", "$width", "negedge RN", "Q", 0),
+        ("RN", "recovery_rising", "SN", "rise_constraint", "$recovery", "posedge RN, posedge SN", "Q", 1),
+        ("RN", "removal_rising", "SN", "rise_constraint", "$removal", "posedge RN, posedge SN", "Q", 0)]),
     ("A&B | Q&(A|B)", ("A", "B"), []),
 ])
 def test_timing_checks_follow_the_function(function, inputs, checks):

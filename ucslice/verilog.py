@@ -403,10 +403,13 @@ class Check:
     table: str
     task: str
     events: str
+    output: str = ""    # the stored output, and the level it ends at where the cell works
+    after: int = None
 
 
-def pulse(pin, level):
-    return Check(pin, PULSE, pin, CONSTRAINT_TABLES[level], "$width", f"{VERILOG_EDGES[level]} {pin}")
+def pulse(pin, level, output, after):
+    return Check(pin, PULSE, pin, CONSTRAINT_TABLES[level], "$width", f"{VERILOG_EDGES[level]} {pin}",
+                 output, after)
 
 
 def timing_checks(state):
@@ -428,7 +431,7 @@ def timing_checks(state):
                 continue
             (forced,) = decided
             released = 1 - level
-            found.setdefault(pulse(pin, level), None)
+            found.setdefault(pulse(pin, level, state.pin, forced), None)
             for other_at, other in enumerate(state.inputs):
                 for active in (0, 1):
                     if other_at == at or not any(
@@ -436,13 +439,14 @@ def timing_checks(state):
                             and level_ == 1 - forced and following[flipped(vector, other_at)] is None
                             for vector, level_ in state.rows):
                         continue
-                    found.setdefault(pulse(other, active), None)
+                    found.setdefault(pulse(other, active, state.pin, 1 - forced), None)
                     ending = 1 - active
-                    for kind in ("recovery", "removal"):
+                    for kind, after in (("recovery", 1 - forced), ("removal", forced)):
                         found.setdefault(Check(pin, f"{kind}_{CHECK_EDGES[ending]}", other,
                                                CONSTRAINT_TABLES[released], f"${kind}",
                                                f"{VERILOG_EDGES[released]} {pin}, "
-                                               f"{VERILOG_EDGES[ending]} {other}"), None)
+                                               f"{VERILOG_EDGES[ending]} {other}",
+                                               state.pin, after), None)
     order = {"$width": 0, "$recovery": 1, "$removal": 2}
     return sorted(found, key=lambda check: (order[check.task], state.inputs.index(check.pin)))
 
