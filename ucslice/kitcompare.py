@@ -491,7 +491,7 @@ def pulse_points(start, width, ramp, vdd):
     Below one ramp the pulse is a triangle that peaks under the supply."""
     if width < 0:
         raise CompareError(f"a pulse of {width:.4g} s")
-    if width >= ramp:
+    if width > ramp:
         return [(start, 0.0), (start + ramp, vdd), (start + width, vdd), (start + width + ramp, 0.0)]
     peak = (ramp + width) / 2
     return [(start, 0.0), (start + peak, vdd * peak / ramp), (start + width + ramp, 0.0)]
