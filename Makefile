@@ -15,9 +15,12 @@ LOGIC   := $(filter $(CELLS),$(sort $(basename $(notdir $(shell grep -l '^\*\.FU
 CORNERS := tt ss
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib budget verilog views datasheets platform block check-hardening signoff test clean
+.PHONY: all gds lef extract lib budget verilog views datasheets platform block check-hardening kit-compare signoff test clean
 
 all: gds lef check-hardening lib verilog block signoff
+
+# a layout script that fails part way must not leave a GDS that looks built
+.DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
 # layout
@@ -120,6 +123,17 @@ block: platform
 
 check-hardening: gds
 	$(PYTHON) -m ucslice.hardening --gds build/gds --cells cells --rules tech/rules.toml $(CELLS)
+
+# each cell beside its kit cell at both corners; the inverter and the buffer
+# must keep their input capacitance within the stated multiple of the kit's
+KIT_INPUT_RATIO ?= 1.15
+
+kit-compare: gds
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m ucslice.kitcompare --corner $$corner --most-input-ratio $(KIT_INPUT_RATIO) \
+	        ucINV_X1 ucBUF_X2 || exit 1; \
+	    $(PYTHON) -m ucslice.kitcompare --corner $$corner ucHITLAT || exit 1; \
+	done
 
 signoff: gds lef lib verilog block
 	$(SIGNOFF) run signoff/core.toml

@@ -419,7 +419,26 @@ def test_a_missing_layout_fails(tmp_path):
 def test_the_command_refuses_a_stale_layout(tmp_path, capsys):
     stale_setup(tmp_path, 1500, "ucINV_X1")
     status = kc.main(["ucINV_X1", "--gds", str(tmp_path / "{cell}.gds"), "--cells-dir", str(tmp_path),
+                      "--layout-source", str(tmp_path / "ucINV_X1.py"),
                       "--limits", str(ROOT / "signoff/core.limits.toml"),
                       "--settings", str(ROOT / "tech/characterise.toml"), "--out", str(tmp_path / "out")])
     assert status == 1
     assert f"{tmp_path / 'ucINV_X1.gds'} is older than {tmp_path / 'ucINV_X1.cdl'}" in capsys.readouterr().err
+
+
+def test_the_command_refuses_a_layout_older_than_a_shared_source(tmp_path, capsys):
+    stale_setup(tmp_path, 2001, "ucINV_X1")
+    shared = tmp_path / "rules.toml"
+    shared.write_text("")
+    os.utime(shared, (3000, 3000))
+    status = kc.main(["ucINV_X1", "--gds", str(tmp_path / "{cell}.gds"), "--cells-dir", str(tmp_path),
+                      "--layout-source", str(tmp_path / "*.toml"),
+                      "--limits", str(ROOT / "signoff/core.limits.toml"),
+                      "--settings", str(ROOT / "tech/characterise.toml"), "--out", str(tmp_path / "out")])
+    assert status == 1
+    assert f"ucINV_X1.gds is older than {shared}" in capsys.readouterr().err
+
+
+def test_a_layout_source_glob_that_matches_nothing_fails(tmp_path):
+    with pytest.raises(kc.CompareError, match="no layout source matches"):
+        kc.layout_sources([str(tmp_path / "*.none")])

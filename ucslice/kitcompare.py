@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -15,6 +16,7 @@ from ucslice import characterise as ch
 from ucslice import cdl
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+LAYOUT_SOURCES = ("ucslice/*.py", "tech/rules.toml")
 SIDES   = ("ours", "kit")
 PREFIX  = {"ours": "o", "kit": "k"}
 LEAK_NS = 0.3       # end of each slot over which the supply current is averaged
@@ -633,6 +635,17 @@ def check_input_ratio(found, most):
     return label, ratios[label]
 
 
+def layout_sources(patterns):
+    """The files matched by each glob; a glob that matches nothing fails."""
+    found = []
+    for pattern in patterns:
+        matched = sorted(glob.glob(pattern))
+        if not matched:
+            raise CompareError(f"no layout source matches {pattern}")
+        found += [Path(path) for path in matched]
+    return found
+
+
 def check_fresh(cell, gds, sources):
     """Refuse a layout older than any of its sources, since extraction would read a stale GDS."""
     gds = Path(gds)
@@ -674,6 +687,9 @@ def main(argv=None):
     parser.add_argument("--no-extract", action="store_true", help="use the netlists as they are")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--cells-dir", default="cells", help="layout scripts and schematics")
+    parser.add_argument("--layout-source", action="append",
+                        help="further files every layout is built from, as globs; by default "
+                             f"{' '.join(LAYOUT_SOURCES)}, as in the Makefile")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--out", default="build/kit_compare")
     parser.add_argument("--pulse-widest-ps", type=float, default=400.0)
@@ -691,9 +707,10 @@ def main(argv=None):
             raise CompareError(f"--most-input-ratio {args.most_input_ratio:g} is not above 0")
         corner = ch.corner(args.limits, args.corner)
         bench = Bench(corner, args.slew_ps * 1e-12, args.load_ff * 1e-15, ch.settings(args.settings))
+        shared = layout_sources(args.layout_source or LAYOUT_SOURCES)
         for cell in cells:
             check_fresh(cell, args.gds.format(cell=cell),
-                        [Path(args.cells_dir) / f"{cell}.py", Path(args.cells_dir) / f"{cell}.cdl"])
+                        [Path(args.cells_dir) / f"{cell}.py", Path(args.cells_dir) / f"{cell}.cdl", *shared])
         if not args.no_extract:
             extract(args.config, [side.cell for cell in cells for side in PAIRS[cell]])
         print(f"kit comparison at corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
