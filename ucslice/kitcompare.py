@@ -302,6 +302,12 @@ def time_step(bench):
     return max(simulation["least_step_ps"] * 1e-12, min(bench.ramp, output) / simulation["steps_per_edge"])
 
 
+def run_end(last, step):
+    """A run end past the last reading and off the grid of whole steps. On that grid ngspice
+    (45) can end on a step of 1e-23 s and stop with a time step too small."""
+    return last + 10.37 * step
+
+
 def deck(bench, pair, netlists, ports):
     corner = bench.corner
     lines = deck_head(bench, pair, netlists, "kit comparison")
@@ -453,7 +459,7 @@ def hold_deck(bench, pair, netlists, ports):
             names.append(f"km_{tag}q")
             states.setdefault(name, []).append((index, step, tag))
     step = HOLD_STEP_NS * 1e-9
-    lines += [".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", *measures, "quit", ".endc", ".end"]
+    lines += [".control", f"tran {step:.4e} {run_end(stop, step):.6e} 0 {step:.4e}", *measures, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names, states
 
 
@@ -531,7 +537,7 @@ def pulse_deck(bench, pulses, netlists, ports, widths, longest):
         names += [f"km_{p}before", f"km_{p}after"]
     lines.append(".ic " + " ".join(f"v({node(name, side.output)})=0" for name, side in zip(SIDES, sides)))
     step = time_step(bench)
-    lines += [".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", *measures, "quit", ".endc", ".end"]
+    lines += [".control", f"tran {step:.4e} {run_end(stop, step):.6e} 0 {step:.4e}", *measures, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
