@@ -15,18 +15,23 @@ extracted by the same command, ``signoff extract signoff/ucslice.toml``, and
 both are simulated in one ngspice run with the same input ramp and the same
 load. The pairs are listed below.
 
-+----------+--------------+-----------------+------------------------+
-| Cell     | Kit cell     | Measured input  | Output                 |
-+==========+==============+=================+========================+
-| ucINV_X1 | sg13g2_inv_1 | A               | Y                      |
-+----------+--------------+-----------------+------------------------+
-| ucBUF_X2 | sg13g2_buf_2 | A               | X                      |
-+----------+--------------+-----------------+------------------------+
++----------+---------------+-----------------------------+--------+
+| Cell     | Kit cell      | Measured inputs             | Output |
++==========+===============+=============================+========+
+| ucINV_X1 | sg13g2_inv_1  | A                           | Y      |
++----------+---------------+-----------------------------+--------+
+| ucBUF_X2 | sg13g2_buf_2  | A                           | X      |
++----------+---------------+-----------------------------+--------+
+| ucHITLAT | sg13g2_dlhq_1 | HIT beside GATE (set),      | Q      |
+|          |               | RST beside GATE (reset),    |        |
+|          |               | RST beside D (output held)  |        |
++----------+---------------+-----------------------------+--------+
 
-Each input makes one rising and one falling edge, each in a slot long enough
-for the output to settle, and the bench refuses a run in which an output is not
-within 2 % of the supply of its expected level at the end of a slot. The figures
-are defined as follows.
+Each cell follows a fixed plan of input steps, each in a slot long enough for
+the output to settle, and the plan ends where it began. The bench refuses a
+run in which an output is not within 2 % of the supply of its planned level at
+the end of a slot. A step is measured under a label that both cells of a pair
+must share. The figures are defined as follows.
 
 +--------------------------+-----------------------------------------------------------+
 | Figure                   | Definition                                                |
@@ -39,25 +44,57 @@ are defined as follows.
 +--------------------------+-----------------------------------------------------------+
 | input cap                | charge drawn from the input source over the edge's slot,  |
 |                          | divided by the supply, with the output switching into the |
-|                          | load                                                      |
+|                          | load or, for a held step, standing                        |
 +--------------------------+-----------------------------------------------------------+
 | energy                   | energy from VDD over the edge's slot, less leakage        |
 +--------------------------+-----------------------------------------------------------+
-| cycle energy less load   | energy from VDD over both edges, less leakage and the     |
-|                          | load's C V\ :sup:`2`                                      |
+| pulse energy             | energy of a pulse's two slots (its edge and the one that  |
+|                          | ends it), less leakage                                    |
 +--------------------------+-----------------------------------------------------------+
-| leakage                  | mean VDD power over the last 0.3 ns of the slots, mean of |
-|                          | both input states                                         |
+| cycle energy less load   | energy from VDD over the whole plan, less leakage and the |
+|                          | load's C V\ :sup:`2` for each rising output               |
++--------------------------+-----------------------------------------------------------+
+| leakage mean             | mean VDD power over the last 0.3 ns of the slots, mean of |
+|                          | every input state (cells without a stored state)          |
++--------------------------+-----------------------------------------------------------+
+| leakage Q=0, Q=1         | VDD power averaged over 19 us to 20 us after the state    |
+|                          | was written, mean over the input states listed with it    |
++--------------------------+-----------------------------------------------------------+
+| least pulse set          | narrowest high pulse on the set input, between its 50 %   |
+|                          | points, after which Q ends at 90 % of the supply or above |
 +--------------------------+-----------------------------------------------------------+
 
 The input slew is the 20 % to 80 % time of a straight ramp, as in the
 characteriser. The ss corner uses the kit's mos_ss models on the same extracted
 netlist, so the wcs parasitics of the ss sign-off corner are not applied.
 
-The bench was compared with switch inverters of known resistance and
-capacitance (tests/test_kitcompare.py), in both places of a pair. Input
-capacitance, leakage and the energy of charging the load agree with the hand
-values within 3 %, and delay and slew within 6 %.
+The stored-state leakage is read in a separate run, in which a further
+instance of each cell goes through the plan up to the step that writes the
+state and then holds it for 20 us. A stacked inner node of a latch charges
+through leakage for microseconds, and the supply current at the end of a 2 ns
+slot is then several times the leakage. The run fails unless the power over
+9 us to 10 us agrees with that over 19 us to 20 us within 5 %.
+
+The least pulse is found by bisection between 0 ps and 400 ps in exactly 10
+steps, after a trial at each end that must bracket it, so it is exact to
+0.39 ps. Each trial is one ngspice run holding both cells, and Q is read 4 ns
+after the widest pulse has ended. A pulse narrower than the ramp (133 ps at
+80 ps slew) is a triangle that peaks below the supply. Note that the PW
+parameter of a SPICE PULSE source is the flat top, one ramp less than this
+width.
+
+The bench refuses a layout in build/gds that is older than the cell's layout
+script, its schematic or the library's shared layout sources (ucslice/\*.py and
+tech/rules.toml, the prerequisites of a GDS in the Makefile), since the
+extraction would otherwise read an earlier drawing after a failed
+``make gds``. The Makefile deletes a GDS whose script fails part way.
+
+The bench was compared with switch inverters and switch latches of known
+resistance, capacitance and threshold (tests/test_kitcompare.py), each in both
+places of a pair. Input capacitance, leakage and the energy of charging the
+load agree with the hand values within 3 %, delay and slew within 6 % (within
+1 ps on the latches), and the least pulse within 1 ps of the width at which an
+RC node of 50 ps or a bare input reaches the threshold.
 
 2. Inverter and buffer
 ======================
@@ -123,6 +160,10 @@ following table, as the ratio of ours to the kit's on the rising edge.
 +----------+--------+--------+--------+--------+
 
 Both cells are within 1.15 of the kit's cell, ucBUF_X2 by a margin of 0.3 %.
+``make kit-compare`` runs both cells at tt and ss with
+``--most-input-ratio 1.15``, which fails where the input capacitance of any
+measured edge exceeds 1.15 times the kit cell's. At commit 405a643 it printed
+the ratios of the table above (1.1347, 1.1472, 1.1400 and 1.1473) and passed.
 Its first stage is larger than the kit's (nMOS 0.74 and pMOS 1.12 against 0.64
 and 1.00), which alone accounts for about 0.3 fF of the difference. The
 negative energy on the rising input of the inverter is charge that the input
@@ -146,7 +187,155 @@ from the kit's characterisation of its layout and are not re-simulated here.
 The bench finds 3.09 fF and 3.03 fF on the extracted kit cells at tt, 8 % and
 16 % above the Liberty, and 50 pW and 168 pW of leakage.
 
-3. Coupling in the other cells
+3. Hit latch
+============
+
+3.1 Plans
+---------
+
+ucHITLAT is compared with sg13g2_dlhq_1, the kit's transparent-high latch
+without reset. A HIT pulse of ours is set beside a GATE pulse of the kit cell
+with D at 1, and an RST pulse of ours beside a GATE pulse with D at 0 from
+Q = 1, which is the kit cell's only way to clear Q. The plans are listed in
+the following table.
+
++------+------------------------------------+----------------------------------+
+| Slot | ucHITLAT                           | sg13g2_dlhq_1                    |
++======+====================================+==================================+
+|      | start HIT = 0, RST = 1             | start GATE = 1, D = 0            |
++------+------------------------------------+----------------------------------+
+| 0    | RST falls                          | GATE falls (state Q=0)           |
++------+------------------------------------+----------------------------------+
+| 1    | RST rises, Q held (other rise)     | D rises (other rise, state Q=0)  |
++------+------------------------------------+----------------------------------+
+| 2    | RST falls (other fall, state Q=0)  | D falls (other fall)             |
++------+------------------------------------+----------------------------------+
+| 3    | HIT rises, Q rises (set)           | D rises                          |
++------+------------------------------------+----------------------------------+
+| 4    | HIT falls (state Q=1)              | GATE rises, Q rises (set)        |
++------+------------------------------------+----------------------------------+
+| 5    | RST rises, Q falls (reset)         | GATE falls (state Q=1)           |
++------+------------------------------------+----------------------------------+
+| 6    |                                    | D falls (state Q=1)              |
++------+------------------------------------+----------------------------------+
+| 7    |                                    | GATE rises, Q falls (reset)      |
++------+------------------------------------+----------------------------------+
+
+The set figures are HIT rising (slot 3) beside GATE rising (slot 4), and the
+reset figures are RST rising (slot 5) beside GATE rising (slot 7). The "other"
+input capacitance is that of RST with Q held at 0 beside that of D with GATE
+low. Each drives one inverter gate, so it compares the reset input's load
+with the data input's, and neither moves the output. The pulse energies
+add the slot that ends the pulse (HIT or GATE falling, RST or GATE falling in
+slot 0 of the next cycle). The D edges that prepare the kit cell's set and
+reset are outside both pulses and appear in the energy of the other steps
+only. The leakage of the kit cell is the mean of D = 0 and D = 1 with GATE
+low. In the least-pulse runs ours is released from reset and the kit cell is
+closed with D at 0 and then given D = 1, before the pulse on HIT or GATE.
+
+3.2 Results
+-----------
+
+The figures below were printed by ``make kit-compare``, which runs
+``python -m ucslice.kitcompare --corner tt ucHITLAT`` and the same at
+``--corner ss``, at commit 405a643 (branch hJ), at 80 ps input slew and 10 fF
+load. The issue's goals are a set delay no slower than the kit cell's at tt
+and ss and an area of at most 1.3 times the kit cell's. Both are met, with a
+set delay of 0.64 times and an area of 0.94 times the kit cell's.
+
++-----------------------------+----------+---------------+----------+---------------+
+| Figure                      | ucHITLAT | sg13g2_dlhq_1 | ucHITLAT | sg13g2_dlhq_1 |
+|                             | tt       | tt            | ss       | ss            |
++=============================+==========+===============+==========+===============+
+| area (um2)                  | 29.030   | 30.845        | 29.030   | 30.845        |
++-----------------------------+----------+---------------+----------+---------------+
+| delay set (ps)              | 137.3    | 213.6         | 207.5    | 325.3         |
++-----------------------------+----------+---------------+----------+---------------+
+| delay reset (ps)            | 138.3    | 223.6         | 204.7    | 343.6         |
++-----------------------------+----------+---------------+----------+---------------+
+| output slew set (ps)        | 60.8     | 51.1          | 95.8     | 79.1          |
++-----------------------------+----------+---------------+----------+---------------+
+| output slew reset (ps)      | 45.8     | 41.5          | 74.4     | 67.7          |
++-----------------------------+----------+---------------+----------+---------------+
+| input cap set (fF)          | 2.490    | 3.023         | 2.397    | 2.919         |
++-----------------------------+----------+---------------+----------+---------------+
+| input cap reset (fF)        | 2.682    | 2.786         | 2.602    | 2.682         |
++-----------------------------+----------+---------------+----------+---------------+
+| input cap other rise (fF)   | 2.694    | 2.687         | 2.614    | 2.595         |
++-----------------------------+----------+---------------+----------+---------------+
+| input cap other fall (fF)   | 2.693    | 2.685         | 2.614    | 2.596         |
++-----------------------------+----------+---------------+----------+---------------+
+| energy set (fJ)             | 27.22    | 35.72         | 22.09    | 29.08         |
++-----------------------------+----------+---------------+----------+---------------+
+| energy reset (fJ)           | 14.14    | 23.25         | 11.50    | 18.91         |
++-----------------------------+----------+---------------+----------+---------------+
+| pulse energy set (fJ)       | 29.10    | 46.34         | 23.58    | 37.66         |
++-----------------------------+----------+---------------+----------+---------------+
+| pulse energy reset (fJ)     | 18.65    | 35.50         | 15.15    | 28.79         |
++-----------------------------+----------+---------------+----------+---------------+
+| leakage Q=0 (nW)            | 0.194    | 0.362         | 0.911    | 1.864         |
++-----------------------------+----------+---------------+----------+---------------+
+| leakage Q=1 (nW)            | 0.223    | 0.321         | 1.039    | 1.445         |
++-----------------------------+----------+---------------+----------+---------------+
+| least pulse set (ps)        | 113.7    | 111.3         | 159.4    | 153.1         |
++-----------------------------+----------+---------------+----------+---------------+
+
+Two figures of ours are worse than the kit cell's. The Q rising edge is 19 %
+(tt) to 21 % (ss) slower, although both output inverters have a 1.12 um pMOS,
+because QB falls through the two-high nMOS stack of the OAI21. The least set
+pulse is 2 % (tt) and 4 % (ss) wider at 80 ps slew. At 18.6 ps slew it is 5 %
+narrower, as the table in 3.3 shows.
+
+3.3 The kit's Liberty
+---------------------
+
+The kit's own Liberty figures of sg13g2_dlhq_1 are quoted below beside the
+bench's. The delays are interpolated linearly in the GATE to Q rising_edge
+tables between the two smallest slews and loads. The bench figures at
+18.6 ps slew, the first index of the kit's min_pulse_width table, come from
+``python -m ucslice.kitcompare --corner tt --slew-ps 18.6 ucHITLAT`` and the
+same at ``--corner ss``, at commit 405a643.
+
++---------------------------------------------+------------------+------------+--------------------+------------+
+| Figure of sg13g2_dlhq_1                     | Liberty typ      | Bench tt   | Liberty slow       | Bench ss   |
+|                                             | 1.20 V 25 C      | 1.2 V 27 C | 1.08 V 125 C       |            |
++=============================================+==================+============+====================+============+
+| GATE to Q rise, 80 ps, 10 fF (ps)           | 203.8            | 213.6      | 306.5              | 325.3      |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| GATE to Q fall, 80 ps, 10 fF (ps)           | 210.4            | 223.6      | 320.4              | 343.6      |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| GATE to Q rise, 18.6 ps, 10 fF (ps)         | 177.3            | 188.5      | 274.4              | 298.4      |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| GATE min_pulse_width at 18.6 ps (ps)        | 79.8             | 80.9       | 121.5              | 127.3      |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| GATE rise_capacitance (fF)                  | 2.58             | 3.02       | 2.42               | 2.92       |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| D rise_capacitance (fF)                     | 2.31             | 2.69       | 2.17               | 2.60       |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| leakage !GATE !Q, mean of D = 0 and 1 (pW)  | 385.5            | 362        | 1886.8             | 1864       |
++---------------------------------------------+------------------+------------+--------------------+------------+
+| leakage !GATE Q, mean of D = 0 and 1 (pW)   | 344.9            | 321        | 1479.0             | 1445       |
++---------------------------------------------+------------------+------------+--------------------+------------+
+
+The bench's capacitances are taken with Q switching into 10 fF over the whole
+slot, so they are not the Liberty's definition. At 18.6 ps slew, ucHITLAT's
+least set pulse is 77.0 ps at tt and 120.7 ps at ss, and its set delay 115.1 ps
+and 182.3 ps.
+
+3.4 Left out
+------------
+
+The comparison does not cover the following.
+
+- The recovery, removal and pulse-width arcs of the Liberty of ours, which
+  sign-off's arcs check judges, and the least pulse of RST. The kit cell has
+  no reset pin.
+- The transparent D to Q path of the kit cell, which ours does not have.
+- The leakage of ours with RST high and of the kit cell with GATE high.
+- Any slew or load other than 80 ps and 10 fF (and 18.6 ps for 3.3), and the
+  fast corner.
+
+4. Coupling in the other cells
 ==============================
 
 The extracted netlists of ucC2, ucTH44 and ucEMC8_CC at commit a67b928 hold
