@@ -355,9 +355,9 @@ class Figures:
     energy: dict = field(default_factory=dict)    # label: J from the supply, less leakage
     pulse: dict = field(default_factory=dict)     # label: J over a pulse's two edges, less leakage
     leakage: dict = field(default_factory=dict)   # state: W
-    held: dict = field(default_factory=dict)      # state label: W, mean over its slots
+    held: dict = field(default_factory=dict)      # state label: W after a long hold
     cycle: float = 0.0                            # J over every step, less leakage and the load's C V2
-    least_pulse: dict = field(default_factory=dict)   # pin label: s, narrowest pulse that sets
+    least_pulse: dict = field(default_factory=dict)   # label: s, narrowest pulse that sets
 
     def mean_leakage(self):
         return sum(self.leakage.values()) / len(self.leakage)
