@@ -239,7 +239,8 @@ closed with D at 0 and then given D = 1, before the pulse on HIT or GATE.
 The figures below were printed by ``make kit-compare``, which runs
 ``python -m ucslice.kitcompare --corner tt ucHITLAT`` and the same at
 ``--corner ss``, at commit 405a643 (branch hJ), at 80 ps input slew and 10 fF
-load. The issue's goals are a set delay no slower than the kit cell's at tt
+load. The same target printed the same figures at commit 5b19889, after main
+was merged. The issue's goals are a set delay no slower than the kit cell's at tt
 and ss and an area of at most 1.3 times the kit cell's. Both are met, with a
 set delay of 0.64 times and an area of 0.94 times the kit cell's.
 
