@@ -1,5 +1,5 @@
 # ==============================================================================
-# contest.py : write contest of a C-element at k-sigma mismatch
+# contest.py : write and pulse contests at k-sigma mismatch
 # ==============================================================================
 
 import argparse
@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ucslice import cdl, kit, logic, mismatch
+from ucslice import cdl, kit, liberty, logic, mismatch
 
 OPTIONS       = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,7 +24,8 @@ FAILURE = re.compile(r"(?i)^\s*(error|warning)\b|failed!|timestep too small|abor
 
 # input level at the end of each contest
 KINDS   = {"set": 1, "reset": 0}
-SETTLED = 0.1     # share of the supply that counts as at a rail
+SETTLED = 0.1         # share of the supply that counts as at a rail
+DRAWN   = 0.2e-12     # s, drawn pulse width against the one asked for
 LOST    = "lost"
 
 
@@ -128,6 +129,7 @@ class Plan:
     end: dict         # pin: level after the last edge
     before: int       # output level before the last edge
     after: int        # output level after it
+    preset: str = None  # pulse contests: input high from the start, which writes the old level
 
 
 def plan(schematic, kind, output=None, last=None):
@@ -158,6 +160,104 @@ def plan(schematic, kind, output=None, last=None):
                            f"{kind} sequence, so it does not switch on the last edge, of {last}")
     return Plan(kind, inputs, output, last, dict(zip(inputs, start)), dict(zip(inputs, (new,) * len(inputs))),
                 waiting[at], final[at])
+
+
+def pulse_plan(schematic, pin, preset, output=None):
+    """A high pulse on `pin` with every other input low, from the level that a pulse on `preset` writes."""
+    inputs = [name for name in schematic.ports if schematic.pininfo.get(name) == "I"]
+    outputs = [name for name in schematic.ports if schematic.pininfo.get(name) == "O"]
+    for name in (pin, preset):
+        if name not in inputs:
+            raise ContestError(f"{schematic.name} has no input {name}")
+    if pin == preset:
+        raise ContestError(f"{pin} cannot both write the contest and preset the old level")
+    if output is None:
+        if len(outputs) != 1:
+            raise ContestError(f"{schematic.name} has outputs {' '.join(outputs) or 'none'}; name one with --output")
+        output = outputs[0]
+    if output not in outputs or output not in schematic.functions:
+        raise ContestError(f"{schematic.name} has no output {output} with a *.FUNCTION")
+    behaviour = logic.Behaviour(inputs, {name: schematic.functions[name] for name in outputs})
+    at = behaviour.outputs.index(output)
+
+    def vector(high):
+        return tuple(int(name == high) for name in inputs)
+
+    def settle(levels, level):
+        return behaviour.settle(levels, {name: level for name in outputs})[at]
+
+    rest = vector(None)
+    preset_levels = {settle(vector(preset), level) for level in (0, 1)}
+    if len(preset_levels) != 1:
+        raise ContestError(f"{schematic.name}: {preset} high does not fix {output}")
+    before = preset_levels.pop()
+    after = settle(vector(pin), before)
+    if after == before or settle(rest, before) != before or settle(rest, after) != after:
+        raise ContestError(f"{schematic.name}: a pulse on {pin} does not move {output} from {before} "
+                           f"and leave it there, with {preset} first writing {before}")
+    kind = "set" if after == 1 else "reset"
+    return Plan(kind, inputs, output, pin, dict(zip(inputs, rest)), dict(zip(inputs, vector(pin))),
+                before, after, preset)
+
+
+@dataclass
+class Pulse:
+    width: float      # s, 50 % to 50 %
+    rise: float       # s, rising edge, rail to rail
+    fall: float       # s, falling edge, rail to rail
+
+
+def attribute(library, name):
+    value = library.attributes.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ContestError(f"{library.path}: library {name} is {value!r}, not a number")
+    return float(value)
+
+
+def liberty_pulse(path, cell, pin):
+    """The min_pulse_width of a high pulse on `pin`, at the first (least) transition of its table.
+
+    The edges are that transition taken to rail to rail by the library's slew
+    thresholds and derate.
+    """
+    try:
+        library = liberty.read(path)
+        group = liberty.pins(liberty.cell(library, cell)).get(pin)
+        if group is None:
+            raise ContestError(f"{path}: cell {cell} has no pin {pin}")
+        found = [(timing, child) for timing in group.children("timing")
+                 if str(timing.attributes.get("timing_type", "")) == "min_pulse_width"
+                 for child in timing.children("rise_constraint")]
+        if len(found) != 1:
+            raise ContestError(f"{path}: pin {pin} of {cell} has {len(found)} min_pulse_width "
+                               "rise_constraint tables, not one")
+        timing, constraint = found[0]
+        related = str(timing.attributes.get("related_pin", ""))
+        if related.split() != [pin]:
+            raise ContestError(f"{path}: the min_pulse_width of pin {pin} of {cell} has related_pin "
+                               f"{related!r}, not {pin}")
+        table = constraint.table
+        if table is None or len(table.indices) != 1:
+            raise ContestError(f"{path}: the min_pulse_width of pin {pin} of {cell} is no table of one index")
+        unit = liberty.time_unit(library) * 1e-9
+        slew, width = table.indices[0][0] * unit, table.values[0][0] * unit
+        for name in ("input_threshold_pct_rise", "input_threshold_pct_fall"):
+            if attribute(library, name) != 50:
+                raise ContestError(f"{path}: library {name} is not 50, where the bench measures widths")
+        derate = attribute(library, "slew_derate_from_library")
+        edges = []
+        for sense in ("rise", "fall"):
+            share = (attribute(library, f"slew_upper_threshold_pct_{sense}")
+                     - attribute(library, f"slew_lower_threshold_pct_{sense}")) / 100
+            if not 0 < share <= 1:
+                raise ContestError(f"{path}: library slew thresholds of the {sense} span {share:.0%}")
+            edges.append(slew * derate / share)
+    except liberty.LibertyError as error:
+        raise ContestError(str(error)) from None
+    if not (slew > 0 and derate > 0 and width > 0):
+        raise ContestError(f"{path}: the min_pulse_width of pin {pin} of {cell} is {width:.4g} s "
+                           f"at a transition of {slew:.4g} s, derate {derate:g}")
+    return Pulse(width, *edges)
 
 
 def node(pin):
@@ -227,6 +327,53 @@ def tran_deck(setup, schematic, netlist, contest, shifted, options):
               f"meas tran ucm_delay trig v({node(contest.last)}) val={middle:.6g} td={last:.6e} {edge}=1 "
               f"targ v({out}) val={middle:.6g} td={last:.6e} {sense}=1",
               f"meas tran ucm_before find v({out}) at={last:.6e}",
+              f"meas tran ucm_end find v({out}) at={stop:.6e}"]
+    for name in shifted:
+        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
+        lines += [f"print {path}[delvto]", f"print {path}[factuo]"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_times(pulse, options):
+    """Fall of the preset input, rise of the pulse, start of its fall and the stop time, in s."""
+    if pulse.width < (pulse.rise + pulse.fall) / 2:
+        raise ContestError(f"a pulse of {pulse.width * 1e12:.4g} ps is shorter than its edges of "
+                           f"{pulse.rise * 1e12:.4g} and {pulse.fall * 1e12:.4g} ps")
+    preset = pulse.fall
+    rise = preset + pulse.fall + options.settle_ns * 1e-9
+    fall = rise + pulse.rise / 2 + pulse.width - pulse.fall / 2
+    return preset, rise, fall, fall + pulse.fall + options.window_ns * 1e-9
+
+
+def pulse_deck(setup, schematic, netlist, contest, shifted, pulse, options):
+    vdd, middle = setup.vdd, setup.vdd / 2
+    preset, rise, fall, stop = pulse_times(pulse, options)
+    lines = [f"* {netlist.name} {contest.kind} contest, {pulse.width * 1e12:.4g} ps pulse on {contest.last}",
+             f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+             f".option {OPTIONS}", dut(schematic, netlist), *supplies(vdd)]
+    for pin in contest.inputs:
+        if pin == contest.last:
+            points = f"{rise:.6e} 0 {rise + pulse.rise:.6e} {vdd:g} {fall:.6e} {vdd:g} {fall + pulse.fall:.6e} 0"
+            lines.append(f"vin{node(pin)} {node(pin)} 0 pwl(0 0 {points})")
+        elif pin == contest.preset:
+            lines.append(f"vin{node(pin)} {node(pin)} 0 pwl(0 {vdd:g} {preset:.6e} {vdd:g} {preset + pulse.fall:.6e} 0)")
+        else:
+            lines.append(f"vin{node(pin)} {node(pin)} 0 0")
+    lines.append(f"cload {node(contest.output)} 0 {options.load_ff:g}f")
+    lines.append(".control")
+    devices = {device.name: device for device in netlist.devices}
+    for name, (delvto, factuo) in shifted.items():
+        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
+        lines += [f"alter {path}[delvto] = {delvto:.9e}", f"alter {path}[factuo] = {factuo:.9e}"]
+    step = min(options.step_ps * 1e-12, pulse.rise / 10, pulse.fall / 10)
+    out, sense = node(contest.output), ("fall", "rise")[contest.after]
+    lines += [f"tran {step:.4e} {stop + step:.6e} 0 {step:.4e}",
+              f"meas tran ucm_delay trig v({node(contest.last)}) val={middle:.6g} td={rise:.6e} rise=1 "
+              f"targ v({out}) val={middle:.6g} td={rise:.6e} {sense}=1",
+              f"meas tran ucm_width trig v({node(contest.last)}) val={middle:.6g} td={rise:.6e} rise=1 "
+              f"targ v({node(contest.last)}) val={middle:.6g} td={rise:.6e} fall=1",
+              f"meas tran ucm_before find v({out}) at={rise:.6e}",
               f"meas tran ucm_end find v({out}) at={stop:.6e}"]
     for name in shifted:
         path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
@@ -308,9 +455,12 @@ def check_shifts(text, shifted, where):
                 raise ContestError(f"{where}: {name} holds {key} {got}, not the {value:.6g} altered in")
 
 
-def contest(setup, schematic, netlist, spreads, kind, options):
-    """The time from the last input edge to the output edge, in ns; a lost contest raises ContestLost."""
-    chosen = plan(schematic, kind, options.output, options.last)
+def contest(setup, schematic, netlist, spreads, kind, options, pulse=None, chosen=None):
+    """The time from the last input edge to the output edge, in ns; a lost contest raises ContestLost.
+
+    A pulse contest passes its Pulse and its plan from pulse_plans().
+    """
+    chosen = chosen or plan(schematic, kind, options.output, options.last)
     if options.sigma:
         text = run_deck(setup, f"{kind}_op", op_deck(setup, schematic, netlist, chosen))
         found = voltages(setup, text, f"{kind}_op")
@@ -325,14 +475,30 @@ def contest(setup, schematic, netlist, spreads, kind, options):
         rows.append(f"{name:<10} {('stronger', 'weaker')[signs[name] > 0]:<9} {delvto:>12.6f} {factuo:>10.6f}")
     (setup.folder / f"{kind}_shifts.txt").write_text("\n".join(rows) + "\n")
 
-    text = run_deck(setup, kind, tran_deck(setup, schematic, netlist, chosen, shifted, options))
+    if pulse:
+        deck = pulse_deck(setup, schematic, netlist, chosen, shifted, pulse, options)
+        window = pulse.width * 1e9 + options.window_ns
+    else:
+        deck, window = tran_deck(setup, schematic, netlist, chosen, shifted, options), options.window_ns
+    text = run_deck(setup, kind, deck)
     where = f"{netlist.name} {kind} contest"
     try:
         values = printed(text, allowed=("ucm_delay",))
     except ContestError as error:
         raise ContestError(f"{where}: {error}; see {setup.folder / kind}.log") from None
     check_shifts(text, shifted, where)
-    return judge(values, chosen, setup.vdd, options.window_ns, where)
+    if pulse:
+        check_width(values, pulse, where)
+    return judge(values, chosen, setup.vdd, window, where)
+
+
+def check_width(values, pulse, where):
+    """The pulse that ngspice drew must be as wide as asked, within DRAWN."""
+    drawn = values.get("ucm_width")
+    if drawn is None:
+        raise ContestError(f"{where}: ngspice printed no ucm_width")
+    if abs(drawn - pulse.width) > DRAWN:
+        raise ContestError(f"{where}: the pulse is {drawn * 1e12:.4g} ps wide, not {pulse.width * 1e12:.4g} ps")
 
 
 def judge(values, chosen, vdd, window_ns, where):
@@ -391,6 +557,43 @@ def standalone(cell, schematic, section, vdd, temp, folder, netlist=None, sigma=
     return results
 
 
+def pulse_plans(schematic, pins, output=None):
+    """{kind: plan} of the two pulse inputs, each preset by the other."""
+    if len(pins) != 2:
+        raise ContestError(f"a pulse contest takes two inputs, one that sets and one that resets, not {' '.join(pins)}")
+    plans = {}
+    for pin, preset in (pins, pins[::-1]):
+        chosen = pulse_plan(schematic, pin, preset, output)
+        if chosen.kind in plans:
+            raise ContestError(f"pulses on {' and '.join(pins)} both {chosen.kind} {chosen.output}")
+        plans[chosen.kind] = chosen
+    return plans
+
+
+def least_width(setup, schematic, netlist, spreads, chosen, options, low, high, steps):
+    """The least width in s, within (high - low) / 2**steps, of a pulse that wins; None if `high` loses.
+
+    `low` must lose; the search halves the range a fixed number of times.
+    """
+    ramp = options.ramp_ns * 1e-9
+
+    def wins(width):
+        try:
+            contest(setup, schematic, netlist, spreads, chosen.kind, options, Pulse(width, ramp, ramp), chosen)
+        except ContestLost:
+            return False
+        return True
+
+    if not wins(high):
+        return None
+    if wins(low):
+        raise ContestError(f"{chosen.kind}: a pulse of {low * 1e12:.4g} ps already wins; start lower")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (low, middle) if wins(middle) else (middle, high)
+    return high
+
+
 # ------------------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------------------
@@ -407,25 +610,58 @@ def arguments(argv):
     parser.add_argument("--settle-ns", type=float, default=2.0, help="from the other inputs to the last edge")
     parser.add_argument("--window-ns", type=float, default=20.0, help="after the last edge")
     parser.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
+    pulses = parser.add_argument_group("pulse contests")
+    pulses.add_argument("--pulse", action="append", metavar="PIN",
+                        help="twice: the inputs whose high pulses set and reset the output")
+    pulses.add_argument("--lib", help="Liberty with the min_pulse_width of each, {corner} for SIGNOFF_CORNER")
     standalone = parser.add_argument_group("standalone runs, outside sign-off")
     standalone.add_argument("--models", help="section of cornerMOSlv.lib, such as mos_sf")
     standalone.add_argument("--vdd", type=float)
     standalone.add_argument("--temp", type=float)
     standalone.add_argument("--netlist", help="netlist with .subckt CELL; a .cdl is converted")
     standalone.add_argument("--dir", help="run folder (default build/contest/CELL_MODELS_TEMP)")
+    standalone.add_argument("--width-ps", type=float, help="pulse width in place of the Liberty's, edges of --ramp-ns")
+    standalone.add_argument("--least-ps", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                            help="search the least pulse width that wins, from a losing LOW and a winning HIGH")
+    standalone.add_argument("--steps", type=int, default=6, help="halvings of the search range")
     args = parser.parse_args(argv)
     for name in ("load_ff", "ramp_ns", "settle_ns", "window_ns", "step_ps"):
         if not getattr(args, name) > 0:
             parser.error(f"--{name.replace('_', '-')} must be positive")
     if args.sigma < 0:
         parser.error("--sigma must not be negative")
+    if args.width_ps is not None and not args.width_ps > 0:
+        parser.error("--width-ps must be positive")
+    if args.least_ps and not 0 < args.least_ps[0] < args.least_ps[1]:
+        parser.error("--least-ps needs 0 < LOW < HIGH")
+    if args.steps < 1:
+        parser.error("--steps must be at least 1")
+    if not args.pulse and (args.lib or args.width_ps is not None or args.least_ps):
+        parser.error("--lib, --width-ps and --least-ps belong to pulse contests (--pulse)")
+    if not args.models and (args.width_ps is not None or args.least_ps):
+        parser.error("--width-ps and --least-ps are for standalone runs; under sign-off the Liberty gives the width")
     return args
+
+
+def widths(args, plans):
+    """{kind: Pulse} from --width-ps or from the Liberty of the running corner."""
+    if args.width_ps is not None:
+        ramp = args.ramp_ns * 1e-9
+        return {kind: Pulse(args.width_ps * 1e-12, ramp, ramp) for kind in plans}
+    if not args.lib:
+        raise ContestError("no pulse width: give --lib (or --width-ps in a standalone run)")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if "{corner}" in args.lib and not corner:
+        raise ContestError("--lib has {corner} in it, and SIGNOFF_CORNER is not set")
+    path = args.lib.format(corner=corner)
+    return {kind: liberty_pulse(path, args.cell, chosen.last) for kind, chosen in plans.items()}
 
 
 def main(argv=None):
     args = arguments(argv)
     try:
         schematic = cdl.read(args.schematic or f"cells/{args.cell}.cdl", args.cell)
+        plans = pulse_plans(schematic, args.pulse, args.output) if args.pulse else None
         if args.models:
             missing = [flag for flag in ("vdd", "temp", "netlist") if getattr(args, flag) is None]
             if missing:
@@ -436,13 +672,27 @@ def main(argv=None):
         else:
             setup = signoff_setup()
         spreads, netlist = devices(setup, args.cell)
-    except (ContestError, cdl.CdlError, mismatch.MismatchError) as error:
+        pulses = widths(args, plans) if plans and not args.least_ps else {}
+    except (ContestError, cdl.CdlError, mismatch.MismatchError, logic.LogicError) as error:
         print(f"contest: {error}", file=sys.stderr)
         return 1
     status = 0
     for kind in KINDS:
         try:
-            print(f"{kind}_ns = {contest(setup, schematic, netlist, spreads, kind, args):.6g}", flush=True)
+            if args.least_ps:
+                low, high = (value * 1e-12 for value in args.least_ps)
+                found = least_width(setup, schematic, netlist, spreads, plans[kind], args, low, high, args.steps)
+                if found is None:
+                    print(f"contest: {kind}: a pulse of {args.least_ps[1]:g} ps loses", file=sys.stderr)
+                    status = 1
+                else:
+                    print(f"{kind}_least_ps = {found * 1e12:.6g}", flush=True)
+                continue
+            if plans:
+                print(f"{kind}_width_ps = {pulses[kind].width * 1e12:.6g}", flush=True)
+            value = contest(setup, schematic, netlist, spreads, kind, args, pulses.get(kind),
+                            plans[kind] if plans else None)
+            print(f"{kind}_ns = {value:.6g}", flush=True)
         except ContestLost as error:
             # A lost contest prints no figure, so that its row fails; the simulation itself ran.
             print(f"contest: {error}", file=sys.stderr)
