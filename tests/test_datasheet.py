@@ -868,7 +868,7 @@ def test_committed_sheet_matches_committed_views(name):
 # a latch with timing checks
 # ------------------------------------------------------------------------------
 
-HITLAT_LIBS = {corner: CASES / f"hitlat_{corner}.lib" for corner in CORNERS}
+HITLAT_LIBS = {corner: CASES / f"hitlat_views_{corner}.lib" for corner in CORNERS}
 
 
 @pytest.fixture
@@ -902,7 +902,7 @@ def hitlat_lib(tmp_path, corner, old, new):
 
 def test_latch_sheet_gives_delays_and_timing_checks(hitlat):
     tmp_path, report_path = hitlat
-    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_{corner}.lib", report_path)
+    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_views_{corner}.lib", report_path)
     assert done.returncode == 0, done.stderr
     text = (out / "ucHITLAT.rst").read_text()
     sheet = check_sheet(text, "ucHITLAT", HITLAT_LIBS, tmp_path / "lef" / "ucHITLAT.lef")
@@ -956,7 +956,7 @@ def test_latch_sheet_without_its_settings_fails(hitlat, change, message):
         settings.write_text(re.sub(r"\[constraints\].*?(?=\n\[|\Z)", "", text, flags=re.S))
     else:
         settings.write_text(re.sub(r"pushout_pct *= *[0-9.]+", "pushout_pct = 0", text))
-    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_{corner}.lib", report_path, settings=settings)
+    done, out = run(tmp_path, ["ucHITLAT"], CASES / "hitlat_views_{corner}.lib", report_path, settings=settings)
     assert done.returncode == 2
     assert message in done.stderr
     assert not out.exists() or not any(out.iterdir())

@@ -556,7 +556,7 @@ endmodule
 # hit latch: one-edge paths and timing checks
 # ------------------------------------------------------------------------------
 
-HITLAT_LIB = CASES / "hitlat_tt.lib"
+HITLAT_LIB = CASES / "hitlat_views_tt.lib"
 HITLAT_TEXT = HITLAT_LIB.read_text()
 HITLAT_SPECIFY = """\
     specify

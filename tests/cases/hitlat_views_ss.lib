@@ -1,5 +1,5 @@
 /* ==============================================================================
-   hitlat_ss.lib : hit latch test library of the Verilog and datasheet writers, ss
+   hitlat_views_ss.lib : hit latch test library of the Verilog and datasheet writers, ss
    ==============================================================================
 
    The hit latch of the tt test library in picoseconds, femtofarads and
