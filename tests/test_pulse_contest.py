@@ -24,8 +24,9 @@ PMOS_DELVTO_MM, PMOS_FACTUO_MM = 0.0022, 0.0033
 
 # +1 weaker, -1 stronger; the hit stack and the loop devices that close the set
 # are weakened, the pull-up stack that holds QB high is strengthened
-SET_SIDES = {"XMNR": -1, "XMPR": +1, "XMNB": +1, "XMNH": +1, "XMNQ": +1, "XMPB": -1,
-             "XMPH": -1, "XMPQ": -1, "XMNI": -1, "XMPI": +1, "XMNO": -1, "XMPO": +1}
+SET_SIDES = {"XMNR1": -1, "XMNR2": -1, "XMPR": +1, "XMNB1": +1, "XMNB2": +1, "XMNH1": +1,
+             "XMNH2": +1, "XMNQ": +1, "XMPB": -1, "XMPH": -1, "XMPQ": -1, "XMNI": -1, "XMPI": +1,
+             "XMNO": -1, "XMPO": +1}
 RESET_SIDES = {name: -sign for name, sign in SET_SIDES.items()}
 SIDE = {+1: "weaker", -1: "stronger"}
 
@@ -257,11 +258,19 @@ def test_set_time_agrees_with_a_hand_deck(typical, tmp_path):
     folder, status, figures, text = typical
     assert status == 0, text
     alters = []
-    for device in cdl.read(HITLAT, "ucHITLAT").devices:
+    devices = cdl.read(HITLAT, "ucHITLAT").devices
+
+    # parallel fingers share one shift, from their summed width
+    def fingers(device):
+        drain, gate, source, _ = device.nets
+        return (device.model, gate, frozenset((drain, source)))
+
+    for device in devices:
         kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
         sign = SET_SIDES["X" + device.name]
         delvto_mm, factuo_mm = (NMOS_DELVTO_MM, NMOS_FACTUO_MM) if kind == "nmos" else (PMOS_DELVTO_MM, PMOS_FACTUO_MM)
-        root_area = math.sqrt(device.um("w") * device.um("l"))
+        width = sum(other.um("w") for other in devices if fingers(other) == fingers(device))
+        root_area = math.sqrt(width * device.um("l"))
         name = "x" + device.name.lower()
         alters.append(f"alter @n.xdut.{name}.nsg13_lv_{kind}[delvto] = {sign * 5 * delvto_mm / root_area:.9g}")
         alters.append(f"alter @n.xdut.{name}.nsg13_lv_{kind}[factuo] = {1 - sign * 5 * factuo_mm / root_area:.9g}")
