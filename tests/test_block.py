@@ -19,15 +19,24 @@ SWAPPED_RAIL = FAULTS / "core_stage_swapped_rail.patch"
 REQUEST_LEFT_OUT = FAULTS / "core_stage_request_left_out.patch"
 KO_STUCK = FAULTS / "core_stage_ko_stuck.patch"
 REGISTER_ON_KI0 = FAULTS / "core_stage_register_on_ki0.patch"
+HIT_CLEAR_CUT = FAULTS / "core_stage_hit_clear_cut.patch"
+HIT_LATCH_LEFT_OUT = FAULTS / "core_stage_hit_latch_left_out.patch"
 
 # seed 1; times in ns
 PARAMETERS = {"SEED": 1, "WAVES": 256, "BOUND": 100.0, "ARRIVAL": 1.0, "GAP": 0.5,
-              "RESPONSE": 2.0, "LAG": 8.0}
+              "RESPONSE": 2.0, "LAG": 8.0, "GUARD": 0.5, "WIDTH": 1.0, "NARROW": 0.2,
+              "CLEAR": 4.0, "OPEN": 20.0}
 LEAST_DATA_WAVES = 200
 VALUES = 16
 REQUESTS = 12
+LATCHES = 4
+LEAST_READS = 200
+LEAST_HITS = 100
 COUNTS = ("seed", "data_waves", "null_waves", "errors", "hangs", "values", "raised_last",
-          "lowered_last", "longest_wave_ps", "reply_ps")
+          "lowered_last", "longest_wave_ps", "reply_ps", "reads", "hits_read", "latches_read",
+          "hits_in_clear", "hits_at_release", "hits_in_data")
+HIT_COUNTS = ("hits_read", "hits_in_clear", "hits_at_release", "hits_in_data")
+TRACE = re.compile(r"trace (\d+) (hit|clr|data|cleared|read) ([01]+)")
 COUNT = re.compile(r"(\w+) (\d+)")
 COMPLAINT = re.compile(r"^\s*(WARNING|ERROR|FATAL|VVP error)\b", re.M)
 PATH_DELAY = re.compile(r"^\s*\((\w+) [+-]?=> (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$", re.M)
@@ -78,7 +87,60 @@ def judge(counts, parameters=PARAMETERS):
     if counts["reply_ps"] >= lead_ps:
         problems.append(f"the stage replies in {counts['reply_ps']} ps, not within the "
                         f"{lead_ps} ps by which the last request trails")
+    if counts["reads"] < LEAST_READS:
+        problems.append(f"{counts['reads']} read-outs, fewer than {LEAST_READS}")
+    if counts["latches_read"] != LATCHES:
+        problems.append(f"{counts['latches_read']} of the {LATCHES} latches were ever read high")
+    for name in HIT_COUNTS:
+        if counts[name] < LEAST_HITS:
+            problems.append(f"{name} {counts[name]}, fewer than {LEAST_HITS}")
     return problems
+
+
+def replay(output):
+    """The hit counts and read-out values again, from the trace of a run with TRACE=1."""
+    clear, data = True, False
+    hits, latched = [0] * LATCHES, [0] * LATCHES
+    risen = [None] * LATCHES
+    counts = dict.fromkeys(["reads", "hits_read", "hits_in_clear", "hits_at_release",
+                            "hits_in_data"], 0)
+    read_high, misses = set(), []
+    events = TRACE.findall(output)
+    if not events:
+        raise BenchError("the testbench output has no trace")
+    for time, kind, value in events:
+        if kind == "clr":
+            clear = value == "1"
+            if clear:
+                latched = [0] * LATCHES
+            else:
+                latched = [level for level in hits]
+        elif kind == "data":
+            data = value == "1"
+        elif kind == "hit":
+            levels = [int(level) for level in reversed(value)]
+            for bit, (before, after) in enumerate(zip(hits, levels)):
+                if after and not before:
+                    risen[bit] = clear
+                    counts["hits_in_data"] += data
+                    latched[bit] |= not clear
+                elif before and not after:
+                    counts["hits_in_clear"] += risen[bit] and clear
+                    counts["hits_at_release"] += risen[bit] and not clear
+            hits = levels
+        else:
+            seen = [int(level) for level in reversed(value)]
+            if kind == "cleared" and any(seen):
+                misses.append(f"{time} ps: {value} after the clear")
+            if kind == "read":
+                counts["reads"] += 1
+                counts["hits_read"] += sum(latched)
+                read_high |= {bit for bit in range(LATCHES) if latched[bit]}
+                if seen != latched:
+                    misses.append(f"{time} ps: read {value}, expected "
+                                  f"{''.join(map(str, reversed(latched)))}")
+    counts["latches_read"] = len(read_high)
+    return counts, misses
 
 
 def simulate(netlist, work, models=MODELS, **changes):
@@ -181,6 +243,38 @@ def test_reply_is_the_sum_of_the_model_delays(tmp_path):
     assert abs(counts["reply_ps"] - 1000 * max(candidates)) <= 3.5
 
 
+def test_hit_counts_and_reads_replayed_from_the_trace(clean_run, tmp_path):
+    # the reference and the counts again, from every hit, clr and read-out event
+    counts, output = simulate(NETLIST, tmp_path, TRACE=1)
+    replayed, misses = replay(output)
+    assert misses == []
+    assert replayed == {name: counts[name] for name in replayed}
+    assert {name: clean_run[0][name] for name in COUNTS} == counts
+
+
+def test_replay_sees_a_wrong_read():
+    trace = ("trace 1 clr 0\ntrace 2 hit 0100\ntrace 3 hit 0000\ntrace 4 read 0000\n"
+             "trace 5 clr 1\ntrace 6 hit 0001\ntrace 7 hit 0000\ntrace 8 cleared 0001\n")
+    counts, misses = replay(trace)
+    assert misses == ["4 ps: read 0000, expected 0100", "8 ps: 0001 after the clear"]
+    assert counts == {"reads": 1, "hits_read": 1, "hits_in_clear": 1, "hits_at_release": 0,
+                      "hits_in_data": 0, "latches_read": 1}
+
+
+def test_replay_latches_a_hit_high_at_the_release():
+    trace = ("trace 1 hit 1000\ntrace 2 data 1\ntrace 3 clr 0\ntrace 4 hit 1010\n"
+             "trace 5 hit 0010\ntrace 6 hit 0000\ntrace 7 read 1010\n")
+    counts, misses = replay(trace)
+    assert misses == []
+    assert counts == {"reads": 1, "hits_read": 2, "hits_in_clear": 0, "hits_at_release": 1,
+                      "hits_in_data": 1, "latches_read": 2}
+
+
+def test_replay_without_trace_fails():
+    with pytest.raises(BenchError, match="no trace"):
+        replay("reads 3\n")
+
+
 @pytest.mark.parametrize("margin_ps, hangs", [(-1, True), (1, False)])
 def test_wave_bound_just_past_the_longest_wave(clean_run, tmp_path, margin_ps, hangs):
     longest = clean_run[0]["longest_wave_ps"]
@@ -214,6 +308,24 @@ def test_stuck_ko_hangs(tmp_path):
     counts, output = simulate(patched(KO_STUCK, tmp_path), tmp_path)
     assert counts["hangs"] == 1 and counts["data_waves"] == 0
     assert "no output wave completed within 100.000 ns after wave 0" in output
+    assert judge(counts)
+
+
+def test_hit_latch_clear_cut_is_caught(tmp_path):
+    counts, output = simulate(patched(HIT_CLEAR_CUT, tmp_path), tmp_path)
+    assert counts["errors"] > 0
+    assert re.search(r"latched hits [01]1[01]{2} are not cleared while clr is high", output)
+    assert re.search(r"read-out \d+: latched hits [01]1[01]{2} differ from the reference "
+                     r"[01]0[01]{2}", output)
+    assert judge(counts)
+
+
+def test_hit_latch_left_out_is_caught(tmp_path):
+    counts, output = simulate(patched(HIT_LATCH_LEFT_OUT, tmp_path), tmp_path)
+    assert counts["errors"] > 0
+    assert "latched hit h1 fell while clr is low" in output
+    assert re.search(r"read-out \d+: latched hits [01]{2}0[01] differ from the reference "
+                     r"[01]{2}1[01]", output)
     assert judge(counts)
 
 
@@ -262,7 +374,9 @@ def test_netlist_that_does_not_compile_fails(tmp_path):
 
 
 SUMMARY = ("seed 1\ndata_waves 256\nnull_waves 256\nerrors 0\nhangs 0\nvalues 16\n"
-           "raised_last 12\nlowered_last 12\nlongest_wave_ps 13365\nreply_ps 2751\n")
+           "raised_last 12\nlowered_last 12\nlongest_wave_ps 13365\nreply_ps 2751\n"
+           "reads 290\nhits_read 937\nlatches_read 4\nhits_in_clear 405\n"
+           "hits_at_release 286\nhits_in_data 851\n")
 GOOD = read_counts(SUMMARY)
 
 
@@ -290,6 +404,11 @@ def test_missing_garbled_or_repeated_count_fails(output):
     ({"lowered_last": 11}, False),
     ({"reply_ps": 5999}, True),
     ({"reply_ps": 6000}, False),
+    ({"reads": 200}, True),
+    ({"reads": 199}, False),
+    ({"latches_read": 3}, False),
+    *[({name: 100}, True) for name in HIT_COUNTS],
+    *[({name: 99}, False) for name in HIT_COUNTS],
 ])
 def test_limits(change, passes):
     assert (judge(GOOD | change) == []) is passes

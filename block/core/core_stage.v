@@ -9,17 +9,25 @@
 // the two results in a ucC2. The stage has no completion detector yet, so ko is
 // the joined request taken through the fan-out buffer and two inverters. ZN of
 // the EMC gate is left open because nothing here needs the complement.
+//
+// The hits of four pixels are held in ucHITLAT cells and read out on h0..h3.
+// The column read-out clears them with clr once it has taken them in. clr is
+// buffered once, because in a column it runs past every pixel's latch.
 
 `timescale 1ns / 1ps
 
 module core_stage (a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f,
                    ki0, ki1, ki2, ki3, ki4, ki5, ki6, ki7, ki8, ki9, ki10, ki11,
-                   y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f, ko, hi, lo);
+                   hit0, hit1, hit2, hit3, clr,
+                   y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f, ko, hi, lo,
+                   h0, h1, h2, h3);
   input  a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f;
   input  ki0, ki1, ki2, ki3, ki4, ki5, ki6, ki7, ki8, ki9, ki10, ki11;
+  input  hit0, hit1, hit2, hit3, clr;
   output y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f, ko, hi, lo;
+  output h0, h1, h2, h3;
 
-  wire ki_eight, ki_four, ki, ki_buf, ko_n;
+  wire ki_eight, ki_four, ki, ki_buf, ko_n, clr_buf;
   wire r0_t, r0_f, r1_t, r1_f, r2_t, r2_f, r3_t, r3_f;
 
   // rail registers
@@ -56,4 +64,11 @@ module core_stage (a0_t, a0_f, a1_t, a1_f, a2_t, a2_f, a3_t, a3_f,
   // fixed levels
   ucTIEHI  u_hi (.Y(hi));
   ucTIELO  u_lo (.Y(lo));
+
+  // pixel hit latches
+  ucBUF_X2 u_clr  (.A(clr),  .X(clr_buf));
+  ucHITLAT u_hit0 (.HIT(hit0), .RST(clr_buf), .Q(h0));
+  ucHITLAT u_hit1 (.HIT(hit1), .RST(clr_buf), .Q(h1));
+  ucHITLAT u_hit2 (.HIT(hit2), .RST(clr_buf), .Q(h2));
+  ucHITLAT u_hit3 (.HIT(hit3), .RST(clr_buf), .Q(h3));
 endmodule

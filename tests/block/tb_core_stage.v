@@ -13,6 +13,12 @@ module tb_core_stage;
     parameter RESPONSE    = 2.0;      // ns, longest wait of a consumer
     parameter LAG         = 8.0;      // ns, added wait of the consumer that moves last
     parameter SHOWN       = 20;       // errors printed in full
+    parameter GUARD       = 0.5;      // ns, least time from a hit edge to a clr edge or read-out
+    parameter WIDTH       = 1.0;      // ns, longest hit pulse
+    parameter NARROW      = 0.2;      // ns, shortest hit pulse
+    parameter CLEAR       = 4.0;      // ns, longest extra time of clr high
+    parameter OPEN        = 20.0;     // ns, longest extra time of clr low
+    parameter TRACE       = 0;        // 1 prints every hit, clr and read-out event
 
     localparam NEXT = 12;
 
@@ -20,6 +26,9 @@ module tb_core_stage;
     reg  [NEXT-1:0] ki;
     wire [3:0]      y_t, y_f;
     wire            ko, hi, lo;
+    reg  [3:0]      hit;
+    reg             clr;
+    wire [3:0]      h;
 
     core_stage dut (
         .a0_t(a_t[0]), .a0_f(a_f[0]), .a1_t(a_t[1]), .a1_f(a_f[1]),
@@ -28,7 +37,9 @@ module tb_core_stage;
         .ki6(ki[6]), .ki7(ki[7]), .ki8(ki[8]),   .ki9(ki[9]),   .ki10(ki[10]), .ki11(ki[11]),
         .y0_t(y_t[0]), .y0_f(y_f[0]), .y1_t(y_t[1]), .y1_f(y_f[1]),
         .y2_t(y_t[2]), .y2_f(y_f[2]), .y3_t(y_t[3]), .y3_f(y_f[3]),
-        .ko(ko), .hi(hi), .lo(lo));
+        .ko(ko), .hi(hi), .lo(lo),
+        .hit0(hit[0]), .hit1(hit[1]), .hit2(hit[2]), .hit3(hit[3]), .clr(clr),
+        .h0(h[0]), .h1(h[1]), .h2(h[2]), .h3(h[3]));
 
     // ------------------------------------------------------------------------
     // shared state
@@ -45,6 +56,8 @@ module tb_core_stage;
     realtime        last_wave, longest, last_request, reply;
     event           progress;
     reg  [8*96:1]   text;
+    reg  [3:0]      last_hit, last_h, expected, latches_read;
+    integer         reads, hits_read, hits_in_clear, hits_at_release, hits_in_data;
 
     wire [7:0] in_rails  = {a_t, a_f};
     wire [7:0] out_rails = {y_t, y_f};
@@ -81,6 +94,12 @@ module tb_core_stage;
             $display("lowered_last %0d", ones(lowered_last));
             $display("longest_wave_ps %0d", $rtoi(longest * 1000.0 + 0.5));
             $display("reply_ps %0d", $rtoi(reply * 1000.0 + 0.5));
+            $display("reads %0d", reads);
+            $display("hits_read %0d", hits_read);
+            $display("latches_read %0d", ones(latches_read));
+            $display("hits_in_clear %0d", hits_in_clear);
+            $display("hits_at_release %0d", hits_at_release);
+            $display("hits_in_data %0d", hits_in_data);
         end
     endtask
 
@@ -135,11 +154,23 @@ module tb_core_stage;
         laggard_null = 0;
         reply = 0;
 
-        #1 a_t = 0; a_f = 0; ki = 0;
+        reads = 0;
+        hits_read = 0;
+        latches_read = 0;
+        hits_in_clear = 0;
+        hits_at_release = 0;
+        hits_in_data = 0;
+        expected = 0;
+
+        #1 a_t = 0; a_f = 0; ki = 0; hit = 0; clr = 1;
         #20;
         if (out_rails !== 8'b0 || ko !== 1'b0 || hi !== 1'b1 || lo !== 1'b0)
             fail("the stage does not come out of reset as NULL with ko low, hi high and lo low");
+        if (h !== 4'b0)
+            fail("the hit latches do not come out of reset low");
         last_rails = out_rails;
+        last_hit = hit;
+        last_h = h;
         last_wave = $realtime;
         started = 1;
 
@@ -293,6 +324,184 @@ module tb_core_stage;
 
     always @(hi or lo) if (started)
         fail("hi or lo changed");
+
+    // ------------------------------------------------------------------------
+    // pixel hits and their read-out
+    // ------------------------------------------------------------------------
+
+    // Each read-out cycle holds clr high for a clear window and low for an
+    // open window, and ends with a read of h against the reference. Every hit
+    // pulse is planned at the start of the cycle, at least GUARD from any clr
+    // edge or read, so that the latches settle before they are compared. A
+    // pulse of a bit may fall wholly inside the clear (it must be lost), may
+    // rise in the clear and fall in the open window (it must be latched at
+    // the release), or may fall in the open window.
+
+    localparam PLANNED  = 3;
+    localparam IN_OPEN  = 0;
+    localparam IN_CLEAR = 1;
+    localparam RELEASED = 2;
+
+    integer  readout_seed;
+    real     rise_at [0:4*PLANNED-1];
+    real     fall_at [0:4*PLANNED-1];
+    integer  kind_at [0:4*PLANNED-1];
+    integer  planned [0:3];
+
+    function real span(input real shortest_ns, input real longest_ns);
+        span = shortest_ns + ($unsigned($random(readout_seed))
+                              % ($rtoi((longest_ns - shortest_ns) * 1000.0) + 1)) / 1000.0;
+    endfunction
+
+    function integer draw(input integer choices);
+        draw = $unsigned($random(readout_seed)) % choices;
+    endfunction
+
+    task add(input integer bit_at, input integer kind, input real rise, input real fall);
+        begin
+            rise_at[bit_at * PLANNED + planned[bit_at]] = rise;
+            fall_at[bit_at * PLANNED + planned[bit_at]] = fall;
+            kind_at[bit_at * PLANNED + planned[bit_at]] = kind;
+            planned[bit_at] = planned[bit_at] + 1;
+        end
+    endtask
+
+    task add_pulse(input integer bit_at, input integer kind, input real earliest,
+                   input real latest);
+        real width, rise;
+        begin
+            width = span(NARROW, WIDTH);
+            rise = span(earliest, latest - width);
+            add(bit_at, kind, rise, rise + width);
+        end
+    endtask
+
+    task plan(input real clear, input real open);
+        integer bit_at;
+        real half_clear, half_open;
+        begin
+            half_clear = clear / 2.0;
+            half_open = open / 2.0;
+            for (bit_at = 0; bit_at < 4; bit_at = bit_at + 1) begin
+                planned[bit_at] = 0;
+
+                // first half of the clear window
+                if (draw(3) == 0)
+                    add_pulse(bit_at, IN_CLEAR, GUARD, half_clear - GUARD);
+
+                // second half of the clear window into the first half of the open one
+                if (draw(4) == 0)
+                    add(bit_at, RELEASED, span(half_clear + GUARD, clear - GUARD),
+                        span(clear + GUARD, clear + half_open - GUARD));
+                else if (draw(2) == 0)
+                    add_pulse(bit_at, IN_OPEN, clear + GUARD, clear + half_open - GUARD);
+
+                // second half of the open window
+                if (draw(2) == 0)
+                    add_pulse(bit_at, IN_OPEN, clear + half_open + GUARD, clear + open - GUARD);
+            end
+        end
+    endtask
+
+    task automatic pulses(input integer bit_at);
+        integer at;
+        real now;
+        begin
+            now = 0.0;
+            for (at = bit_at * PLANNED; at < bit_at * PLANNED + planned[bit_at]; at = at + 1) begin
+                #(rise_at[at] - now);
+                hit[bit_at] = 1'b1;
+                #(fall_at[at] - rise_at[at]);
+                hit[bit_at] = 1'b0;
+                now = fall_at[at];
+                if (kind_at[at] == IN_CLEAR)
+                    hits_in_clear = hits_in_clear + 1;
+                else if (kind_at[at] == RELEASED)
+                    hits_at_release = hits_at_release + 1;
+            end
+        end
+    endtask
+
+    initial begin : readout
+        real clear, open;
+
+        readout_seed = SEED * 1000 + 500;
+        wait (started === 1'b1);
+        forever begin
+            clear = 2.0 * (2.0 * GUARD + WIDTH) + span(0.0, CLEAR);
+            open = 2.0 * (2.0 * GUARD + WIDTH) + span(0.0, OPEN);
+            plan(clear, open);
+            clr = 1'b1;
+            fork
+                pulses(0);
+                pulses(1);
+                pulses(2);
+                pulses(3);
+                begin
+                    #(clear);
+                    if (TRACE)
+                        $display("trace %0d cleared %b", $rtoi($realtime * 1000.0 + 0.5), h);
+                    if (h !== 4'b0) begin
+                        $sformat(text, "latched hits %b are not cleared while clr is high", h);
+                        fail(text);
+                    end
+                    clr = 1'b0;
+                    #(open);
+                    if (TRACE)
+                        $display("trace %0d read %b", $rtoi($realtime * 1000.0 + 0.5), h);
+                    reads = reads + 1;
+                    if (h !== expected) begin
+                        $sformat(text, "read-out %0d: latched hits %b differ from the reference %b",
+                                 reads, h, expected);
+                        fail(text);
+                    end
+                    hits_read = hits_read + ones(expected);
+                    latches_read = latches_read | expected;
+                end
+            join
+        end
+    end
+
+    // reference of the latches, reset dominant
+    always @(hit or clr) begin
+        if (clr === 1'b1)
+            expected = 4'b0;
+        else
+            expected = expected | hit;
+    end
+
+    always @(hit) if (started) begin : hits
+        if (TRACE)
+            $display("trace %0d hit %b", $rtoi($realtime * 1000.0 + 0.5), hit);
+        if (in_data && (hit & ~last_hit) != 0)
+            hits_in_data = hits_in_data + ones(hit & ~last_hit);
+        last_hit = hit;
+    end
+
+    always @(clr) if (started && TRACE)
+        $display("trace %0d clr %b", $rtoi($realtime * 1000.0 + 0.5), clr);
+
+    always @(in_data) if (started && TRACE)
+        $display("trace %0d data %b", $rtoi($realtime * 1000.0 + 0.5), in_data);
+
+    // a latch rises only while clr is low and falls only while it is high
+    always @(h) if (started) begin : latches
+        integer at;
+
+        for (at = 0; at < 4; at = at + 1) begin
+            if (h[at] === 1'bx || h[at] === 1'bz) begin
+                $sformat(text, "latched hit h%0d is unknown", at);
+                fail(text);
+            end else if (h[at] === 1'b1 && last_h[at] === 1'b0 && clr !== 1'b0) begin
+                $sformat(text, "latched hit h%0d rose while clr is high", at);
+                fail(text);
+            end else if (h[at] === 1'b0 && last_h[at] === 1'b1 && clr !== 1'b1) begin
+                $sformat(text, "latched hit h%0d fell while clr is low", at);
+                fail(text);
+            end
+        end
+        last_h = h;
+    end
 
     // ------------------------------------------------------------------------
     // end and hang
