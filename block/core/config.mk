@@ -12,8 +12,8 @@ export SYNTH_NETLIST_FILES = $(UCSLICE_ROOT)/block/core/core_stage.v
 export SDC_FILE            = $(UCSLICE_ROOT)/block/core/constraint.sdc
 
 # die and core on the template's grid: x on 0.48, y on 0.42, rows of 5.04
-export DIE_AREA  = 0 0 38.40 50.40
-export CORE_AREA = 4.80 5.04 33.60 45.36
+export DIE_AREA  = 0 0 44.16 55.44
+export CORE_AREA = 4.80 5.04 39.36 50.40
 
 # The flow must not restructure the netlist. Timing-driven placement and the
 # timing repair would remove its buffers (the rail drivers go first, because
