@@ -10,20 +10,22 @@ The core block shows that the template routes. OpenROAD-flow-scripts places
 and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
-The figures of section 2 come from ``.ci/run`` on a clean clone of commit
-193c317 on 2026-12-22, with an empty HOME, on the 8-core machine. It ran
-``make block`` and then ``signoff run signoff/core.toml``, which ended
-SIGNOFF OPEN with the routed item open only on ucHITLAT. Counts are read
-from the flow's logs and reports and from the COMPONENTS section of
-build/block/results/ihp-sg13g2/core/base/6_final.def. The figures of section
-3 come from ``make test`` in the same run.
+The figures of section 2 come from a run at commit f5f9d23 on the 8-core
+machine, with three workers. It ran ``make gds lef``, ``make lib
+WORKERS=3``, ``make block WORKERS=3`` and ``signoff run signoff/core.toml
+--only routed -v``. The Liberty of that commit has no ucHITLAT yet, so the
+merged tt and ss Liberty that ``make lib`` wrote was copied over
+lib/ucslice_tt.lib and lib/ucslice_ss.lib for ``make block`` and restored
+afterwards. Counts are read from the flow's logs and reports and from the
+COMPONENTS section of build/block/results/ihp-sg13g2/core/base/6_final.def.
 
 1. The netlist
 ==============
 
 block/core/core_stage.v is a structural netlist of a four-bit dual-rail NCL
-pipeline stage that feeds twelve next stages. It names 24 instances of the
-cells drawn so far, listed below.
+pipeline stage that feeds twelve next stages, with the hit latches of four
+pixel inputs beside it. It names 29 instances of every core cell with logic,
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +46,13 @@ cells drawn so far, listed below.
      - u_join joins ki_eight and ki_four into ki. Eight rail registers
        each join one input rail with the buffered request ki_buf.
    * - ucBUF_X2
-     - 9
+     - 10
      - u_ki drives ki_buf to the registers and to ko. Eight rail drivers
-       follow the registers.
+       follow the registers. u_clr drives the clear to the hit latches.
+   * - ucHITLAT
+     - 4
+     - u_hit0 to u_hit3 latch the pixel hits hit0 to hit3 onto h0 to h3,
+       and RST clears them from the buffered clr.
    * - ucINV_X1
      - 2
      - u_ko_n and u_ko drive ko from ki_buf.
@@ -64,9 +70,17 @@ open because nothing in the stage needs the complement.
 The stage's completion detector is not in it yet, because its OR gates
 (ucTH12) are not part of the core. Until it is, ko follows the joined request
 through the buffer and the two inverters, so the stage does not yet
-acknowledge its own data. ucHITLAT joins the netlist once it is drawn. Until
-then, sign-off's routed item lists it as a failed item, with a row in
-signoff/pending.
+acknowledge its own data.
+
+The hit latches stand for the pixel end of a clockless column read-out. A
+pixel's discriminator gives a short pulse on its hit input, which the latch
+holds on h0 to h3 until the read-out has taken the hit in and raises clr. The
+read-out then clears every latch of the group at once, and a hit that comes
+while clr is high is lost, because RST wins over HIT. A hit that is still high
+when clr falls is latched at the release. In a column, clr runs past every
+pixel, so it is buffered once (u_clr) ahead of the four latches. The latches
+take no part in the NCL handshake, and their outputs go to ports of their own
+(the flow buffers each port).
 
 The constraints (block/core/constraint.sdc) time the clockless stage from
 port to port with a virtual clock of 2 ns. block/core/config.mk gives the
@@ -79,9 +93,7 @@ SKIP_INCREMENTAL_REPAIR). With the EMC gate in the request path the virtual
 clock shows negative slack, and in a run with the repair on, the repair after
 clock-tree synthesis removed the eight rail drivers and cloned a ucBUF_X2,
 and the repair after global routing added a buffer. The seed is fixed with
-OR_SEED = 1. Two runs in the same work tree, one before the timescale line
-was added to the netlist and the run above, wrote databases with the
-same hashes at every step from 1_synth on.
+OR_SEED = 1.
 
 2. Result
 =========
@@ -95,64 +107,70 @@ The placed and routed block is summarised below.
    * - Quantity
      - Value
    * - Die
-     - 38.40 x 50.40 um
+     - 44.16 x 55.44 um
    * - Core
-     - 28.80 x 40.32 um at (4.80, 5.04): 8 rows of 60 ucSlice sites, rows
+     - 34.56 x 45.36 um at (4.80, 5.04): 9 rows of 72 ucSlice sites, rows
        alternately flipped (N, FS)
    * - Instances in the netlist
-     - 24
+     - 29
    * - Instances after routing
-     - 173: 1 ucEMC8_CC, 1 ucTH44, 9 ucC2, 38 ucBUF_X2, 2 ucINV_X1,
-       1 ucTIEHI, 1 ucTIELO, 5 ucTAP and 115 ucFILL. Every instance of the
-       netlist is in the final DEF under its own name, except the two ties
-       (see below).
+     - 252: 1 ucEMC8_CC, 1 ucTH44, 9 ucC2, 47 ucBUF_X2, 4 ucHITLAT,
+       2 ucINV_X1, 1 ucTIEHI, 1 ucTIELO, 5 ucTAP and 181 ucFILL. Every
+       instance of the netlist is in the final DEF under its own name,
+       except the two ties (see below).
    * - Added by the flow
-     - 20 ucBUF_X2 input and 9 output buffers (buffer_ports), 5 ucTAP
-       (tapcell) and 115 ucFILL (filler_placement). repair_tie_fanout
+     - 24 ucBUF_X2 input and 13 output buffers (buffer_ports), 5 ucTAP
+       (tapcell) and 181 ucFILL (filler_placement). Every input port but
+       clr, which drives u_clr alone, got a buffer. repair_tie_fanout
        replaced each tie with one new tie ("Inserted 1 tie ucTIEHI
-       instances", the same for ucTIELO), named core_stage and
-       core_stage_1, on nets net and net1. Nothing was removed, resized or
+       instances", the same for ucTIELO). Nothing was removed, resized or
        cloned.
    * - Utilisation
-     - 39 % after floorplan (450 um2), 76 % after placement with port
-       buffers and taps (883 um2, 365 sites of 2.42 um2), 100 % after
-       filling (1161 um2)
+     - 37 % after floorplan (581 um2), 72 % after placement with port
+       buffers and taps (1130 um2, 467 sites of 2.42 um2), 100 % after
+       filling (1568 um2)
    * - Sites
-     - 480. The 365 sites of logic cells and taps plus the 115 fillers
-       fill them all, and each of the 8 rows in the final DEF is covered
+     - 648. The 467 sites of logic cells and taps plus the 181 fillers
+       fill them all, and each of the 9 rows in the final DEF is covered
        from end to end with no gap (design review DR-1)
    * - Nets
-     - 73 signal nets, with VDD and VSS as special nets
+     - 91 signal nets, with VDD and VSS as special nets
    * - Detailed route
-     - "Number of violations = 0" (5_2_route.log, from the first iteration
-       on); antennas: 0 net and 0 pin violations
+     - 3 violations after the first iteration, 0 after the second
+       (5_2_route.log); antennas: 0 net and 0 pin violations
    * - Timing (tt, virtual clock)
-     - worst slack 0.13 ns, no negative slack (6_finish.rpt), on the path
-       from ki7 through u_join8 (0.35 ns from I8 to Z, falling), u_join,
-       u_ki, u_reg1_t and u_drv1_t to y1_t
+     - worst slack 0.12 ns, no negative slack (6_finish.rpt), on the path
+       from ki6 through u_join8 (0.35 ns from I7 to Z, falling), u_join,
+       u_ki, u_reg1_f and u_drv1_f to y1_f (1.48 ns arrival)
    * - Sign-off, routed
-     - lvs pass, "344 devices match"; drc/KLayout pass, "no violation";
-       uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucINV_X1, ucTAP, ucTH44,
-       ucTIEHI and ucTIELO pass, "as now drawn"; routed_instances = 173.
-       The item ucHITLAT fails, because that cell is not drawn yet, and
-       stands in signoff/pending. The check took 7 s.
+     - lvs pass, "446 devices match"; drc/KLayout pass, "no violation";
+       uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucHITLAT, ucINV_X1, ucTAP,
+       ucTH44, ucTIEHI and ucTIELO pass, "as now drawn";
+       routed_instances = 252. The check took 7.5 s. It failed only on the
+       pending row core:routed:ucHITLAT, under which nothing fails any more.
    * - Flow run time
-     - ``make block`` took 43 s, as .ci/run timed its step. The flow's
-       own step table adds up to 15 s. The rest is start-up of the tools and
-       of make.
+     - ``make block WORKERS=3`` took 54 s. The flow's own step table adds
+       up to 21 s. The rest is start-up of the tools and of make.
 
-The device count agrees with the schematics: 38 ucBUF_X2 of 6 devices, 9
-ucC2 of 8, ucEMC8_CC of 24, ucTH44 of 12, two ucINV_X1 and two ties of 2 each
-give 344. The placed area agrees with the sites: 365 sites of 0.48 x 5.04 um
-are 883 um2, which is 76 % of the core's 1161 um2.
+The device count agrees with the schematics: 47 ucBUF_X2 of 6 devices, 9
+ucC2 of 8, ucEMC8_CC of 24, 4 ucHITLAT of 12, ucTH44 of 12, two ucINV_X1 and
+two ties of 2 each give 446. The placed area agrees with the sites: 467 sites
+of 0.48 x 5.04 um are 1130 um2, which is 72 % of the core's 1568 um2. The
+core was widened from 8 rows of 60 sites so that the four latches, u_clr and
+the 37 port buffers keep the placed utilisation near that of the block
+before them (76 %).
+
+An earlier run at commit d492763, whose netlist, configuration, layouts and
+Liberty are the same, wrote databases with the same hashes at every step
+from 1_synth on.
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
 block's flattened GDS, and compares the block with the cells' CDL after
 extraction by Magic and Netgen. It does not check timing, antennas or
 density. The flow's own DRC (``make drc``) and its ``make lvs`` were not run.
 
-Every figure of this section depends on the layout, Liberty and Verilog of
-ucEMC8_CC as of commit 193c317, and must be taken again when they change.
+Every figure of this section depends on the layouts and Liberty of the
+cells as of commit f5f9d23, and must be taken again when they change.
 
 3. The block testbench
 ======================
@@ -162,9 +180,10 @@ with the committed cell models (verilog/), whose specify blocks give each arc
 its tt delay. ``make test`` compiles and runs it (tests/test_block.py). All
 random choices follow from one seed, which is 1.
 
-The testbench starts with every rail and request low, which takes every
-C-element out of its unknown state, and then checks that the outputs are
-NULL with ko low. A producer and twelve consumers then run the handshake:
+The testbench starts with every rail and request low and clr high, which
+takes every C-element and hit latch out of its unknown state, and then checks
+that the outputs are NULL with ko low and that h0 to h3 are low. A producer
+and twelve consumers then run the handshake:
 
 - When ko rises, the producer waits up to 1 ns and presents a DATA wave, a
   random four-bit value with one rail high for each bit. The rails rise in a
@@ -176,8 +195,25 @@ NULL with ko low. A producer and twelve consumers then run the handshake:
   consumer, drawn at random, waits 8 ns longer, so that it moves last by at
   least 6 ns.
 
-The checks below are made at every change of an output, and any one that
-fails counts as an error.
+At the same time a read-out drives the hits and the clear in cycles that take
+no account of the waves. Each cycle holds clr high for 3 ns to 7 ns and low
+for 4 ns to 24 ns, and ends with a read of h0 to h3. Every hit pulse is 0.2 ns
+to 1 ns wide, unless it crosses the release of clr, and each of its edges is
+at least 0.5 ns from any edge of clr and from the read. In each cycle, each
+hit input draws its pulses among these kinds:
+
+- a pulse that starts and ends while clr is high (one cycle in three), which
+  must be lost,
+- a pulse that rises while clr is high and falls after clr has fallen (one
+  in four), which must be latched at the release,
+- up to two pulses while clr is low, each of which sets its latch.
+
+The reference of the latches is cleared while clr is high and takes in every
+hit while clr is low, with no delay. The 0.5 ns guard is longer than any
+delay of the models from hit or clr to h.
+
+The checks below are made at every change of an output, and at every
+read-out, and any one that fails counts as an error.
 
 .. list-table::
    :header-rows: 1
@@ -202,13 +238,29 @@ fails counts as an error.
    * - Hang
      - Each output wave completes within 100 ns of simulation time after
        the one before, or the run stops as hung.
+   * - Read-out
+     - At the end of each cycle, h0 to h3 equal the reference.
+   * - Clear
+     - Just before clr falls, h0 to h3 are all low, also when a hit is high
+       at that time.
+   * - Hit latches
+     - A latch output rises only while clr is low and falls only while it
+       is high, and is never unknown.
 
 The test passes when a run of 256 DATA and 256 NULL waves ends with no error
 and no hang, with all 16 values presented and each of the twelve requests
 the last to rise and the last to fall at least once. The stage must also
 answer the last request within the 6 ns by which it trails the others
 (reply_ps), since only then does a request left out of the join show. The
-run at commit 193c317 gave these figures.
+run must also hold at least 200 read-outs, read every latch high at least
+once, and count at least 100 of each kind of hit: hits read out, pulses lost
+in the clear, pulses latched at the release, and hits that rise while a DATA
+wave is presented. The run at commit f5f9d23 gave these figures. No model
+of ucHITLAT was committed at that commit, because the model writer does not
+yet take a Liberty cell with constraint arcs, so the run used a stand-in
+model with the table of the schematic's function and path delays of
+0.12 ns from HIT and 0.11 ns from RST. The hit figures do not depend on
+those delays, and the wave figures do not depend on the latches.
 
 .. list-table::
    :header-rows: 1
@@ -235,15 +287,33 @@ run at commit 193c317 gave these figures.
    * - Longest reply to the last request
      - 2.469 ns
      - under 6 ns
+   * - Read-outs
+     - 290
+     - at least 200
+   * - Latches read high
+     - 4
+     - 4
+   * - Hits read out
+     - 937
+     - at least 100
+   * - Pulses in the clear, pulses across the release
+     - 405, 286
+     - at least 100 each
+   * - Hits during a DATA wave
+     - 851
+     - at least 100
 
 Two figures were compared with a second calculation. With the producer set
 to answer at once, the longest reply is the path from the last request
 through u_join8, u_join, u_ki, the two inverters, a register and a driver,
 and it equals the sum of those model delays within the rounding of each to
 1 ps (1.004 ns). With the hang bound set 1 ps below the longest time
-between waves, the run hangs, and with it 1 ps above, it passes.
+between waves, the run hangs, and with it 1 ps above, it passes. The hit
+figures and every read-out value are computed again in Python from a trace
+of each hit, clr and DATA edge and each read (TRACE = 1), and agree with the
+testbench's own counts in the run above.
 
-Three planted faults (tests/faults) are applied with ``patch -p1`` to a copy
+Five planted faults (tests/faults) are applied with ``patch -p1`` to a copy
 of the netlist, and each must make the testbench fail:
 
 - core_stage_swapped_rail swaps the drivers of bit 2. The run reports
@@ -254,8 +324,14 @@ of the netlist, and each must make the testbench fail:
   last to rise or to fall.
 - core_stage_ko_stuck drives u_ko from hi. The run reports a hang after
   100 ns with no wave.
+- core_stage_hit_clear_cut ties RST of u_hit2 to lo. The run reports
+  "latched hits 0100 are not cleared while clr is high" and a read-out that
+  differs from the reference.
+- core_stage_hit_latch_left_out puts a ucBUF_X2 from hit1 to h1 in place of
+  u_hit1. The run reports "latched hit h1 fell while clr is low" and a
+  read-out that differs from the reference.
 
-A fourth, core_stage_register_on_ki0, makes the register of a1_t wait for
+A sixth, core_stage_register_on_ki0, makes the register of a1_t wait for
 ki0 alone. The testbench does not catch it, and its test is a strict xfail
 (section 5).
 
@@ -354,6 +430,11 @@ through the kit's CORE_MARGIN of 17.5 um, which is sized for the ring.
 - The testbench runs the tt delays of the committed models only, with one
   seed. It shows the handshake and the logic of the netlist, not its timing
   at other corners or with the routed parasitics.
+- No hit edge comes within 0.5 ns of an edge of clr or of a read, and no
+  hit pulse is narrower than 0.2 ns. The testbench shows the function of
+  the latches and their wiring, not the races between HIT and RST or the
+  least pulse width, which are the cell's recovery, removal and pulse-width
+  arcs in its Liberty.
 - The block is small. At 76 % utilisation after placement it shows that the
   pins on Metal2, the 22-site EMC gate among them, are reached and that
   filled, flipped rows pass the deck. It does not show how much denser the
