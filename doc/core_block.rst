@@ -331,7 +331,13 @@ of the netlist, and each must make the testbench fail:
   u_hit1. The run reports "latched hit h1 fell while clr is low" and a
   read-out that differs from the reference.
 
-A sixth, core_stage_register_on_ki0, makes the register of a1_t wait for
+A further fault, hitlat_set_dominant, is applied to a copy of the cell
+models. It makes the table of ucHITLAT set Q while HIT and RST are both
+high, and the run reports "latched hit h0 rose while clr is high". Its patch
+is written against the table rows that the model writer puts out for the
+schematic's function, and was tried on a stand-in model with those rows.
+
+One more, core_stage_register_on_ki0, makes the register of a1_t wait for
 ki0 alone. The testbench does not catch it, and its test is a strict xfail
 (section 5).
 

@@ -21,6 +21,7 @@ KO_STUCK = FAULTS / "core_stage_ko_stuck.patch"
 REGISTER_ON_KI0 = FAULTS / "core_stage_register_on_ki0.patch"
 HIT_CLEAR_CUT = FAULTS / "core_stage_hit_clear_cut.patch"
 HIT_LATCH_LEFT_OUT = FAULTS / "core_stage_hit_latch_left_out.patch"
+SET_DOMINANT = FAULTS / "hitlat_set_dominant.patch"
 
 # seed 1; times in ns
 PARAMETERS = {"SEED": 1, "WAVES": 256, "BOUND": 100.0, "ARRIVAL": 1.0, "GAP": 0.5,
@@ -186,6 +187,18 @@ def patched(patch, work, original=NETLIST):
     return netlist
 
 
+def patched_models(patch, work, original=MODELS):
+    folder = work / "models"
+    shutil.copytree(original, folder)
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
+                             "--no-backup-if-mismatch", "-i", str(patch)],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{patch.name} does not apply to {folder}:\n"
+                         f"{result.stdout}{result.stderr}")
+    return folder
+
+
 @pytest.fixture(scope="module")
 def clean_run(tmp_path_factory):
     return simulate(NETLIST, tmp_path_factory.mktemp("clean"))
@@ -329,6 +342,13 @@ def test_hit_latch_left_out_is_caught(tmp_path):
     assert judge(counts)
 
 
+def test_set_dominant_hit_latch_is_caught(tmp_path):
+    counts, output = simulate(NETLIST, tmp_path, patched_models(SET_DOMINANT, tmp_path))
+    assert counts["errors"] > 0
+    assert re.search(r"latched hit h\d rose while clr is high", output)
+    assert judge(counts)
+
+
 @pytest.mark.xfail(strict=True, reason="ko follows the joined request, so the producer presents "
                    "DATA only when every request is high and NULL only when every one is low; "
                    "a register that waits for ki0 alone then sees the same inputs in the same "
@@ -348,6 +368,14 @@ def test_patch_that_does_not_apply_fails(tmp_path):
     changed.write_text(NETLIST.read_text().replace(".A(r2_t), .X(y2_t)", ".A(r2_t),  .X(y2_t)"))
     with pytest.raises(BenchError, match="does not apply"):
         patched(SWAPPED_RAIL, tmp_path, changed)
+
+
+def test_model_patch_that_does_not_apply_fails(tmp_path):
+    models = tmp_path / "verilog"
+    models.mkdir()
+    (models / "ucHITLAT.v").write_text("module ucHITLAT (HIT, RST, Q);\nendmodule\n")
+    with pytest.raises(BenchError, match="does not apply"):
+        patched_models(SET_DOMINANT, tmp_path / "copy", models)
 
 
 def test_missing_icarus_fails(tmp_path, monkeypatch):
