@@ -267,9 +267,9 @@ def build(rules=None):
     if y_strap - strap_side < centre_p + strap_side + metal2_space - 1e-9:
         raise LayoutError(f"{NAME}: QB's strap comes too near HIT's pin")
 
-    # Q: drains joined on one column, the pin on it between the bands
+    # Q: drains joined on one column, the pin over the nMOS drain, below QB's strap
     d.box("Metal1", x_q - contact, span("output", "n", "Q")[0] - cap, x_q + contact, span("output", "p", "Q")[1] + cap)
-    y_q = draw.snap(sum(qi_line) / 2)
+    y_q = draw.snap(sum(span("output", "n", "Q")) / 2)
     draw.via1(d, x_q, y_q)
     length = 2 * rules.t("track_pitch_y")
     draw.metal2_pin(d, "Q", q_track, draw.snap(y_q - length / 2), draw.snap(y_q + length / 2))
