@@ -216,17 +216,16 @@ def build(rules=None):
     # ------------------------------------------------------------------ OAI21
     rails("oai", {"n": ("v0", "v1"), "p": ("v0", "v1")})
 
-    # n1: a Via1 on each column, joined on Metal2 over the nMOS devices
-    n1_y = []
-    for label in ("n1a", "n1b", "n1c"):
-        x = oai["n"].node_x[label][0]
-        y = draw.snap(sum(span("oai", "n", label)) / 2)
-        draw.via1_landing(d, x, y, 1)
-        n1_y.append(y)
-    if len(set(n1_y)) != 1:
-        raise LayoutError(f"{NAME}: the n1 columns have their contacts at different heights")
-    d.box("Metal2", oai["n"].node_x["n1a"][0] - strap_end, n1_y[0] - strap_side,
-          oai["n"].node_x["n1c"][0] + strap_end, n1_y[0] + strap_side)
+    # n1: a Via1 on each column at one height, joined on Metal2 over the nMOS devices
+    labels = ("n1a", "n1b", "n1c")
+    columns = {label: (oai["n"].node_x[label][0], span("oai", "n", label)) for label in labels}
+    n1_y = max(draw.snap(sum(contacts) / 2) for _, contacts in columns.values())
+    for label, (x, contacts) in columns.items():
+        if n1_y - via_end > contacts[1] + cap - 1e-9 or n1_y + via_end < contacts[0] - cap + 1e-9:
+            raise LayoutError(f"{NAME}: the n1 Via1 at y = {n1_y} misses the {label} column")
+        draw.via1_landing(d, x, n1_y, 1)
+    d.box("Metal2", columns["n1a"][0] - strap_end, n1_y - strap_side,
+          columns["n1c"][0] + strap_end, n1_y + strap_side)
 
     # QB: the nMOS drain up to the jog, the pMOS drain down to it
     d.box("Metal1", x_qb_n - contact, span("oai", "n", "qb")[0] - cap, x_qb_n + contact, jog[1])

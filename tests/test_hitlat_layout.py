@@ -72,32 +72,33 @@ def test_storage_nodes_are_apart_and_clear_of_the_edges(tmp_path):
 
 @pytest.mark.parametrize("sizes", [
     {"MNO": (0.50, 0.13), "MPO": (0.74, 0.13), "MPB": (0.74, 0.13), "MNQ": (0.50, 0.13)},
-    {"MPO": (1.15, 0.13), "MNB": (0.76, 0.13), "MNH": (0.76, 0.13)},
-    {"MNH": (0.50, 0.13), "MNQ": (0.73, 0.13)},
+    {"MPO": (1.15, 0.13), "MNB1": (0.76, 0.13), "MNB2": (0.76, 0.13)},
+    {"MNR1": (0.74, 0.13), "MNR2": (0.74, 0.13), "MNQ": (0.60, 0.13)},
 ])
 def test_resized_devices_are_drawn_in_the_same_width(tmp_path, sizes):
-    # a single contact on the output column once left its Metal1 under M1.d
     drawing = build(tmp_path, **sizes)
-    assert width(drawing) == pytest.approx(12 * TABLE.t("site_width"))
+    assert width(drawing) == pytest.approx(15 * TABLE.t("site_width"))
 
 
 def test_longer_gates_widen_the_cell(tmp_path):
     drawing = build(tmp_path, MNI=(0.30, 0.50), MPI=(0.50, 0.50))
-    assert width(drawing) == pytest.approx(13 * TABLE.t("site_width"))
+    assert width(drawing) == pytest.approx(16 * TABLE.t("site_width"))
 
 
-@pytest.mark.parametrize("w, drawn", [(0.73, True), (0.72, False)])
-def test_n1_bar_needs_a_wide_vss_column(tmp_path, w, drawn):
-    # VSS's column beside MNH and MNQ holds its contact under the n1 bar
-    if drawn:
-        build(tmp_path, MNH=(w, 0.13))
-        return
-    with pytest.raises(ValueError, match=r"MNH and MNQ, 0.72 um wide at most, leave no room for the n1 bar"):
-        build(tmp_path, MNH=(w, 0.13))
+@pytest.mark.parametrize("sizes", [{"MNH1": (0.74, 0.13)}, {"MNB1": (0.40, 0.13), "MNB2": (0.40, 0.13)}])
+def test_n1_columns_of_unequal_width_share_one_via_height(tmp_path, sizes):
+    # the n1 columns put their contacts at different heights; one Via1 row must still land on each
+    drawing = build(tmp_path, **sizes)
+    vias = [polygon.bbox() for polygon in drawing.region("Via1").each()]
+    bar = min((polygon.bbox() for polygon in drawing.region("Metal2").each() if polygon.bbox().width() > 1000),
+              key=lambda box: box.bottom)
+    on_bar = [box for box in vias if bar.contains(box.center())]
+    assert len(on_bar) == 3
+    assert len({box.center().y for box in on_bar}) == 1
 
 
 def test_cell_over_sixteen_sites_is_refused(tmp_path):
-    with pytest.raises(ValueError, match=r"the devices need 7.98. um, more than 16 sites"):
+    with pytest.raises(ValueError, match=r"the devices need 9.420 um, more than 16 sites"):
         build(tmp_path, MNI=(0.30, 2.50))
 
 
