@@ -4,7 +4,7 @@
 #
 # Left to right: the reset inverter, with its two nMOS fingers about RB's
 # column; the OAI21, its nMOS gates in the order RB, RB, QI, HIT, HIT and its
-# pMOS gates RB, QI, HIT; the output and feedback inverters, which share their
+# pMOS gates RB, QI, HIT; the feedback and output inverters, which share their
 # rail column and one QB pad. The storage nodes cross the cell apart: QB on
 # its drain columns, joined by a short jog under the pMOS band, and on a
 # Metal2 strap over the pMOS devices to the inverters' pad; QI on one line
