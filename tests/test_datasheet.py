@@ -929,9 +929,9 @@ def test_latch_sheet_gives_delays_and_timing_checks(hitlat):
     limits = tomllib.loads((ROOT / "tech" / "characterise.toml").read_text())["constraints"]
     pushout, moved = f"{limits['pushout_pct']:g}", f"{limits['moved_pct']:g}"
     assert [(row["Check"], row["Pin"], row["Definition"]) for row in definitions] == [
-        ("pulse width", "HIT", f"least high pulse after which Q ends at 1 with its delay pushed out "
+        ("pulse width", "HIT", f"{limits['pulse_guard']:g} times the least high pulse after which Q ends at 1 with its delay pushed out "
                                f"by at most {pushout} % over a long pulse"),
-        ("pulse width", "RST", f"least high pulse after which Q ends at 0 with its delay pushed out "
+        ("pulse width", "RST", f"{limits['pulse_guard']:g} times the least high pulse after which Q ends at 0 with its delay pushed out "
                                f"by at most {pushout} % over a long pulse"),
         ("recovery", "RST", f"least time from RST falling to HIT falling after which Q ends at 1 "
                             f"with its delay pushed out by at most {pushout} % over a long gap"),

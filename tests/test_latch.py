@@ -93,12 +93,20 @@ def test_a_function_that_is_no_reset_dominant_latch_is_refused(function):
     ("steps", 0, "count"),
     ("steps", 2.5, "count"),
     ("steps", True, "count"),
+    ("pulse_guard", 0.99, "factor"),
+    ("pulse_guard", 1.43, "factor"),
+    ("pulse_guard", "1.2", "factor"),
 ])
 def test_garbled_constraint_settings_fail(tmp_path, key, value, message):
     settings_ = options()
     settings_["constraints"][key] = value
     with pytest.raises(ch.CharacteriseError, match=message):
         ch.races(latch_cell(tmp_path), settings_)
+
+
+def test_pulse_guard_just_under_its_cap_is_taken(tmp_path):
+    settings_ = options(pulse_guard=1.42)
+    assert [race.kind for race in ch.races(latch_cell(tmp_path), settings_)][:2] == ["pulse", "pulse"]
 
 
 def test_missing_constraint_settings_fail(tmp_path):
@@ -368,7 +376,7 @@ def pulse_delay(tmp_path, tag, width):
 
 
 def test_set_pulse_width_agrees_with_hand_decks(tmp_path):
-    stated = measured(tmp_path, "pulse-HIT")
+    stated = measured(tmp_path, "pulse-HIT") / options()["constraints"]["pulse_guard"]
     long = pulse_delay(tmp_path, "long", LONG)
     above = pulse_delay(tmp_path, "above", stated * 1.05)
     below = pulse_delay(tmp_path, "below", stated * 0.95)
@@ -425,10 +433,6 @@ def written_set(vdd):
             "vdd": vdd, "vss": 0.0}
 
 
-@pytest.mark.xfail(strict=True, reason="the HIT pulse stated at ss (about 114 ps on the schematic, 1 % push-out at "
-                   "125 C) does not set Q at ss and -40 C with every device 5 sigma against the write, which takes "
-                   "about 155 ps; sign-off's arcs check disturbs the cell 30 % short of the stated width at ss, so no "
-                   "definition can state 155 ps at ss with the present sizing")
 def test_stated_set_pulse_sets_q_at_ss_cold_with_5_sigma_against_the_write(tmp_path):
     cell, settings_ = latch_cell(tmp_path), options(steps=10)
     race = race_named(ch.races(cell, settings_), "pulse-HIT")

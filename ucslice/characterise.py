@@ -765,9 +765,9 @@ def measure_leakage(cell, corner_, options, folder):
 # the reset wins. Each constraint is the least gap, 50 % to 50 %, found by
 # bisection over a counted number of steps between a gap that is known to fail
 # and a long one, at the lightest table load, and stated as the bound that works:
-#   min_pulse_width  high pulse on set (reset) after which Q ends at 1 (0) with
-#                    the delay from the pulse's leading edge pushed out by at most
-#                    pushout_pct over a long pulse
+#   min_pulse_width  pulse_guard times the least high pulse on set (reset) after
+#                    which Q ends at 1 (0) with the delay from the pulse's leading
+#                    edge pushed out by at most pushout_pct over a long pulse
 #   recovery_falling reset falling to set falling, from both high, after which Q
 #                    ends at 1 with the reset to Q delay pushed out by at most
 #                    pushout_pct over a long gap
@@ -829,6 +829,10 @@ def constraint_settings(options):
     for key in ("pushout_pct", "moved_pct", "shortfall_pct"):
         if not is_number(limits.get(key)) or not 0 < limits[key] < 100:
             raise CharacteriseError(f"constraints.{key} is {limits.get(key)!r}, not a percentage above 0")
+    guard, most = limits.get("pulse_guard"), 1 / (1 - limits["shortfall_pct"] / 100)
+    if not is_number(guard) or not 1 <= guard < most:
+        raise CharacteriseError(f"constraints.pulse_guard is {guard!r}, not a factor from 1 to under {most:.4g}, "
+                                "below which the shortfall would still meet the definition")
     steps = limits.get("steps")
     if not isinstance(steps, int) or isinstance(steps, bool) or not 1 <= steps <= 30:
         raise CharacteriseError(f"constraints.steps is {steps!r}, not a count of 1 to 30")
@@ -1039,6 +1043,8 @@ def measure_race(race, cell, corner_, options, folder):
             raise CharacteriseError(f"{where}, step {step}: {error}") from None
 
     stated, references = bisect(race, low, high, steps, run, options, where)
+    if race.kind == "pulse":
+        stated = [gap * options["constraints"]["pulse_guard"] for gap in stated]
     short_of(race, stated, references, lambda gaps: run(steps + 1, gaps), options, where)
     return dict(enumerate(stated)), seconds
 
@@ -1242,8 +1248,8 @@ def cell_group(cell, options, arcs, leakage, capacitance, constraints=None):
 
 
 DEFINITIONS = {
-    "pulse": "least high pulse after which {output} ends at {after} with its delay pushed out by at most "
-             "{pushout:g} % over a long pulse",
+    "pulse": "{guard:g} times the least high pulse after which {output} ends at {after} with its delay pushed "
+             "out by at most {pushout:g} % over a long pulse",
     "recovery": "least time from {pin} falling to {related} falling after which {output} ends at {after} "
                 "with its delay pushed out by at most {pushout:g} % over a long gap",
     "removal": "least time from {related} falling to {pin} falling after which {output} ends at {after} "
@@ -1256,7 +1262,8 @@ def constraint_group(race, options, values, load):
     limits = options["constraints"]
     slews = numbers([slew * 1e-9 for slew in limits["slews_ns"]], 1e-9)
     said = DEFINITIONS[race.kind].format(output=race.output, after=race.after, pin=race.pin, related=race.related,
-                                         pushout=limits["pushout_pct"], moved=limits["moved_pct"])
+                                         pushout=limits["pushout_pct"], moved=limits["moved_pct"],
+                                         guard=limits["pulse_guard"])
     kind = "min_pulse_width" if race.kind == "pulse" else f"{race.kind}_falling"
     lines = ["      timing () {", f"        /* {said}, {race.output} at {load / 1e-12:g} pF */",
              f'        related_pin : "{race.related}";', f"        timing_type : {kind};"]

@@ -804,7 +804,7 @@ def check_definitions(settings_path, checks):
         raise DatasheetError(str(error)) from None
     return [characterise.DEFINITIONS[RACES[check.task]].format(
                 output=check.output, after=check.after, pin=check.pin, related=check.related,
-                pushout=limits["pushout_pct"], moved=limits["moved_pct"])
+                pushout=limits["pushout_pct"], moved=limits["moved_pct"], guard=limits["pulse_guard"])
             for check, *_ in checks]
 
 

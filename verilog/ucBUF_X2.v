@@ -13,7 +13,7 @@ module ucBUF_X2 (A, X);
 
     specify
         // ucslice_tt Liberty, input slew 0.08 ns, load 0.01 pF
-        (A => X) = (0.0898, 0.0944);
+        (A => X) = (0.0892, 0.0938);
     endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module ucINV_X1 (A, Y);
 
     specify
         // ucslice_tt Liberty, input slew 0.08 ns, load 0.005 pF
-        (A => Y) = (0.0605, 0.0565);
+        (A => Y) = (0.0564, 0.0530);
     endspecify
 endmodule
 `endcelldefine
