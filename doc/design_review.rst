@@ -168,8 +168,9 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        Its rows emc8cc_zn_set, emc8cc_zn_reset, emc8cc_zn_set_hold and
        emc8cc_zn_reset_hold run at tt and ss, -40 C and 125 C, in both
        configurations. ``python -m ucslice.znload --search`` sets
-       max_capacitance to 7 fF, the largest load that holds at every
-       corner (doc/emc8cc_sizing.rst). The later CC gates stand in
+       max_capacitance to the largest load that holds at every corner:
+       7 fF at first, 5 fF since ucINV_X1's input was rewired (run at
+       69c39c6). The later CC gates stand in
        signoff/pending as plan:bench:zn_load.
    * - R2-2
      - The write contests are sized at process corners only. A cell whose
@@ -287,8 +288,10 @@ the fix taken into the orders and the test or run that covers it.
        corner.
      - Bench emc8cc_zn_load with the hold rows emc8cc_zn_set_hold and
        emc8cc_zn_reset_hold (at most 10 %) in both configurations. The
-       search finds Z thrown back by 10 % or more from 8 fF on ZN (tt and
-       ss at 125 C), so ZN takes 7 fF. tests/test_znload.py plants 1 pF on
+       search at 69c39c6, with the rewired ucINV_X1 as the receiver, finds
+       Z thrown back by 13.5 % from 6 fF on ZN (ss at 125 C) and by 9.5 %
+       at 5 fF, so ZN takes 5 fF. With the first ucINV_X1 drawing it took
+       7 fF. tests/test_znload.py plants 1 pF on
        ZN inside a copy of the schematic (tests/faults/emc8cc_zn_heavy.patch),
        which fails both hold figures.
    * - R3-4

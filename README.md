@@ -44,7 +44,7 @@ The cells drawn so far are listed below with their size.
 | ucBUF_X2 | buffer, inverter stage of ucINV_X1 size driving two such fingers in parallel | 6 | 2.88 x 5.04 |
 | ucC2 | two-input C-element: stacks 0.74 (n) and 1.12 (p) on the inner node X, output inverter of ucINV_X1 size, feedback inverter nMOS 0.30/1.00 and pMOS 0.30/0.13 | 9 | 4.32 x 5.04 |
 | ucTH44 | four-input C-element (TH44 of Fig. 5 (a) of the reference paper): stacks of four 0.74 (n) and four 1.12 (p), output inverter of ucINV_X1 size, feedback inverter nMOS 0.15/1.25 and pMOS 0.30/0.50 | 13 | 6.24 x 5.04 |
-| ucEMC8_CC | EMC C-element at m = 8 (Fig. 2 of the reference paper, cross-coupled output stage): 8 input pMOS 0.50 on X and 8 input nMOS 0.30 on Y, active resistors nMOS 0.15/0.70 and pMOS 0.15/0.25 gated by ZN (doc/emc8cc_sizing.rst), write pMOS 1.12 and nMOS 0.74, output inverter of ucINV_X1 size, feedback inverter pMOS 0.50 and nMOS 0.30; outputs Z and ZN, ZN for at most 7 fF | 22 | 10.56 x 5.04 |
+| ucEMC8_CC | EMC C-element at m = 8 (Fig. 2 of the reference paper, cross-coupled output stage): 8 input pMOS 0.50 on X and 8 input nMOS 0.30 on Y, active resistors nMOS 0.15/0.70 and pMOS 0.15/0.25 gated by ZN (doc/emc8cc_sizing.rst), write pMOS 1.12 and nMOS 0.74, output inverter of ucINV_X1 size, feedback inverter pMOS 0.50 and nMOS 0.30; outputs Z and ZN, ZN for at most 5 fF | 22 | 10.56 x 5.04 |
 | ucFILL | one-site filler, solid tap regions | 1 | 0.48 x 5.04 |
 | ucTAP | one-site tie column | 1 | 0.48 x 5.04 |
 
