@@ -36,11 +36,10 @@ module ucHITLAT (HIT, RST, Q);
         (HIT => Q) = 0.1035;
 
         // ucslice_tt Liberty, constrained and related pin slew 0.08 ns as for the path delays
-        // interpolated linearly between the slews of a table that lacks this one
-        $width(posedge HIT, 0.1751);
-        $width(posedge RST, 0.1463);
-        $recovery(negedge RST, negedge HIT, 0.1611);
-        // removal_falling of RST is -0.1035 ns in the Liberty; a Verilog limit is never negative, so 0 is written
+        $width(posedge HIT, 0.1699);
+        $width(posedge RST, 0.1461);
+        $recovery(negedge RST, negedge HIT, 0.1613);
+        // removal_falling of RST is -0.1144 ns in the Liberty; a Verilog limit is never negative, so 0 is written
         $removal(negedge RST, negedge HIT, 0.0000);
     endspecify
 endmodule
