@@ -238,54 +238,59 @@ closed with D at 0 and then given D = 1, before the pulse on HIT or GATE.
 
 The figures below were printed by ``make kit-compare``, which runs
 ``python -m ucslice.kitcompare --corner tt ucHITLAT`` and the same at
-``--corner ss``, at commit 405a643 (branch hJ), at 80 ps input slew and 10 fF
-load. The same target printed the same figures at commit 5b19889, after main
-was merged. The issue's goals are a set delay no slower than the kit cell's at tt
-and ss and an area of at most 1.3 times the kit cell's. Both are met, with a
-set delay of 0.64 times and an area of 0.94 times the kit cell's.
+``--corner ss``, at commit 6f1f5dc, at 80 ps input slew and 10 fF load. That
+commit holds the drawing of ucHITLAT at 15 sites with the set stack and the
+reset inverter's nMOS in two fingers. The goals of the comparison are a set
+delay no slower than the kit cell's at tt and ss and an area of at most 1.3
+times the kit cell's. Both are met: the set delay is 0.56 times (tt) and 0.55
+times (ss) the kit cell's, and the area 1.18 times.
 
 +-----------------------------+----------+---------------+----------+---------------+
 | Figure                      | ucHITLAT | sg13g2_dlhq_1 | ucHITLAT | sg13g2_dlhq_1 |
 |                             | tt       | tt            | ss       | ss            |
 +=============================+==========+===============+==========+===============+
-| area (um2)                  | 29.030   | 30.845        | 29.030   | 30.845        |
+| area (um2)                  | 36.288   | 30.845        | 36.288   | 30.845        |
 +-----------------------------+----------+---------------+----------+---------------+
-| delay set (ps)              | 137.3    | 213.6         | 207.5    | 325.3         |
+| delay set (ps)              | 120.1    | 213.6         | 179.6    | 325.3         |
 +-----------------------------+----------+---------------+----------+---------------+
-| delay reset (ps)            | 138.3    | 223.6         | 204.7    | 343.6         |
+| delay reset (ps)            | 127.3    | 223.6         | 190.3    | 343.6         |
 +-----------------------------+----------+---------------+----------+---------------+
-| output slew set (ps)        | 60.8     | 51.1          | 95.8     | 79.1          |
+| output slew set (ps)        | 54.4     | 51.1          | 84.9     | 79.1          |
 +-----------------------------+----------+---------------+----------+---------------+
-| output slew reset (ps)      | 45.8     | 41.5          | 74.4     | 67.7          |
+| output slew reset (ps)      | 43.6     | 41.5          | 70.8     | 67.7          |
 +-----------------------------+----------+---------------+----------+---------------+
-| input cap set (fF)          | 2.490    | 3.023         | 2.397    | 2.919         |
+| input cap set (fF)          | 3.274    | 3.023         | 3.144    | 2.919         |
 +-----------------------------+----------+---------------+----------+---------------+
-| input cap reset (fF)        | 2.682    | 2.786         | 2.602    | 2.682         |
+| input cap reset (fF)        | 3.926    | 2.786         | 3.793    | 2.682         |
 +-----------------------------+----------+---------------+----------+---------------+
-| input cap other rise (fF)   | 2.694    | 2.687         | 2.614    | 2.595         |
+| input cap other rise (fF)   | 3.933    | 2.687         | 3.804    | 2.595         |
 +-----------------------------+----------+---------------+----------+---------------+
-| input cap other fall (fF)   | 2.693    | 2.685         | 2.614    | 2.596         |
+| input cap other fall (fF)   | 3.934    | 2.685         | 3.801    | 2.596         |
 +-----------------------------+----------+---------------+----------+---------------+
-| energy set (fJ)             | 27.22    | 35.72         | 22.09    | 29.08         |
+| energy set (fJ)             | 26.95    | 35.72         | 21.81    | 29.08         |
 +-----------------------------+----------+---------------+----------+---------------+
-| energy reset (fJ)           | 14.14    | 23.25         | 11.50    | 18.91         |
+| energy reset (fJ)           | 14.33    | 23.25         | 11.57    | 18.91         |
 +-----------------------------+----------+---------------+----------+---------------+
-| pulse energy set (fJ)       | 29.10    | 46.34         | 23.58    | 37.66         |
+| pulse energy set (fJ)       | 28.54    | 46.34         | 23.06    | 37.66         |
 +-----------------------------+----------+---------------+----------+---------------+
-| pulse energy reset (fJ)     | 18.65    | 35.50         | 15.15    | 28.79         |
+| pulse energy reset (fJ)     | 20.36    | 35.50         | 16.44    | 28.79         |
 +-----------------------------+----------+---------------+----------+---------------+
-| leakage Q=0 (nW)            | 0.194    | 0.362         | 0.911    | 1.864         |
+| leakage Q=0 (nW)            | 0.253    | 0.362         | 1.194    | 1.864         |
 +-----------------------------+----------+---------------+----------+---------------+
-| leakage Q=1 (nW)            | 0.223    | 0.321         | 1.039    | 1.445         |
+| leakage Q=1 (nW)            | 0.274    | 0.321         | 1.247    | 1.445         |
 +-----------------------------+----------+---------------+----------+---------------+
-| least pulse set (ps)        | 113.7    | 111.3         | 159.4    | 153.1         |
+| least pulse set (ps)        | 87.5     | 111.3         | 120.7    | 153.1         |
 +-----------------------------+----------+---------------+----------+---------------+
 
-Two figures of ours are worse than the kit cell's. The Q rising edge is 19 %
-(tt) to 21 % (ss) slower, although both output inverters have a 1.12 um pMOS,
-because QB falls through the two-high nMOS stack of the OAI21. The least set
-pulse is 2 % (tt) and 4 % (ss) wider at 80 ps slew. At 18.6 ps slew it is 5 %
-narrower, as the table in 3.3 shows.
+The input capacitance of HIT is 8 % above that of GATE, and that of RST is
+41 % above the kit cell's reset path (GATE with D at 0), because RST drives
+the reset inverter's two 0.60 um nMOS fingers and its pMOS. The output slew is
+5 % to 7 % slower, since Q is driven by an inverter of the same size as the
+kit cell's from a node that the two-high nMOS stack pulls down. The first
+drawing of 12 sites (29.03 um2) with the first sizes, run at commit 405a643,
+gave a set delay of 137.3 ps (tt) and 207.5 ps (ss) and a least set pulse of
+113.7 ps and 159.4 ps; the resizing for the pulse contests (ucHITLAT pulse contests,
+section 4) made the cell faster and 25 % larger.
 
 3.3 The kit's Liberty
 ---------------------
@@ -295,7 +300,8 @@ bench's. The delays are interpolated linearly in the GATE to Q rising_edge
 tables between the two smallest slews and loads. The bench figures at
 18.6 ps slew, the first index of the kit's min_pulse_width table, come from
 ``python -m ucslice.kitcompare --corner tt --slew-ps 18.6 ucHITLAT`` and the
-same at ``--corner ss``, at commit 405a643.
+same at ``--corner ss``, at commit 405a643; the kit cell's figures are
+unchanged at 174c8a1.
 
 +---------------------------------------------+------------------+------------+--------------------+------------+
 | Figure of sg13g2_dlhq_1                     | Liberty typ      | Bench tt   | Liberty slow       | Bench ss   |
@@ -319,9 +325,11 @@ same at ``--corner ss``, at commit 405a643.
 +---------------------------------------------+------------------+------------+--------------------+------------+
 
 The bench's capacitances are taken with Q switching into 10 fF over the whole
-slot, so they are not the Liberty's definition. At 18.6 ps slew, ucHITLAT's
-least set pulse is 77.0 ps at tt and 120.7 ps at ss, and its set delay 115.1 ps
-and 182.3 ps.
+slot, so they are not the Liberty's definition. At 18.6 ps slew
+(``python -m ucslice.kitcompare --corner tt --slew-ps 18.6 ucHITLAT`` and the
+same at ``--corner ss``, at commit 174c8a1, whose ucHITLAT is that of 6f1f5dc),
+ucHITLAT's least set pulse is 51.6 ps at tt and 77.7 ps at ss, and its set
+delay 98.7 ps and 154.8 ps.
 
 3.4 Left out
 ------------
