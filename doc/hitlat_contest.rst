@@ -95,8 +95,8 @@ one device at a time showed the set time set by MNB, MNH and MPI and the reset
 time by MNR, MNI and MPB. The variants below were run on copies of the
 schematic of de33518 with the bench's search at 5 sigma, ss, -40 C, and
 without mismatch at ss, 125 C (--least-ps 36 292 --steps 8, edges of
-33.3 ps), with the bench of commit 84283f2 for the first two rows and of
-2819fd3 for the others.
+33.3 ps), with the bench of commit 84283f2, and for the row with MPR 0.30
+with that of 968c8bd, whose ucslice/contest.py is the same.
 
 =====================================================  ==========  ==========  ==========  ==========
 Sizes changed from the first schematic (um)            HIT 5 sig.  RST 5 sig.  HIT nom.    RST nom.
