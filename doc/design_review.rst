@@ -203,8 +203,15 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
      - Minimum pulse widths for HIT, RST, CLK and RESET_B, and recovery and
        removal of RESET_B against CLK, are characterised and written into
        Liberty and the Verilog timing checks.
-     - Not built yet (ucHITLAT and ucCNTB, parts 7 and 10). Listed in
-       signoff/pending.
+     - ucHITLAT: its Liberty at tt and ss holds min_pulse_width groups on
+       HIT and RST and recovery_falling and removal_falling of RST against
+       HIT, and its Verilog the matching $width, $recovery and $removal
+       checks. Sign-off's arcs check simulates each at one grid point and
+       30 % short of it; at 174c8a1 all eight items pass (HIT 127.9 ps at
+       ss, disturbed at 89.5 ps). The pulse contest rows hitlat_set and
+       hitlat_reset apply the stated widths with every device 5 sigma
+       against the write (doc/hitlat_contest.rst). ucCNTB's part stands in
+       signoff/pending as plan:review:R2-3 (part 10).
    * - R2-4
      - 230 arcs at two corners with 25 points each are 11,500 transients.
        At 1.03 s each (the EMC8 transient less the inverter's start-up),
@@ -308,5 +315,7 @@ the fix taken into the orders and the test or run that covers it.
      - medium
      - The core may end OPEN with 'tool:' rows alone, named in the closing
        note; the smallest own check stands in.
-     - Not built yet (the core sign-off at PASS comes with ucHITLAT, part 7
-       of the order of work).
+     - Met without a 'tool:' row: with ucHITLAT drawn, signoff/pending
+       holds no core row, and ``signoff run signoff/core.toml`` on the tree
+       of commit 174c8a1 ended SIGNOFF PASS (14 checks passed, goals not
+       applicable). .ci/run runs it on every build.
