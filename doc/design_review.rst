@@ -210,7 +210,7 @@ signoff/pending, so that it cannot be forgotten when the part is drawn.
        30 % short of it; at 174c8a1 all eight items pass (HIT 127.9 ps at
        ss, disturbed at 89.5 ps). The pulse contest rows hitlat_set and
        hitlat_reset apply the stated widths with every device 5 sigma
-       against the write (doc/hitlat_contest.rst). ucCNTB's part stands in
+       against the write (ucHITLAT pulse contests, section 5). ucCNTB's part stands in
        signoff/pending as plan:review:R2-3 (part 10).
    * - R2-4
      - 230 arcs at two corners with 25 points each are 11,500 transients.
