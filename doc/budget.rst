@@ -97,6 +97,14 @@ the same machine, shared with other runs, with 2 workers.
 
 The constraint searches take four fifths of the ngspice time of ucHITLAT.
 
+These figures are those of the first drawing of ucHITLAT with tables of 3
+slews. The drawn cell has its constraint tables on 4 slews (4 by 4 for
+recovery and removal, 40 points a corner in place of 24). With them,
+``make lib verilog WORKERS=8`` of the tree of commit 174c8a1, extraction
+included, took 2 min 52 s of wall time on the machine alone, against
+2 min 21 s with 3 slews in the run just before it. Each constraint still
+takes 12 processes.
+
 3. Projection
 =============
 
