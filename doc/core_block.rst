@@ -10,14 +10,15 @@ The core block shows that the template routes. OpenROAD-flow-scripts places
 and routes it with ucslice's cells alone, and sign-off's routed item judges
 the result (signoff/core.toml, ``[routed]``).
 
-The figures of section 2 come from a run at commit f5f9d23 on the 8-core
-machine, with three workers. It ran ``make gds lef``, ``make lib
-WORKERS=3``, ``make block WORKERS=3`` and ``signoff run signoff/core.toml
---only routed -v``. The Liberty of that commit has no ucHITLAT yet, so the
-merged tt and ss Liberty that ``make lib`` wrote was copied over
-lib/ucslice_tt.lib and lib/ucslice_ss.lib for ``make block`` and restored
-afterwards. Counts are read from the flow's logs and reports and from the
-COMPONENTS section of build/block/results/ihp-sg13g2/core/base/6_final.def.
+The figures of section 2 come from a run on the tree of commit 174c8a1 on
+the 8-core machine, whose LEF, GDS and Liberty are the committed views of
+that commit. It ran ``make block WORKERS=8`` and then ``signoff run
+signoff/core.toml``, which ended with SIGNOFF PASS. The committed inputs
+that the sign-off report lists by hash are the files of that commit, and
+the Liberty in build/platform equals its lib/ucslice_tt.lib and
+lib/ucslice_ss.lib. Counts are read from the flow's logs and reports, from
+the COMPONENTS section of build/block/results/ihp-sg13g2/core/base/6_final.def
+and from build/signoff/core/report.json.
 
 1. The netlist
 ==============
@@ -89,11 +90,10 @@ so Yosys does not synthesise it. The flow must place the netlist as written.
 Timing-driven placement is turned off, because its first step removes every
 buffer of the netlist. The timing repair is turned off as well
 (SKIP_BUFFER_REMOVAL, SKIP_PIN_SWAP, SKIP_CTS_REPAIR_TIMING and
-SKIP_INCREMENTAL_REPAIR). With the EMC gate in the request path the virtual
-clock shows negative slack, and in a run with the repair on, the repair after
-clock-tree synthesis removed the eight rail drivers and cloned a ucBUF_X2,
-and the repair after global routing added a buffer. The seed is fixed with
-OR_SEED = 1.
+SKIP_INCREMENTAL_REPAIR). In an earlier run with the repair on, the repair
+after clock-tree synthesis removed the eight rail drivers and cloned a
+ucBUF_X2, and the repair after global routing added a buffer. The seed is
+fixed with OR_SEED = 1.
 
 2. Result
 =========
@@ -114,55 +114,52 @@ The placed and routed block is summarised below.
    * - Instances in the netlist
      - 29
    * - Instances after routing
-     - 252: 1 ucEMC8_CC, 1 ucTH44, 9 ucC2, 47 ucBUF_X2, 4 ucHITLAT,
-       2 ucINV_X1, 1 ucTIEHI, 1 ucTIELO, 5 ucTAP and 181 ucFILL. Every
+     - 240: 1 ucEMC8_CC, 1 ucTH44, 9 ucC2, 47 ucBUF_X2, 4 ucHITLAT,
+       2 ucINV_X1, 1 ucTIEHI, 1 ucTIELO, 5 ucTAP and 169 ucFILL. Every
        instance of the netlist is in the final DEF under its own name,
        except the two ties (see below).
    * - Added by the flow
      - 24 ucBUF_X2 input and 13 output buffers (buffer_ports), 5 ucTAP
-       (tapcell) and 181 ucFILL (filler_placement). Every input port but
-       clr, which drives u_clr alone, got a buffer. repair_tie_fanout
-       replaced each tie with one new tie ("Inserted 1 tie ucTIEHI
-       instances", the same for ucTIELO). Nothing was removed, resized or
-       cloned.
+       (tapcell) and 169 ucFILL (filler_placement). Every input port but
+       clr, which drives u_clr alone, got a buffer, and every output port
+       but hi and lo, which the ties drive. repair_tie_fanout replaced each
+       tie with one new tie ("Inserted 1 tie ucTIEHI instances", the same
+       for ucTIELO). Nothing was removed, resized or cloned.
    * - Utilisation
-     - 37 % after floorplan (581 um2), 72 % after placement with port
-       buffers and taps (1130 um2, 467 sites of 2.42 um2), 100 % after
+     - 39 % after floorplan (610 um2), 74 % after placement with port
+       buffers and taps (1159 um2, 479 sites of 2.42 um2), 100 % after
        filling (1568 um2)
    * - Sites
-     - 648. The 467 sites of logic cells and taps plus the 181 fillers
+     - 648. The 479 sites of logic cells and taps plus the 169 fillers
        fill them all, and each of the 9 rows in the final DEF is covered
        from end to end with no gap (design review DR-1)
    * - Nets
      - 91 signal nets, with VDD and VSS as special nets
    * - Detailed route
-     - 3 violations after the first iteration, 0 after the second
-       (5_2_route.log); antennas: 0 net and 0 pin violations
+     - 1 violation after the first iteration, 0 after the second
+       (5_2_route.log). Antennas: 0 net and 0 pin violations.
    * - Timing (tt, virtual clock)
-     - worst slack 0.12 ns, no negative slack (6_finish.rpt), on the path
-       from ki6 through u_join8 (0.35 ns from I7 to Z, falling), u_join,
-       u_ki, u_reg1_f and u_drv1_f to y1_f (1.48 ns arrival)
+     - Worst slack 0.13 ns and no negative slack (6_finish.rpt), on the
+       path from ki7 through input23, u_join8 (0.36 ns from I8 to Z,
+       falling), u_join, u_ki, u_reg0_f, u_drv0_f and output31 to y0_f
+       (1.47 ns arrival)
    * - Sign-off, routed
-     - lvs pass, "446 devices match"; drc/KLayout pass, "no violation";
-       uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucHITLAT, ucINV_X1, ucTAP,
-       ucTH44, ucTIEHI and ucTIELO pass, "as now drawn";
-       routed_instances = 252. The check took 7.5 s. It failed only on the
-       pending row core:routed:ucHITLAT, under which nothing fails any more.
+     - 12 of 12 items pass. lvs "458 devices match", drc/KLayout "no
+       violation", and uses/ucBUF_X2, ucC2, ucEMC8_CC, ucFILL, ucHITLAT,
+       ucINV_X1, ucTAP, ucTH44, ucTIEHI and ucTIELO "as now drawn".
+       routed_instances = 240. The check took 7.7 s.
    * - Flow run time
-     - ``make block WORKERS=3`` took 54 s. The flow's own step table adds
-       up to 21 s. The rest is start-up of the tools and of make.
+     - ``make block WORKERS=8`` took 46 s, and the files it wrote span
+       45 s. The flow's own step table adds up to 16 s. The rest is
+       start-up of the tools and of make.
 
-The device count agrees with the schematics: 47 ucBUF_X2 of 6 devices, 9
-ucC2 of 8, ucEMC8_CC of 24, 4 ucHITLAT of 12, ucTH44 of 12, two ucINV_X1 and
-two ties of 2 each give 446. The placed area agrees with the sites: 467 sites
-of 0.48 x 5.04 um are 1130 um2, which is 72 % of the core's 1568 um2. The
-core was widened from 8 rows of 60 sites so that the four latches, u_clr and
-the 37 port buffers keep the placed utilisation near that of the block
-before them (76 %).
-
-An earlier run at commit d492763, whose netlist, configuration, layouts and
-Liberty are the same, wrote databases with the same hashes at every step
-from 1_synth on.
+The device count agrees with the schematics. 47 ucBUF_X2 of 6 devices, 9
+ucC2 of 8, ucEMC8_CC of 24, 4 ucHITLAT of 15, ucTH44 of 12, two ucINV_X1 and
+two ties of 2 each give 458. The placed area agrees with the sites, because
+479 sites of 0.48 x 5.04 um are 1159 um2, which is 74 % of the core's
+1568 um2. The core was widened from 8 rows of 60 sites so that the four
+latches, u_clr and the 37 port buffers keep the placed utilisation near
+that of the block before them (76 %).
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
 block's flattened GDS, and compares the block with the cells' CDL after
@@ -170,7 +167,7 @@ extraction by Magic and Netgen. It does not check timing, antennas or
 density. The flow's own DRC (``make drc``) and its ``make lvs`` were not run.
 
 Every figure of this section depends on the layouts and Liberty of the
-cells as of commit f5f9d23, and must be taken again when they change.
+cells as of commit 174c8a1, and must be taken again when they change.
 
 3. The block testbench
 ======================
@@ -255,12 +252,12 @@ answer the last request within the 6 ns by which it trails the others
 run must also hold at least 200 read-outs, read every latch high at least
 once, and count at least 100 of each kind of hit: hits read out, pulses lost
 in the clear, pulses latched at the release, and hits that rise while a DATA
-wave is presented. The run at commit f5f9d23 gave these figures. No model
-of ucHITLAT was committed at that commit, because the model writer does not
-yet take a Liberty cell with constraint arcs, so the run used a stand-in
-model with the table of the schematic's function and path delays of
-0.12 ns from HIT and 0.11 ns from RST. The hit figures do not depend on
-those delays, and the wave figures do not depend on the latches.
+wave is presented. The figures below come from ``$PYTHON_EXE -m pytest -q
+tests/test_block.py`` (68 passed, 1 xfailed) and from the testbench run
+as the test runs it, at commit 4a2e835. Its netlist, testbench and cell
+models are those of commit 174c8a1. The model of ucHITLAT is generated from
+the schematic and the tt Liberty, with a path delay of 0.104 ns from HIT
+and of 0.145 ns (rise) and 0.113 ns (fall) from RST.
 
 .. list-table::
    :header-rows: 1
@@ -282,32 +279,33 @@ those delays, and the wave figures do not depend on the latches.
      - 12, 12
      - 12, 12
    * - Longest time between output waves
-     - 13.175 ns
+     - 13.164 ns
      - under 100 ns
    * - Longest reply to the last request
-     - 2.469 ns
+     - 2.460 ns
      - under 6 ns
    * - Read-outs
-     - 290
+     - 289
      - at least 200
    * - Latches read high
      - 4
      - 4
    * - Hits read out
-     - 937
+     - 933
      - at least 100
    * - Pulses in the clear, pulses across the release
      - 405, 286
      - at least 100 each
    * - Hits during a DATA wave
-     - 851
+     - 847
      - at least 100
 
 Two figures were compared with a second calculation. With the producer set
 to answer at once, the longest reply is the path from the last request
 through u_join8, u_join, u_ki, the two inverters, a register and a driver,
 and it equals the sum of those model delays within the rounding of each to
-1 ps (1.004 ns). With the hang bound set 1 ps below the longest time
+1 ps. The slowest is the falling path from I8, which sums to 0.9938 ns, and
+the run gives 0.995 ns. With the hang bound set 1 ps below the longest time
 between waves, the run hangs, and with it 1 ps above, it passes. The hit
 figures and every read-out value are computed again in Python from a trace
 of each hit, clr and DATA edge and each read (TRACE = 1), and agree with the
@@ -334,8 +332,7 @@ of the netlist, and each must make the testbench fail:
 A further fault, hitlat_set_dominant, is applied to a copy of the cell
 models. It makes the table of ucHITLAT set Q while HIT and RST are both
 high, and the run reports "latched hit h0 rose while clr is high". Its patch
-is written against the table rows that the model writer puts out for the
-schematic's function, and was tried on a stand-in model with those rows.
+applies to the generated model of ucHITLAT.
 
 One more, core_stage_register_on_ki0, makes the register of a1_t wait for
 ki0 alone. The testbench does not catch it, and its test is a strict xfail
@@ -440,18 +437,21 @@ through the kit's CORE_MARGIN of 17.5 um, which is sized for the ring.
   hit pulse is narrower than 0.2 ns. The testbench shows the function of
   the latches and their wiring, not the races between HIT and RST or the
   least pulse width, which are the cell's recovery, removal and pulse-width
-  arcs in its Liberty.
-- The block is small. At 76 % utilisation after placement it shows that the
+  arcs in its Liberty. The model carries them as $width, $recovery and
+  $removal checks, but Icarus 13 parses timing checks without running them,
+  so a stimulus that broke them would not be reported.
+- The block is small. At 74 % utilisation after placement it shows that the
   pins on Metal2, the 22-site EMC gate among them, are reached and that
   filled, flipped rows pass the deck. It does not show how much denser the
   library can be placed.
 - The flow's timing uses the tt Liberty alone, with a virtual clock. The
-  stage has no clock, and its timing is not judged. The negative slack of
-  section 2 has no meaning beyond the virtual clock, but with the timing
-  repair off nothing in the flow would act on a real violation either.
+  stage has no clock, and its timing is not judged. The slack of section 2
+  has no meaning beyond the virtual clock, and with the timing repair off
+  nothing in the flow would act on a real violation either.
 - Nothing checks that the routed block still holds every instance of the
   netlist. The routed item's lvs compares the layout with the flow's own
-  netlist, so a buffer removed by the flow would pass. The instances were
-  compared by hand for the run above.
+  netlist, so a buffer removed by the flow would pass. For the run above,
+  the instance names of the final DEF were compared with those of the
+  netlist once.
 - The taps are placed by distance (20 um). No rule of the kit was used to
   choose that distance, because every cell is tied on its own.
