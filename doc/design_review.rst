@@ -36,7 +36,7 @@ issue or the part of the order of work that builds it.
        ``test_one_site_ring_regions_are_solid`` and
        ``test_one_site_cell_with_open_rings_is_refused`` in
        tests/test_draw.py. Routed item of signoff/core.toml on the core
-       block: 181 ucFILL fill every gap of its 9 rows, and the kit's deck
+       block: 169 ucFILL fill every gap of its 9 rows, and the kit's deck
        finds no violation (doc/core_block.rst). The library block is not
        yet built (part 8 of the order of work).
    * - DR-2
@@ -51,7 +51,7 @@ issue or the part of the order of work that builds it.
        per-cell files of its drawn cells with logic (build/lib/CORNER/NAME.lib),
        and the liberty and arcs checks pass on them. The core block's flow
        inserts only ucBUF_X2, ucTIEHI, ucTIELO, ucTAP and ucFILL, and the
-       routed item's lvs passes with 446 devices (doc/core_block.rst).
+       routed item's lvs passes with 458 devices (doc/core_block.rst).
    * - DR-3
      - GDS is not committed, so a fault patch to a layout script left the
        copied GDS unchanged and the named check errored instead of failing.
