@@ -315,10 +315,7 @@ def tran_deck(setup, schematic, netlist, contest, shifted, options):
     lines.append(f"cload {node(contest.output)} 0 {options.load_ff:g}f")
     lines.append(f".ic v({node(contest.output)})={contest.before * vdd:g}")
     lines.append(".control")
-    devices = {device.name: device for device in netlist.devices}
-    for name, (delvto, factuo) in shifted.items():
-        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
-        lines += [f"alter {path}[delvto] = {delvto:.9e}", f"alter {path}[factuo] = {factuo:.9e}"]
+    lines += shift_lines(netlist, shifted, "alter")
     step = options.step_ps * 1e-12
     out, sense = node(contest.output), ("fall", "rise")[contest.after]
     edge = ("fall", "rise")[contest.end[contest.last]]
@@ -328,11 +325,22 @@ def tran_deck(setup, schematic, netlist, contest, shifted, options):
               f"targ v({out}) val={middle:.6g} td={last:.6e} {sense}=1",
               f"meas tran ucm_before find v({out}) at={last:.6e}",
               f"meas tran ucm_end find v({out}) at={stop:.6e}"]
-    for name in shifted:
-        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
-        lines += [f"print {path}[delvto]", f"print {path}[factuo]"]
+    lines += shift_lines(netlist, shifted, "print")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def shift_lines(netlist, shifted, command):
+    """alter (to the shifts) or print lines of each shifted device's delvto and factuo."""
+    models = {device.name: device.model for device in netlist.devices}
+    lines = []
+    for name, (delvto, factuo) in shifted.items():
+        path = f"@n.xdut.{name.lower()}.n{models[name]}"
+        if command == "alter":
+            lines += [f"alter {path}[delvto] = {delvto:.9e}", f"alter {path}[factuo] = {factuo:.9e}"]
+        else:
+            lines += [f"print {path}[delvto]", f"print {path}[factuo]"]
+    return lines
 
 
 def pulse_times(pulse, options):
@@ -362,10 +370,7 @@ def pulse_deck(setup, schematic, netlist, contest, shifted, pulse, options):
             lines.append(f"vin{node(pin)} {node(pin)} 0 0")
     lines.append(f"cload {node(contest.output)} 0 {options.load_ff:g}f")
     lines.append(".control")
-    devices = {device.name: device for device in netlist.devices}
-    for name, (delvto, factuo) in shifted.items():
-        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
-        lines += [f"alter {path}[delvto] = {delvto:.9e}", f"alter {path}[factuo] = {factuo:.9e}"]
+    lines += shift_lines(netlist, shifted, "alter")
     step = min(options.step_ps * 1e-12, pulse.rise / 10, pulse.fall / 10)
     out, sense = node(contest.output), ("fall", "rise")[contest.after]
     lines += [f"tran {step:.4e} {stop + step:.6e} 0 {step:.4e}",
@@ -375,9 +380,7 @@ def pulse_deck(setup, schematic, netlist, contest, shifted, pulse, options):
               f"targ v({node(contest.last)}) val={middle:.6g} td={rise:.6e} fall=1",
               f"meas tran ucm_before find v({out}) at={rise:.6e}",
               f"meas tran ucm_end find v({out}) at={stop:.6e}"]
-    for name in shifted:
-        path = f"@n.xdut.{name.lower()}.n{devices[name].model}"
-        lines += [f"print {path}[delvto]", f"print {path}[factuo]"]
+    lines += shift_lines(netlist, shifted, "print")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
