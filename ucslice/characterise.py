@@ -543,18 +543,24 @@ def run_ngspice(folder, deck, options):
     return text, seconds
 
 
-def parse_points(text, count):
-    """{point: {name: value}} from the lines after each '@point' mark; failures raise."""
+def parse_points(text, count, tolerated=None, once=False):
+    """{point: {name: value}} from the lines after each '@point' mark; failures raise.
+
+    A failure line that matches `tolerated` is let through, and with `once` a value
+    printed twice at one point raises.
+    """
     found, current = {}, None
     for line in text.splitlines():
         if line.startswith("@point"):
             current = int(line.split()[1])
             found[current] = {}
             continue
-        if FAILURE.search(line):
+        if FAILURE.search(line) and not (tolerated and re.search(tolerated, line)):
             raise CharacteriseError(f"at point {current}: {line.strip()}")
         match = VALUE.match(line)
         if match and current is not None:
+            if once and match.group(1) in found[current]:
+                raise CharacteriseError(f"at point {current}: {match.group(1)} printed twice")
             found[current][match.group(1)] = float(match.group(2))
     if sorted(found) != list(range(count)):
         raise CharacteriseError(f"ngspice reached {len(found)} of {count} points")
@@ -994,22 +1000,7 @@ def race_outcomes(race, corner_, options, values, count):
 
 def parse_race(text, count):
     """{point: {name: value}}; a failed delay measure is a cell that did not switch, any other failure raises."""
-    found, current = {}, None
-    for line in text.splitlines():
-        if line.startswith("@point"):
-            current = int(line.split()[1])
-            found[current] = {}
-            continue
-        if FAILURE.search(line) and not re.search(r"\bucm_d\b", line):
-            raise CharacteriseError(f"at point {current}: {line.strip()}")
-        match = VALUE.match(line)
-        if match and current is not None:
-            if match.group(1) in found[current]:
-                raise CharacteriseError(f"at point {current}: {match.group(1)} printed twice")
-            found[current][match.group(1)] = float(match.group(2))
-    if sorted(found) != list(range(count)):
-        raise CharacteriseError(f"ngspice reached {len(found)} of {count} points")
-    return found
+    return parse_points(text, count, tolerated=r"\bucm_d\b", once=True)
 
 
 def works(race, outcome, reference, options):

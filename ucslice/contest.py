@@ -132,18 +132,24 @@ class Plan:
     preset: str = None  # pulse contests: input high from the start, which writes the old level
 
 
-def plan(schematic, kind, output=None, last=None):
-    """Inputs from every one at the old level to every one at the new, `last` moving last."""
-    inputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "I"]
-    outputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "O"]
-    if not inputs:
-        raise ContestError(f"{schematic.name} has no inputs")
+def chosen_output(schematic, outputs, output):
+    """The named output, or the only one; it must have a *.FUNCTION."""
     if output is None:
         if len(outputs) != 1:
             raise ContestError(f"{schematic.name} has outputs {' '.join(outputs) or 'none'}; name one with --output")
         output = outputs[0]
     if output not in outputs or output not in schematic.functions:
         raise ContestError(f"{schematic.name} has no output {output} with a *.FUNCTION")
+    return output
+
+
+def plan(schematic, kind, output=None, last=None):
+    """Inputs from every one at the old level to every one at the new, `last` moving last."""
+    inputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "I"]
+    outputs = [pin for pin in schematic.ports if schematic.pininfo.get(pin) == "O"]
+    if not inputs:
+        raise ContestError(f"{schematic.name} has no inputs")
+    output = chosen_output(schematic, outputs, output)
     last = last or inputs[-1]
     if last not in inputs:
         raise ContestError(f"{schematic.name} has no input {last}")
@@ -171,12 +177,7 @@ def pulse_plan(schematic, pin, preset, output=None):
             raise ContestError(f"{schematic.name} has no input {name}")
     if pin == preset:
         raise ContestError(f"{pin} cannot both write the contest and preset the old level")
-    if output is None:
-        if len(outputs) != 1:
-            raise ContestError(f"{schematic.name} has outputs {' '.join(outputs) or 'none'}; name one with --output")
-        output = outputs[0]
-    if output not in outputs or output not in schematic.functions:
-        raise ContestError(f"{schematic.name} has no output {output} with a *.FUNCTION")
+    output = chosen_output(schematic, outputs, output)
     behaviour = logic.Behaviour(inputs, {name: schematic.functions[name] for name in outputs})
     at = behaviour.outputs.index(output)
 
