@@ -2,12 +2,11 @@
 # test_hitlat_layout.py : ucHITLAT layout script at other device sizes
 # ==============================================================================
 
-import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
 
+import shared
 from ucslice import draw, hardening, rules as rule_table, thmm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,23 +15,7 @@ TABLE = rule_table.load()
 
 
 def build(tmp_path, **sizes):
-    """The layout script run beside a copy of the schematic with the given (w, l) per device."""
-    folder = tmp_path / ("_".join(f"{name}{w}x{l}" for name, (w, l) in sizes.items()) or "drawn")
-    folder.mkdir()
-    shutil.copy(ROOT / "cells" / f"{CELL}.py", folder)
-    lines = []
-    for line in (ROOT / "cells" / f"{CELL}.cdl").read_text().splitlines():
-        words = line.split()
-        if words and words[0] in sizes:
-            w, l = sizes[words[0]]
-            words = [word for word in words if not word.startswith(("w=", "l="))]
-            line = " ".join(words[:6] + [f"w={w}u", f"l={l}u"] + words[6:])
-        lines.append(line)
-    (folder / f"{CELL}.cdl").write_text("\n".join(lines) + "\n")
-    spec = importlib.util.spec_from_file_location(f"hitlat_{folder.name}", folder / f"{CELL}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.build()
+    return shared.build_resized(tmp_path, CELL, **sizes)
 
 
 def width(drawing):

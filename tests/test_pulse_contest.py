@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+import shared
 from ucslice import cdl, contest, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,25 +63,7 @@ def shifts_file(path):
 
 
 def signoff_environment(tmp_path, **changes):
-    """What sign-off sets for a command bench at tt, 27 C."""
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {MODELS}/models/cornerMOSlv.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n")
-    netlist = contest.convert(HITLAT, "ucHITLAT", tmp_path / "cells.spice")
-    start = tmp_path / "spice"
-    start.mkdir(exist_ok=True)
-    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
-    (start / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" +
-                                      "".join(f"osdi {path}\n" for path in osdi))
-    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2",
-                                "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
-                                "SPICE_USERINIT_DIR": str(start), "PDK": "ihp-sg13g2"}
-    for name, value in changes.items():
-        if value is None:
-            environment.pop(name, None)
-        else:
-            environment[name] = value
-    return environment
+    return shared.signoff_environment(tmp_path, HITLAT, "ucHITLAT", **changes)
 
 
 @pytest.fixture(scope="module")
