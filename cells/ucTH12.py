@@ -3,10 +3,11 @@
 # ==============================================================================
 #
 # One row of gates B, A, X. The nMOS columns are VSS | X | VSS and the pMOS
-# columns X | p1 | VDD, so that the inverter shares the rail column. X leaves
-# the nMOS middle column and the pMOS left column on a Metal2 path over the
-# devices to the inverter's pads, because the inputs' pads and lines fill the
-# gate bands and the channel between them.
+# columns X | p1 | VDD, so the inverter shares the rail column. The inputs'
+# pads and lines fill the gate bands and the channel, so X runs on Metal2 below
+# and above them to the inverter's pads. Those pads sit right of Z's column,
+# away from A's line, because X swings against A and a coupling between them
+# counts about twice in A's input capacitance.
 
 import math
 import sys
@@ -23,8 +24,8 @@ B_TRACK = 1
 GRID = thmm.GRID
 up = thmm.up
 
-# rail | B | inner | A | rail | X | Z
-ITEMS_NAMES = ("outer", "B", "inner", "A", "S", "X", "Z")
+# outer | B | inner | A | rail | X | Z
+ITEMS = ("outer", "B", "inner", "A", "S", "X", "Z")
 
 
 class LayoutError(ValueError):
@@ -35,7 +36,7 @@ def items(schematic):
     sizes = {"B": thmm.size(schematic, "MN2", "MP2"),
              "A": thmm.size(schematic, "MN1", "MP1"),
              "X": thmm.size(schematic, "MNO", "MPO")}
-    return [("G", name, sizes[name]) if name in sizes else name for name in ITEMS_NAMES]
+    return [("G", name, sizes[name]) if name in sizes else name for name in ITEMS]
 
 
 def strips_at(rules, schematic, x_left):
@@ -85,16 +86,17 @@ def placement(rules, schematic):
         if b_pad[0] < edge - rules.rule("Act.b") + rules.rule("Gat.d") - 1e-9:
             continue
 
-        # the inverter's pads Gat.b clear of A's, their line M1.b clear of A's line and Z's column
-        x_x = up(max(a_pad[1] + poly_space + pad_half, x_a + contact + wire + via_side))
-        if x_x + via_side + wire > x_z - contact + 1e-9:
-            continue
-
-        # Z's pin on the first track Mn.b clear of X's Metal2
-        z_track = thmm.first_track_at_least(rules, x_x + 2 * metal2_half + metal2_space)
+        # Z's pin on the next track whose pin and Via1 clear A's
+        z_track = thmm.first_track_at_least(rules, x_a + max(2 * metal2_half + metal2_space,
+                                                             2 * via_side + wire))
         x_zpin = draw.pin_track(rules, z_track)
+
+        # the inverter's pads right of Z's column, their Metal2 clear of Z's pin
+        x_x = up(max(x_z + contact + wire + via_side,
+                     x_zpin + rules.t("pin_width") / 2 + metal2_space + metal2_half))
         needed = max(max(strip.x_right for strip in strips.values()) + edge,
-                     x_zpin + rules.t("pin_track_offset"))
+                     x_x + pad_half + rules.t("bar_half_width") + rules.rule("Gat.d"),
+                     draw.landing_span(rules, x_x, 1)[1] + wire / 2)
         sites = max(rules.t("min_sites_devices"), math.ceil(needed / rules.t("site_width") - 1e-9))
         if sites > MOST_SITES:
             raise LayoutError(f"{NAME}: the devices need more than {MOST_SITES} sites")
@@ -130,8 +132,9 @@ def build(rules=None):
         x = strip.node_x[node][0]
         return x, spans[(node, x)]
 
-    def pads(net, x):
-        """Gate pads of `net` in both bands, contacted at x, joined on Metal1; their centres."""
+    def pads(net, x, joined=True):
+        """Gate pads of `net` in both bands, contacted at x, joined on Metal1 unless told
+        otherwise; their centres."""
         centres = {}
         for kind, (strip, _) in strips.items():
             found = [(gate_x, length) for gate_x, each, _, length in strip.gates if each == net]
@@ -139,7 +142,8 @@ def build(rules=None):
                                        max(length for _, length in found))
             d.box("Metal1", x - contact, c0 - cap, x + contact, c1 + cap)
             centres[kind] = (c0, c1)
-        d.box("Metal1", x - contact, centres["n"][0] - cap, x + contact, centres["p"][1] + cap)
+        if joined:
+            d.box("Metal1", x - contact, centres["n"][0] - cap, x + contact, centres["p"][1] + cap)
         return {kind: draw.snap(sum(span) / 2) for kind, span in centres.items()}
 
     # inputs: pads joined on Metal1, Via1 to the pin between the bands
@@ -148,18 +152,19 @@ def build(rules=None):
         draw.via1(d, x, via_y)
         draw.metal2_pin(d, net, track, *pin_y)
 
-    # X: the nMOS middle column and the pMOS left column reach the inverter's
-    # pads on Metal2, under and over the input pins; the narrow nMOS column has
-    # one contact, so its Via1 takes a landing of the least Metal1 area
+    # X: the nMOS middle column, stretched below its single contact to the
+    # least Metal1 area, and the pMOS left column reach the inverter's pads on Metal2
     x_n, n_span = column("n", "inner")
     x_p, p_span = column("p", "outer")
-    y_n = draw.snap(sum(n_span) / 2)
     y_p = draw.snap(sum(p_span) / 2)
-    centres = pads("X", x_x)
-    d.text("Metal1.text", "X", x_x, via_y)
-    draw.via1_landing(d, x_n, y_n, 1)
-    for x, y in ((x_p, y_p), (x_x, centres["n"]), (x_x, centres["p"])):
-        draw.via1(d, x, y)
+    bottom = draw.snap(rules.t("rail_width") / 2 + rules.rule("M1.b"))
+    y_n = draw.snap(bottom + via_cap)
+    d.box("Metal1", x_n - contact, bottom, x_n + contact, n_span[1] + cap)
+    centres = pads("X", x_x, joined=False)
+    draw.via1(d, x_n, y_n)
+    draw.via1(d, x_p, y_p)
+    for kind in ("n", "p"):
+        draw.via1_landing(d, x_x, centres[kind], 1)
     d.box("Metal2", x_n - strap_end, y_n - strap_side, x_x + strap_side, y_n + strap_side)
     d.box("Metal2", x_p - strap_end, y_p - strap_side, x_x + strap_side, y_p + strap_side)
     d.box("Metal2", x_x - strap_side, y_n - strap_side, x_x + strap_side, y_p + strap_side)

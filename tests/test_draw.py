@@ -10,7 +10,7 @@ import pytest
 from ucslice import cdl, draw, rules, template
 
 ROOT = rules.ROOT
-DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2", "ucHITLAT"]
+DEVICE_CELLS = ["ucINV_X1", "ucTIEHI", "ucTIELO", "ucBUF_X2", "ucHITLAT", "ucTH12"]
 
 
 def build(name):
