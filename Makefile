@@ -133,6 +133,7 @@ kit-compare: gds
 	    $(PYTHON) -m ucslice.kitcompare --corner $$corner --most-input-ratio $(KIT_INPUT_RATIO) \
 	        ucINV_X1 ucBUF_X2 || exit 1; \
 	    $(PYTHON) -m ucslice.kitcompare --corner $$corner ucHITLAT || exit 1; \
+	    $(PYTHON) -m ucslice.kitcompare --corner $$corner ucTH12 || exit 1; \
 	done
 
 signoff: gds lef lib verilog block

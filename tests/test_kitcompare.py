@@ -79,6 +79,57 @@ def test_a_plan_of_the_wrong_sense_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# OR gates against hand values, each in both places
+# ------------------------------------------------------------------------------
+
+OR_GATES = ROOT / "tests/cases/kitcompare_or.spice"
+HAND_OR = {
+    "ucTESTORA": {"output": "Z", "up": {"A": 2e3, "B": 3e3}, "down": 1e3,
+                  "cin": {"A": 2e-15, "B": 4e-15}, "leak": 1e9},
+    "ucTESTORB": {"output": "X", "up": {"A": 5e3, "B": 1e3}, "down": 4e3,
+                  "cin": {"A": 6e-15, "B": 3e-15}, "leak": 0.5e9},
+}
+
+
+def check_or(found):
+    hand = HAND_OR[found.cell]
+    for pin in ("A", "B"):
+        # a rising input pulls the output up through its own switch
+        assert found.delay[f"{pin} rise"] == pytest.approx(hand["up"][pin] * LOAD * math.log(2), rel=0.06)
+        assert found.delay[f"{pin} fall"] == pytest.approx(hand["down"] * LOAD * math.log(2), rel=0.06)
+        assert found.slew[f"{pin} rise"] == pytest.approx(hand["up"][pin] * LOAD * math.log(4), rel=0.06)
+        assert found.slew[f"{pin} fall"] == pytest.approx(hand["down"] * LOAD * math.log(4), rel=0.06)
+        for edge in ("rise", "fall"):
+            assert found.capacitance[f"{pin} {edge}"] == pytest.approx(hand["cin"][pin], rel=0.02)
+        assert found.energy[f"{pin} rise"] == pytest.approx(LOAD * VDD * VDD, rel=0.03)
+        assert abs(found.energy[f"{pin} fall"]) < 0.03 * LOAD * VDD * VDD
+    # every input state, A = B = 1 among them, leaks through the resistor alone
+    assert len(found.leakage) == 4
+    assert f"A=1 B=1 {hand['output']}=1" in found.leakage
+    for watts in found.leakage.values():
+        assert watts == pytest.approx(VDD * VDD / hand["leak"], rel=0.02)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("first, second", [("ucTESTORA", "ucTESTORB"), ("ucTESTORB", "ucTESTORA")])
+def test_or_figures_in_both_places(tmp_path, first, second):
+    pair = tuple(kc.or_side(cell, HAND_OR[cell]["output"]) for cell in (first, second))
+    found = kc.run(bench(), pair, {"ours": OR_GATES, "kit": OR_GATES}, {"ours": 1.0, "kit": 2.0}, tmp_path)
+    assert found["ours"].cell == first and found["kit"].cell == second
+    check_or(found["ours"])
+    check_or(found["kit"])
+
+
+@needs_ngspice
+def test_an_or_gate_read_as_a_nor_fails(tmp_path):
+    side = kc.or_side("ucTESTORA", "Z")
+    steps = tuple(dataclasses.replace(step, output=1 - step.output) for step in side.steps)
+    pair = (dataclasses.replace(side, steps=steps), kc.or_side("ucTESTORB", "X"))
+    with pytest.raises(kc.CompareError, match="ucTESTORA: Z is at"):
+        kc.run(bench(), pair, {"ours": OR_GATES, "kit": OR_GATES}, {"ours": 1.0, "kit": 1.0}, tmp_path)
+
+
+# ------------------------------------------------------------------------------
 # netlists
 # ------------------------------------------------------------------------------
 

@@ -84,10 +84,21 @@ DLHQ = Side("sg13g2_dlhq_1", "Q", {"GATE": 1, "D": 0}, (
     Step("GATE", 1, 0, "reset", pulse=True),
 ))
 
+def or_side(cell, output):
+    """Each input alone raises and drops the output; both are then high together, so that
+    the leakage takes in every input state."""
+    return Side(cell, output, {"A": 0, "B": 0}, (
+        Step("A", 1, 1, "A rise"), Step("A", 0, 0, "A fall"),
+        Step("B", 1, 1, "B rise"), Step("B", 0, 0, "B fall"),
+        Step("A", 1, 1), Step("B", 1, 1), Step("A", 0, 1), Step("B", 0, 0),
+    ))
+
+
 PAIRS = {
     "ucINV_X1": (buffer_side("ucINV_X1", "A", "Y", True), buffer_side("sg13g2_inv_1", "A", "Y", True)),
     "ucBUF_X2": (buffer_side("ucBUF_X2", "A", "X", False), buffer_side("sg13g2_buf_2", "A", "X", False)),
     "ucHITLAT": (HITLAT, DLHQ),
+    "ucTH12":   (or_side("ucTH12", "Z"), or_side("sg13g2_or2_1", "X")),
 }
 
 
