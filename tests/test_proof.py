@@ -23,6 +23,10 @@ ZN_FOLLOWS_Z = TESTS / "faults" / "emc8cc_zn_follows_z.patch"
 HITLAT_BENCH = TESTS / "proof" / "tb_hitlat.v"
 HITLAT_LIB = TESTS / "cases" / "hitlat_views_tt.lib"
 SET_DOMINANT = TESTS / "faults" / "hitlat_set_dominant.patch"
+TH12_BENCH = TESTS / "proof" / "tb_th12.v"
+TH12_LIB = rules.ROOT / "lib" / "ucslice_tt.lib"
+IGNORES_B = TESTS / "faults" / "th12_ignores_b.patch"
+TH12_PAIRS = "pairs"
 HITLAT_LENGTH = 3
 HITLAT_SEQUENCES = "sequences"
 COMMITTED = rules.ROOT / "verilog"
@@ -420,6 +424,112 @@ def test_hitlat_model_missing_or_without_its_bench_count_fails(tmp_path):
         simulate_hitlat(tmp_path / "ucHITLAT.v", tmp_path)
     with pytest.raises(ProofError, match="no sequences line"):
         read_counts(SUMMARY, extra=(HITLAT_SEQUENCES,))
+
+
+# ------------------------------------------------------------------------------
+# TH12 gate
+# ------------------------------------------------------------------------------
+
+TH12_TRUTH = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+
+
+def th12_counts():
+    """The counts of tb_th12.v worked out from the truth table of Z = A | B alone."""
+    counts = dict.fromkeys((*COUNTS, TH12_PAIRS), 0)
+    last = None
+    for prior, following in itertools.product(TH12_TRUTH, repeat=2):
+        for vector in (prior, following):
+            level = TH12_TRUTH[vector]
+            counts["sets"] += last == 0 and level == 1
+            counts["resets"] += last == 1 and level == 0
+            counts["steps"] += 1
+            last = level
+        counts[TH12_PAIRS] += 1
+    return counts
+
+
+def simulate_th12(model, work):
+    """Run tb_th12.v on the model in Icarus; the testbench's counts."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ProofError(f"{tool} is not on PATH")
+    if not model.is_file():
+        raise ProofError(f"there is no model {model}")
+    check_settle(path_delays(model.read_text()), SETTLE)
+
+    binary = work / "th12.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-Ptb_th12.SETTLE={SETTLE}",
+         "-o", str(binary), str(TH12_BENCH), str(model)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
+        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
+
+    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    output = simulated.stdout + simulated.stderr
+    print(output)
+    if simulated.returncode != 0 or COMPLAINT.search(output):
+        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    return read_counts(output, extra=(TH12_PAIRS,))
+
+
+def judge_th12(counts):
+    expected = th12_counts()
+    problems = [f"{counts['errors']} steps differ from Z = A | B"] if counts["errors"] else []
+    problems += [f"{counts[name]} {name}, where the truth table gives {expected[name]}"
+                 for name in (TH12_PAIRS, "steps", "sets", "resets") if counts[name] != expected[name]]
+    return problems
+
+
+def written_th12(tmp_path, patch=None):
+    out = tmp_path / "written"
+    verilog.build(rules.ROOT / "cells", TH12_LIB, out, ["ucTH12"])
+    model = out / "ucTH12.v"
+    if patch:
+        apply_patch(patch, model)
+    return model
+
+
+def test_th12_counts_by_hand():
+    # 16 pairs of 2 steps; Z = 0 only at A = B = 0. From the pairs after 00: 0 0, 0 1,
+    # 0 1, 0 1 sets 3 times and resets 2 times; each later prior vector gives 1 0 1 1 1 1 1 1
+    assert th12_counts() == {"steps": 32, "errors": 0, "sets": 6, "resets": 5, TH12_PAIRS: 16}
+
+
+def test_written_th12_model_is_an_or(tmp_path):
+    counts = simulate_th12(written_th12(tmp_path), tmp_path)
+    assert counts == th12_counts()
+    assert judge_th12(counts) == []
+
+
+def test_committed_th12_model_is_an_or(tmp_path):
+    assert judge_th12(simulate_th12(COMMITTED / "ucTH12.v", tmp_path)) == []
+
+
+def test_th12_ignoring_b_is_caught(tmp_path):
+    counts = simulate_th12(written_th12(tmp_path, IGNORES_B), tmp_path)
+    # B alone high: 01 after each of the 4 prior vectors and as the prior of 4 pairs
+    assert counts["errors"] == 8
+    assert judge_th12(counts)[0] == "8 steps differ from Z = A | B"
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"errors": 1}, "1 steps differ from Z = A | B"),
+    ({"steps": 31}, "31 steps, where the truth table gives 32"),
+    ({"sets": 7}, "7 sets, where the truth table gives 6"),
+    ({"resets": 4}, "4 resets, where the truth table gives 5"),
+    ({TH12_PAIRS: 15}, "15 pairs, where the truth table gives 16"),
+])
+def test_th12_counts_other_than_the_truth_table_fail(change, problem):
+    problems = judge_th12(th12_counts() | change)
+    assert problems == [problem]
+
+
+def test_th12_model_missing_or_without_its_bench_count_fails(tmp_path):
+    with pytest.raises(ProofError, match="there is no model"):
+        simulate_th12(tmp_path / "ucTH12.v", tmp_path)
+    with pytest.raises(ProofError, match="no pairs line"):
+        read_counts(SUMMARY, extra=(TH12_PAIRS,))
 
 
 @pytest.mark.parametrize("limits, passes", [
