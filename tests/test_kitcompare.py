@@ -85,9 +85,9 @@ def test_a_plan_of_the_wrong_sense_fails(tmp_path):
 OR_GATES = ROOT / "tests/cases/kitcompare_or.spice"
 HAND_OR = {
     "ucTESTORA": {"output": "Z", "up": {"A": 2e3, "B": 3e3}, "down": 1e3,
-                  "cin": {"A": 2e-15, "B": 4e-15}, "leak": 1e9},
+                  "cin": {"A": 2e-15, "B": 4e-15}, "leak": 1e9, "high": 2e9},
     "ucTESTORB": {"output": "X", "up": {"A": 5e3, "B": 1e3}, "down": 4e3,
-                  "cin": {"A": 6e-15, "B": 3e-15}, "leak": 0.5e9},
+                  "cin": {"A": 6e-15, "B": 3e-15}, "leak": 0.5e9, "high": None},
 }
 
 
@@ -103,11 +103,13 @@ def check_or(found):
             assert found.capacitance[f"{pin} {edge}"] == pytest.approx(hand["cin"][pin], rel=0.02)
         assert found.energy[f"{pin} rise"] == pytest.approx(LOAD * VDD * VDD, rel=0.03)
         assert abs(found.energy[f"{pin} fall"]) < 0.03 * LOAD * VDD * VDD
-    # every input state, A = B = 1 among them, leaks through the resistor alone
+    # every input state, A = B = 1 among them, is held; where the output is high,
+    # ucTESTORA leaks through its output resistor too
+    assert sorted(found.held) == ["A=0 B=0", "A=0 B=1", "A=1 B=0", "A=1 B=1"]
+    for state, watts in found.held.items():
+        high = VDD * VDD / hand["high"] if hand["high"] and state != "A=0 B=0" else 0.0
+        assert watts == pytest.approx(VDD * VDD / hand["leak"] + high, rel=0.02)
     assert len(found.leakage) == 4
-    assert f"A=1 B=1 {hand['output']}=1" in found.leakage
-    for watts in found.leakage.values():
-        assert watts == pytest.approx(VDD * VDD / hand["leak"], rel=0.02)
 
 
 @needs_ngspice

@@ -85,13 +85,17 @@ DLHQ = Side("sg13g2_dlhq_1", "Q", {"GATE": 1, "D": 0}, (
 ))
 
 def or_side(cell, output):
-    """Each input alone raises and drops the output; both are then high together, so that
-    the leakage takes in every input state."""
-    return Side(cell, output, {"A": 0, "B": 0}, (
-        Step("A", 1, 1, "A rise"), Step("A", 0, 0, "A fall"),
-        Step("B", 1, 1, "B rise"), Step("B", 0, 0, "B fall"),
-        Step("A", 1, 1), Step("B", 1, 1), Step("A", 0, 1), Step("B", 0, 0),
-    ))
+    """Each input alone raises and drops the output; both are then high together. Every
+    step names the input state it leaves, whose leakage is read after a long hold, since
+    the node between the series pMOS settles for microseconds."""
+    levels = {"A": 0, "B": 0}
+    steps = []
+    for pin, level, out, label in (("A", 1, 1, "A rise"), ("A", 0, 0, "A fall"),
+                                   ("B", 1, 1, "B rise"), ("B", 0, 0, "B fall"),
+                                   ("A", 1, 1, ""), ("B", 1, 1, ""), ("A", 0, 1, ""), ("B", 0, 0, "")):
+        levels[pin] = level
+        steps.append(Step(pin, level, out, label, state=f"A={levels['A']} B={levels['B']}"))
+    return Side(cell, output, {"A": 0, "B": 0}, tuple(steps))
 
 
 PAIRS = {

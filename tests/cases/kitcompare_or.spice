@@ -13,10 +13,12 @@
 .model koroff2 sw vt=-0.6 vh=0 ron=2k roff=1e13
 
 * pull-up 2k from A and 3k from B, pull-down 0.5k + 0.5k, 2 fF on A and 4 fF on B, 1 G leak
+* and 2 G more from Z to VSS, which leaks while Z is high
 .subckt ucTESTORA A B Z VDD VSS
 CINA A VSS 2f
 CINB B VSS 4f
 RLEAK VDD VSS 1g
+RZ Z VSS 2g
 SUPA VDD Z A VSS koron
 SUPB VDD Z B VSS koron3
 SDNA Z n1 VSS A koroff
