@@ -307,8 +307,12 @@ the fix taken into the orders and the test or run that covers it.
        PASS.
      - medium
      - ucTH12 goes into signoff/ucslice.toml only.
-     - Not built yet (ucTH12 comes with the library block, part 8 of the
-       order of work).
+     - Met: ucTH12 is in the cells and Liberty lists of signoff/ucslice.toml
+       and in neither list of signoff/core.toml. ``signoff run
+       signoff/ucslice.toml --only
+       drc,lvs,pex,lef,abutment,original,rebuilt,logic,liberty,arcs`` on the
+       tree of commit b8c7d20 passed all 54 items that name ucTH12. Its use in
+       the library block is not built yet (part 8 of the order of work).
    * - R3-5
      - A 'tool:' row left open keeps the core at SIGNOFF OPEN while the
        ucHITLAT order asked for PASS.

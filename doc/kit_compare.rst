@@ -26,6 +26,8 @@ load. The pairs are listed below.
 |          |               | RST beside GATE (reset),    |        |
 |          |               | RST beside D (output held)  |        |
 +----------+---------------+-----------------------------+--------+
+| ucTH12   | sg13g2_or2_1  | A, B                        | Z, X   |
++----------+---------------+-----------------------------+--------+
 
 Each cell follows a fixed plan of input steps, each in a slot long enough for
 the output to settle, and the plan ends where it began. The bench refuses a
@@ -57,8 +59,8 @@ must share. The figures are defined as follows.
 | leakage mean             | mean VDD power over the last 0.3 ns of the slots, mean of |
 |                          | every input state (cells without a stored state)          |
 +--------------------------+-----------------------------------------------------------+
-| leakage Q=0, Q=1         | VDD power averaged over 19 us to 20 us after the state    |
-|                          | was written, mean over the input states listed with it    |
+| leakage Q=0, Q=1,        | VDD power averaged over 19 us to 20 us after the state    |
+| A=0 B=0 ...              | was written, mean over the steps that leave that state    |
 +--------------------------+-----------------------------------------------------------+
 | least pulse set          | narrowest high pulse on the set input, between its 50 %   |
 |                          | points, after which Q ends at 90 % of the supply or above |
@@ -70,8 +72,9 @@ netlist, so the wcs parasitics of the ss sign-off corner are not applied.
 
 The stored-state leakage is read in a separate run, in which a further
 instance of each cell goes through the plan up to the step that writes the
-state and then holds it for 20 us. A stacked inner node of a latch charges
-through leakage for microseconds, and the supply current at the end of a 2 ns
+state and then holds it for 20 us. A stacked inner node of a latch, or the
+node between the series pMOS of an OR gate, charges through leakage for
+microseconds, and the supply current at the end of a 2 ns
 slot is then several times the leakage. The run fails unless the power over
 9 us to 10 us agrees with that over 19 us to 20 us within 5 %.
 
@@ -89,9 +92,11 @@ tech/rules.toml, the prerequisites of a GDS in the Makefile), since the
 extraction would otherwise read an earlier drawing after a failed
 ``make gds``. The Makefile deletes a GDS whose script fails part way.
 
-The bench was compared with switch inverters and switch latches of known
-resistance, capacitance and threshold (tests/test_kitcompare.py), each in both
-places of a pair. Input capacitance, leakage and the energy of charging the
+The bench was compared with switch inverters, switch OR gates and switch
+latches of known resistance, capacitance and threshold
+(tests/test_kitcompare.py), each in both places of a pair. The OR gates give
+A and B unequal pull-ups and input capacitances, and one of them leaks more
+while its output is high, so that a swapped input or state would fail. Input capacitance, leakage and the energy of charging the
 load agree with the hand values within 3 %, delay and slew within 6 % (within
 1 ps on the latches), and the least pulse within 1 ps of the width at which an
 RC node of 50 ps or a bare input reaches the threshold.
@@ -367,3 +372,162 @@ coupling to X counts about twice, while Z follows the input. Adjacent inputs
 on the full-length pins of these cells also couple by 0.69 fF to 0.72 fF
 (A to B in ucC2, I1 to I2 in ucEMC8_CC), which counts twice only when
 neighbouring inputs move in opposite directions.
+
+
+5. TH12 gate
+============
+
+5.1 Plan
+--------
+
+ucTH12 is compared with sg13g2_or2_1, the kit's two-input OR. Both cells go
+through the plan below, which raises and drops the output from each input
+alone and then holds both inputs high. Each step names the input state that it
+leaves, and the leakage of each state is read after the 20 us hold.
+
++------+-------------------------------+--------+-------+
+| Slot | Step                          | Output | State |
++======+===============================+========+=======+
+|      | start A = 0, B = 0            | 0      |       |
++------+-------------------------------+--------+-------+
+| 0    | A rises (A rise)              | 1      | 10    |
++------+-------------------------------+--------+-------+
+| 1    | A falls (A fall)              | 0      | 00    |
++------+-------------------------------+--------+-------+
+| 2    | B rises (B rise)              | 1      | 01    |
++------+-------------------------------+--------+-------+
+| 3    | B falls (B fall)              | 0      | 00    |
++------+-------------------------------+--------+-------+
+| 4    | A rises                       | 1      | 10    |
++------+-------------------------------+--------+-------+
+| 5    | B rises                       | 1      | 11    |
++------+-------------------------------+--------+-------+
+| 6    | A falls                       | 1      | 01    |
++------+-------------------------------+--------+-------+
+| 7    | B falls                       | 0      | 00    |
++------+-------------------------------+--------+-------+
+
+The state is given as the levels of A and B. The slot-end leakage of section 1
+is not given for this pair, because the node between the series pMOS has not
+settled 2 ns after an edge. The leakage of state 00 is the mean over slots 1,
+3 and 7, and that of 10 and 01 the mean over two slots each.
+
+5.2 Results
+-----------
+
+The figures below were printed by
+``python -m ucslice.kitcompare --corner tt ucTH12`` and the same at
+``--corner ss``, the ucTH12 line of ``make kit-compare``, at commit 917137b,
+at 80 ps input slew and 10 fF load. That commit holds ucTH12 at 6 sites.
+
++-----------------------------+--------+--------------+--------+--------------+
+| Figure                      | ucTH12 | sg13g2_or2_1 | ucTH12 | sg13g2_or2_1 |
+|                             | tt     | tt           | ss     | ss           |
++=============================+========+==============+========+==============+
+| area (um2)                  | 14.515 | 9.072        | 14.515 | 9.072        |
++-----------------------------+--------+--------------+--------+--------------+
+| delay A rise (ps)           | 121.8  | 104.5        | 177.7  | 148.7        |
++-----------------------------+--------+--------------+--------+--------------+
+| delay A fall (ps)           | 124.4  | 133.7        | 186.7  | 201.3        |
++-----------------------------+--------+--------------+--------+--------------+
+| delay B rise (ps)           | 115.5  | 100.6        | 167.3  | 142.8        |
++-----------------------------+--------+--------------+--------+--------------+
+| delay B fall (ps)           | 121.8  | 130.9        | 179.3  | 193.4        |
++-----------------------------+--------+--------------+--------+--------------+
+| output slew A rise (ps)     | 53.9   | 50.3         | 84.0   | 78.3         |
++-----------------------------+--------+--------------+--------+--------------+
+| output slew A fall (ps)     | 47.3   | 48.0         | 76.6   | 77.5         |
++-----------------------------+--------+--------------+--------+--------------+
+| output slew B rise (ps)     | 53.5   | 50.1         | 83.2   | 77.9         |
++-----------------------------+--------+--------------+--------+--------------+
+| output slew B fall (ps)     | 47.3   | 48.1         | 76.5   | 77.5         |
++-----------------------------+--------+--------------+--------+--------------+
+| input cap A rise (fF)       | 2.771  | 2.493        | 2.677  | 2.403        |
++-----------------------------+--------+--------------+--------+--------------+
+| input cap A fall (fF)       | 2.773  | 2.494        | 2.678  | 2.404        |
++-----------------------------+--------+--------------+--------+--------------+
+| input cap B rise (fF)       | 2.900  | 2.638        | 2.807  | 2.549        |
++-----------------------------+--------+--------------+--------+--------------+
+| input cap B fall (fF)       | 2.901  | 2.638        | 2.808  | 2.549        |
++-----------------------------+--------+--------------+--------+--------------+
+| energy A rise (fJ)          | 19.24  | 18.26        | 15.77  | 14.96        |
++-----------------------------+--------+--------------+--------+--------------+
+| energy A fall (fJ)          | 10.40  | 9.01         | 8.34   | 7.25         |
++-----------------------------+--------+--------------+--------+--------------+
+| energy B rise (fJ)          | 18.97  | 17.90        | 15.52  | 14.64        |
++-----------------------------+--------+--------------+--------+--------------+
+| energy B fall (fJ)          | 8.88   | 8.19         | 7.17   | 6.62         |
++-----------------------------+--------+--------------+--------+--------------+
+| cycle energy less load (fJ) | 44.34  | 37.70        | 36.26  | 30.88        |
++-----------------------------+--------+--------------+--------+--------------+
+| leakage A=0 B=0 (nW)        | 0.142  | 0.140        | 0.602  | 0.651        |
++-----------------------------+--------+--------------+--------+--------------+
+| leakage A=1 B=0 (nW)        | 0.090  | 0.080        | 0.754  | 0.598        |
++-----------------------------+--------+--------------+--------+--------------+
+| leakage A=0 B=1 (nW)        | 0.118  | 0.100        | 0.608  | 0.489        |
++-----------------------------+--------+--------------+--------+--------------+
+| leakage A=1 B=1 (nW)        | 0.054  | 0.051        | 0.372  | 0.312        |
++-----------------------------+--------+--------------+--------+--------------+
+
+The slower edge of each input (the fall) is 7 % faster than the kit cell's at
+both corners, and a rising input is 15 % to 20 % slower. The NOR stage's
+series pMOS are 1.12 um against the kit cell's 0.84 um, and its nMOS 0.42 um
+against 0.55 um. The sum of a rise and a fall, which a DATA and a NULL wave
+take, is 2 % to 4 % longer than the kit cell's. Each input carries 10 % to
+11 % more capacitance. The area is 1.60 times the kit cell's, since the
+template's rows are 5.04 um high against the kit's 3.78 um and the cell is
+6 sites (2.88 um) wide against 2.40 um.
+
+5.3 The kit's Liberty
+---------------------
+
+The kit's own Liberty figures of sg13g2_or2_1 are quoted below beside the
+bench's, in the typ (1.20 V, 25 C) and slow (1.08 V, 125 C) libraries. The
+delays are interpolated linearly in the cell_rise and cell_fall tables between
+the two smallest slews (18.6 ps and 96.6 ps) and loads (1 fF and 23.4 fF). The
+leakage is that of the when groups of each state.
+
++------------------------------+--------------+----------+---------------+----------+
+| Figure of sg13g2_or2_1       | Liberty typ  | Bench tt | Liberty slow  | Bench ss |
++==============================+==============+==========+===============+==========+
+| A to X rise, 80 ps, 10 fF    | 112.3        | 104.5    | 161.2         | 148.7    |
+| (ps)                         |              |          |               |          |
++------------------------------+--------------+----------+---------------+----------+
+| A to X fall, 80 ps, 10 fF    | 142.1        | 133.7    | 210.2         | 201.3    |
+| (ps)                         |              |          |               |          |
++------------------------------+--------------+----------+---------------+----------+
+| B to X rise, 80 ps, 10 fF    | 105.7        | 100.6    | 152.6         | 142.8    |
+| (ps)                         |              |          |               |          |
++------------------------------+--------------+----------+---------------+----------+
+| B to X fall, 80 ps, 10 fF    | 137.5        | 130.9    | 200.6         | 193.4    |
+| (ps)                         |              |          |               |          |
++------------------------------+--------------+----------+---------------+----------+
+| A capacitance (fF)           | 2.47         | 2.49     | 2.31          | 2.40     |
++------------------------------+--------------+----------+---------------+----------+
+| B capacitance (fF)           | 2.30         | 2.64     | 2.15          | 2.55     |
++------------------------------+--------------+----------+---------------+----------+
+| leakage !A&!B (pW)           | 145.6        | 140      | 660.0         | 651      |
++------------------------------+--------------+----------+---------------+----------+
+| leakage A&!B (pW)            | 101.6        | 80       | 608.4         | 598      |
++------------------------------+--------------+----------+---------------+----------+
+| leakage !A&B (pW)            | 122.1        | 100      | 499.0         | 489      |
++------------------------------+--------------+----------+---------------+----------+
+| leakage A&B (pW)             | 90.4         | 51       | 323.5         | 312      |
++------------------------------+--------------+----------+---------------+----------+
+
+The bench's delays of the kit cell are 4 % to 8 % shorter than the Liberty's. Its capacitances are taken with the output switching into 10 fF
+over the whole slot, so they are not the Liberty's definition, and they put B
+above A where the Liberty puts A above B. The bench reads the VDD supply
+alone. The Liberty of ours counts the power of every source, and at tt it
+gives ucTH12 141.9, 101.1, 129.5 and 77.7 pW in the four states, against the
+bench's 142, 90, 118 and 54 pW. Where an input is high, the input source
+supplies part of the leakage, which the bench leaves out.
+
+5.4 Left out
+------------
+
+The comparison does not cover the following.
+
+- Both inputs switching at once, and B switching while A is high.
+- Any slew or load other than 80 ps and 10 fF, and the fast corner.
+- A ucC2 input as the load, which is what Z drives in a completion tree.
