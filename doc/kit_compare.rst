@@ -419,6 +419,8 @@ The figures below were printed by
 ``python -m ucslice.kitcompare --corner tt ucTH12`` and the same at
 ``--corner ss``, the ucTH12 line of ``make kit-compare``, at commit 917137b,
 at 80 ps input slew and 10 fF load. That commit holds ucTH12 at 6 sites.
+The whole ``make kit-compare`` at commit 168558d, with the same ucTH12, printed
+the same figures and passed.
 
 +-----------------------------+--------+--------------+--------+--------------+
 | Figure                      | ucTH12 | sg13g2_or2_1 | ucTH12 | sg13g2_or2_1 |
