@@ -102,7 +102,7 @@ issue or the part of the order of work that builds it.
      - The feedback nMOS and pMOS are sized apart, the feedback pMOS stays at
        least 0.50/0.13, and a schematic sweep records the losing width and
        the margins before the cell is drawn.
-     - benches/emc8cc_sweep.py and doc/emc8cc_sizing.rst: at ss and -40 C
+     - benches/emc8_sweep.py and doc/emc8cc_sizing.rst: at ss and -40 C
        the write nMOS loses the reset contest at 0.22 um and wins at
        0.25 um against the feedback pMOS of 0.50/0.13. The feedback nMOS is
        drawn at 0.30 um, because with 5 sigma of mismatch the set at fs and
@@ -267,7 +267,7 @@ the fix taken into the orders and the test or run that covers it.
        against one in both states, Z moves by less than 10 % of the supply
        at sf and fs at -40 C and tt and ss at 150 C. The longest usable
        resistors that meet the speed goal are drawn.
-     - The resistor study of benches/emc8cc_sweep.py (doc/emc8cc_sizing.rst,
+     - The resistor study of benches/emc8_sweep.py (doc/emc8cc_sizing.rst,
        section 3): the ceiling of 80 uA was committed at 521afcc before the
        first run, 20 of 49 points are usable, Z moves 1.2 % at most, and
        the extracted study draws MRN 0.15/0.70 and MRP 0.15/0.25. Tests in

@@ -57,11 +57,13 @@ needs MNF at 0.32 or narrower.
 2. Benches
 ==========
 
-Every figure in this document comes from benches/emc8cc_sweep.py. Each of
-its studies writes its decks and logs under build/sweep, one folder a point
-or run, and stops with an error on any run that fails for a reason other
-than a lost contest. The studies and the runs that made the tables are
-listed below, all on 2026-12-22.
+Every figure in this document comes from the sizing script of the m = 8
+EMC gates. At the commits below it was benches/emc8cc_sweep.py; it is now
+benches/emc8_sweep.py, which takes the cell with ``--cell`` (ucEMC8_CC by
+default) and writes under build/sweep/CELL. Each of its studies writes its
+decks and logs one folder a point or run, and stops with an error on any run
+that fails for a reason other than a lost contest. The studies and the runs
+that made the tables are listed below, all on 2026-12-22.
 
 ==============  ==========================================  ========
 Study           What it runs                                Commit

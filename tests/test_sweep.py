@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_sweep.py : ucEMC8_CC width sweep, parsing and selection
+# test_sweep.py : EMC8 sizing studies, parsing and selection
 # ==============================================================================
 
 import importlib.util
@@ -8,12 +8,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("emc8cc_sweep", ROOT / "benches/emc8cc_sweep.py")
+SPEC = importlib.util.spec_from_file_location("emc8_sweep", ROOT / "benches/emc8_sweep.py")
 sweep = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sweep)
 
 LOST = sweep.LOST
 CDL = ROOT / "cells/ucEMC8_CC.cdl"
+CC = sweep.EMC8_CC
 
 
 def rows(*pairs):
@@ -23,7 +24,7 @@ def rows(*pairs):
 def fake_results(write=LOST, chosen=0.6):
     """A full set of results: the write sweep loses at 0.22 um and below unless `write` says otherwise."""
     results = {}
-    for run in sweep.runs():
+    for run in sweep.runs(CC):
         if run.sweep == "chosen":
             results[run] = {"set": 0.5, "reset": chosen}
         elif run.sweep == "feedback":
@@ -122,18 +123,18 @@ def test_resize_device_without_width_fails():
 # ------------------------------------------------------------------------------
 
 def test_report_names_losing_write_width():
-    lines, problems = sweep.report(fake_results())
+    lines, problems = sweep.report(CC, fake_results())
     assert problems == []
     assert "  widest MWN that loses the reset:    0.22 um" in lines
 
 
 def test_report_no_losing_write_width_is_a_problem():
-    _, problems = sweep.report(fake_results(write=9.0))
+    _, problems = sweep.report(CC, fake_results(write=9.0))
     assert any("no MWN width loses" in problem for problem in problems)
 
 
 def test_report_lost_committed_contest_is_a_problem():
-    _, problems = sweep.report(fake_results(chosen=LOST))
+    _, problems = sweep.report(CC, fake_results(chosen=LOST))
     assert any("committed sizes lose the reset contest at ss and -40 C" in problem for problem in problems)
 
 
@@ -158,7 +159,7 @@ def test_cdl_without_swept_device_fails(tmp_path, monkeypatch, capsys):
 def test_failed_run_stops_script(tmp_path, monkeypatch, capsys):
     started = []
 
-    def execute(run, source, out):
+    def execute(design, run, source, out):
         started.append(run)
         raise sweep.SweepError(f"{run.name}: contest exited with 1: ngspice is not installed")
 
@@ -178,7 +179,7 @@ def test_failed_contest_process_stops_script(tmp_path, monkeypatch, capsys):
 
 def test_lost_run_end_to_end(tmp_path):
     run = sweep.Run("write", "MWN", 0.15, "ss", -40)
-    found = sweep.execute(run, CDL, tmp_path)
+    found = sweep.execute(CC, run, CDL, tmp_path)
     assert found["reset"] == LOST
     # the set of the drawn sizes at ss and -40 C takes 0.39 ns in the width sweep
     assert 0.3 < found["set"] < 0.5
@@ -307,19 +308,19 @@ def figures(current_ua=50.0, move_pct=1.0, set_ns=0.4, charge=80e-15):
 
 
 def test_usable_just_under_the_limits():
-    assert sweep.usable(figures(current_ua=79.9, move_pct=9.9)) == []
+    assert sweep.usable(figures(current_ua=79.9, move_pct=9.9), CC) == []
 
 
 def test_usable_current_just_over_the_ceiling():
-    assert sweep.usable(figures(current_ua=80.1)) == ["mixed current 80.1 uA over 80 uA"]
+    assert sweep.usable(figures(current_ua=80.1), CC) == ["mixed current 80.1 uA over 80 uA"]
 
 
 def test_usable_move_just_over_the_bound():
-    assert sweep.usable(figures(move_pct=10.1)) == ["Z moves 10.1 % at fs -40 C"]
+    assert sweep.usable(figures(move_pct=10.1), CC) == ["Z moves 10.1 % at fs -40 C"]
 
 
 def test_usable_lost_write_and_dead_cycle():
-    reasons = sweep.usable(figures(set_ns=LOST, charge=None))
+    reasons = sweep.usable(figures(set_ns=LOST, charge=None), CC)
     assert "set lost at tt 27 C" in reasons and "set lost at ss 125 C" in reasons
     assert "the cycle run did not switch at ff -40 C" in reasons
 
@@ -330,7 +331,7 @@ def test_candidates_longest_first_in_both_orders():
     worse = sweep.Point((0.15, 0.70), (0.15, 0.35))
     for order in ([long_, short, worse], [worse, short, long_]):
         results = {point: (bad if point is worse else good) for point in order}
-        assert sweep.candidates(results) == [long_, short]
+        assert sweep.candidates(results, CC) == [long_, short]
 
 
 # ------------------------------------------------------------------------------
@@ -369,21 +370,21 @@ def write_libs(folder, emc_rise=0.30, emc_fall=0.40, th44=(0.20, 0.25), c2=(0.15
 
 
 def test_staged_sum_and_emc_no_slower(tmp_path):
-    lines, faster = sweep.compare_staged(write_libs(tmp_path))
+    lines, faster = sweep.compare_staged(write_libs(tmp_path), "ucEMC8_CC")
     assert faster
     assert any(line.split()[:3] == ["rise", "300.0", "350.0"] for line in lines)
     assert any(line.split()[:3] == ["fall", "400.0", "430.0"] for line in lines)
 
 
 def test_staged_one_edge_slower_fails(tmp_path):
-    _, faster = sweep.compare_staged(write_libs(tmp_path, emc_fall=0.431))
+    _, faster = sweep.compare_staged(write_libs(tmp_path, emc_fall=0.431), "ucEMC8_CC")
     assert not faster
 
 
 def test_staged_slowest_input_in_both_orders(tmp_path):
     for slow in ("I1", "I8"):
         folder = write_libs(tmp_path / slow, emc_rise={None: 0.30, slow: 0.36})
-        lines, faster = sweep.compare_staged(folder)
+        lines, faster = sweep.compare_staged(folder, "ucEMC8_CC")
         assert not faster
         assert any(line.split()[:2] == ["rise", "360.0"] for line in lines)
 
@@ -391,7 +392,7 @@ def test_staged_slowest_input_in_both_orders(tmp_path):
 def test_emc_delays_name_the_slowest_input(tmp_path):
     for slow in ("I2", "I7"):
         folder = write_libs(tmp_path / slow, emc_fall={None: 0.40, slow: 0.45})
-        assert sweep.emc_delays(folder)["fall"] == (pytest.approx(0.45), slow)
+        assert sweep.emc_delays(folder, "ucEMC8_CC")["fall"] == (pytest.approx(0.45), slow)
 
 
 def test_lookup_interpolates_between_points():
@@ -414,14 +415,14 @@ def test_staged_missing_library_fails(tmp_path):
     folder = write_libs(tmp_path)
     (folder / "ucC2.lib").unlink()
     with pytest.raises(sweep.SweepError, match="ucC2.lib is missing"):
-        sweep.compare_staged(folder)
+        sweep.compare_staged(folder, "ucEMC8_CC")
 
 
 def test_staged_garbled_library_fails(tmp_path):
     folder = write_libs(tmp_path)
     (folder / "ucTH44.lib").write_text((folder / "ucTH44.lib").read_text().replace("0.2, 0.2", "0.2, x"))
     with pytest.raises(sweep.SweepError, match="cannot read"):
-        sweep.compare_staged(folder)
+        sweep.compare_staged(folder, "ucEMC8_CC")
 
 
 def test_staged_command_exit_codes(tmp_path, capsys):
@@ -461,7 +462,7 @@ def lone_resistor_current(tmp_path):
 def test_mixed_current_is_the_conducting_resistor(tmp_path):
     # With Z = 0 and four inputs at 1, X sits near VDD and Y near VSS, so the
     # current is MRN's saturation current (20.1 uA alone against 19.6 uA in the gate at tt)
-    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(converted(tmp_path), "tt", 27))
+    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck("ucEMC8_CC", converted(tmp_path), "tt", 27))
     ratio = -values["ucm_s0h4_i"] / lone_resistor_current(tmp_path)
     assert 0.85 < ratio < 1.1
 
@@ -471,11 +472,11 @@ def test_spread_adds_the_mixed_charge(tmp_path):
     # state times 0.5 ns; the inputs cross half supply inside the spread, so the
     # added charge comes out 0.75 of that estimate at ff and -40 C
     netlist = converted(tmp_path)
-    mixed = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "ff", -40))
+    mixed = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck("ucEMC8_CC", netlist, "ff", -40))
     mean = lambda stored: sum(-mixed[f"ucm_s{stored}h{high}_i"] for high in sweep.HIGH) / len(sweep.HIGH)
     estimate = (mean(0) + mean(1)) * sweep.SPREAD_NS * 1e-9
     charges = [sweep.timing_figures(sweep.simulate(tmp_path, f"timing{spread}", sweep.timing_deck(
-        netlist, "ff", -40, spread_ns=spread), allowed=("ucm_set", "ucm_reset")), 1.32, "deck")["charge"]
+        "ucEMC8_CC", netlist, "ff", -40, spread_ns=spread), allowed=("ucm_set", "ucm_reset")), 1.32, "deck")["charge"]
         for spread in (0.0, sweep.SPREAD_NS)]
     assert 0.6 < (charges[1] - charges[0]) / estimate < 1.0
 
@@ -484,7 +485,7 @@ def test_delays_agree_with_the_contest_bench(tmp_path):
     # a short MRN and a long MRP make the set three times faster than the reset,
     # so a swapped edge fails as well as a factor of 2
     netlist = converted(tmp_path, mrn=(0.15, 0.13), mrp=(0.15, 0.50))
-    found = sweep.timing_figures(sweep.simulate(tmp_path, "timing", sweep.timing_deck(netlist, "tt", 27),
+    found = sweep.timing_figures(sweep.simulate(tmp_path, "timing", sweep.timing_deck("ucEMC8_CC", netlist, "tt", 27),
                                                 allowed=("ucm_set", "ucm_reset")), 1.2, "deck")
     assert found["reset"] > 2.5 * found["set"]
     command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_CC", "--schematic",
@@ -502,7 +503,7 @@ def test_delays_agree_with_the_contest_bench(tmp_path):
 def test_short_wide_resistor_breaks_the_hold(tmp_path):
     # MRN at 1.00/0.13 outpulls the single input pMOS, so a false set starts
     netlist = converted(tmp_path, mrn=(1.00, 0.13))
-    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck(netlist, "fs", -40))
+    values = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck("ucEMC8_CC", netlist, "fs", -40))
     _, _, move = sweep.mixed_figures(values, 1.08, "deck")
     assert move > sweep.HOLD_PCT / 100
 
@@ -526,23 +527,23 @@ def test_drawn_point_refused_by_the_layout_script_fails(tmp_path):
     # MRN 0.15/0.35 breaks M1.b in the EMC layout, which its script refuses
     point = sweep.Point((0.15, 0.35), (0.15, 0.25))
     with pytest.raises(sweep.SweepError, match=r"layout_ucEMC8_CC exited with 1"):
-        sweep.drawn_point(point, CDL, tmp_path, 1)
+        sweep.drawn_point(CC, point, CDL, tmp_path, 1)
     assert "M1.b" in (tmp_path / point.name / "layout_ucEMC8_CC.log").read_text()
 
 
 def test_curves_take_the_current_of_the_conducting_state():
-    results = {point: figures() for point in sweep.points()}
+    results = {point: figures() for point in sweep.points(CC)}
     for point, found in results.items():
         found["current_z0", "ff", -40] = point.mrn[1] * 1e-6
         found["current_z1", "ff", -40] = point.mrp[0] * 1e-5
-    mrn = sweep.curve_table(results, "MRN")
+    mrn = sweep.curve_table(results, CC, "MRN")
     assert len(mrn) == 2 + len(sweep.MRN_SIZES)
     assert mrn[2].split()[0] == "0.15/1.00" and mrn[2].split()[5] == "1.0"
-    mrp = sweep.curve_table(results, "MRP")
+    mrp = sweep.curve_table(results, CC, "MRP")
     assert mrp[-1].split()[0] == "0.30/0.13" and mrp[-1].split()[5] == "3.0"
 
 
 def test_curve_without_a_size_fails():
-    results = {point: figures() for point in sweep.points() if point.mrn != (0.15, 0.35)}
+    results = {point: figures() for point in sweep.points(CC) if point.mrn != (0.15, 0.35)}
     with pytest.raises(sweep.SweepError, match="no point has MRN 0.15/0.35"):
-        sweep.curve_table(results, "MRN")
+        sweep.curve_table(results, CC, "MRN")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# emc8cc_sweep.py : width sweeps of the ucEMC8_CC write contests
+# emc8_sweep.py : sizing studies of the m = 8 EMC gates
 # ==============================================================================
 
 import argparse
@@ -19,28 +19,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucslice import contest, kit, liberty
+from ucslice import cdl, characterise, contest, kit, liberty, rules
 
 ROOT   = Path(__file__).resolve().parent.parent
-CELL   = "ucEMC8_CC"
 OUTPUT = "Z"
 KINDS  = ("set", "reset")
 LOST   = "lost"
 
 SUPPLY = {"tt": 1.20, "ss": 1.08, "sf": 1.08, "fs": 1.08, "ff": 1.32}
 
-# name, swept device, contest, corner, temperature (C), widths (um), sigma against the write
-SWEEPS = (
-    ("write",       "MWN", "reset", "ss", -40, (0.74, 0.60, 0.50, 0.40, 0.30, 0.25, 0.22, 0.20, 0.15), 0),
-    ("write_sf",    "MWN", "reset", "sf", -40, (0.74, 0.60, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25), 0),
-    ("feedback",    "MNF", "set",   "fs", -40, (0.74, 0.60, 0.55, 0.50, 0.45, 0.40, 0.30), 0),
-    ("feedback_fs", "MNF", "set",   "fs", -40, (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), 5),
-    ("feedback_ss", "MNF", "set",   "ss", -40, (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), 5),
-)
-
 # corners of the committed sizes, each at 0 and 5 sigma
-CHOSEN = (("tt", -40), ("ss", -40), ("sf", -40), ("fs", -40), ("ss", 125), ("ff", 125))
-SIGMAS = (0, 5)
+CHOSEN   = (("tt", -40), ("ss", -40), ("sf", -40), ("fs", -40), ("ss", 125), ("ff", 125))
+SIGMAS   = (0, 5)
+CONTESTS = (("ss", -40), ("sf", -40), ("fs", -40), ("ss", 125), ("ff", 125))
+
+# The write rule, stated in doc/emc8sa_sizing.rst before its sweeps were run.
+RULE_SIGMA = 5
+RULE_NS    = 1.0
 
 NUMBER = contest.NUMBER
 FIGURE = re.compile(rf"^(set|reset)_ns = ({NUMBER})$")
@@ -51,6 +46,98 @@ LENGTH = re.compile(r"\bl=[0-9.]+u")
 
 class SweepError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# per-cell tables
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sweep:
+    name: str
+    device: str
+    kind: str              # the contest that the device decides
+    widths: tuple          # um
+    corners: tuple         # (corner, temperature in C)
+    sigmas: tuple = (0,)
+    fixed: tuple = ()      # (device, width in um) drawn for the whole sweep
+    role: str = ""         # "fault": a width must lose; "write": the write rule picks the width
+    hold: bool = False     # every width also runs the mixed states at the hold corners
+
+
+@dataclass(frozen=True)
+class Point:
+    mrn: tuple     # (w, l) um
+    mrp: tuple
+
+    @property
+    def name(self):
+        size = lambda pair: f"{pair[0]:.2f}x{pair[1]:.2f}".replace(".", "p")
+        return f"mrn_{size(self.mrn)}_mrp_{size(self.mrp)}"
+
+
+@dataclass(frozen=True)
+class Design:
+    cell: str
+    sweeps: tuple
+    ceiling_ua: float      # greatest mixed current at ff, 1.32 V, -40 C
+    mrn_sizes: tuple
+    mrp_sizes: tuple
+    extracted: tuple = ()  # resistor points drawn, extracted and characterised
+    hold_chosen: bool = False
+
+
+MRN_SIZES = ((0.15, 1.00), (0.15, 0.70), (0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18),
+             (0.15, 0.13))
+MRP_SIZES = ((0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18), (0.15, 0.13), (0.22, 0.13),
+             (0.30, 0.13))
+
+EMC8_CC = Design(
+    cell="ucEMC8_CC",
+    sweeps=(
+        Sweep("write",       "MWN", "reset", (0.74, 0.60, 0.50, 0.40, 0.30, 0.25, 0.22, 0.20, 0.15),
+              (("ss", -40),), role="fault"),
+        Sweep("write_sf",    "MWN", "reset", (0.74, 0.60, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25), (("sf", -40),)),
+        Sweep("feedback",    "MNF", "set",   (0.74, 0.60, 0.55, 0.50, 0.45, 0.40, 0.30), (("fs", -40),)),
+        Sweep("feedback_fs", "MNF", "set",   (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), (("fs", -40),), (5,)),
+        Sweep("feedback_ss", "MNF", "set",   (0.45, 0.40, 0.35, 0.32, 0.30, 0.25, 0.20), (("ss", -40),), (5,)),
+    ),
+    ceiling_ua=80.0,
+    mrn_sizes=MRN_SIZES,
+    mrp_sizes=MRP_SIZES,
+    # the chosen point, one step longer on each resistor, and the next shorter MRN
+    extracted=(Point((0.15, 1.00), (0.15, 0.25)), Point((0.15, 0.70), (0.15, 0.35)),
+               Point((0.15, 0.70), (0.15, 0.25)), Point((0.15, 0.50), (0.15, 0.25))),
+)
+
+SA_KEEPERS = (0.15, 0.20, 0.30, 0.40, 0.50)
+SA_WRITES  = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.60, 0.74)
+
+EMC8_SA = Design(
+    cell="ucEMC8_SA",
+    sweeps=(
+        Sweep("set_mwp", "MWP", "set", (0.15, 0.20, 0.25, 0.30, 0.40, 0.50), CONTESTS, SIGMAS,
+              role="write", hold=True),
+        *(Sweep(f"reset_mpf_{width:.2f}".replace(".", "p"), "MWN", "reset", SA_WRITES, CONTESTS, SIGMAS,
+                fixed=(("MPF", width),), role="write", hold=True) for width in SA_KEEPERS),
+        Sweep("race_mnf", "MNF", "set", SA_KEEPERS + (0.74,), CONTESTS, SIGMAS, hold=True),
+        Sweep("race_mns", "MNS", "set", SA_KEEPERS + (0.74,), CONTESTS, SIGMAS, hold=True),
+    ),
+    ceiling_ua=None,
+    mrn_sizes=MRN_SIZES,
+    mrp_sizes=MRP_SIZES,
+    hold_chosen=True,
+)
+
+DESIGNS = {design.cell: design for design in (EMC8_CC, EMC8_SA)}
+
+
+def least_width():
+    """The kit's least active width in um, the narrowest step a sweep can take."""
+    try:
+        return rules.load().rule("Act.a")
+    except rules.RuleError as error:
+        raise SweepError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +152,7 @@ class Run:
     corner: str
     temp: float
     sigma: float = 0
+    fixed: tuple = ()
 
     @property
     def name(self):
@@ -72,13 +160,41 @@ class Run:
         size = f"_{self.device}_{self.width:.2f}".replace(".", "p") if self.device else ""
         return f"{self.sweep}{size}_{self.corner}_{temp}_s{self.sigma:g}"
 
+    @property
+    def sizes(self):
+        return self.fixed + (((self.device, self.width),) if self.device else ())
 
-def runs():
+
+@dataclass(frozen=True)
+class Hold:
+    sweep: str
+    device: str
+    width: float
+    fixed: tuple = ()
+
+    @property
+    def name(self):
+        size = f"_{self.device}_{self.width:.2f}".replace(".", "p") if self.device else ""
+        return f"hold_{self.sweep}{size}"
+
+    @property
+    def sizes(self):
+        return self.fixed + (((self.device, self.width),) if self.device else ())
+
+
+def runs(design):
     found = []
-    for name, device, _, corner, temp, widths, sigma in SWEEPS:
-        found += [Run(name, device, width, corner, temp, sigma) for width in widths]
+    for sweep in design.sweeps:
+        found += [Run(sweep.name, sweep.device, width, corner, temp, sigma, sweep.fixed)
+                  for sigma in sweep.sigmas for corner, temp in sweep.corners for width in sweep.widths]
     found += [Run("chosen", None, None, corner, temp, sigma) for sigma in SIGMAS for corner, temp in CHOSEN]
     return found
+
+
+def holds(design):
+    found = [Hold(sweep.name, sweep.device, width, sweep.fixed)
+             for sweep in design.sweeps if sweep.hold for width in sweep.widths]
+    return found + ([Hold("chosen", None, None)] if design.hold_chosen else [])
 
 
 def resize(text, device, width, length=None):
@@ -98,6 +214,12 @@ def resize(text, device, width, length=None):
     if changed != 1:
         raise SweepError(f"{device} is on {changed} lines of the CDL, not one")
     return "\n".join(lines) + "\n"
+
+
+def resized(text, sizes):
+    for device, width in sizes:
+        text = resize(text, device, width)
+    return text
 
 
 def outcome(status, stdout, stderr, where):
@@ -129,15 +251,14 @@ def outcome(status, stdout, stderr, where):
     return found
 
 
-def execute(run, source, out):
+def execute(design, run, source, out):
     """Runs the contest bench on a resized copy of the CDL in the run's own folder."""
     folder = out / run.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    copy = folder / f"{CELL}.cdl"
-    text = source.read_text()
-    copy.write_text(resize(text, run.device, run.width) if run.device else text)
-    command = [sys.executable, "-m", "ucslice.contest", "--cell", CELL, "--schematic", str(copy),
+    copy = folder / f"{design.cell}.cdl"
+    copy.write_text(resized(source.read_text(), run.sizes))
+    command = [sys.executable, "-m", "ucslice.contest", "--cell", design.cell, "--schematic", str(copy),
                "--output", OUTPUT, "--sigma", f"{run.sigma:g}", "--models", f"mos_{run.corner}",
                "--vdd", f"{SUPPLY[run.corner]:.2f}", "--temp", f"{run.temp:g}",
                "--netlist", str(copy), "--dir", str(folder)]
@@ -146,6 +267,25 @@ def execute(run, source, out):
                             env=os.environ | {"PYTHONPATH": path})
     (folder / "contest.txt").write_text(result.stdout + result.stderr)
     return outcome(result.returncode, result.stdout, result.stderr, run.name)
+
+
+def execute_hold(design, hold, source, out):
+    """{(corner, temp): greatest move of Z as a share of the supply} over the mixed states."""
+    folder = out / hold.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    copy = folder / f"{design.cell}.cdl"
+    copy.write_text(resized(source.read_text(), hold.sizes))
+    try:
+        netlist = contest.convert(copy, design.cell, folder / f"{design.cell}.spice")
+    except contest.ContestError as error:
+        raise SweepError(f"{hold.name}: {error}") from None
+    moves = {}
+    for corner, temp in HOLD_CORNERS:
+        name = f"mixed_{corner_name(corner, temp)}"
+        values = simulate(folder, name, mixed_deck(design.cell, netlist, corner, temp))
+        _, _, moves[corner, temp] = mixed_figures(values, SUPPLY[corner], folder / f"{name}.log")
+    return moves
 
 
 def pool(items, work, workers):
@@ -174,8 +314,12 @@ def pool(items, work, workers):
     return results
 
 
-def sweep(chosen, source, out, workers):
-    return pool(chosen, lambda run: execute(run, source, out), workers)
+def sweep(design, chosen, source, out, workers):
+    def work(item):
+        if isinstance(item, Hold):
+            return execute_hold(design, item, source, out)
+        return execute(design, item, source, out)
+    return pool(chosen, work, workers)
 
 
 # ------------------------------------------------------------------------------
@@ -204,6 +348,41 @@ def bounds(rows, kind):
             max(won, default=None), min(won, default=None))
 
 
+def write_rule(table, kind, corners, least):
+    """(width, None) of the write rule over {width: {(corner, temp, sigma): results}}, or (None, reason).
+
+    The width is the least that wins `kind` at RULE_SIGMA at every corner in
+    under RULE_NS while the next narrower step of the sweep wins at every
+    corner too. The narrowest step is taken alone only at the kit's least width.
+    """
+    if not table:
+        raise SweepError("the sweep has no widths")
+    columns = [(corner, temp, RULE_SIGMA) for corner, temp in corners]
+    widths = sorted(table)
+
+    def times(width):
+        missing = [f"{corner} {temp:g} C" for corner, temp, _ in columns if (corner, temp, RULE_SIGMA) not in table[width]]
+        if missing:
+            raise SweepError(f"{width:.2f} um has no {RULE_SIGMA:g} sigma run at {', '.join(missing)}")
+        return [table[width][column][kind] for column in columns]
+
+    def wins(width):
+        return all(value != LOST for value in times(width))
+
+    for at, width in enumerate(widths):
+        if not all(value != LOST and value < RULE_NS for value in times(width)):
+            continue
+        if at == 0:
+            if math.isclose(width, least, abs_tol=1e-9):
+                return width, None
+            return None, (f"the narrowest step, {width:.2f} um, already wins in under {RULE_NS:g} ns, "
+                          f"so the sweep must start narrower")
+        if wins(widths[at - 1]):
+            return width, None
+    return None, (f"no width wins in under {RULE_NS:g} ns at {RULE_SIGMA:g} sigma at every corner "
+                  f"with the next narrower step winning")
+
+
 # ------------------------------------------------------------------------------
 # tables
 # ------------------------------------------------------------------------------
@@ -212,10 +391,33 @@ def figure(value):
     return value if value == LOST else f"{value:.3f}"
 
 
+def width(value):
+    return "none" if value is None else f"{value:.2f} um"
+
+
+def column_name(corner, temp, sigma):
+    return f"{corner}{temp:g}/{sigma:g}"
+
+
 def width_table(title, device, rows):
     lines = [title, f"  {device + ' (um)':<10} {'set (ns)':>10} {'reset (ns)':>11}"]
-    for width, found in sorted(rows, reverse=True):
-        lines.append(f"  {width:<10.2f} {figure(found['set']):>10} {figure(found['reset']):>11}")
+    for size, found in sorted(rows, reverse=True):
+        lines.append(f"  {size:<10.2f} {figure(found['set']):>10} {figure(found['reset']):>11}")
+    return lines
+
+
+def wide_table(title, device, table, columns, kind, moves):
+    """One row a width, one column a corner and sigma, with the greatest hold move if it was run."""
+    head = "".join(f" {column_name(*column):>10}" for column in columns)
+    lines = [title, f"  {device + ' (um)':<10}{head}" + (f" {'hold (%)':>9}" if moves else "")]
+    for size in sorted(table, reverse=True):
+        cells = "".join(f" {figure(table[size][column][kind]) if column in table[size] else '-':>10}"
+                        for column in columns)
+        hold = ""
+        if moves:
+            found = moves.get(size)
+            hold = f" {max(found.values()) * 100:>9.1f}" if found else f" {'-':>9}"
+        lines.append(f"  {size:<10.2f}{cells}{hold}")
     return lines
 
 
@@ -230,35 +432,69 @@ def corner_table(results):
     return lines
 
 
-def width(value):
-    return "none" if value is None else f"{value:.2f} um"
+def hold_table(title, moves):
+    lines = [title, f"  {'corner':<7} {'vdd (V)':>8} {'temp (C)':>9} {'move (%)':>9}"]
+    for corner, temp in HOLD_CORNERS:
+        lines.append(f"  {corner:<7} {SUPPLY[corner]:>8.2f} {temp:>9g} {moves[corner, temp] * 100:>9.1f}")
+    return lines
 
 
-def report(results):
+def sweep_title(sweep):
+    fixed = "".join(f" with {device} at {size:.2f} um" for device, size in sweep.fixed)
+    return f"{sweep.name}: {sweep.device}{fixed}"
+
+
+def report(design, results, held=None):
     """The tables and their findings; returns (lines, problems)."""
-    lines, problems = [], []
-    for label, device, kind, corner, temp, _, sigma in SWEEPS:
-        rows = [(run.width, found) for run, found in results.items() if run.sweep == label]
-        lines += width_table(f"{label}: {device} at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
-                             f"{sigma:g} sigma", device, rows)
-        try:
-            widest, narrowest, widest_won, narrowest_won = bounds(rows, kind)
-        except SweepError as error:
-            problems.append(f"{label}: {error}")
-            lines.append("")
-            continue
-        lines += [f"  widest {device} that loses the {kind}:    {width(widest)}",
-                  f"  narrowest {device} that loses the {kind}: {width(narrowest)}",
-                  f"  widest {device} that wins the {kind}:     {width(widest_won)}",
-                  f"  narrowest {device} that wins the {kind}:  {width(narrowest_won)}", ""]
-        if label == "write" and widest is None:
-            problems.append(f"write: no {device} width loses the {kind} contest")
+    lines, problems, held = [], [], held or {}
+    for sweep in design.sweeps:
+        table = {}
+        for run, found in results.items():
+            if run.sweep == sweep.name:
+                table.setdefault(run.width, {})[run.corner, run.temp, run.sigma] = found
+        columns = [(corner, temp, sigma) for sigma in sweep.sigmas for corner, temp in sweep.corners]
+        moves = {hold.width: found for hold, found in held.items() if hold.sweep == sweep.name}
+        if len(columns) == 1:
+            corner, temp, sigma = columns[0]
+            lines += width_table(f"{sweep_title(sweep)} at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
+                                 f"{sigma:g} sigma", sweep.device,
+                                 [(size, found[columns[0]]) for size, found in table.items()])
+        else:
+            for kind in (sweep.kind, *(other for other in KINDS if other != sweep.kind)):
+                lines += wide_table(f"{sweep_title(sweep)}, {kind} (ns) by corner, temperature (C) and sigma",
+                                    sweep.device, table, columns, kind, moves)
+        for column in columns:
+            rows = [(size, found[column]) for size, found in table.items() if column in found]
+            try:
+                widest, narrowest, widest_won, narrowest_won = bounds(rows, sweep.kind)
+            except SweepError as error:
+                problems.append(f"{sweep.name} at {column_name(*column)}: {error}")
+                continue
+            if len(columns) == 1:
+                lines += [f"  widest {sweep.device} that loses the {sweep.kind}:    {width(widest)}",
+                          f"  narrowest {sweep.device} that loses the {sweep.kind}: {width(narrowest)}",
+                          f"  widest {sweep.device} that wins the {sweep.kind}:     {width(widest_won)}",
+                          f"  narrowest {sweep.device} that wins the {sweep.kind}:  {width(narrowest_won)}"]
+            elif widest is not None:
+                lines.append(f"  {column_name(*column)}: the {sweep.kind} is lost from {width(narrowest)} "
+                             f"to {width(widest)}")
+            if sweep.role == "fault" and widest is None:
+                problems.append(f"{sweep.name}: no {sweep.device} width loses the {sweep.kind} contest")
+        if sweep.role == "write":
+            chosen, reason = write_rule(table, sweep.kind, sweep.corners, least_width())
+            lines.append(f"  write rule: {sweep.device} {width(chosen)}" + (f" ({reason})" if reason else ""))
+        lines.append("")
 
     chosen = {(run.corner, run.temp, run.sigma): found for run, found in results.items() if run.sweep == "chosen"}
     lines += corner_table(chosen)
     for (corner, temp, sigma), found in chosen.items():
         problems += [f"committed sizes lose the {kind} contest at {corner} and {temp:g} C at {sigma:g} sigma"
                      for kind in KINDS if found[kind] == LOST]
+    committed = [found for hold, found in held.items() if hold.sweep == "chosen"]
+    for moves in committed:
+        lines += [""] + hold_table("committed sizes, greatest move of Z in the mixed states", moves)
+        problems += [f"committed sizes move Z by {move * 100:.1f} % at {corner} {temp:g} C, over {HOLD_PCT:g} %"
+                     for (corner, temp), move in moves.items() if move * 100 > HOLD_PCT]
     return lines, problems
 
 
@@ -276,24 +512,19 @@ def revision():
 # ------------------------------------------------------------------------------
 
 # Each point is run on the schematic with both active resistors resized. The
-# ceiling and the hold bound are stated, with their reasons, in
-# doc/emc8cc_sizing.rst before any point was run.
-CEILING_UA   = 80.0       # greatest mixed current at ff, 1.32 V, -40 C
+# ceiling and the hold bound are stated, with their reasons, in each cell's
+# sizing document before any point was run.
 HOLD_PCT     = 10.0       # greatest move of Z with inputs mixed, share of supply
 LOAD_FF      = 5.0
 SLEW_NS      = 0.08       # 20 to 80 %, the Liberty's second slew index
 SPREAD_NS    = 0.5        # first to last input of a wave in the cycle run
 OPTIONS      = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 
-MRN_SIZES = ((0.15, 1.00), (0.15, 0.70), (0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18),
-             (0.15, 0.13))
-MRP_SIZES = ((0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18), (0.15, 0.13), (0.22, 0.13),
-             (0.30, 0.13))
-
 DELAY_CORNERS   = (("tt", 27), ("ss", 125))
 CURRENT_CORNERS = (("tt", 27), ("ss", 125), ("ff", -40))
 HOLD_CORNERS    = (("sf", -40), ("fs", -40), ("tt", 150), ("ss", 150))
 CEILING_CORNER  = ("ff", -40)
+GOAL_CORNER     = ("tt", 27)
 
 HIGH    = (1, 4, 7)       # inputs at 1 while mixed, I1 upwards
 MIXED_NS = (1.0, 21.0)    # inputs move at the first time; the run ends at the second
@@ -302,19 +533,8 @@ STOP_NS = 13.0
 SETTLED = 0.1          # share of the supply that counts as at a rail
 
 
-@dataclass(frozen=True)
-class Point:
-    mrn: tuple     # (w, l) um
-    mrp: tuple
-
-    @property
-    def name(self):
-        size = lambda pair: f"{pair[0]:.2f}x{pair[1]:.2f}".replace(".", "p")
-        return f"mrn_{size(self.mrn)}_mrp_{size(self.mrp)}"
-
-
-def points():
-    return [Point(mrn, mrp) for mrn in MRN_SIZES for mrp in MRP_SIZES]
+def points(design):
+    return [Point(mrn, mrp) for mrn in design.mrn_sizes for mrp in design.mrp_sizes]
 
 
 def corner_name(corner, temp):
@@ -338,16 +558,17 @@ def pwl(node, edges, vdd):
     return f"v{node} {node} 0 pwl({' '.join(words)})"
 
 
-def header(netlist, corner, temp, title):
-    return [f"* ucEMC8_CC resistor study, {title}, {corner} {temp:g} C",
-            f'.lib "{kit.models()}" mos_{corner}', f'.include "{netlist}"', f".temp {temp:g}",
+def header(cell, netlists, corner, temp, title):
+    netlists = [netlists] if isinstance(netlists, (str, Path)) else netlists
+    return [f"* {cell} {title}, {corner} {temp:g} C", f'.lib "{kit.models()}" mos_{corner}',
+            *(f'.include "{netlist}"' for netlist in netlists), f".temp {temp:g}",
             f".option {OPTIONS}", "vvss vss 0 0"]
 
 
-def mixed_deck(netlist, corner, temp):
+def mixed_deck(cell, netlist, corner, temp):
     """Both stored states with 1, 4 and 7 inputs at 1, each with its own supply."""
     vdd = SUPPLY[corner]
-    lines = header(netlist, corner, temp, "mixed inputs")
+    lines = header(cell, netlist, corner, temp, "mixed inputs")
     start, stop = MIXED_NS
     measures, ics = [], []
     for stored in (0, 1):
@@ -359,7 +580,7 @@ def mixed_deck(netlist, corner, temp):
                 edges = [(None, stored)] + ([(start, new)] if new != stored else [])
                 lines.append(pwl(f"{tag}i{at}", edges, vdd))
             inputs = " ".join(f"{tag}i{at}" for at in range(1, 9))
-            lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {CELL}", f"c{tag} {tag}z 0 {LOAD_FF:g}f"]
+            lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {cell}", f"c{tag} {tag}z 0 {LOAD_FF:g}f"]
             ics += [f"v({tag}z)={stored * vdd:g}", f"v({tag}zn)={(1 - stored) * vdd:g}"]
             extreme = ("max", "min")[stored]
             measures += [f"meas tran ucm_{tag}_z {extreme} v({tag}z) from={start}n to={stop}n",
@@ -369,10 +590,10 @@ def mixed_deck(netlist, corner, temp):
     return "\n".join(lines) + "\n"
 
 
-def timing_deck(netlist, corner, temp, spread_ns=SPREAD_NS):
+def timing_deck(cell, netlist, corner, temp, spread_ns=SPREAD_NS, load_ff=LOAD_FF):
     """Set and reset from the last input at 5 fF, and the charge of one NCL cycle."""
     vdd = SUPPLY[corner]
-    lines = header(netlist, corner, temp, "delay and cycle charge")
+    lines = header(cell, netlist, corner, temp, "delay and cycle charge")
     lines += [f"vdd{tag} vdd{tag} 0 {vdd:g}" for tag in ("d", "c")]
     (set_first, set_last), (reset_first, reset_last) = PHASES["set"], PHASES["reset"]
     for at in range(1, 9):
@@ -382,7 +603,7 @@ def timing_deck(netlist, corner, temp, spread_ns=SPREAD_NS):
         lines.append(pwl(f"ci{at}", [(set_first + offset, 1), (reset_first + offset, 0)], vdd))
     for tag in ("d", "c"):
         inputs = " ".join(f"{tag}i{at}" for at in range(1, 9))
-        lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {CELL}", f"c{tag} {tag}z 0 {LOAD_FF:g}f"]
+        lines += [f"x{tag} {inputs} {tag}z {tag}zn vdd{tag} vss {cell}", f"c{tag} {tag}z 0 {load_ff:g}f"]
     lines.append(".ic " + " ".join(f"v({tag}z)=0 v({tag}zn)={vdd:g}" for tag in ("d", "c")))
     middle = f"{vdd / 2:.6g}"
     lines += [".control", f"tran 5p {STOP_NS}n",
@@ -423,15 +644,19 @@ def measures(text, allowed, where):
         raise SweepError(f"{where}: {error}") from None
 
 
+def needed(values, keys, where):
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise SweepError(f"{where}: ngspice printed no {missing[0]}")
+
+
 def mixed_figures(values, vdd, where):
     """Greatest mixed current (A) with Z at 0 and at 1, and greatest move of Z (share of vdd)."""
     currents, moves = {0: [], 1: []}, []
     for stored in (0, 1):
         for high in HIGH:
             tag = f"s{stored}h{high}"
-            for key in (f"ucm_{tag}_z", f"ucm_{tag}_i"):
-                if key not in values:
-                    raise SweepError(f"{where}: ngspice printed no {key}")
+            needed(values, (f"ucm_{tag}_z", f"ucm_{tag}_i"), where)
             currents[stored].append(-values[f"ucm_{tag}_i"])
             z = values[f"ucm_{tag}_z"]
             moves.append(z / vdd if stored == 0 else 1 - z / vdd)
@@ -442,9 +667,7 @@ def mixed_figures(values, vdd, where):
 
 def timing_figures(values, vdd, where):
     """Set and reset time (ns, or LOST) and cycle charge (C, None if the cycle did not switch)."""
-    for key in ("ucm_charge", "ucm_d_high", "ucm_d_low", "ucm_c_high", "ucm_c_low"):
-        if key not in values:
-            raise SweepError(f"{where}: ngspice printed no {key}")
+    needed(values, ("ucm_charge", "ucm_d_high", "ucm_d_low", "ucm_c_high", "ucm_c_low"), where)
     high = lambda tag: values[f"ucm_{tag}_high"] >= (1 - SETTLED) * vdd
     low = lambda tag: values[f"ucm_{tag}_low"] <= SETTLED * vdd
     found = {"set": values.get("ucm_set") if high("d") else None,
@@ -457,39 +680,42 @@ def timing_figures(values, vdd, where):
     return found
 
 
-def study_point(point, source, out):
+def study_point(design, point, source, out):
     """Every figure of one point, from its own folder."""
     folder = out / point.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    cell = design.cell
     text = resize(resize(source.read_text(), "MRN", *point.mrn), "MRP", *point.mrp)
-    (folder / f"{CELL}.cdl").write_text(text)
+    (folder / f"{cell}.cdl").write_text(text)
     try:
-        netlist = contest.convert(folder / f"{CELL}.cdl", CELL, folder / f"{CELL}.spice")
+        netlist = contest.convert(folder / f"{cell}.cdl", cell, folder / f"{cell}.spice")
     except contest.ContestError as error:
         raise SweepError(f"{point.name}: {error}") from None
     figures = {}
     for corner, temp in sorted(set(CURRENT_CORNERS + HOLD_CORNERS)):
         name = f"mixed_{corner_name(corner, temp)}"
-        values = simulate(folder, name, mixed_deck(netlist, corner, temp))
+        values = simulate(folder, name, mixed_deck(cell, netlist, corner, temp))
         low, high, figures["move", corner, temp] = mixed_figures(values, SUPPLY[corner], folder / f"{name}.log")
         figures["current", corner, temp] = max(low, high)
         figures["current_z0", corner, temp], figures["current_z1", corner, temp] = low, high
     for corner, temp in sorted(set(DELAY_CORNERS + CURRENT_CORNERS)):
         name = f"timing_{corner_name(corner, temp)}"
-        values = simulate(folder, name, timing_deck(netlist, corner, temp), allowed=("ucm_set", "ucm_reset"))
+        values = simulate(folder, name, timing_deck(cell, netlist, corner, temp), allowed=("ucm_set", "ucm_reset"))
         found = timing_figures(values, SUPPLY[corner], folder / f"{name}.log")
         for kind in ("set", "reset", "charge"):
             figures[kind, corner, temp] = found[kind]
     return figures
 
 
-def usable(figures):
+def usable(figures, design):
     """The reasons a point cannot be drawn; none if it can."""
+    if design.ceiling_ua is None:
+        raise SweepError(f"{design.cell} has no stated ceiling on its mixed current")
     reasons = []
     current = figures["current", *CEILING_CORNER]
-    if current * 1e6 > CEILING_UA:
-        reasons.append(f"mixed current {current * 1e6:.1f} uA over {CEILING_UA:g} uA")
+    if current * 1e6 > design.ceiling_ua:
+        reasons.append(f"mixed current {current * 1e6:.1f} uA over {design.ceiling_ua:g} uA")
     for corner, temp in HOLD_CORNERS:
         move = figures["move", corner, temp]
         if move * 100 > HOLD_PCT:
@@ -502,18 +728,19 @@ def usable(figures):
     return reasons
 
 
-def curve_table(results, resistor):
+def curve_table(results, design, resistor):
     """One resistor's sizes with the other at its longest: its write, the current of the state it
     conducts in, and the cycle charge."""
     own, other = ("mrn", "mrp") if resistor == "MRN" else ("mrp", "mrn")
     kind, state = ("set", "current_z0") if resistor == "MRN" else ("reset", "current_z1")
-    longest = (MRP_SIZES if resistor == "MRN" else MRN_SIZES)[0]
+    sizes = design.mrn_sizes if resistor == "MRN" else design.mrp_sizes
+    longest = (design.mrp_sizes if resistor == "MRN" else design.mrn_sizes)[0]
     rows = {getattr(point, own): figures for point, figures in results.items() if getattr(point, other) == longest}
     lines = [f"{resistor} with {other.upper()} at {longest[0]:.2f}/{longest[1]:.2f}: {kind}, and the current with Z at "
              f"{'0' if resistor == 'MRN' else '1'}",
              f"  {'w/l (um)':<10} {kind + ' tt':>9} {kind + ' ss':>9} {'I tt':>6} {'I ss':>6} {'I ff':>6} "
              f"{'Q tt':>6} {'Q ff':>6} {'move':>5}"]
-    for size in (MRN_SIZES if resistor == "MRN" else MRP_SIZES):
+    for size in sizes:
         if size not in rows:
             raise SweepError(f"no point has {resistor} {size[0]:.2f}/{size[1]:.2f} with {other.upper()} at its longest")
         figures = rows[size]
@@ -527,13 +754,17 @@ def curve_table(results, resistor):
     return lines
 
 
-def candidates(results):
+def longest_first(point):
+    return (-point.mrn[1], point.mrn[0], -point.mrp[1], point.mrp[0])
+
+
+def candidates(results, design):
     """Usable points, the longest resistors first."""
-    found = [point for point, figures in results.items() if not usable(figures)]
-    return sorted(found, key=lambda point: (-point.mrn[1], point.mrn[0], -point.mrp[1], point.mrp[0]))
+    found = [point for point, figures in results.items() if not usable(figures, design)]
+    return sorted(found, key=longest_first)
 
 
-def resistor_table(results):
+def resistor_table(results, design):
     """The trade-off table, one row a point, and the usable points."""
     lines = ["resistor study: schematic, 5 fF on Z, 80 ps inputs",
              f"  {'MRN w/l':<10} {'MRP w/l':<10} {'set tt':>7} {'reset tt':>8} {'set ss':>7} {'reset ss':>8} "
@@ -542,10 +773,10 @@ def resistor_table(results):
              f"{'(uA)':>6} {'(uA)':>6} {'(uA)':>6} {'(fC)':>6} {'(fC)':>6} {'(%)':>5}"]
     size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
     charge = lambda value: "-" if value is None else f"{value * 1e15:.1f}"
-    for point in sorted(results, key=lambda point: (-point.mrn[1], point.mrn[0], -point.mrp[1], point.mrp[0])):
+    for point in sorted(results, key=longest_first):
         figures = results[point]
         move = max(figures["move", corner, temp] for corner, temp in HOLD_CORNERS)
-        reasons = usable(figures)
+        reasons = usable(figures, design)
         lines.append(
             f"  {size(point.mrn):<10} {size(point.mrp):<10} {figure(figures['set', 'tt', 27]):>7} "
             f"{figure(figures['reset', 'tt', 27]):>8} {figure(figures['set', 'ss', 125]):>7} "
@@ -557,15 +788,89 @@ def resistor_table(results):
 
 
 # ------------------------------------------------------------------------------
-# the EMC gate against a ucTH44 driving a ucC2
+# the staged gate on the schematic: two ucTH44 into a ucC2
 # ------------------------------------------------------------------------------
 
 STAGED = ("ucTH44", "ucC2")
+STAGE_PINS = (("A", "B", "C", "D"), ("A", "B"))
 
-# points drawn, extracted and characterised at tt: the chosen one and one step
-# longer on each resistor, and the next shorter MRN
-EXTRACTED = (Point((0.15, 1.00), (0.15, 0.25)), Point((0.15, 0.70), (0.15, 0.35)),
-             Point((0.15, 0.70), (0.15, 0.25)), Point((0.15, 0.50), (0.15, 0.25)))
+
+def staged_deck(netlists, corner, temp, load_ff=LOAD_FF):
+    """Each ucTH44 input moving last, into each ucC2 input, every other input one wave earlier."""
+    vdd = SUPPLY[corner]
+    lines = header("ucTH44 into ucC2", netlists, corner, temp, "staged gate")
+    (set_first, set_last), (reset_first, reset_last) = PHASES["set"], PHASES["reset"]
+    lines += [f"vdd vdd 0 {vdd:g}", pwl("early", [(set_first, 1), (reset_first, 0)], vdd),
+              pwl("late", [(set_last, 1), (reset_last, 0)], vdd)]
+    middle = f"{vdd / 2:.6g}"
+    measures = []
+    first, second = STAGE_PINS
+    for pin in first:
+        for receiver in second:
+            tag = f"{pin}{receiver}".lower()
+            inputs = " ".join("late" if name == pin else "early" for name in first)
+            halves = {receiver: f"{tag}l", next(name for name in second if name != receiver): f"{tag}e"}
+            lines += [f"x{tag}e early early early early {tag}e vdd vss {STAGED[0]}",
+                      f"x{tag}l {inputs} {tag}l vdd vss {STAGED[0]}",
+                      f"x{tag}c {' '.join(halves[name] for name in second)} {tag}z vdd vss {STAGED[1]}",
+                      f"c{tag} {tag}z 0 {load_ff:g}f"]
+            measures += [f"meas tran ucm_{tag}_set trig v(late) val={middle} rise=1 targ v({tag}z) val={middle} rise=1",
+                         f"meas tran ucm_{tag}_reset trig v(late) val={middle} fall=1 "
+                         f"targ v({tag}z) val={middle} fall=1"]
+    lines += [".control", f"tran 5p {STOP_NS}n", *measures, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def staged_figures(values, where):
+    """{kind: (ns, path)} of the slowest staged path of each write."""
+    found = {}
+    for pin in STAGE_PINS[0]:
+        for receiver in STAGE_PINS[1]:
+            tag = f"{pin}{receiver}".lower()
+            needed(values, (f"ucm_{tag}_set", f"ucm_{tag}_reset"), where)
+            for kind in KINDS:
+                value = values[f"ucm_{tag}_{kind}"]
+                if value <= 0:
+                    raise SweepError(f"{where}: the {kind} of {pin} into {receiver} takes {value:.4g} s")
+                if kind not in found or value * 1e9 > found[kind][0]:
+                    found[kind] = (value * 1e9, f"{pin} of {STAGED[0]} into {receiver} of {STAGED[1]}")
+    return found
+
+
+def staged_reference(folder, netlists=None):
+    """{(corner, temp): staged figures} at the delay corners, from the schematics unless netlists are given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlists is None:
+        try:
+            netlists = [contest.convert(ROOT / "cells" / f"{cell}.cdl", cell, folder / f"{cell}.spice")
+                        for cell in STAGED]
+        except contest.ContestError as error:
+            raise SweepError(str(error)) from None
+    found = {}
+    for corner, temp in DELAY_CORNERS:
+        name = f"staged_{corner_name(corner, temp)}"
+        values = simulate(folder, name, staged_deck(netlists, corner, temp))
+        found[corner, temp] = staged_figures(values, folder / f"{name}.log")
+    return found
+
+
+def faster(figures, staged, corner=GOAL_CORNER):
+    """Whether a point's set and reset at the goal corner are no slower than the staged gate's."""
+    return all(figures[kind, *corner] != LOST and figures[kind, *corner] <= staged[corner][kind][0] for kind in KINDS)
+
+
+def staged_lines(staged):
+    lines = [f"staged gate on the schematic, 5 fF on Z, 80 ps inputs, slowest path"]
+    for (corner, temp), found in staged.items():
+        for kind in KINDS:
+            lines.append(f"  {corner} {temp:g} C {kind:<6} {found[kind][0]:.3f} ns  {found[kind][1]}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# the EMC gate against a ucTH44 driving a ucC2, from Liberty
+# ------------------------------------------------------------------------------
+
 COPIED = ("cells", "signoff", "tech", "ucslice")
 SLEW_AXIS = "input_net_transition"
 LOAD_AXIS = "total_output_net_capacitance"
@@ -622,9 +927,9 @@ def inputs_of(pins):
     return [name for name, group in pins.items() if str(group.attributes.get("direction", "")) == "input"]
 
 
-def emc_delays(folder, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
-    """{edge: (ns, slowest input)} from every input to Z of ucEMC8_CC."""
-    path, pins, time_scale, load_scale = arcs_of(folder, CELL)
+def emc_delays(folder, cell, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
+    """{edge: (ns, slowest input)} from every input to Z of the EMC gate."""
+    path, pins, time_scale, load_scale = arcs_of(folder, cell)
     found = {}
     for related in inputs_of(pins):
         tables = timing_tables(path, pins, OUTPUT, related)
@@ -634,7 +939,7 @@ def emc_delays(folder, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
             if edge not in found or ns > found[edge][0]:
                 found[edge] = (ns, related)
     if not found:
-        raise SweepError(f"{path}: {CELL} has no inputs")
+        raise SweepError(f"{path}: {cell} has no inputs")
     return found
 
 
@@ -664,17 +969,17 @@ def staged_delays(folder, slew_ns=SLEW_NS, load_pf=LOAD_FF / 1000):
     return found
 
 
-def compare_staged(folder):
+def compare_staged(folder, cell):
     """The lines of the comparison and whether the EMC gate is no slower on both edges."""
-    emc, staged = emc_delays(folder), staged_delays(folder)
+    emc, staged = emc_delays(folder, cell), staged_delays(folder)
     lines = [f"last input to Z at {SLEW_NS * 1000:g} ps and {LOAD_FF:g} fF, from {folder}",
-             f"  {'edge':<5} {CELL + ' (ps)':>16} {'staged (ps)':>12}  slowest staged path"]
-    faster = True
+             f"  {'edge':<5} {cell + ' (ps)':>16} {'staged (ps)':>12}  slowest staged path"]
+    quicker = True
     for edge in ("rise", "fall"):
         lines.append(f"  {edge:<5} {emc[edge][0] * 1000:>16.1f} {staged[edge][0] * 1000:>12.1f}  {staged[edge][1]}")
-        faster &= emc[edge][0] <= staged[edge][0]
-    lines.append(f"  {CELL} is {'no slower' if faster else 'slower'} than the staged gate")
-    return lines, faster
+        quicker &= emc[edge][0] <= staged[edge][0]
+    lines.append(f"  {cell} is {'no slower' if quicker else 'slower'} than the staged gate")
+    return lines, quicker
 
 
 # ------------------------------------------------------------------------------
@@ -684,55 +989,68 @@ def compare_staged(folder):
 def heading(argv, count, workers):
     print(f"date     {datetime.date.today().isoformat()}")
     print(f"commit   {revision()}")
-    print(f"command  {shlex.join(['benches/emc8cc_sweep.py', *(sys.argv[1:] if argv is None else argv)])}")
+    print(f"command  {shlex.join(['benches/emc8_sweep.py', *(sys.argv[1:] if argv is None else argv)])}")
     print(f"runs     {count} with {workers} workers")
     print()
 
 
-def widths_study(args, argv, source, out):
-    chosen = runs()
+def widths_study(design, args, argv, source, out):
+    chosen = runs(design) + holds(design)
     text = source.read_text()
-    for device in {run.device for run in chosen if run.device}:
+    for device in {device for item in chosen for device, _ in item.sizes}:
         resize(text, device, 1.0)
+    if any(item.role == "write" for item in design.sweeps):
+        least_width()
     heading(argv, len(chosen), args.workers)
-    results = sweep(chosen, source, out, args.workers)
-    return report(results)
+    results = sweep(design, chosen, source, out, args.workers)
+    contests = {item: found for item, found in results.items() if isinstance(item, Run)}
+    held = {item: found for item, found in results.items() if isinstance(item, Hold)}
+    return report(design, contests, held)
 
 
-def resistors_study(args, argv, source, out):
-    chosen = points()
+def resistors_study(design, args, argv, source, out):
+    if design.ceiling_ua is None:
+        raise SweepError(f"{design.cell} has no stated ceiling on its mixed current; run the reference study "
+                         "and state it first")
+    chosen = points(design)
     text = source.read_text()
     for device in ("MRN", "MRP"):
         resize(text, device, 1.0, 1.0)
-    heading(argv, len(chosen), args.workers)
-    results = pool(chosen, lambda point: study_point(point, source, out / "resistors"), args.workers)
-    lines = resistor_table(results) + [""] + curve_table(results, "MRN") + [""] + curve_table(results, "MRP")
-    lines += ["", "usable points, longest resistors first"]
-    found = candidates(results)
+    heading(argv, len(chosen) + 1, args.workers)
+    staged = staged_reference(out / "resistors" / "staged")
+    results = pool(chosen, lambda point: study_point(design, point, source, out / "resistors"), args.workers)
+    lines = staged_lines(staged) + [""] + resistor_table(results, design)
+    lines += [""] + curve_table(results, design, "MRN") + [""] + curve_table(results, design, "MRP")
     size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    found = candidates(results, design)
+    lines += ["", "usable points, longest resistors first"]
     lines += [f"  MRN {size(point.mrn)}  MRP {size(point.mrp)}" for point in found] or ["  none"]
+    goal = [point for point in found if faster(results[point], staged)]
+    corner, temp = GOAL_CORNER
+    lines += ["", f"usable points no slower than the staged gate at {corner} {temp:g} C, longest resistors first"]
+    lines += [f"  MRN {size(point.mrn)}  MRP {size(point.mrp)}" for point in goal] or ["  none"]
     return lines, []
 
 
-def reference_study(args, argv, source, out):
+def reference_study(design, args, argv, source, out):
     """The charge of one cycle with every input together, from which the ceiling is set."""
     corner, temp = CEILING_CORNER
     heading(argv, 1, 1)
-    folder = out / "reference"
+    folder = out / "reference" / design.cell
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     try:
-        netlist = contest.convert(source, CELL, folder / f"{CELL}.spice")
+        netlist = contest.convert(source, design.cell, folder / f"{design.cell}.spice")
     except contest.ContestError as error:
         raise SweepError(str(error)) from None
     name = f"timing_{corner_name(corner, temp)}"
-    values = simulate(folder, name, timing_deck(netlist, corner, temp, spread_ns=0.0),
+    values = simulate(folder, name, timing_deck(design.cell, netlist, corner, temp, spread_ns=0.0),
                       allowed=("ucm_set", "ucm_reset"))
     found = timing_figures(values, SUPPLY[corner], folder / f"{name}.log")
     if found["charge"] is None:
         raise SweepError(f"{folder / name}.log: the cycle run did not switch")
     share = found["charge"] / (2 * SPREAD_NS * 1e-9)
-    return [f"cycle with every input together at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
+    return [f"{design.cell}: cycle with every input together at {corner}, {SUPPLY[corner]:.2f} V, {temp:g} C, "
             f"{LOAD_FF:g} fF on Z",
             f"  charge from the supply         {found['charge'] * 1e15:.1f} fC",
             f"  over two waves of {SPREAD_NS:g} ns mixed    {share * 1e6:.1f} uA"], []
@@ -753,68 +1071,76 @@ def command(words, folder, where):
     return result.stdout
 
 
-def drawn_point(point, source, out, workers):
+def drawn_point(design, point, source, out, workers):
     """The staged comparison of one point, drawn and extracted in a copy of the project."""
+    cell = design.cell
     folder = out / point.name
     shutil.rmtree(folder, ignore_errors=True)
     for name in COPIED:
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     text = resize(resize(source.read_text(), "MRN", *point.mrn), "MRP", *point.mrp)
-    (folder / "cells" / f"{CELL}.cdl").write_text(text)
+    (folder / "cells" / f"{cell}.cdl").write_text(text)
     (folder / "build" / "gds").mkdir(parents=True)
-    cells = (CELL, *STAGED)
-    for cell in cells:
-        command([sys.executable, f"cells/{cell}.py", f"build/gds/{cell}.gds"], folder, f"layout_{cell}")
+    cells = (cell, *STAGED)
+    for name in cells:
+        command([sys.executable, f"cells/{name}.py", f"build/gds/{name}.gds"], folder, f"layout_{name}")
     command(["signoff", "extract", "signoff/ucslice.toml", *cells], folder, "extract")
     command([sys.executable, "-m", "ucslice.characterise", "--corner", "tt", "--limits", "signoff/core.limits.toml",
              "--workers", str(workers), "--out", "build/lib", *cells], folder, "characterise")
-    return compare_staged(folder / "build" / "lib" / "tt")
+    return compare_staged(folder / "build" / "lib" / "tt", cell)
 
 
-def extracted_study(args, argv, source, out):
-    heading(argv, len(EXTRACTED), args.workers)
+def extracted_study(design, args, argv, source, out):
+    if not design.extracted:
+        raise SweepError(f"{design.cell} lists no resistor points to draw")
+    heading(argv, len(design.extracted), args.workers)
     lines, size = [], lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
-    for point in EXTRACTED:
-        found, faster = drawn_point(point, source, out / "extracted", args.workers)
+    for point in design.extracted:
+        found, _ = drawn_point(design, point, source, out / "extracted", args.workers)
         lines += [f"MRN {size(point.mrn)}  MRP {size(point.mrp)}", *found, ""]
     return lines, []
 
 
+STUDIES = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study,
+           "extracted": extracted_study}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="emc8cc_sweep")
-    parser.add_argument("--study", choices=("widths", "resistors", "reference", "extracted"), default="widths")
+    parser = argparse.ArgumentParser(prog="emc8_sweep")
+    parser.add_argument("--cell", choices=sorted(DESIGNS), default=EMC8_CC.cell)
+    parser.add_argument("--study", choices=sorted(STUDIES), default="widths")
     parser.add_argument("--staged", metavar="LIBDIR",
-                        help="compare the Liberty of ucEMC8_CC in LIBDIR with ucTH44 into ucC2 and run nothing")
-    parser.add_argument("--cdl", default=str(ROOT / "cells" / f"{CELL}.cdl"))
-    parser.add_argument("--out", default=str(ROOT / "build" / "sweep"))
+                        help="compare the cell's Liberty in LIBDIR with ucTH44 into ucC2 and run nothing")
+    parser.add_argument("--cdl", help="schematic of the cell (default cells/CELL.cdl)")
+    parser.add_argument("--out", help="run folders (default build/sweep/CELL)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
+    design = DESIGNS[args.cell]
 
     if args.staged:
         try:
-            lines, faster = compare_staged(args.staged)
+            lines, quicker = compare_staged(args.staged, design.cell)
         except SweepError as error:
-            print(f"emc8cc_sweep: {error}", file=sys.stderr)
+            print(f"emc8_sweep: {error}", file=sys.stderr)
             return 1
         print("\n".join(lines))
-        return 0 if faster else 3
+        return 0 if quicker else 3
 
-    source, out = Path(args.cdl).resolve(), Path(args.out).resolve()
+    source = Path(args.cdl or ROOT / "cells" / f"{design.cell}.cdl").resolve()
+    out = Path(args.out or ROOT / "build" / "sweep" / design.cell).resolve()
     try:
         if not source.is_file():
             raise SweepError(f"CDL {source} is missing")
-        study = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study,
-                 "extracted": extracted_study}[args.study]
-        lines, problems = study(args, argv, source, out)
+        lines, problems = STUDIES[args.study](design, args, argv, source, out)
     except (SweepError, OSError, UnicodeDecodeError) as error:
-        print(f"emc8cc_sweep: {error}", file=sys.stderr)
+        print(f"emc8_sweep: {error}", file=sys.stderr)
         return 1
 
     print("\n".join(lines))
     for problem in problems:
-        print(f"emc8cc_sweep: {problem}", file=sys.stderr)
+        print(f"emc8_sweep: {problem}", file=sys.stderr)
     return 1 if problems else 0
 
 
