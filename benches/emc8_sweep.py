@@ -123,7 +123,7 @@ EMC8_SA = Design(
         Sweep("race_mnf", "MNF", "set", SA_KEEPERS + (0.74,), CONTESTS, SIGMAS, hold=True),
         Sweep("race_mns", "MNS", "set", SA_KEEPERS + (0.74,), CONTESTS, SIGMAS, hold=True),
     ),
-    ceiling_ua=None,
+    ceiling_ua=80.0,
     mrn_sizes=MRN_SIZES,
     mrp_sizes=MRP_SIZES,
     hold_chosen=True,
