@@ -360,17 +360,18 @@ def write_rule(table, kind, corners, least):
     columns = [(corner, temp, RULE_SIGMA) for corner, temp in corners]
     widths = sorted(table)
 
-    def times(width):
-        missing = [f"{corner} {temp:g} C" for corner, temp, _ in columns if (corner, temp, RULE_SIGMA) not in table[width]]
+    times = {}
+    for size in widths:
+        missing = [f"{corner} {temp:g} C" for corner, temp, _ in columns if (corner, temp, RULE_SIGMA) not in table[size]]
         if missing:
-            raise SweepError(f"{width:.2f} um has no {RULE_SIGMA:g} sigma run at {', '.join(missing)}")
-        return [table[width][column][kind] for column in columns]
+            raise SweepError(f"{size:.2f} um has no {RULE_SIGMA:g} sigma run at {', '.join(missing)}")
+        times[size] = [table[size][column][kind] for column in columns]
 
-    def wins(width):
-        return all(value != LOST for value in times(width))
+    def wins(size):
+        return all(value != LOST for value in times[size])
 
     for at, width in enumerate(widths):
-        if not all(value != LOST and value < RULE_NS for value in times(width)):
+        if not all(value != LOST and value < RULE_NS for value in times[width]):
             continue
         if at == 0:
             if math.isclose(width, least, abs_tol=1e-9):
@@ -868,6 +869,229 @@ def staged_lines(staged):
 
 
 # ------------------------------------------------------------------------------
+# ucEMC8_SA beside ucEMC8_CC
+# ------------------------------------------------------------------------------
+
+COMPARED        = ("ucEMC8_CC", "ucEMC8_SA")
+COMPARE_CORNERS = (("tt", 27), ("ss", 125))
+STATED_FF       = 1.0      # the other output while one is timed, as in ucEMC8_CC's Liberty
+OUTPUTS         = ("Z", "ZN")
+EDGES           = {("Z", "set"): "rise", ("Z", "reset"): "fall", ("ZN", "set"): "fall", ("ZN", "reset"): "rise"}
+
+
+def delay_deck(cell, netlist, corner, temp, other_ff=STATED_FF, load_ff=LOAD_FF):
+    """Every input moving last, each output loaded in turn; the other output takes other_ff."""
+    vdd = SUPPLY[corner]
+    lines = header(cell, netlist, corner, temp, "delay from each input")
+    (set_first, set_last), (reset_first, reset_last) = PHASES["set"], PHASES["reset"]
+    lines += [f"vdd vdd 0 {vdd:g}", pwl("early", [(set_first, 1), (reset_first, 0)], vdd),
+              pwl("late", [(set_last, 1), (reset_last, 0)], vdd)]
+    middle = f"{vdd / 2:.6g}"
+    ics, measures = [], []
+    for last in range(1, 9):
+        for output in OUTPUTS:
+            tag = f"i{last}{output.lower()}"
+            inputs = " ".join("late" if at == last else "early" for at in range(1, 9))
+            loads = {name: load_ff if name == output else other_ff for name in OUTPUTS}
+            lines.append(f"x{tag} {inputs} {tag}z {tag}zn vdd vss {cell}")
+            lines += [f"c{tag}{name.lower()} {tag}{name.lower()} 0 {loads[name]:g}f"
+                      for name in OUTPUTS if loads[name] > 0]
+            ics += [f"v({tag}z)=0", f"v({tag}zn)={vdd:g}"]
+            for kind, sense in (("set", "rise"), ("reset", "fall")):
+                edge = EDGES[output, kind]
+                measures.append(f"meas tran ucm_{tag}_{kind} trig v(late) val={middle} {sense}=1 "
+                                f"targ v({tag}{output.lower()}) val={middle} {edge}=1")
+            measures += [f"meas tran ucm_{tag}_high find v({tag}z) at={reset_first - 0.1:.4f}n",
+                         f"meas tran ucm_{tag}_low find v({tag}z) at={STOP_NS}n"]
+    lines.append(".ic " + " ".join(ics))
+    lines += [".control", f"tran 5p {STOP_NS}n", *measures, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delay_figures(values, vdd, where):
+    """{(output, edge): (ns, slowest input)} over every input moving last."""
+    found = {}
+    for last in range(1, 9):
+        for output in OUTPUTS:
+            tag = f"i{last}{output.lower()}"
+            needed(values, [f"ucm_{tag}_{key}" for key in ("set", "reset", "high", "low")], where)
+            if values[f"ucm_{tag}_high"] < (1 - SETTLED) * vdd or values[f"ucm_{tag}_low"] > SETTLED * vdd:
+                raise SweepError(f"{where}: with I{last} last, Z ends the set at {values[f'ucm_{tag}_high']:.4g} V "
+                                 f"and the reset at {values[f'ucm_{tag}_low']:.4g} V")
+            for kind in KINDS:
+                value = values[f"ucm_{tag}_{kind}"]
+                if value <= 0:
+                    raise SweepError(f"{where}: the {kind} of {output} from I{last} takes {value:.4g} s")
+                key = (output, EDGES[output, kind])
+                if key not in found or value * 1e9 > found[key][0]:
+                    found[key] = (value * 1e9, f"I{last}")
+    return found
+
+
+def rest_deck(cell, netlist, corner, temp):
+    """Supply current with every input 0 and with every input 1, at the operating point."""
+    vdd = SUPPLY[corner]
+    lines = header(cell, netlist, corner, temp, "rest current")
+    prints = []
+    for level in (0, 1):
+        tag = f"r{level}"
+        lines += [f"vdd{tag} vdd{tag} 0 {vdd:g}", f"vin{tag} in{tag} 0 {level * vdd:g}",
+                  f"x{tag} {' '.join([f'in{tag}'] * 8)} {tag}z {tag}zn vdd{tag} vss {cell}",
+                  f".nodeset v({tag}z)={level * vdd:g} v({tag}zn)={(1 - level) * vdd:g}"]
+        prints += [f"let ucm_{tag}_i = -i(vdd{tag})", f"print ucm_{tag}_i",
+                   f"let ucm_{tag}_z = v({tag}z)", f"print ucm_{tag}_z"]
+    lines += [".control", "op", *prints, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rest_figures(values, vdd, where):
+    """{level: supply current in A} with every input at that level."""
+    found = {}
+    for level in (0, 1):
+        tag = f"r{level}"
+        needed(values, (f"ucm_{tag}_i", f"ucm_{tag}_z"), where)
+        if abs(values[f"ucm_{tag}_z"] - level * vdd) > SETTLED * vdd:
+            raise SweepError(f"{where}: with every input at {level}, Z rests at {values[f'ucm_{tag}_z']:.4g} V")
+        if not values[f"ucm_{tag}_i"] > 0:
+            raise SweepError(f"{where}: the rest current with every input at {level} is "
+                             f"{values[f'ucm_{tag}_i']:.4g} A, not positive")
+        found[level] = values[f"ucm_{tag}_i"]
+    return found
+
+
+def schematic_size(path, cell):
+    """(devices, summed W in um, summed W times L in um2) of a CDL."""
+    try:
+        schematic = cdl.read(path, cell)
+        sizes = [(device.um("w"), device.um("l")) for device in schematic.devices]
+    except cdl.CdlError as error:
+        raise SweepError(str(error)) from None
+    if not sizes:
+        raise SweepError(f"{path}: {cell} holds no device")
+    return len(sizes), sum(w for w, _ in sizes), sum(w * l for w, l in sizes)
+
+
+def measure_cell(cell, netlist, folder):
+    """Every figure of one cell at the comparison corners, from its own folder."""
+    figures = {}
+    for corner, temp in COMPARE_CORNERS + (CEILING_CORNER,):
+        vdd, tag = SUPPLY[corner], corner_name(corner, temp)
+        name = f"mixed_{tag}"
+        values = simulate(folder, name, mixed_deck(cell, netlist, corner, temp))
+        figures["mixed", corner, temp] = mixed_figures(values, vdd, folder / f"{name}.log")[:2]
+        if (corner, temp) == CEILING_CORNER:
+            continue
+        name = f"delay_{tag}"
+        figures["delay", corner, temp] = delay_figures(simulate(folder, name, delay_deck(cell, netlist, corner, temp)),
+                                                       vdd, folder / f"{name}.log")
+        name = f"rest_{tag}"
+        figures["rest", corner, temp] = rest_figures(simulate(folder, name, rest_deck(cell, netlist, corner, temp)),
+                                                     vdd, folder / f"{name}.log")
+        name = f"timing_{tag}"
+        found = timing_figures(simulate(folder, name, timing_deck(cell, netlist, corner, temp),
+                                        allowed=("ucm_set", "ucm_reset")), vdd, folder / f"{name}.log")
+        if found["charge"] is None:
+            raise SweepError(f"{folder / name}.log: the cycle run did not switch")
+        figures["energy", corner, temp] = found["charge"] * vdd
+    return figures
+
+
+def compare_table(sizes, figures, staged):
+    """The comparison, one row a figure and one column a cell."""
+    cells = list(figures)
+    lines = [f"  {'figure':<34}" + "".join(f" {cell:>11}" for cell in cells) + f" {'staged':>11}"]
+    row = lambda label, values, extra="": lines.append(f"  {label:<34}" + "".join(f" {value:>11}" for value in values)
+                                                       + (f" {extra:>11}" if extra else ""))
+    for label, at in (("devices", 0), ("summed W (um)", 1), ("summed W x L (um2)", 2)):
+        row(label, [f"{sizes[cell][at]:.3f}" if at else f"{sizes[cell][at]}" for cell in cells])
+    if all(len(sizes[cell]) > 3 for cell in cells):
+        row("area (um2)", [f"{sizes[cell][3]:.2f}" for cell in cells])
+    for corner, temp in COMPARE_CORNERS:
+        where = f"{corner} {temp:g} C"
+        for output in OUTPUTS:
+            for edge in ("rise", "fall"):
+                kind = next(kind for (name, kind), sense in EDGES.items() if name == output and sense == edge)
+                extra = f"{staged[corner, temp][kind][0] * 1000:.1f}" if output == "Z" and staged else ""
+                row(f"{where}, {output} {edge} (ps)",
+                    [f"{figures[cell]['delay', corner, temp][output, edge][0] * 1000:.1f}" for cell in cells], extra)
+        for level in (0, 1):
+            row(f"{where}, rest, inputs at {level} (pA)",
+                [f"{figures[cell]['rest', corner, temp][level] * 1e12:.1f}" for cell in cells])
+    for corner, temp in COMPARE_CORNERS + (CEILING_CORNER,):
+        for stored in (0, 1):
+            row(f"{corner} {temp:g} C, mixed, Z at {stored} (uA)",
+                [f"{figures[cell]['mixed', corner, temp][stored] * 1e6:.1f}" for cell in cells])
+    for corner, temp in COMPARE_CORNERS:
+        row(f"{corner} {temp:g} C, NCL cycle (fJ)", [f"{figures[cell]['energy', corner, temp] * 1e15:.1f}"
+                                                     for cell in cells])
+    return lines
+
+
+def slowest_inputs(figures):
+    lines = ["slowest input of each delay"]
+    for cell, found in figures.items():
+        for corner, temp in COMPARE_CORNERS:
+            delays = found["delay", corner, temp]
+            lines.append(f"  {cell} {corner} {temp:g} C: " + ", ".join(
+                f"{output} {edge} {delays[output, edge][1]}" for output in OUTPUTS for edge in ("rise", "fall")))
+    return lines
+
+
+def extract_cells(cells, folder):
+    """Draws each cell into build/gds and extracts them all into build/extracted with sign-off."""
+    (ROOT / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        script = ROOT / "cells" / f"{cell}.py"
+        if not script.is_file():
+            raise SweepError(f"{cell} has no layout script {script}")
+        command([sys.executable, str(script), str(ROOT / "build" / "gds" / f"{cell}.gds")], ROOT,
+                f"layout_{cell}", log_folder=folder)
+    command(["signoff", "extract", "signoff/ucslice.toml", *cells], ROOT, "extract", log_folder=folder)
+    netlists = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise SweepError(f"signoff extract wrote no {missing[0]}")
+    return netlists
+
+
+def compare_study(design, args, argv, source, out):
+    """ucEMC8_SA beside ucEMC8_CC from one run, on the schematics or, with --extracted, on the drawn cells."""
+    folder = out.parent / "compare" / ("extracted" if args.extracted else "schematic")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    heading(argv, len(COMPARED) + 1, args.workers)
+    sizes = {cell: schematic_size(ROOT / "cells" / f"{cell}.cdl", cell) for cell in COMPARED}
+    if args.extracted:
+        netlists = extract_cells(COMPARED + STAGED, folder)
+        for cell in COMPARED:
+            try:
+                sizes[cell] += (characterise.boundary_area(ROOT / "build" / "gds" / f"{cell}.gds", cell),)
+            except characterise.CharacteriseError as error:
+                raise SweepError(str(error)) from None
+    else:
+        netlists = {}
+        for cell in COMPARED + STAGED:
+            try:
+                netlists[cell] = contest.convert(ROOT / "cells" / f"{cell}.cdl", cell, folder / f"{cell}.spice")
+            except contest.ContestError as error:
+                raise SweepError(str(error)) from None
+
+    def work(item):
+        if item == STAGED:
+            return staged_reference(folder / "staged", [netlists[cell] for cell in STAGED])
+        return measure_cell(item, netlists[item], folder / item)
+
+    results = pool([*COMPARED, STAGED], work, args.workers)
+    figures = {cell: results[cell] for cell in COMPARED}
+    kind = "extracted netlists" if args.extracted else "schematics"
+    lines = [f"{' beside '.join(COMPARED[::-1])}, {kind}, {SLEW_NS * 1000:g} ps inputs, {LOAD_FF:g} fF on the "
+             f"timed output and {STATED_FF:g} fF on the other"]
+    lines += compare_table(sizes, figures, results[STAGED]) + [""] + slowest_inputs(figures)
+    lines += [""] + staged_lines(results[STAGED])
+    return lines, []
+
+
+# ------------------------------------------------------------------------------
 # the EMC gate against a ucTH44 driving a ucC2, from Liberty
 # ------------------------------------------------------------------------------
 
@@ -1056,15 +1280,15 @@ def reference_study(design, args, argv, source, out):
             f"  over two waves of {SPREAD_NS:g} ns mixed    {share * 1e6:.1f} uA"], []
 
 
-def command(words, folder, where):
-    """Runs one step of a drawn point in its copy of the project; its output goes to a log."""
+def command(words, folder, where, log_folder=None):
+    """Runs one step in `folder`, a copy of the project or the project itself; its output goes to a log."""
     path = os.pathsep.join(filter(None, (str(folder), os.environ.get("PYTHONPATH"))))
     try:
         result = subprocess.run(words, cwd=folder, capture_output=True, text=True,
                                 env=os.environ | {"PYTHONPATH": path})
     except FileNotFoundError:
         raise SweepError(f"{where}: {words[0]} is not installed") from None
-    log = folder / f"{where}.log"
+    log = (log_folder or folder) / f"{where}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SweepError(f"{where} exited with {result.returncode}; see {log}")
@@ -1102,7 +1326,7 @@ def extracted_study(design, args, argv, source, out):
 
 
 STUDIES = {"widths": widths_study, "resistors": resistors_study, "reference": reference_study,
-           "extracted": extracted_study}
+           "extracted": extracted_study, "compare": compare_study}
 
 
 def main(argv=None):
@@ -1114,7 +1338,11 @@ def main(argv=None):
     parser.add_argument("--cdl", help="schematic of the cell (default cells/CELL.cdl)")
     parser.add_argument("--out", help="run folders (default build/sweep/CELL)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--extracted", action="store_true",
+                        help="compare study: draw and extract both cells and the staged gate first")
     args = parser.parse_args(argv)
+    if args.extracted and args.study != "compare":
+        parser.error("--extracted belongs to the compare study")
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     design = DESIGNS[args.cell]

@@ -547,3 +547,391 @@ def test_curve_without_a_size_fails():
     results = {point: figures() for point in sweep.points(CC) if point.mrn != (0.15, 0.35)}
     with pytest.raises(sweep.SweepError, match="no point has MRN 0.15/0.35"):
         sweep.curve_table(results, CC, "MRN")
+
+
+# ------------------------------------------------------------------------------
+# per-cell tables
+# ------------------------------------------------------------------------------
+
+SA = sweep.EMC8_SA
+SA_CDL = ROOT / "cells/ucEMC8_SA.cdl"
+
+
+@pytest.mark.parametrize("design", [CC, SA], ids=lambda design: design.cell)
+def test_run_folders_are_unique(design):
+    names = [item.name for item in sweep.runs(design) + sweep.holds(design)]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("design", [CC, SA], ids=lambda design: design.cell)
+def test_swept_devices_are_on_the_schematic(design):
+    text = (ROOT / "cells" / f"{design.cell}.cdl").read_text()
+    for item in sweep.runs(design) + sweep.holds(design):
+        sweep.resized(text, item.sizes)
+
+
+def test_fixed_sizes_and_swept_width_both_drawn():
+    run = sweep.Run("reset_mpf_0p20", "MWN", 0.35, "sf", -40, 5, (("MPF", 0.20),))
+    text = sweep.resized(SA_CDL.read_text(), run.sizes)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("M")}
+    assert "w=0.20u" in lines["MPF"] and "w=0.35u" in lines["MWN"]
+    assert "w=0.20u" not in lines["MNF"]
+
+
+def test_cell_without_a_ceiling_fails():
+    design = sweep.Design("ucEMC8_SA", (), None, sweep.MRN_SIZES, sweep.MRP_SIZES)
+    with pytest.raises(sweep.SweepError, match="no stated ceiling"):
+        sweep.usable(figures(), design)
+
+
+def test_resistor_study_without_a_ceiling_runs_nothing(tmp_path, monkeypatch, capsys):
+    design = sweep.Design("ucEMC8_SA", (), None, sweep.MRN_SIZES, sweep.MRP_SIZES)
+    monkeypatch.setitem(sweep.DESIGNS, "ucEMC8_SA", design)
+    monkeypatch.setattr(sweep, "study_point", lambda *args: pytest.fail("a point started"))
+    assert sweep.main(["--cell", "ucEMC8_SA", "--study", "resistors", "--out", str(tmp_path)]) == 1
+    assert "no stated ceiling" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# the write rule
+# ------------------------------------------------------------------------------
+
+CORNERS = (("ss", -40), ("sf", -40))
+
+
+def rule_table(times, sigma=5, kind="reset"):
+    """{width: {(corner, temp, sigma): results}} from {width: (time at ss, time at sf)}."""
+    table = {}
+    for size, values in times.items():
+        table[size] = {(corner, temp, sigma): {kind: value, "set": 0.5} if kind == "reset" else {kind: value}
+                       for (corner, temp), value in zip(CORNERS, values)}
+    return table
+
+
+def test_write_rule_takes_the_step_above_a_loss_in_both_orders():
+    times = {0.30: (0.9, LOST), 0.35: (0.8, 0.95), 0.40: (0.7, 0.85), 0.50: (0.6, 0.7)}
+    for order in (list(times), list(times)[::-1]):
+        table = rule_table({size: times[size] for size in order})
+        assert sweep.write_rule(table, "reset", CORNERS, 0.15) == (0.40, None)
+
+
+def test_write_rule_time_just_past_the_limit():
+    table = rule_table({0.30: (0.9, 0.999), 0.35: (0.8, 0.9)})
+    assert sweep.write_rule(table, "reset", CORNERS, 0.30) == (0.30, None)
+    table = rule_table({0.30: (0.9, 1.0), 0.35: (0.8, 0.9)})
+    assert sweep.write_rule(table, "reset", CORNERS, 0.30) == (0.35, None)
+
+
+def test_write_rule_least_width_alone():
+    table = rule_table({0.15: (0.8, 0.7), 0.20: (0.6, 0.5)}, kind="set")
+    assert sweep.write_rule(table, "set", CORNERS, 0.15) == (0.15, None)
+
+
+def test_write_rule_narrowest_step_above_the_least_width_is_refused():
+    width, reason = sweep.write_rule(rule_table({0.25: (0.8, 0.7), 0.30: (0.6, 0.5)}), "reset", CORNERS, 0.15)
+    assert width is None and "must start narrower" in reason
+
+
+def test_write_rule_none_wins():
+    width, reason = sweep.write_rule(rule_table({0.25: (LOST, 0.7), 0.30: (1.2, 0.5)}), "reset", CORNERS, 0.15)
+    assert width is None and "no width wins" in reason
+
+
+def test_write_rule_ignores_0_sigma():
+    table = rule_table({0.30: (0.9, LOST), 0.35: (0.8, 0.9), 0.40: (0.7, 0.8)})
+    for size, found in rule_table({0.30: (LOST, LOST), 0.35: (LOST, LOST), 0.40: (LOST, LOST)}, sigma=0).items():
+        table[size].update(found)
+    assert sweep.write_rule(table, "reset", CORNERS, 0.15) == (0.40, None)
+
+
+def test_write_rule_missing_corner_fails():
+    table = rule_table({0.30: (0.9, 0.9), 0.35: (0.8, 0.9)})
+    del table[0.35]["sf", -40, 5]
+    with pytest.raises(sweep.SweepError, match="0.35 um has no 5 sigma run at sf -40 C"):
+        sweep.write_rule(table, "reset", CORNERS, 0.15)
+
+
+# ------------------------------------------------------------------------------
+# findings of a multi-corner sweep
+# ------------------------------------------------------------------------------
+
+SMALL = sweep.Design("ucEMC8_SA", (
+    sweep.Sweep("reset_mpf_0p15", "MWN", "reset", (0.30, 0.35, 0.40), CORNERS, (0, 5), (("MPF", 0.15),),
+                role="write", hold=True),), 80.0, sweep.MRN_SIZES, sweep.MRP_SIZES, hold_chosen=True)
+
+
+def small_results(loses=0.30, chosen_move=0.05):
+    results = {}
+    for run in sweep.runs(SMALL):
+        lost = run.device and run.width <= loses and run.sigma == 5
+        results[run] = {"set": 0.5, "reset": LOST if lost else 0.6}
+    held = {}
+    for hold in sweep.holds(SMALL):
+        move = chosen_move if hold.sweep == "chosen" else 0.01 * (hold.width or 1)
+        held[hold] = {corner: move for corner in sweep.HOLD_CORNERS}
+    return results, held
+
+
+def test_report_applies_the_write_rule():
+    lines, problems = sweep.report(SMALL, *small_results())
+    assert problems == []
+    assert "  write rule: MWN 0.40 um" in lines
+    assert any(line.startswith("  ss-40/5: the reset is lost from 0.30 um to 0.30 um") for line in lines)
+
+
+def test_report_wide_table_has_every_corner_and_the_hold():
+    lines, _ = sweep.report(SMALL, *small_results())
+    head = next(line for line in lines if line.startswith("  MWN (um)"))
+    assert head.split()[2:] == ["ss-40/0", "sf-40/0", "ss-40/5", "sf-40/5", "hold", "(%)"]
+    row = next(line for line in lines if line.startswith("  0.30 "))
+    assert row.split()[1:] == ["0.600", "0.600", LOST, LOST, "0.3"]
+
+
+def test_report_committed_hold_just_past_the_bound():
+    _, problems = sweep.report(SMALL, *small_results(chosen_move=0.099))
+    assert problems == []
+    _, problems = sweep.report(SMALL, *small_results(chosen_move=0.101))
+    assert any("committed sizes move Z by 10.1 %" in problem for problem in problems)
+
+
+def test_report_interleaved_column_is_a_problem():
+    results, held = small_results()
+    for run in results:
+        if run.device and run.width == 0.40 and run.corner == "sf" and run.sigma == 5:
+            results[run] = {"set": 0.5, "reset": LOST}
+    _, problems = sweep.report(SMALL, results, held)
+    assert any("reset_mpf_0p15 at sf-40/5" in problem and "interleave" in problem for problem in problems)
+
+
+# ------------------------------------------------------------------------------
+# the staged gate on the schematic
+# ------------------------------------------------------------------------------
+
+def staged_values(slow=None):
+    values = {}
+    for pin in "abcd":
+        for receiver in "ab":
+            values[f"ucm_{pin}{receiver}_set"] = 0.30e-9
+            values[f"ucm_{pin}{receiver}_reset"] = 0.40e-9
+    values.update(slow or {})
+    return values
+
+
+def test_staged_figures_take_the_slowest_path_in_both_orders():
+    for tag in ("aa", "db"):
+        found = sweep.staged_figures(staged_values({f"ucm_{tag}_set": 0.35e-9}), "deck")
+        pin, receiver = tag.upper()
+        assert found["set"] == (pytest.approx(0.35), f"{pin} of ucTH44 into {receiver} of ucC2")
+        assert found["reset"][0] == pytest.approx(0.40)
+
+
+def test_staged_figures_missing_path_fails():
+    values = staged_values()
+    del values["ucm_cb_reset"]
+    with pytest.raises(sweep.SweepError, match="no ucm_cb_reset"):
+        sweep.staged_figures(values, "deck")
+
+
+def test_staged_figures_negative_time_fails():
+    with pytest.raises(sweep.SweepError, match="reset of B into A"):
+        sweep.staged_figures(staged_values({"ucm_ba_reset": -1e-12}), "deck")
+
+
+def test_goal_just_past_the_staged_gate():
+    staged = {sweep.GOAL_CORNER: {"set": (0.300, "path"), "reset": (0.400, "path")}}
+    point = lambda set_ns, reset_ns: {("set", *sweep.GOAL_CORNER): set_ns, ("reset", *sweep.GOAL_CORNER): reset_ns}
+    assert sweep.faster(point(0.300, 0.400), staged)
+    assert not sweep.faster(point(0.301, 0.300), staged)
+    assert not sweep.faster(point(0.200, 0.401), staged)
+    assert not sweep.faster(point(LOST, 0.300), staged)
+
+
+def flat_staged(folder):
+    """Two ucTH44 into a ucC2 as one flat CDL with eight inputs, for the contest bench."""
+    def devices(cell, prefix, nets):
+        schematic = sweep.cdl.read(ROOT / "cells" / f"{cell}.cdl", cell)
+        names = dict(zip(schematic.ports, nets)) | {"VDD": "VDD", "VSS": "VSS"}
+        lines = []
+        for device in schematic.devices:
+            mapped = [names.get(net, f"{prefix}{net}") for net in device.nets]
+            sizes = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"M{prefix}{device.name} {' '.join(mapped)} {device.model} {sizes}")
+        return lines
+    inputs = [f"I{at}" for at in range(1, 9)]
+    lines = [".SUBCKT ucSTAGED " + " ".join(inputs) + " Z VDD VSS",
+             "*.PININFO " + " ".join(f"{pin}:I" for pin in inputs) + " Z:O VDD:B VSS:B",
+             "*.FUNCTION Z = " + "&".join(inputs) + " | Z&(" + "|".join(inputs) + ")",
+             *devices("ucTH44", "F", inputs[:4] + ["FZ"]), *devices("ucTH44", "L", inputs[4:] + ["LZ"]),
+             *devices("ucC2", "C", ["FZ", "LZ", "Z"]), ".ENDS"]
+    path = folder / "ucSTAGED.cdl"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_staged_deck_agrees_with_the_contest_bench(tmp_path):
+    # I8 moving last is D of the second ucTH44 into B of the ucC2; at tt the
+    # staged set is a quarter faster than its reset, so a swapped edge fails
+    staged = sweep.staged_reference(tmp_path / "staged")
+    values = sweep.measures((tmp_path / "staged" / "staged_tt_27.log").read_text(), (), "deck")
+    deck = {kind: values[f"ucm_db_{kind}"] * 1e9 for kind in sweep.KINDS}
+    assert deck["reset"] > 1.2 * deck["set"]
+    assert staged["tt", 27]["set"][0] >= deck["set"]
+    schematic = flat_staged(tmp_path)
+    command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucSTAGED", "--schematic", str(schematic),
+               "--output", "Z", "--sigma", "0", "--load-ff", "5", "--ramp-ns", f"{sweep.ramp_ns():.6f}",
+               "--models", "mos_tt", "--vdd", "1.2", "--temp", "27", "--netlist", str(schematic),
+               "--dir", str(tmp_path / "contest")]
+    result = sweep.subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                  env=sweep.os.environ | {"PYTHONPATH": str(ROOT)})
+    assert result.returncode == 0, result.stderr
+    bench = sweep.outcome(0, result.stdout, result.stderr, "contest")
+    for kind in sweep.KINDS:
+        assert bench[kind] == pytest.approx(deck[kind], rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# ucEMC8_SA beside ucEMC8_CC: figures from the measures
+# ------------------------------------------------------------------------------
+
+def delay_values(vdd=1.2, changes=None):
+    values = {}
+    for last in range(1, 9):
+        for output in ("z", "zn"):
+            tag = f"i{last}{output}"
+            values |= {f"ucm_{tag}_set": 0.30e-9, f"ucm_{tag}_reset": 0.25e-9,
+                       f"ucm_{tag}_high": vdd, f"ucm_{tag}_low": 0.0}
+    values.update(changes or {})
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_delay_figures_edges_of_both_outputs():
+    found = sweep.delay_figures(delay_values(changes={"ucm_i3zn_reset": 0.41e-9}), 1.2, "deck")
+    assert found["Z", "rise"][0] == pytest.approx(0.30) and found["Z", "fall"][0] == pytest.approx(0.25)
+    assert found["ZN", "fall"][0] == pytest.approx(0.30)
+    assert found["ZN", "rise"] == (pytest.approx(0.41), "I3")
+
+
+def test_delay_figures_slowest_input_in_both_orders():
+    for slow in ("I1", "I8"):
+        tag = f"i{slow[1]}z_set"
+        found = sweep.delay_figures(delay_values(changes={f"ucm_{tag}": 0.33e-9}), 1.2, "deck")
+        assert found["Z", "rise"] == (pytest.approx(0.33), slow)
+
+
+def test_delay_figures_missing_measure_fails():
+    with pytest.raises(sweep.SweepError, match="no ucm_i5z_reset"):
+        sweep.delay_figures(delay_values(changes={"ucm_i5z_reset": None}), 1.2, "deck")
+
+
+def test_delay_figures_gate_that_does_not_switch_fails():
+    with pytest.raises(sweep.SweepError, match="with I2 last, Z ends the set at 0.5"):
+        sweep.delay_figures(delay_values(changes={"ucm_i2z_high": 0.5}), 1.2, "deck")
+    with pytest.raises(sweep.SweepError, match="with I7 last"):
+        sweep.delay_figures(delay_values(changes={"ucm_i7zn_low": 0.2}), 1.2, "deck")
+
+
+def test_rest_figures():
+    values = {"ucm_r0_i": 2e-10, "ucm_r0_z": 0.0, "ucm_r1_i": 3e-10, "ucm_r1_z": 1.2}
+    assert sweep.rest_figures(values, 1.2, "deck") == {0: 2e-10, 1: 3e-10}
+    with pytest.raises(sweep.SweepError, match="no ucm_r1_z"):
+        sweep.rest_figures({key: value for key, value in values.items() if key != "ucm_r1_z"}, 1.2, "deck")
+    with pytest.raises(sweep.SweepError, match="Z rests at 0.2"):
+        sweep.rest_figures(values | {"ucm_r0_z": 0.2}, 1.2, "deck")
+    with pytest.raises(sweep.SweepError, match="not positive"):
+        sweep.rest_figures(values | {"ucm_r1_i": -1e-12}, 1.2, "deck")
+
+
+def test_schematic_size_by_hand(tmp_path):
+    path = tmp_path / "ucSIZE.cdl"
+    path.write_text("\n".join([".SUBCKT ucSIZE A Z VDD VSS", "*.PININFO A:I Z:O VDD:B VSS:B",
+                               "MP Z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1",
+                               "MN Z A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1",
+                               "MR Z A VSS VSS sg13_lv_nmos w=0.15u l=0.70u ng=1", ".ENDS", ""]))
+    count, widths, area = sweep.schematic_size(path, "ucSIZE")
+    assert count == 3
+    assert widths == pytest.approx(1.12 + 0.74 + 0.15)
+    assert area == pytest.approx(0.1456 + 0.0962 + 0.105)
+
+
+def test_schematic_size_garbled_fails(tmp_path):
+    path = tmp_path / "ucSIZE.cdl"
+    path.write_text(".SUBCKT ucSIZE A Z VDD VSS\nMP Z A VDD VDD sg13_lv_pmos w=1.1x2u l=0.13u\n.ENDS\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.schematic_size(path, "ucSIZE")
+
+
+def test_compare_table_rows():
+    found = {"delay": {(output, edge): (0.3, "I8") for output in ("Z", "ZN") for edge in ("rise", "fall")},
+             "rest": {0: 2e-10, 1: 3e-10}, "mixed": (2e-5, 1e-5), "energy": 1e-13}
+    figures = {cell: {(kind, *corner): found[kind] for kind in found
+                      for corner in sweep.COMPARE_CORNERS + (sweep.CEILING_CORNER,)} for cell in sweep.COMPARED}
+    staged = {corner: {"set": (0.29, "path"), "reset": (0.41, "path")} for corner in sweep.COMPARE_CORNERS}
+    sizes = {"ucEMC8_CC": (24, 10.0, 1.5), "ucEMC8_SA": (25, 9.0, 1.4)}
+    lines = sweep.compare_table(sizes, figures, staged)
+    rise = next(line for line in lines if "tt 27 C, Z rise" in line)
+    assert rise.split()[-3:] == ["300.0", "300.0", "290.0"]
+    fall = next(line for line in lines if "tt 27 C, Z fall" in line)
+    assert fall.split()[-1] == "410.0"
+    assert next(line for line in lines if "ss 125 C, rest, inputs at 1" in line).split()[-2:] == ["300.0", "300.0"]
+    assert next(line for line in lines if "ff -40 C, mixed, Z at 0" in line).split()[-1] == "20.0"
+    assert next(line for line in lines if "tt 27 C, NCL cycle" in line).split()[-1] == "100.0"
+
+
+# ------------------------------------------------------------------------------
+# ucEMC8_SA beside ucEMC8_CC: figures against a second bench and by hand
+# ------------------------------------------------------------------------------
+
+def sa_netlist(tmp_path):
+    return sweep.contest.convert(SA_CDL, "ucEMC8_SA", tmp_path / "ucEMC8_SA.spice")
+
+
+def test_compare_delays_agree_with_the_contest_bench(tmp_path):
+    # the contest bench loads only the output it times, so the deck's other output is left unloaded here
+    netlist = sa_netlist(tmp_path)
+    values = sweep.simulate(tmp_path, "delay", sweep.delay_deck("ucEMC8_SA", netlist, "tt", 27, other_ff=0))
+    sweep.delay_figures(values, 1.2, "deck")
+    for output in ("Z", "ZN"):
+        command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_SA", "--schematic", str(SA_CDL),
+                   "--output", output, "--sigma", "0", "--load-ff", "5", "--ramp-ns", f"{sweep.ramp_ns():.6f}",
+                   "--models", "mos_tt", "--vdd", "1.2", "--temp", "27", "--netlist", str(SA_CDL),
+                   "--dir", str(tmp_path / f"contest_{output}")]
+        result = sweep.subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                      env=sweep.os.environ | {"PYTHONPATH": str(ROOT)})
+        assert result.returncode == 0, result.stderr
+        bench = sweep.outcome(0, result.stdout, result.stderr, "contest")
+        for kind in sweep.KINDS:
+            assert bench[kind] == pytest.approx(values[f"ucm_i8{output.lower()}_{kind}"] * 1e9, rel=0.03)
+
+
+def characterised_leakage(tmp_path):
+    """{(inputs, outputs): W} of ucEMC8_SA's schematic from the characteriser's own leakage run."""
+    options = sweep.characterise.settings(ROOT / "tech/characterise.toml")
+    cell = sweep.characterise.load_cell("ucEMC8_SA", ROOT / "cells", sa_netlist(tmp_path), None, options)
+    corner = sweep.characterise.Corner("tt", "tt", 1.2, 27)
+    folder = tmp_path / "leakage"
+    folder.mkdir()
+    sweep.characterise.spiceinit(folder, options)
+    watts, _ = sweep.characterise.measure_leakage(cell, corner, options, folder)
+    return {(side.inputs, side.outputs): value for side, value in watts.items()}
+
+
+def test_rest_and_mixed_currents_agree_with_the_characteriser(tmp_path):
+    # the characteriser's power adds the inputs' sources, which carry gate leakage at 1
+    leakage = characterised_leakage(tmp_path)
+    rest = sweep.rest_figures(sweep.simulate(tmp_path, "rest", sweep.rest_deck(
+        "ucEMC8_SA", sa_netlist(tmp_path), "tt", 27)), 1.2, "deck")
+    assert rest[0] * 1.2 == pytest.approx(leakage[(0,) * 8, (0, 1)], rel=0.01)
+    assert rest[1] * 1.2 == pytest.approx(leakage[(1,) * 8, (1, 0)], rel=0.2)
+    assert rest[1] > 1.2 * rest[0] or rest[0] > 1.2 * rest[1]
+    mixed = sweep.simulate(tmp_path, "mixed", sweep.mixed_deck("ucEMC8_SA", sa_netlist(tmp_path), "tt", 27))
+    one_high = (1,) + (0,) * 7
+    assert -mixed["ucm_s0h1_i"] * 1.2 == pytest.approx(leakage[one_high, (0, 1)], rel=0.05)
+
+
+def test_cycle_energy_grows_by_the_load_charge(tmp_path):
+    # one NCL cycle charges the load on Z once from VDD, so 5 fF more draws 5 fF x 1.2 V more
+    netlist = sa_netlist(tmp_path)
+    charges = [sweep.timing_figures(sweep.simulate(tmp_path, f"timing{load}", sweep.timing_deck(
+        "ucEMC8_SA", netlist, "tt", 27, load_ff=load), allowed=("ucm_set", "ucm_reset")), 1.2, "deck")["charge"]
+        for load in (5.0, 10.0)]
+    assert charges[1] - charges[0] == pytest.approx(5e-15 * 1.2, rel=0.1)
