@@ -83,8 +83,9 @@ class Design:
     ceiling_ua: float      # greatest mixed current at ff, 1.32 V, -40 C
     mrn_sizes: tuple
     mrp_sizes: tuple
-    extracted: tuple = ()  # resistor points drawn, extracted and characterised
+    extracted: tuple = ()  # resistor points drawn and extracted
     hold_chosen: bool = False
+    timed_by: str = "liberty"   # how a drawn point is timed: "liberty" (characterised) or "decks"
 
 
 MRN_SIZES = ((0.15, 1.00), (0.15, 0.70), (0.15, 0.50), (0.15, 0.35), (0.15, 0.25), (0.15, 0.18),
@@ -126,7 +127,11 @@ EMC8_SA = Design(
     ceiling_ua=80.0,
     mrn_sizes=MRN_SIZES,
     mrp_sizes=MRP_SIZES,
+    # the chosen point, the shorter MRP steps and the next shorter MRN
+    extracted=tuple(Point(mrn, mrp) for mrn in ((0.15, 0.70), (0.15, 0.50))
+                    for mrp in ((0.15, 0.50), (0.15, 0.35), (0.15, 0.25))),
     hold_chosen=True,
+    timed_by="decks",
 )
 
 DESIGNS = {design.cell: design for design in (EMC8_CC, EMC8_SA)}
@@ -453,6 +458,8 @@ def report(design, results, held=None):
         for run, found in results.items():
             if run.sweep == sweep.name:
                 table.setdefault(run.width, {})[run.corner, run.temp, run.sigma] = found
+        if not table:
+            continue
         columns = [(corner, temp, sigma) for sigma in sweep.sigmas for corner, temp in sweep.corners]
         moves = {hold.width: found for hold, found in held.items() if hold.sweep == sweep.name}
         if len(columns) == 1:
@@ -838,8 +845,8 @@ def staged_figures(values, where):
     return found
 
 
-def staged_reference(folder, netlists=None):
-    """{(corner, temp): staged figures} at the delay corners, from the schematics unless netlists are given."""
+def staged_reference(folder, netlists=None, corners=DELAY_CORNERS):
+    """{(corner, temp): staged figures} at the corners, from the schematics unless netlists are given."""
     folder.mkdir(parents=True, exist_ok=True)
     if netlists is None:
         try:
@@ -848,7 +855,7 @@ def staged_reference(folder, netlists=None):
         except contest.ContestError as error:
             raise SweepError(str(error)) from None
     found = {}
-    for corner, temp in DELAY_CORNERS:
+    for corner, temp in corners:
         name = f"staged_{corner_name(corner, temp)}"
         values = simulate(folder, name, staged_deck(netlists, corner, temp))
         found[corner, temp] = staged_figures(values, folder / f"{name}.log")
@@ -1220,6 +1227,8 @@ def heading(argv, count, workers):
 
 def widths_study(design, args, argv, source, out):
     chosen = runs(design) + holds(design)
+    if args.committed:
+        chosen = [item for item in chosen if item.sweep == "chosen"]
     text = source.read_text()
     for device in {device for item in chosen for device, _ in item.sizes}:
         resize(text, device, 1.0)
@@ -1295,13 +1304,13 @@ def command(words, folder, where, log_folder=None):
     return result.stdout
 
 
-def drawn_point(design, point, source, out, workers):
+def drawn_point(design, point, source, out, workers, project=ROOT):
     """The staged comparison of one point, drawn and extracted in a copy of the project."""
     cell = design.cell
     folder = out / point.name
     shutil.rmtree(folder, ignore_errors=True)
     for name in COPIED:
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        shutil.copytree(Path(project) / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     text = resize(resize(source.read_text(), "MRN", *point.mrn), "MRP", *point.mrp)
     (folder / "cells" / f"{cell}.cdl").write_text(text)
     (folder / "build" / "gds").mkdir(parents=True)
@@ -1309,19 +1318,50 @@ def drawn_point(design, point, source, out, workers):
     for name in cells:
         command([sys.executable, f"cells/{name}.py", f"build/gds/{name}.gds"], folder, f"layout_{name}")
     command(["signoff", "extract", "signoff/ucslice.toml", *cells], folder, "extract")
+    if design.timed_by == "decks":
+        return compare_drawn(folder, cell)
     command([sys.executable, "-m", "ucslice.characterise", "--corner", "tt", "--limits", "signoff/core.limits.toml",
              "--workers", str(workers), "--out", "build/lib", *cells], folder, "characterise")
     return compare_staged(folder / "build" / "lib" / "tt", cell)
 
 
+def compare_drawn(folder, cell, corner=GOAL_CORNER):
+    """The lines of the comparison of the extracted cell with the extracted staged gate, from the decks."""
+    extracted = {name: folder / "build" / "extracted" / f"{name}.spice" for name in (cell, *STAGED)}
+    missing = [str(path) for path in extracted.values() if not path.is_file()]
+    if missing:
+        raise SweepError(f"signoff extract wrote no {missing[0]}")
+    timed = folder / "timing"
+    vdd, tag = SUPPLY[corner[0]], corner_name(*corner)
+    values = simulate(timed, f"delay_{tag}", delay_deck(cell, extracted[cell], *corner))
+    delays = delay_figures(values, vdd, timed / f"delay_{tag}.log")
+    staged = staged_reference(timed / "staged", [extracted[name] for name in STAGED], (corner,))[corner]
+    lines = [f"last input to Z at {SLEW_NS * 1000:g} ps and {LOAD_FF:g} fF, extracted, {corner[0]} {corner[1]:g} C",
+             f"  {'edge':<5} {cell + ' (ps)':>16} {'staged (ps)':>12}  slowest input, slowest staged path"]
+    quicker = True
+    for edge, kind in (("rise", "set"), ("fall", "reset")):
+        own, other = delays[OUTPUT, edge], staged[kind]
+        lines.append(f"  {edge:<5} {own[0] * 1000:>16.1f} {other[0] * 1000:>12.1f}  {own[1]}, {other[1]}")
+        quicker &= own[0] <= other[0]
+    lines.append(f"  {cell} is {'no slower' if quicker else 'slower'} than the staged gate")
+    return lines, quicker
+
+
 def extracted_study(design, args, argv, source, out):
     if not design.extracted:
         raise SweepError(f"{design.cell} lists no resistor points to draw")
+    project = Path(args.project or ROOT).resolve()
     heading(argv, len(design.extracted), args.workers)
-    lines, size = [], lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    size = lambda pair: f"{pair[0]:.2f}/{pair[1]:.2f}"
+    if design.timed_by == "decks":
+        results = pool(design.extracted, lambda point: drawn_point(design, point, source, out / "extracted", 1,
+                                                                   project), args.workers)
+    else:
+        results = {point: drawn_point(design, point, source, out / "extracted", args.workers, project)
+                   for point in design.extracted}
+    lines = [f"layouts from {project}"]
     for point in design.extracted:
-        found, _ = drawn_point(design, point, source, out / "extracted", args.workers)
-        lines += [f"MRN {size(point.mrn)}  MRP {size(point.mrp)}", *found, ""]
+        lines += [f"MRN {size(point.mrn)}  MRP {size(point.mrp)}", *results[point][0], ""]
     return lines, []
 
 
@@ -1340,9 +1380,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--extracted", action="store_true",
                         help="compare study: draw and extract both cells and the staged gate first")
+    parser.add_argument("--committed", action="store_true",
+                        help="widths study: run the committed sizes only, not the sweeps")
+    parser.add_argument("--project", help="extracted study: the tree whose layout scripts draw the points "
+                                          "(default this one)")
     args = parser.parse_args(argv)
     if args.extracted and args.study != "compare":
         parser.error("--extracted belongs to the compare study")
+    if args.committed and args.study != "widths":
+        parser.error("--committed belongs to the widths study")
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     design = DESIGNS[args.cell]

@@ -935,3 +935,40 @@ def test_cycle_energy_grows_by_the_load_charge(tmp_path):
         "ucEMC8_SA", netlist, "tt", 27, load_ff=load), allowed=("ucm_set", "ucm_reset")), 1.2, "deck")["charge"]
         for load in (5.0, 10.0)]
     assert charges[1] - charges[0] == pytest.approx(5e-15 * 1.2, rel=0.1)
+
+
+# ------------------------------------------------------------------------------
+# drawn points timed by the decks
+# ------------------------------------------------------------------------------
+
+def test_drawn_point_without_an_extracted_netlist_fails(tmp_path):
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    for cell in ("ucEMC8_SA", "ucTH44"):
+        (tmp_path / "build" / "extracted" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    with pytest.raises(sweep.SweepError, match="wrote no .*ucC2.spice"):
+        sweep.compare_drawn(tmp_path, "ucEMC8_SA")
+
+
+def test_extracted_flag_belongs_to_the_compare_study(capsys):
+    with pytest.raises(SystemExit):
+        sweep.main(["--study", "widths", "--extracted"])
+    assert "--extracted belongs to the compare study" in capsys.readouterr().err
+
+
+def test_report_of_the_committed_sizes_alone():
+    results, held = small_results()
+    results = {run: found for run, found in results.items() if run.sweep == "chosen"}
+    held = {hold: found for hold, found in held.items() if hold.sweep == "chosen"}
+    lines, problems = sweep.report(SMALL, results, held)
+    assert problems == [] and lines[0] == "committed sizes"
+
+
+def test_committed_runs_only(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(sweep, "execute", lambda design, run, source, out: started.append(run) or
+                        {"set": 0.5, "reset": 0.6})
+    monkeypatch.setattr(sweep, "execute_hold", lambda design, hold, source, out: started.append(hold) or
+                        {corner: 0.01 for corner in sweep.HOLD_CORNERS})
+    assert sweep.main(["--cell", "ucEMC8_SA", "--committed", "--out", str(tmp_path), "--workers", "1"]) == 0
+    assert {item.sweep for item in started} == {"chosen"}
+    assert len(started) == len(sweep.CHOSEN) * len(sweep.SIGMAS) + 1
