@@ -143,6 +143,31 @@ def test_pair_takes_the_longer_gate_and_centres_the_shorter():
     assert strips[0].node_x == strips[1].node_x
 
 
+@pytest.mark.parametrize("first, second", [(0.74, 0.15), (0.15, 0.74)])
+def test_unequal_neighbouring_gates_by_hand(first, second):
+    table = rules.load()
+    items = ["S", ("G", "A", {"n": (first, 0.13)}), ("G", "B", {"n": (second, 0.13)}), "T"]
+    strip = draw.Strip("n", 0.30, 0.13, items, 0.0)
+    draw.place_strip(table, strip)
+    (a, _, _, _), (b, _, _, _) = strip.gates
+    # Act.c 0.23 of the wider device's Activ beyond its gate, then Gat.d 0.07 to the narrower gate
+    assert b - a == pytest.approx(0.13 + 0.30)
+    step = a + 0.065 + 0.23 if first > second else b - 0.065 - 0.23
+    assert strip.segments[1][1] == pytest.approx(step)
+    assert strip.segments[2][0] == pytest.approx(step)
+    assert (strip.segments[1][2], strip.segments[2][2]) == (first, second)
+
+
+def test_equal_neighbouring_gates_meet_halfway_at_gat_b():
+    table = rules.load()
+    items = ["S", ("G", "A", {"n": (0.30, 0.13)}), ("G", "B", {"n": (0.30, 0.13)}), "T"]
+    strip = draw.Strip("n", 0.30, 0.13, items, 0.0)
+    draw.place_strip(table, strip)
+    (a, _, _, _), (b, _, _, _) = strip.gates
+    assert b - a == pytest.approx(0.13 + 0.18)
+    assert strip.segments[1][1] == pytest.approx((a + b) / 2)
+
+
 @pytest.mark.parametrize("gap", [0.0, 0.05])
 def test_widened_gap_moves_the_next_item(gap):
     table = rules.load()

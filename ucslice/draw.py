@@ -183,7 +183,9 @@ def place_strips(rules, strips):
     Strips placed together share every column and gate centre, each gate
     taking the longest of its lengths. Next to a contact column of a wider
     node, a narrow gate keeps Cnt.c + Gat.d from the contact, so that its
-    poly end cap clears the wider Activ.
+    poly end cap clears the wider Activ. Between two gates of unequal width,
+    the wider one's Activ reaches Act.c beyond its gate and the narrower
+    gate keeps Gat.d from that step.
     """
     if any(strip.items != strips[0].items for strip in strips):
         raise ValueError("strips placed together need the same items")
@@ -199,6 +201,7 @@ def place_strips(rules, strips):
     enclosure = rules.rule("Cnt.c")
     narrow_to_contact = enclosure + rules.rule("Gat.d")
     contactable = snap(contact + 2 * enclosure)
+    step_to_wide = rules.rule("Act.c")
     sizes, widths = {}, {}
     for strip in strips:
         sizes[strip.kind] = [gate_size(strip, item) if isinstance(item, tuple) else None for item in items]
@@ -220,11 +223,21 @@ def place_strips(rules, strips):
             elif after is None:
                 gaps.append(rules.rule("Act.c") if isinstance(items[before], tuple) else enclosure)
             elif isinstance(items[before], tuple) and isinstance(items[after], tuple):
-                gaps.append(rules.rule("Gat.b"))
+                unequal = abs(width[before] - width[after]) > 1e-9
+                gaps.append(max(rules.rule("Gat.b"), step_to_wide + rules.rule("Gat.d")) if unequal
+                            else rules.rule("Gat.b"))
             else:
                 gate, node = (before, after) if isinstance(items[before], tuple) else (after, before)
                 gaps.append(narrow_to_contact if width[gate] < width[node] - 1e-9 else rules.rule("Cnt.f"))
         return max(gaps)
+
+    def step(left_gate, right_gate, left_width, right_width):
+        """Where the Activ of two neighbouring gates meets: Act.c beyond the wider gate, else halfway."""
+        if left_width > right_width + 1e-9:
+            return left_gate + step_to_wide
+        if right_width > left_width + 1e-9:
+            return right_gate - step_to_wide
+        return (left_gate + right_gate) / 2
 
     x = strips[0].x_left
     edges = []
@@ -269,9 +282,11 @@ def place_strips(rules, strips):
             left = strip.x_left if index == 0 else edges[index - 1][1]
             right = strip.x_right if index == len(items) - 1 else edges[index + 1][0]
             if index and isinstance(items[index - 1], tuple):
-                left = (edges[index - 1][1] + edges[index][0]) / 2
+                left = step(edges[index - 1][1], edges[index][0], widths[strip.kind][index - 1],
+                            widths[strip.kind][index])
             if index < len(items) - 1 and isinstance(items[index + 1], tuple):
-                right = (edges[index][1] + edges[index + 1][0]) / 2
+                right = step(edges[index][1], edges[index + 1][0], widths[strip.kind][index],
+                             widths[strip.kind][index + 1])
             strip.segments.append((snap(left), snap(right), widths[strip.kind][index]))
     return strips
 
