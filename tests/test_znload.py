@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -193,6 +194,26 @@ def test_the_largest_load_passes_everywhere_and_below():
     assert zn.largest_passing([5, 3, 2, 1], verdicts) == 2
     assert zn.largest_passing([1, 2, 3, 5], verdicts) == 2
     assert zn.largest_passing([1], {1: [False, True]}) is None
+
+
+@pytest.mark.parametrize("output, loaded", [("Z", "ZN"), ("ZN", "Z")])
+def test_the_search_loads_the_output_it_is_given(tmp_path, monkeypatch, output, loaded):
+    schematic = cdl.read(ROOT / "cells/ucEMC8_CC.cdl", "ucEMC8_CC")
+    receiver = cdl.read(ROOT / "cells/ucINV_X1.cdl", "ucINV_X1")
+    seen = []
+
+    def bench(setup, circuit_, timing, say=print, tell=None):
+        seen.append((circuit_.output, circuit_.loaded, circuit_.load))
+        for name in LIMITS:
+            say(f"{name} = 0")
+        return True
+
+    monkeypatch.setattr(zn, "standalone_setup", lambda *arguments: types.SimpleNamespace(netlists=[]))
+    monkeypatch.setattr(zn, "check_ports", lambda *arguments: None)
+    monkeypatch.setattr(zn, "bench", bench)
+    best = zn.search(schematic, receiver, [2, 4], [], tmp_path, None, LIMITS, 1, output=output, loaded=loaded)
+    assert best == 4
+    assert sorted(set(seen)) == [(output, loaded, pytest.approx(2e-15)), (output, loaded, pytest.approx(4e-15))]
 
 
 # ------------------------------------------------------------------------------

@@ -440,9 +440,9 @@ def largest_passing(loads, verdicts):
 
 
 def search_one(arguments):
-    schematic, receiver, load_ff, (section, vdd, temp), netlists, folder, timing, withdrawn = arguments
+    schematic, receiver, load_ff, (section, vdd, temp), netlists, folder, timing, pins_ = arguments
     setup = standalone_setup(section, vdd, temp, netlists, folder, [schematic.name, receiver.name])
-    circuit_ = circuit(schematic, receiver, load_ff * 1e-15, withdrawn=withdrawn)
+    circuit_ = circuit(schematic, receiver, load_ff * 1e-15, *pins_)
     check_ports(setup.netlists, circuit_)
     figures, notes = {}, []
 
@@ -456,11 +456,13 @@ def search_one(arguments):
     return figures
 
 
-def search(schematic, receiver, loads_ff, netlists, folder, timing, limits, workers, withdrawn=None):
+def search(schematic, receiver, loads_ff, netlists, folder, timing, limits, workers, withdrawn=None,
+           output="Z", loaded="ZN"):
     """Figures of every load at every standalone corner; prints the table and the largest load that passes."""
     cases = [(load, corner_) for load in loads_ff for corner_ in SEARCH_CORNERS]
     jobs = [(schematic, receiver, load, corner_, netlists,
-             Path(folder) / f"{load:g}fF_{corner_[0]}_{corner_[2]:g}C".replace("-", "m"), timing, withdrawn)
+             Path(folder) / f"{load:g}fF_{corner_[0]}_{corner_[2]:g}C".replace("-", "m"), timing,
+             (output, loaded, withdrawn))
             for load, corner_ in cases]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(search_one, jobs))
@@ -523,7 +525,8 @@ def main(argv=None):
             netlists = args.netlist or [f"build/extracted/{args.cell}.spice", f"build/extracted/{args.receiver}.spice"]
             best = search(schematic, receiver, args.search or SEARCH_LOADS_FF, netlists,
                           args.dir or f"build/znload/search_{args.cell}", timing,
-                          row_limits(args.config, args.bench), args.workers, args.withdraw)
+                          row_limits(args.config, args.bench), args.workers, args.withdraw,
+                          args.output, args.loaded)
             return 0 if best is not None else 1
         if args.models:
             missing = [flag for flag in ("vdd", "temp", "netlist") if getattr(args, flag) is None]
