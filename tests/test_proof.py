@@ -20,6 +20,9 @@ EMC8_SEQUENCE = TESTS / "cases" / "emc8cc_sequence.txt"
 EMC8_LIB = TESTS / "cases" / "emc8cc_tt.lib"
 HOLDS_AT_REST = TESTS / "faults" / "emc8cc_holds_at_rest.patch"
 ZN_FOLLOWS_Z = TESTS / "faults" / "emc8cc_zn_follows_z.patch"
+EMC8SA_SEQUENCE = TESTS / "cases" / "emc8sa_sequence.txt"
+EMC8SA_HOLDS_AT_REST = TESTS / "faults" / "emc8sa_holds_at_rest.patch"
+VIEWS_TT = rules.ROOT / "lib" / "ucslice_tt.lib"
 HITLAT_BENCH = TESTS / "proof" / "tb_hitlat.v"
 HITLAT_LIB = TESTS / "cases" / "hitlat_views_tt.lib"
 SET_DOMINANT = TESTS / "faults" / "hitlat_set_dominant.patch"
@@ -293,6 +296,49 @@ def test_emc8cc_zn_following_z_is_caught(tmp_path):
     assert counts["zn_errors"] == counts["steps"] == len(found.steps)
     assert judge(counts, found, **EMC8_LEAST) == [f"{len(found.steps)} steps with ZN not the "
                                                   "complement of Z"]
+
+
+# ------------------------------------------------------------------------------
+# EMC gate with the sense-amplifier output stage
+# ------------------------------------------------------------------------------
+
+def written_emc8sa(tmp_path, patch=None):
+    out = tmp_path / "written"
+    verilog.build(rules.ROOT / "cells", VIEWS_TT, out, ["ucEMC8_SA"])
+    model = out / "ucEMC8_SA.v"
+    if patch:
+        apply_patch(patch, model)
+    return model
+
+
+def proves_emc8sa(model, work):
+    counts, found = simulate(model, EMC8SA_SEQUENCE, work, complement="ZN")
+    assert counts["steps"] == len(found.steps) >= EMC8_LEAST["least_steps"]
+    assert counts["sets"] == found.sets() and counts["resets"] == found.resets()
+    assert judge(counts, found, **EMC8_LEAST) == []
+    return counts
+
+
+def test_written_emc8sa_model_follows_equation_1(tmp_path):
+    counts = proves_emc8sa(written_emc8sa(tmp_path), tmp_path)
+    assert counts == {"steps": 2000, "errors": 0, "sets": 78, "resets": 78, "zn_errors": 0}
+
+
+def test_committed_emc8sa_model_follows_equation_1(tmp_path):
+    proves_emc8sa(COMMITTED / "ucEMC8_SA.v", tmp_path)
+
+
+def test_emc8sa_state_module_follows_equation_1_on_its_sequence(tmp_path):
+    counts, found = simulate(written_emc8sa(tmp_path), EMC8SA_SEQUENCE, tmp_path, state_width=8)
+    assert counts == {"steps": 2000, "errors": 0, "sets": 78, "resets": 78}
+    assert judge(counts, found, **EMC8_LEAST) == []
+
+
+def test_emc8sa_holding_at_rest_is_caught(tmp_path):
+    counts, found = simulate(written_emc8sa(tmp_path, EMC8SA_HOLDS_AT_REST), EMC8SA_SEQUENCE, tmp_path,
+                             complement="ZN")
+    assert counts["errors"] > 0 and counts["resets"] == 0
+    assert judge(counts, found, **EMC8_LEAST)
 
 
 # ------------------------------------------------------------------------------

@@ -468,6 +468,26 @@ def test_emc8_is_a_state_module_with_its_complement(tmp_path):
     assert "endprimitive" not in text and "endtable" not in text
 
 
+def state_module_of(text, cell):
+    match = re.search(rf"(?ms)^module {cell}_state .*?^endmodule$", text)
+    assert match, f"no state module in the model of {cell}"
+    return match.group(0).replace(f"{cell}_state", "STATE")
+
+
+def test_committed_emc8sa_model_has_the_state_module_of_emc8cc():
+    texts = {cell: (rules.ROOT / "verilog" / f"{cell}.v").read_text() for cell in ("ucEMC8_CC", "ucEMC8_SA")}
+    assert state_module_of(texts["ucEMC8_SA"], "ucEMC8_SA") == state_module_of(texts["ucEMC8_CC"], "ucEMC8_CC")
+    assert ("    ucEMC8_SA_state #(.M(8)) state (.I({I1, I2, I3, I4, I5, I6, I7, I8}), .Z(Z));\n"
+            "    assign ZN = ~Z;\n") in texts["ucEMC8_SA"]
+
+
+def test_models_of_both_emc8_cells_compile_together(tmp_path):
+    paths = [str(rules.ROOT / "verilog" / f"{cell}.v") for cell in ("ucEMC8_CC", "ucEMC8_SA")]
+    done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(tmp_path / "both.vvp"), *paths],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and not verilog.icarus_complaints(done.stdout + done.stderr), done.stderr
+
+
 def test_emc8_paths_carry_the_sense_and_the_stated_entries(tmp_path):
     text = write_emc8(tmp_path)
     found = re.findall(r"\((\w+) ([+-])=> (\w+)\) = \((\S+), (\S+)\);", text)
