@@ -3,18 +3,14 @@
 # ==============================================================================
 
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from ucslice import rules, verilog
+from blockbench import (BenchError, COMPLAINT, CORE, COUNTS, FAULTS, HIT_COUNTS, MODELS,
+                        judge, patched, patched_models, read_counts, replay, simulate)
 
-TESTS = rules.ROOT / "tests"
-BENCH = TESTS / "block" / "tb_core_stage.v"
-NETLIST = rules.ROOT / "block" / "core" / "core_stage.v"
-MODELS = rules.ROOT / "verilog"
-FAULTS = TESTS / "faults"
+NETLIST = CORE.netlist
+PARAMETERS = CORE.parameters
 SWAPPED_RAIL = FAULTS / "core_stage_swapped_rail.patch"
 REQUEST_LEFT_OUT = FAULTS / "core_stage_request_left_out.patch"
 KO_STUCK = FAULTS / "core_stage_ko_stuck.patch"
@@ -22,181 +18,7 @@ REGISTER_ON_KI0 = FAULTS / "core_stage_register_on_ki0.patch"
 HIT_CLEAR_CUT = FAULTS / "core_stage_hit_clear_cut.patch"
 HIT_LATCH_LEFT_OUT = FAULTS / "core_stage_hit_latch_left_out.patch"
 SET_DOMINANT = FAULTS / "hitlat_set_dominant.patch"
-
-# seed 1; times in ns
-PARAMETERS = {"SEED": 1, "WAVES": 256, "BOUND": 100.0, "ARRIVAL": 1.0, "GAP": 0.5,
-              "RESPONSE": 2.0, "LAG": 8.0, "GUARD": 0.5, "WIDTH": 1.0, "NARROW": 0.2,
-              "CLEAR": 4.0, "OPEN": 20.0}
-LEAST_DATA_WAVES = 200
-VALUES = 16
-REQUESTS = 12
-LATCHES = 4
-LEAST_READS = 200
-LEAST_HITS = 100
-COUNTS = ("seed", "data_waves", "null_waves", "errors", "hangs", "values", "raised_last",
-          "lowered_last", "longest_wave_ps", "reply_ps", "reads", "hits_read", "latches_read",
-          "hits_in_clear", "hits_at_release", "hits_in_data")
-HIT_COUNTS = ("hits_read", "hits_in_clear", "hits_at_release", "hits_in_data")
-TRACE = re.compile(r"trace (\d+) (hit|clr|data|cleared|read) ([01]+)")
-COUNT = re.compile(r"(\w+) (\d+)")
-COMPLAINT = re.compile(r"^\s*(WARNING|ERROR|FATAL|VVP error)\b", re.M)
 PATH_DELAY = re.compile(r"^\s*\((\w+) [+-]?=> (\w+)\) = \(([^,()]+), ([^,()]+)\);\s*$", re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# testbench
-# ------------------------------------------------------------------------------
-
-def read_counts(output):
-    counts = {}
-    for line in output.splitlines():
-        match = COUNT.fullmatch(line.strip())
-        if match and match.group(1) in COUNTS:
-            if match.group(1) in counts:
-                raise BenchError(f"the testbench prints {match.group(1)} twice")
-            counts[match.group(1)] = int(match.group(2))
-    missing = [name for name in COUNTS if name not in counts]
-    if missing:
-        raise BenchError(f"the testbench output has no {', '.join(missing)} line:\n{output}")
-    return counts
-
-
-def judge(counts, parameters=PARAMETERS):
-    waves = parameters["WAVES"]
-    lead_ps = round((parameters["LAG"] - parameters["RESPONSE"]) * 1000)
-    problems = []
-    if counts["seed"] != parameters["SEED"]:
-        problems.append(f"seed {counts['seed']} ran, not {parameters['SEED']}")
-    if counts["errors"] != 0:
-        problems.append(f"{counts['errors']} errors")
-    if counts["hangs"] != 0:
-        problems.append("the stage hung")
-    if counts["data_waves"] != waves or counts["null_waves"] != waves:
-        problems.append(f"{counts['data_waves']} DATA and {counts['null_waves']} NULL waves "
-                        f"of {waves}")
-    if counts["data_waves"] < LEAST_DATA_WAVES:
-        problems.append(f"{counts['data_waves']} DATA waves, fewer than {LEAST_DATA_WAVES}")
-    if counts["values"] != VALUES:
-        problems.append(f"{counts['values']} of the {VALUES} values presented")
-    for name in ("raised_last", "lowered_last"):
-        if counts[name] != REQUESTS:
-            problems.append(f"{counts[name]} of the {REQUESTS} requests were ever {name}")
-    if counts["reply_ps"] >= lead_ps:
-        problems.append(f"the stage replies in {counts['reply_ps']} ps, not within the "
-                        f"{lead_ps} ps by which the last request trails")
-    if counts["reads"] < LEAST_READS:
-        problems.append(f"{counts['reads']} read-outs, fewer than {LEAST_READS}")
-    if counts["latches_read"] != LATCHES:
-        problems.append(f"{counts['latches_read']} of the {LATCHES} latches were ever read high")
-    for name in HIT_COUNTS:
-        if counts[name] < LEAST_HITS:
-            problems.append(f"{name} {counts[name]}, fewer than {LEAST_HITS}")
-    return problems
-
-
-def replay(output):
-    """The hit counts and read-out values again, from the trace of a run with TRACE=1."""
-    clear, data = True, False
-    hits, latched = [0] * LATCHES, [0] * LATCHES
-    risen = [None] * LATCHES
-    counts = dict.fromkeys(["reads", "hits_read", "hits_in_clear", "hits_at_release",
-                            "hits_in_data"], 0)
-    read_high, misses = set(), []
-    events = TRACE.findall(output)
-    if not events:
-        raise BenchError("the testbench output has no trace")
-    for time, kind, value in events:
-        if kind == "clr":
-            clear = value == "1"
-            if clear:
-                latched = [0] * LATCHES
-            else:
-                latched = [level for level in hits]
-        elif kind == "data":
-            data = value == "1"
-        elif kind == "hit":
-            levels = [int(level) for level in reversed(value)]
-            for bit, (before, after) in enumerate(zip(hits, levels)):
-                if after and not before:
-                    risen[bit] = clear
-                    counts["hits_in_data"] += data
-                    latched[bit] |= not clear
-                elif before and not after:
-                    counts["hits_in_clear"] += risen[bit] and clear
-                    counts["hits_at_release"] += risen[bit] and not clear
-            hits = levels
-        else:
-            seen = [int(level) for level in reversed(value)]
-            if kind == "cleared" and any(seen):
-                misses.append(f"{time} ps: {value} after the clear")
-            if kind == "read":
-                counts["reads"] += 1
-                counts["hits_read"] += sum(latched)
-                read_high |= {bit for bit in range(LATCHES) if latched[bit]}
-                if seen != latched:
-                    misses.append(f"{time} ps: read {value}, expected "
-                                  f"{''.join(map(str, reversed(latched)))}")
-    counts["latches_read"] = len(read_high)
-    return counts, misses
-
-
-def simulate(netlist, work, models=MODELS, **changes):
-    """Compile the netlist with the cell models and the testbench, and run it."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-    if not netlist.is_file():
-        raise BenchError(f"there is no netlist {netlist}")
-    folder, models = models, sorted(models.glob("*.v"))
-    if not models:
-        raise BenchError(f"there is no cell model in {folder}")
-    parameters = PARAMETERS | changes
-    overrides = [f"-Ptb_core_stage.{name}={value}" for name, value in parameters.items()]
-
-    binary = work / "core_stage.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Wall", *overrides,
-                               "-o", str(binary), str(BENCH), str(netlist), *map(str, models)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
-        raise BenchError(f"iverilog on {netlist} failed or warned:\n"
-                         f"{compiled.stdout}{compiled.stderr}")
-
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    output = simulated.stdout + simulated.stderr
-    print(output)
-    if simulated.returncode != 0 or COMPLAINT.search(output):
-        raise BenchError(f"vvp on {netlist} failed or complained:\n{output}")
-    return read_counts(output), output
-
-
-def patched(patch, work, original=NETLIST):
-    folder = work / "patched"
-    folder.mkdir()
-    netlist = folder / NETLIST.name
-    shutil.copy(original, netlist)
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
-                             "--no-backup-if-mismatch", "-i", str(patch)],
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"{patch.name} does not apply to {netlist}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return netlist
-
-
-def patched_models(patch, work, original=MODELS):
-    folder = work / "models"
-    shutil.copytree(original, folder)
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
-                             "--no-backup-if-mismatch", "-i", str(patch)],
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"{patch.name} does not apply to {folder}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return folder
 
 
 @pytest.fixture(scope="module")
@@ -212,15 +34,16 @@ def test_core_stage_passes_every_wave(clean_run):
     counts, output = clean_run
     assert judge(counts) == []
     assert "error at" not in output and "hang at" not in output
-    assert counts["data_waves"] == counts["null_waves"] == 256 >= LEAST_DATA_WAVES
+    assert counts["data_waves"] == counts["null_waves"] == 256 >= CORE.least_data_waves
 
 
 def test_one_wave_counts_by_hand(tmp_path):
     # one DATA and one NULL wave: one value, and one consumer trails each half
     counts, _ = simulate(NETLIST, tmp_path, WAVES=1)
-    assert {name: counts[name] for name in COUNTS[:8]} == {
-        "seed": 1, "data_waves": 1, "null_waves": 1, "errors": 0, "hangs": 0, "values": 1,
-        "raised_last": 1, "lowered_last": 1}
+    by_hand = {"seed": 1, "data_waves": 1, "null_waves": 1, "ahead": 0, "errors": 0, "hangs": 0,
+               "values": 1, "rails_used": 4, "late_bits": 0, "raised_last": 1,
+               "lowered_last": 1}
+    assert {name: counts[name] for name in by_hand} == by_hand
 
 
 def path(delays, *arcs):
@@ -251,7 +74,7 @@ def test_reply_is_the_sum_of_the_model_delays(tmp_path):
                 ("ucINV_X1", "A", "Y", edge(rising)), ("ucC2", "A", "Z", edge(rising)),
                 ("ucBUF_X2", "A", "X", edge(rising))))
     counts, _ = simulate(NETLIST, tmp_path, ARRIVAL=0.0, GAP=0.0)
-    assert judge(counts, PARAMETERS | {"ARRIVAL": 0.0, "GAP": 0.0}) == []
+    assert judge(counts, ARRIVAL=0.0, GAP=0.0) == []
     # Icarus rounds each of the seven delays to 1 ps
     assert abs(counts["reply_ps"] - 1000 * max(candidates)) <= 3.5
 
@@ -271,7 +94,7 @@ def test_replay_sees_a_wrong_read():
     counts, misses = replay(trace)
     assert misses == ["4 ps: read 0000, expected 0100", "8 ps: 0001 after the clear"]
     assert counts == {"reads": 1, "hits_read": 1, "hits_in_clear": 1, "hits_at_release": 0,
-                      "hits_in_data": 0, "latches_read": 1}
+                      "hits_in_data": 0, "ahead": 0, "latches_read": 1, "late_bits": 0}
 
 
 def test_replay_latches_a_hit_high_at_the_release():
@@ -280,7 +103,7 @@ def test_replay_latches_a_hit_high_at_the_release():
     counts, misses = replay(trace)
     assert misses == []
     assert counts == {"reads": 1, "hits_read": 2, "hits_in_clear": 0, "hits_at_release": 1,
-                      "hits_in_data": 1, "latches_read": 2}
+                      "hits_in_data": 1, "ahead": 0, "latches_read": 2, "late_bits": 0}
 
 
 def test_replay_without_trace_fails():
@@ -367,7 +190,7 @@ def test_patch_that_does_not_apply_fails(tmp_path):
     changed = tmp_path / "changed.v"
     changed.write_text(NETLIST.read_text().replace(".A(r2_t), .X(y2_t)", ".A(r2_t),  .X(y2_t)"))
     with pytest.raises(BenchError, match="does not apply"):
-        patched(SWAPPED_RAIL, tmp_path, changed)
+        patched(SWAPPED_RAIL, tmp_path, original=changed)
 
 
 def test_model_patch_that_does_not_apply_fails(tmp_path):
@@ -401,8 +224,9 @@ def test_netlist_that_does_not_compile_fails(tmp_path):
         simulate(broken, tmp_path)
 
 
-SUMMARY = ("seed 1\ndata_waves 256\nnull_waves 256\nerrors 0\nhangs 0\nvalues 16\n"
-           "raised_last 12\nlowered_last 12\nlongest_wave_ps 13365\nreply_ps 2751\n"
+SUMMARY = ("seed 1\ndata_waves 256\nnull_waves 256\nahead 0\nerrors 0\nhangs 0\nvalues 16\n"
+           "rails_used 8\nlate_bits 0\nraised_last 12\nlowered_last 12\n"
+           "longest_wave_ps 13365\nreply_ps 2751\n"
            "reads 290\nhits_read 937\nlatches_read 4\nhits_in_clear 405\n"
            "hits_at_release 286\nhits_in_data 851\n")
 GOOD = read_counts(SUMMARY)
@@ -428,6 +252,8 @@ def test_missing_garbled_or_repeated_count_fails(output):
     ({"null_waves": 255}, False),
     ({"data_waves": 257}, False),
     ({"values": 15}, False),
+    ({"rails_used": 7}, False),
+    ({"late_bits": 1}, False),
     ({"raised_last": 11}, False),
     ({"lowered_last": 11}, False),
     ({"reply_ps": 5999}, True),
@@ -445,13 +271,13 @@ def test_limits(change, passes):
 @pytest.mark.parametrize("waves, passes", [(199, False), (200, True)])
 def test_least_data_waves(waves, passes):
     counts = GOOD | {"data_waves": waves, "null_waves": waves}
-    assert (judge(counts, PARAMETERS | {"WAVES": waves}) == []) is passes
+    assert (judge(counts, WAVES=waves) == []) is passes
 
 
 @pytest.mark.parametrize("data, null", [(200, 201), (201, 200)])
 def test_unequal_wave_counts_fail_in_both_orders(data, null):
     counts = GOOD | {"data_waves": data, "null_waves": null}
-    assert judge(counts, PARAMETERS | {"WAVES": 200}) == [f"{data} DATA and {null} NULL waves of 200"]
+    assert judge(counts, WAVES=200) == [f"{data} DATA and {null} NULL waves of 200"]
 
 
 def test_simulator_complaints_are_told_from_counts():
