@@ -108,14 +108,19 @@ platform: gds lef
 	  echo 'END LIBRARY'; } > build/platform/lef/ucslice.lef
 	test $$(grep -c '^MACRO ' build/platform/lef/ucslice.lef) -eq $(words $(CELLS))
 
-# the core block, placed and routed into build/block with fixed seeds
+# the core block, then the library block, placed and routed into build/block
+# with fixed seeds; the flow keeps each under its nickname there
+BLOCKS := core library
+
 block: platform
 	rm -rf build/block
 	mkdir -p build/block
-	cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile \
-	    DESIGN_CONFIG=$(CURDIR)/block/core/config.mk PLATFORM_DIR=$(PLATFORM_DIR) \
-	    UCSLICE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS) \
-	    FLOW_HOME=$(FLOW_HOME) finish
+	for design in $(BLOCKS); do \
+	    (cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile \
+	        DESIGN_CONFIG=$(CURDIR)/block/$$design/config.mk PLATFORM_DIR=$(PLATFORM_DIR) \
+	        UCSLICE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS) \
+	        FLOW_HOME=$(FLOW_HOME) finish) || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # checks
