@@ -172,10 +172,14 @@ cells as of commit 174c8a1, and must be taken again when they change.
 3. The block testbench
 ======================
 
-tests/block/tb_core_stage.v drives the structural netlist in Icarus Verilog
+tests/block/tb_block.v drives the structural netlist in Icarus Verilog
 with the committed cell models (verilog/), whose specify blocks give each arc
-its tt delay. ``make test`` compiles and runs it (tests/test_block.py). All
-random choices follow from one seed, which is 1.
+its tt delay. The library block runs on the same testbench (Library block,
+section 3), which is compiled for the core block unless LIBRARY_BLOCK is
+defined. ``make test`` compiles and runs it (tests/test_block.py). All
+random choices follow from one seed, which is 1. The core block presents
+every bit on time (LATE = 0), and every half wave has a lagging consumer
+(LAGGARDS = 12).
 
 The testbench starts with every rail and request low and clr high, which
 takes every C-element and hit latch out of its unknown state, and then checks
@@ -252,10 +256,14 @@ answer the last request within the 6 ns by which it trails the others
 run must also hold at least 200 read-outs, read every latch high at least
 once, and count at least 100 of each kind of hit: hits read out, pulses lost
 in the clear, pulses latched at the release, and hits that rise while a DATA
-wave is presented. The figures below come from ``$PYTHON_EXE -m pytest -q
-tests/test_block.py`` (68 passed, 1 xfailed) and from the testbench run
-as the test runs it, at commit 4a2e835. Its netlist, testbench and cell
-models are those of commit 174c8a1. The model of ucHITLAT is generated from
+wave is presented. Every one of the 8 output rails must rise at least
+once. The figures below come from ``$PYTHON_EXE -m pytest -q
+tests/test_block.py`` (73 passed, 1 xfailed) and from the testbench run
+as the test runs it, at commit d0d2431, with the shared testbench. Its
+netlist and cell models are those of commit 174c8a1, and the figures equal
+those of the run of the core block's own testbench at commit 4a2e835. The
+core block takes no DATA wave in ahead of its output (ahead 0), because ko
+follows the joined request. The model of ucHITLAT is generated from
 the schematic and the tt Liberty, with a path delay of 0.104 ns from HIT
 and of 0.145 ns (rise) and 0.113 ns (fall) from RST.
 

@@ -8,10 +8,10 @@ The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module,
 
 The two commands are:
 
-    make         # builds the layouts and views, runs the hardening check, routes the core block and runs sign-off
+    make         # builds the layouts and views, runs the hardening check, routes the core and library blocks and runs sign-off
     make test    # runs the unit tests
 
-Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (doc/budget.rst). `make kit-compare` sets ucINV_X1, ucBUF_X2 and ucHITLAT beside their kit cells, both extracted, and fails when the inverter's or the buffer's input capacitance is more than 1.15 times the kit cell's (doc/kit_compare.rst). `make platform` writes a run-time copy of the kit's ihp-sg13g2 platform with the library's cells into build/platform, and `make block` places and routes the core block with it into build/block (doc/core_block.rst).
+Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (doc/budget.rst). `make kit-compare` sets ucINV_X1, ucBUF_X2 and ucHITLAT beside their kit cells, both extracted, and fails when the inverter's or the buffer's input capacitance is more than 1.15 times the kit cell's (doc/kit_compare.rst). `make platform` writes a run-time copy of the kit's ihp-sg13g2 platform with the library's cells into build/platform, and `make block` places and routes the core block and then the library block with it into build/block (doc/core_block.rst, doc/library_block.rst).
 
 `.ci/run` installs what the build uses and runs both.
 
@@ -26,11 +26,11 @@ The repository is laid out as follows.
 | tech/characterise.toml | table axes, thresholds and simulation settings of the characteriser |
 | ucslice/ | drawing primitives, the template, the LEF writer, the characteriser, the Liberty reader, the Verilog writer and the hardening check |
 | lef/, lib/, verilog/ | committed views (LEF, Liberty at tt and ss, Verilog); `make views` copies rebuilt ones over them |
-| block/ | the core block's netlist, constraints and flow settings (block/core), and the platform settings copied into build/platform (block/platform) |
+| block/ | the netlist, constraints and flow settings of the core block (block/core) and of the library block with the generator of its netlist (block/library), and the platform settings copied into build/platform (block/platform) |
 | benches/ | ngspice decks of the project's benches, and the EMC16 schematic for the budget |
 | signoff/ | sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review table, characterisation budget, the core block, sizing studies, the kit comparison, datasheets |
+| doc/ | design review table, characterisation budget, the core and library blocks, sizing studies, the kit comparison, datasheets |
 
 ## 3. Cells
 
