@@ -12,8 +12,8 @@ export SYNTH_NETLIST_FILES = $(UCSLICE_ROOT)/block/library/library_block.v
 export SDC_FILE            = $(UCSLICE_ROOT)/block/library/constraint.sdc
 
 # die and core on the template's grid: x on 0.48, y on 0.42, rows of 5.04
-export DIE_AREA  = 0 0 96.00 100.80
-export CORE_AREA = 4.80 5.04 91.20 95.76
+export DIE_AREA  = 0 0 96.00 95.76
+export CORE_AREA = 4.80 5.04 91.20 90.72
 
 # The flow must not restructure the netlist, for the reasons given in
 # block/core/config.mk: no timing-driven placement and no timing repair.
