@@ -1,0 +1,357 @@
+.. ============================================================================
+.. library_block.rst : the library block, a three-stage NCL pipeline
+.. ============================================================================
+
+=============
+Library block
+=============
+
+The library block is a working NCL pipeline built from the library's cells.
+It holds three registers of 16 dual-rail bits, each with its own completion
+detector, and the hit latches of 16 pixels. OpenROAD-flow-scripts places and
+routes it after the core block (``make block``), and sign-off's routed item
+of the library configuration judges the result (signoff/ucslice.toml,
+``[routed]``).
+
+1. The netlist
+==============
+
+block/library/library_block.v is a structural netlist, written by
+block/library/library_block.py (``$PYTHON_EXE block/library/library_block.py``).
+tests/test_library_block.py checks that the committed netlist is the
+generator's output.
+
+1.1 Pipeline
+------------
+
+Register s (s = 1, 2, 3) holds one ucC2 for each rail. Its input A is the
+incoming rail (the port a_t or a_f for register 1, the rail of register
+s - 1 otherwise) and its input B is the register's request. The outputs of
+register 3 are the ports y_t and y_f.
+
+The completion of register s takes the OR of the two rails of each bit in a
+ucTH12 and joins the 16 results in two halves, bits 0 to 7 in a ucEMC8_CC and
+bits 8 to 15 in a ucEMC8_SA, whose outputs a ucC2 joins. The completion is
+high once every bit holds DATA and low once every bit is NULL. Its
+inversion, ko<s>, is the request of register s - 1, and ko1 is the port ko.
+The request of register 3 is the join of the four next stages' requests ki
+in a ucTH44. Each request reaches the 32 registers that it opens through four
+ucBUF_X2, each of which drives the eight rails of four bits. ZN of the EMC
+gates is left open.
+
+A register takes DATA only when its request is high and NULL only when it is
+low, and the stage before it moves on only after the register's completion
+has answered. Between two DATA waves every register holds NULL, so the three
+registers hold at most two DATA waves at a time, and the producer can present
+a DATA wave before the output has completed the one before.
+
+1.2 Reset
+---------
+
+The C-elements start in an unknown state, and a pipeline that starts with a
+part of a DATA wave in a register can hang. rst is therefore ORed into every
+completion by a further ucTH12 ahead of the ko inverter, so every request is
+low while rst is high. With the inputs NULL and ki low, every register, and
+then every completion, falls to 0. When rst falls, every ko rises and the
+pipeline asks for DATA. When the blocks before and after this one take the
+same rst, the inputs are NULL, because the registers of the block before are,
+and ki is low, because the ko of every block after is low during the reset.
+rst is buffered once (u_rst).
+
+1.3 Hit latches
+---------------
+
+The hits of 16 pixels are held in ucHITLAT cells and read out on h, as in
+the core block. clr runs past every latch, so each group of eight latches
+has its own ucBUF_X2 (u_clr0, u_clr1). The latches take no part in the
+handshake.
+
+A hit cannot be brought into the DATA waves with the library's cells. A hit
+arrives at any time, and a DATA wave must hold its rails until it is
+acknowledged, so the moment at which the latch is sampled into a wave must be
+decided against the hit by a mutual-exclusion element. The library has none,
+and without it a hit that comes while a DATA wave is held would change a rail
+of that wave or be sampled at the edge of a transition.
+
+1.4 Cells and ports
+-------------------
+
+The netlist names 193 instances of the cells listed below. The hi and lo
+ports are driven by the ties, as in the core block, so that the block uses
+every cell of the library that is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Cell
+     - Count
+     - Use
+   * - ucC2
+     - 99
+     - 96 rail registers (u_reg<s>_<bit>_t, _f) and the three completion
+       joins (u_done<s>)
+   * - ucTH12
+     - 51
+     - 48 ORs of the rails of a bit (u_or<s>_<bit>) and the three ORs with
+       the reset (u_hold<s>)
+   * - ucEMC8_CC
+     - 3
+     - u_low<s>, completion of bits 0 to 7
+   * - ucEMC8_SA
+     - 3
+     - u_high<s>, completion of bits 8 to 15
+   * - ucINV_X1
+     - 3
+     - u_ko<s>, drives ko<s>
+   * - ucBUF_X2
+     - 15
+     - 12 request buffers (u_req<s>_<n>), u_rst, u_clr0 and u_clr1
+   * - ucTH44
+     - 1
+     - u_join, the join of ki[0] to ki[3]
+   * - ucHITLAT
+     - 16
+     - u_hit0 to u_hit15
+   * - ucTIEHI, ucTIELO
+     - 1 each
+     - They drive the ports hi and lo.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - a_t[15:0], a_f[15:0]
+     - in
+     - input rails, NULL when both rails of a bit are low
+   * - ko
+     - out
+     - completion of register 1, high asks for DATA and low for NULL
+   * - y_t[15:0], y_f[15:0]
+     - out
+     - output rails, the outputs of register 3
+   * - ki[3:0]
+     - in
+     - requests of the four next stages, high asks for DATA
+   * - rst
+     - in
+     - reset, high holds every request low
+   * - hit[15:0], clr, h[15:0]
+     - in, in, out
+     - pixel hits, clear of the latches, latched hits
+   * - hi, lo
+     - out
+     - fixed levels
+
+2. Floorplan and flow
+=====================
+
+block/library/config.mk gives the netlist to the flow as
+SYNTH_NETLIST_FILES, so Yosys does not synthesise it. The flow settings
+that keep the netlist as written are those of the core block: no
+timing-driven placement and no timing repair (SKIP_BUFFER_REMOVAL,
+SKIP_PIN_SWAP, SKIP_CTS_REPAIR_TIMING and SKIP_INCREMENTAL_REPAIR), and the
+seed is fixed with OR_SEED = 1. The constraints (block/library/constraint.sdc)
+time the block from port to port with a virtual clock of 2 ns. The flow runs
+into build/block, where its results are under the nickname library.
+
+The die is 96.00 x 95.76 um, and the core is 86.40 x 85.68 um at
+(4.80, 5.04): 17 rows of 180 ucSlice sites, 3060 sites in all. The size was
+taken from the sites of the cells in the table below. ucTH12 and ucEMC8_SA
+are counted at the widths of their layouts as drawn when the floorplan was
+chosen, and the count must be taken again from their committed LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Cells
+     - Count
+     - Sites each
+     - Sites
+   * - ucC2
+     - 99
+     - 9
+     - 891
+   * - ucTH12
+     - 51
+     - 6
+     - 306
+   * - ucEMC8_CC
+     - 3
+     - 22
+     - 66
+   * - ucEMC8_SA
+     - 3
+     - 23
+     - 69
+   * - ucINV_X1
+     - 3
+     - 4
+     - 12
+   * - ucBUF_X2
+     - 15
+     - 6
+     - 90
+   * - ucTH44
+     - 1
+     - 13
+     - 13
+   * - ucHITLAT
+     - 16
+     - 15
+     - 240
+   * - ucTIEHI, ucTIELO
+     - 2
+     - 4
+     - 8
+   * - Netlist
+     - 193
+     -
+     - 1695
+
+The netlist fills 55 % of the core. The flow adds a ucBUF_X2 on every input
+port but rst and clr, which drive buffers alone (52), and on every output
+port but hi and lo (49), as it did for the ports of the core block, and
+about 40 taps. About 2340 sites, or 76 %, are expected after placement.
+
+3. The block testbench
+======================
+
+The library block runs on the testbench of the core block,
+tests/block/tb_block.v, compiled with LIBRARY_BLOCK defined
+(tests/test_library_block.py). The testbench, its producer, consumers,
+read-out and checks are described in the core block document (Core block,
+section 3). This section gives what differs.
+
+3.1 Stimulus
+------------
+
+The testbench first holds rst and clr high with every rail and request low,
+and checks that every register is NULL, that ko is low and that the latches
+are low. It then lowers rst and starts the producer, four consumers and the
+read-out. The parameters that differ from those of the core block are listed
+below. With them, the pipeline both drains, when the producer is the slower
+side, and fills, when a consumer lags.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 60
+
+   * - Parameter
+     - Core
+     - Library
+     - Use
+   * - WAVES
+     - 256
+     - 400
+     - DATA waves, so that the read-outs reach 200
+   * - GAP
+     - 0.5 ns
+     - 0.1 ns
+     - longest gap between two input rails
+   * - LATE
+     - 0
+     - 2 ns
+     - In every half wave one input bit, drawn at random, moves 2 ns after
+       the others, so that a completion that leaves a bit out answers
+       before that bit has arrived.
+   * - LAGGARDS
+     - 12
+     - 8
+     - Each half wave draws one of 8, and only the first four stand for a
+       consumer, so a consumer lags in half of the half waves.
+
+3.2 Checks
+----------
+
+The checks of the core block are made at every register, with the stage
+before it in place of the input. A rail of register s rises only in the
+register's DATA half wave, only while the stage before it holds that wave
+and the same rail, and only while the register's request is high (ko<s+1>,
+or every ki for register 3). Falls mirror this. A complete DATA wave of every
+register must equal the value presented in that wave, in order. Every
+completion is checked at its register: ko<s> falls only while register s
+holds a complete DATA wave and rises only while it is NULL. The check of ko
+against the input, the read-out checks and the hang bound are those of the
+core block.
+
+The test passes under the requirements of the core block, with these
+changes: all 16 latches and all 4 requests must count, all 32 output rails
+must rise at least once, each of the 16 bits must be the late one at least
+once, and at least 100 DATA waves must be taken in while the output has not
+yet completed the wave before (ahead). The last shows that the registers
+hold two waves at once. For the core block, whose ko follows the joined
+request, ahead is 0, and values counts the values of bits 3 to 0.
+
+The waves ahead and the late bits are counted again in Python from a trace
+of each DATA edge of the producer, each late bit and each DATA wave
+completed at the output (TRACE = 1), with the hit counts as in the core
+block.
+
+3.3 Planted faults
+------------------
+
+Six planted faults (tests/faults) are applied with ``patch -p1`` to a copy
+of the netlist, and each must make the testbench fail. A seventh,
+hitlat_set_dominant, is the model fault of the core block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Fault
+     - Change, and what must be reported
+   * - library_block_bit_left_out
+     - I4 of u_high2 takes bit 10 in place of bit 11. "ko2 fell while
+       register 2 is not a complete DATA wave".
+   * - library_block_request_of_register_3
+     - Register 2 takes the joined ki in place of ko3, so registers 2 and 3
+       move together. No check of a rail fails, and ahead falls below 100.
+   * - library_block_own_completion
+     - Register 2 takes its own ko2 as its request. A rail of register 2
+       rises while ko3 is low or falls while it is high.
+   * - library_block_request_left_out
+     - ki2 drives C and D of u_join. An output rail rises while ki3 is low
+       or falls while it is high.
+   * - library_block_reset_left_out
+     - lo replaces rst on u_hold3. A register does not come out of reset
+       as NULL.
+   * - library_block_hit_clear_cut
+     - RST of u_hit12 is tied to lo. "latched hits ... are not cleared while
+       clr is high".
+
+4. Result
+=========
+
+The block has not yet been run through the flow or the testbench with the
+library's views. Both need ucTH12 and ucEMC8_SA: the flow needs their LEF,
+GDS and Liberty in the platform copy, and the testbench needs their Verilog
+models in verilog/. Until they are committed, ``make block`` stops at the
+library block, and the tests of tests/test_library_block.py that simulate
+fail, because Icarus knows neither cell.
+
+The placed utilisation, the detailed-route violations by iteration, the
+flow time, the sign-off of the routed item and the testbench figures are to
+be written here from the first run, each with its command and commit.
+
+5. Weaknesses
+=============
+
+- The testbench runs the tt delays of the committed models only, with one
+  seed, as for the core block. It shows the handshake and the logic of the
+  netlist, not its timing at other corners or with the routed parasitics.
+- A register that takes the request of the next register in place of that
+  register's completion is caught by the count of waves ahead, which is a
+  floor on a count of one seeded run, not by a check of a single event.
+- The flow's timing uses a virtual clock of 2 ns. Its paths run through
+  several handshake events, for example from rst through a completion into
+  the registers of the next stage, and have no meaning for the pipeline's
+  cycle time. Nothing in the flow acts on them.
+- Nothing checks that the routed block still holds every instance of the
+  netlist, as for the core block.
