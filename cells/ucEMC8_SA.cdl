@@ -30,7 +30,7 @@ MNI8 Y I8 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MRP Y ZN X VDD sg13_lv_pmos w=0.15u l=0.35u ng=1
 MRN X ZN Y VSS sg13_lv_nmos w=0.15u l=0.50u ng=1
 MWP Z X VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-MWN Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MWN Z Y VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 MPO ZN Z VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 MNO ZN Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MPF Z ZN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
