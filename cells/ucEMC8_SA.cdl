@@ -27,7 +27,7 @@ MNI5 Y I5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MNI6 Y I6 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MNI7 Y I7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MNI8 Y I8 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MRP Y ZN X VDD sg13_lv_pmos w=0.15u l=0.35u ng=1
+MRP Y ZN X VDD sg13_lv_pmos w=0.15u l=0.25u ng=1
 MRN X ZN Y VSS sg13_lv_nmos w=0.15u l=0.50u ng=1
 MWP Z X VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 MWN Z Y VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
