@@ -23,5 +23,9 @@ export SKIP_PIN_SWAP           = 1
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# the floorplan's own setup repair swaps cells of equal function
+export PRE_FLOORPLAN_TCL  = $(UCSLICE_ROOT)/block/library/keep_netlist.tcl
+export POST_FLOORPLAN_TCL = $(UCSLICE_ROOT)/block/library/release_netlist.tcl
+
 # fixed seed for placement and routing
 export OR_SEED = 1

@@ -20,8 +20,8 @@ HEADER = """\
 // ==============================================================================
 // library_block.v : three-stage 16-bit dual-rail NCL pipeline
 // ==============================================================================
-// Structural. The flow places it as written and adds only port buffers, tie
-// copies, taps and fillers (block/library/config.mk).
+// Structural. The flow places it as written and adds only port buffers, taps
+// and fillers (block/library/config.mk).
 //
 // Register s holds one C-element per rail, between its incoming rail and its
 // request. Its completion ORs the two rails of each bit in a ucTH12 and joins
