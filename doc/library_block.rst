@@ -160,11 +160,23 @@ seed is fixed with OR_SEED = 1. The constraints (block/library/constraint.sdc)
 time the block from port to port with a virtual clock of 2 ns. The flow runs
 into build/block, where its results are under the nickname library.
 
+The floorplan step of the flow also runs a setup repair, and no SKIP setting
+turns it off. ucEMC8_SA and ucEMC8_CC have the same function in the Liberty
+and no footprint attribute. In the run of ``make block WORKERS=2`` at commit
+9b3ccc0 the repair sized u_high1 up from ucEMC8_SA to ucEMC8_CC on a path of
+the virtual clock, and the routed block held two ucEMC8_SA and four
+ucEMC8_CC. block/library/keep_netlist.tcl therefore marks every instance of
+the netlist dont_touch ahead of the floorplan (PRE_FLOORPLAN_TCL), and
+block/library/release_netlist.tcl clears the mark at its end
+(POST_FLOORPLAN_TCL), because buffer_ports refuses a port whose driver or
+load is marked. With the mark, the repair resizes nothing and the ties are
+not replaced, so they keep their names u_hi and u_lo. The core block has no
+such mark, and its floorplan repair finds no violating endpoint.
+
 The die is 96.00 x 95.76 um, and the core is 86.40 x 85.68 um at
 (4.80, 5.04): 17 rows of 180 ucSlice sites, 3060 sites in all. The size was
-taken from the sites of the cells in the table below. ucTH12 and ucEMC8_SA
-are counted at the widths of their layouts as drawn when the floorplan was
-chosen, and the count must be taken again from their committed LEF.
+taken from the sites of the cells in the table below, at the widths of
+their committed LEF.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +229,8 @@ chosen, and the count must be taken again from their committed LEF.
 
 The netlist fills 55 % of the core. The flow adds a ucBUF_X2 on every input
 port but rst and clr, which drive buffers alone (52), and on every output
-port but hi and lo (49), as it did for the ports of the core block, and
-about 40 taps. About 2340 sites, or 76 %, are expected after placement.
+port but hi and lo (49), as it did for the ports of the core block, and 38
+taps. Placement then fills 2339 sites, or 76 % (section 4).
 
 3. The block testbench
 ======================
@@ -329,29 +341,199 @@ hitlat_set_dominant, is the model fault of the core block.
 4. Result
 =========
 
-The block has not yet been run through the flow or the testbench with the
-library's views. Both need ucTH12 and ucEMC8_SA: the flow needs their LEF,
-GDS and Liberty in the platform copy, and the testbench needs their Verilog
-models in verilog/. Until they are committed, ``make block`` stops at the
-library block, and the tests of tests/test_library_block.py that simulate
-fail, because Icarus knows neither cell.
+The figures of this section come from one run of ``make block WORKERS=2`` on
+the tree of commit 309e824, with the LEF and GDS built from its cells and
+its committed Liberty, followed by ``signoff run signoff/ucslice.toml --only
+routed``. Counts are read from the flow's logs and reports under
+build/block, from the COMPONENTS and ROW sections of
+build/block/results/ihp-sg13g2/library/base/6_final.def and from
+build/signoff/ucslice/report.json.
 
-The placed utilisation, the detailed-route violations by iteration, the
-flow time, the sign-off of the routed item and the testbench figures are to
-be written here from the first run, each with its command and commit.
+4.1 Placed and routed block
+---------------------------
+
+The placed and routed block is summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Quantity
+     - Value
+   * - Die
+     - 96.00 x 95.76 um
+   * - Core
+     - 86.40 x 85.68 um at (4.80, 5.04): 17 rows of 180 ucSlice sites,
+       rows alternately flipped (N, FS)
+   * - Instances in the netlist
+     - 193
+   * - Instances after routing
+     - 1053: 116 ucBUF_X2, 99 ucC2, 51 ucTH12, 3 ucEMC8_CC, 3 ucEMC8_SA,
+       16 ucHITLAT, 3 ucINV_X1, 1 ucTH44, 1 ucTIEHI, 1 ucTIELO, 38 ucTAP
+       and 721 ucFILL
+   * - Added by the flow
+     - 52 ucBUF_X2 input and 49 output buffers (buffer_ports), 38 ucTAP
+       (tapcell) and 721 ucFILL (filler_placement). The floorplan's setup
+       repair resized nothing, repair_design resized nothing and inserted no
+       buffer, and the ties were not replaced.
+   * - Utilisation
+     - 55 % after floorplan (4101 um2), 57 % with the taps (4192 um2), 76 %
+       after placement with the port buffers (5659 um2, 2339 sites) and
+       100 % after filling (7403 um2)
+   * - Sites
+     - 3060. The 2339 sites of logic cells and taps and the 721 fillers
+       fill them all. Each of the 17 rows of the final DEF is covered from
+       end to end with no gap or overlap, and every cell has the
+       orientation of its row (design review DR-1).
+   * - Nets
+     - 348 signal nets, with VDD and VSS as special nets
+   * - Global route
+     - No overflow on any layer (5_1_grt.log)
+   * - Detailed route
+     - 30 violations after iteration 0, 10 after iteration 1, 7 after
+       iteration 2 and 0 after iteration 3 (5_2_route.log, DRT-0199).
+       Antennas: 0 net and 0 pin violations.
+   * - Timing (tt, virtual clock)
+     - Worst slack -1.11 ns and total negative slack -34.20 ns
+       (6_finish.rpt), on the path from rst through u_rst, u_hold2, u_ko2,
+       u_req1_0, the false rail of bit 0 in registers 1 to 3, u_or3_0,
+       u_low3, u_done3, u_hold3, u_ko3, u_req2_1, the true rail of bit 7
+       in registers 2 and 3 and output99 to y_t[7] (2.71 ns arrival).
+       Section 5 gives the reason it has no meaning.
+   * - Sign-off, routed
+     - 14 of 20 items pass in 9 s. lvs "2203 devices match",
+       drc/KLayout "no violation", and uses/ucBUF_X2, ucC2, ucEMC8_CC,
+       ucEMC8_SA, ucFILL, ucHITLAT, ucINV_X1, ucTAP, ucTH12, ucTH44,
+       ucTIEHI and ucTIELO "as now drawn". routed_instances = 1053.
+   * - Flow run time
+     - ``make block WORKERS=2`` took 90 s. The files of the core block
+       span 38 s and those of the library block 50 s, and the flow's step
+       tables add up to 12 s and 28 s. Global routing (11 s) and detailed
+       routing (14 s) take most of the library block's steps.
+
+The six items that fail are those of the cells of the configuration that
+are not drawn yet, each reported as "layout of CELL: there is no file
+build/gds/CELL.gds". Their keys are ucslice:routed:ucCNTB,
+ucslice:routed:ucEMC16_CC, ucslice:routed:ucEMC32_CC,
+ucslice:routed:ucREG16, ucslice:routed:ucTH23 and ucslice:routed:ucTH34.
+They stay open until those cells are drawn and the block uses them.
+
+The device count agrees with the schematics. 116 ucBUF_X2 of 6 devices,
+99 ucC2 of 8, 51 ucTH12 of 6, 3 ucEMC8_CC of 24, 3 ucEMC8_SA of 25,
+16 ucHITLAT of 15, ucTH44 of 12, 3 ucINV_X1 and two ties of 2 each give
+2203. The placed area agrees with the sites, because 2339 sites of
+0.48 x 5.04 um are 5659 um2, which is 76 % of the core's 7403 um2. The
+utilisation after placement is above the bar of 70 %.
+
+Every instance of the netlist was found in the final DEF of this run under
+its own name and with its own cell. The comparison was made once, by a
+script that is not part of the project (section 5).
+
+The routed item runs the kit's KLayout deck, with its extra rules, on the
+block's flattened GDS, and compares the block with the cells' CDL after
+extraction by Magic and Netgen. It does not check timing, antennas or
+density. The flow's own DRC (``make drc``) and its ``make lvs`` were not
+run.
+
+4.2 Testbench
+-------------
+
+The testbench figures come from ``PYTHONPATH=. $PYTHON_EXE -m pytest -q
+tests/test_library_block.py tests/test_block.py -p no:cacheprovider`` at
+commit 309e824 (110 passed, 1 xfailed, 9.3 s) and from the clean run as the
+test runs it. The xfail is the core block's core_stage_register_on_ki0
+(Core block, section 5). The netlist is that of commit 309e824 and the
+cell models those of verilog/ at that commit, among them the model of
+ucTH12 and the model of ucEMC8_SA whose delays come from its Liberty at the
+provisional sizes (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Figure
+     - Value
+     - Required
+   * - DATA and NULL waves
+     - 400 and 400
+     - 400 each, at least 200
+   * - Errors, hangs
+     - 0, 0
+     - 0, 0
+   * - DATA waves taken in ahead of the output
+     - 202
+     - at least 100
+   * - Values of bits 3 to 0 presented
+     - 16
+     - 16
+   * - Output rails that rose
+     - 32
+     - 32
+   * - Bits that came late
+     - 16
+     - 16
+   * - Requests last to rise, last to fall
+     - 4, 4
+     - 4, 4
+   * - Longest time between output waves
+     - 10.535 ns
+     - under 100 ns
+   * - Longest reply to the last request
+     - 1.128 ns
+     - under 6 ns
+   * - Read-outs
+     - 244
+     - at least 200
+   * - Latches read high
+     - 16
+     - 16
+   * - Hits read out
+     - 3165
+     - at least 100
+   * - Pulses in the clear, pulses across the release
+     - 1288, 987
+     - at least 100 each
+   * - Hits during a DATA wave
+     - 2881
+     - at least 100
+
+In the same pytest run the waves ahead, the late bits and the hit counts
+were counted again from the trace and agreed with the testbench's own
+(test_counts_replayed_from_the_trace), and the run hung with the hang bound
+1 ps below the longest time between waves and passed with it 1 ps above
+(test_wave_bound_just_past_the_longest_wave). Each of the six planted
+faults of section 3.3 and hitlat_set_dominant made the run fail with the
+message listed there. With library_block_request_of_register_3, no check
+of a rail failed and 0 DATA waves were taken in ahead.
 
 5. Weaknesses
 =============
 
 - The testbench runs the tt delays of the committed models only, with one
-  seed, as for the core block. It shows the handshake and the logic of the
-  netlist, not its timing at other corners or with the routed parasitics.
+  seed (1), as for the core block. It shows the handshake and the logic of
+  the netlist, not its timing at other corners or with the routed
+  parasitics.
+- The Liberty in the platform copy and the Verilog model of ucEMC8_SA
+  come from its provisional sizes, not from the sizes of its committed
+  schematic and layout. The flow's timing of u_low<s> and u_high<s> and
+  the testbench's delays of u_high<s> are therefore those of another
+  circuit. ``make lib WORKERS=2`` at commit 309e824 stopped on ucEMC8_SA at
+  ss (arc I1-Z-0, slew 0.02 ns, load 0.3 pF, Z 1.051 V at the end of the
+  window), so no Liberty of the drawn gate was built.
 - A register that takes the request of the next register in place of that
-  register's completion is caught by the count of waves ahead, which is a
-  floor on a count of one seeded run, not by a check of a single event.
+  register's completion is caught by the count of waves ahead (0 against a
+  floor of 100), which is a floor on a count of one seeded run, not by a
+  check of a single event.
 - The flow's timing uses a virtual clock of 2 ns. Its paths run through
   several handshake events, for example from rst through a completion into
   the registers of the next stage, and have no meaning for the pipeline's
   cycle time. Nothing in the flow acts on them.
 - Nothing checks that the routed block still holds every instance of the
-  netlist, as for the core block.
+  netlist. The routed item would not have caught the swap of u_high1
+  (section 2), because two ucEMC8_SA were still placed and its lvs compares
+  the layout with the flow's own netlist. The one comparison of section 4.1
+  was made by a script outside the project, for the run at commit 309e824
+  only.
+- keep_netlist.tcl holds the instances through the floorplan only. The
+  repair_design of the resize step runs after the mark is cleared, and in
+  the run above it changed nothing.
