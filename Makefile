@@ -44,7 +44,7 @@ $(LEF) &: $(GDS) $(wildcard cells/*.cdl) $(LIBRARY)
 
 extract: gds
 	@mkdir -p build/extracted
-	$(SIGNOFF) extract signoff/ucslice.toml $(CELLS)
+	$(SIGNOFF) extract signoff/ucslice.toml -j $(WORKERS) $(CELLS)
 
 # ------------------------------------------------------------------------------
 # characterisation and Verilog
