@@ -112,14 +112,25 @@ platform: gds lef
 # with fixed seeds; the flow keeps each under its nickname there
 BLOCKS := core library
 
+FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+           DESIGN_CONFIG=$(CURDIR)/block/$$design/config.mk PLATFORM_DIR=$(PLATFORM_DIR) \
+           UCSLICE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS) \
+           FLOW_HOME=$(FLOW_HOME)
+
+# a block's setting as the flow reads it, empty when the flow gives none
+flow_setting = $$(cd build/block && $(FLOW) print-$(1) | sed -n 's/^$(1): //p')
+
+# Each routed block must hold every instance of its netlist with its own cell,
+# because the routed item's LVS compares the layout with the flow's netlist.
 block: platform
 	rm -rf build/block
 	mkdir -p build/block
 	for design in $(BLOCKS); do \
-	    (cd build/block && $(MAKE) -f $(FLOW_HOME)/Makefile \
-	        DESIGN_CONFIG=$(CURDIR)/block/$$design/config.mk PLATFORM_DIR=$(PLATFORM_DIR) \
-	        UCSLICE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS) \
-	        FLOW_HOME=$(FLOW_HOME) finish) || exit 1; \
+	    (cd build/block && $(FLOW) finish) || exit 1; \
+	    $(PYTHON) block/kept.py --netlist $(call flow_setting,SYNTH_NETLIST_FILES) \
+	        --def $(call flow_setting,RESULTS_DIR)/6_final.def \
+	        --tie $(call flow_setting,TIEHI_CELL_AND_PORT) \
+	        --tie $(call flow_setting,TIELO_CELL_AND_PORT) || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
