@@ -166,6 +166,20 @@ block's flattened GDS, and compares the block with the cells' CDL after
 extraction by Magic and Netgen. It does not check timing, antennas or
 density. The flow's own DRC (``make drc``) and its ``make lvs`` were not run.
 
+After the flow, ``make block`` runs block/kept.py, which fails when an
+instance of the netlist is missing from the final DEF, has another cell there
+or is not placed (Library block, section 2). The ties that the flow's tie
+repair has replaced pass only when the added ties drive every load of the
+netlist's tie. In the run of ``make block WORKERS=2`` at commit 95fab01 it
+compared the 29 instances of the netlist and passed: 27 were kept under
+their own name and cell, and u_hi and u_lo were replaced by the flow's
+core_stage_1 (ucTIEHI) and core_stage (ucTIELO), which drive the ports hi
+and lo. It counted 213 added instances (37 ucBUF_X2, 169 ucFILL, 5 ucTAP,
+1 ucTIEHI and 1 ucTIELO), the additions of the table above. The core block
+has no hold on its instances through the floorplan, so nothing prevents the
+floorplan's setup repair from resizing one, as it did in the library block,
+but such a resize now fails ``make block``.
+
 Every figure of this section depends on the layouts and Liberty of the
 cells as of commit 174c8a1, and must be taken again when they change.
 
@@ -456,10 +470,10 @@ through the kit's CORE_MARGIN of 17.5 um, which is sized for the ring.
   stage has no clock, and its timing is not judged. The slack of section 2
   has no meaning beyond the virtual clock, and with the timing repair off
   nothing in the flow would act on a real violation either.
-- Nothing checks that the routed block still holds every instance of the
-  netlist. The routed item's lvs compares the layout with the flow's own
-  netlist, so a buffer removed by the flow would pass. For the run above,
-  the instance names of the final DEF were compared with those of the
-  netlist once.
+- block/kept.py compares the names, cells and placement of the netlist's
+  instances with the final DEF, not their connections, and it accepts any
+  instance that the flow adds. A net rewired or a buffer inserted by the
+  flow passes it, and the routed item's lvs, which compares the layout with
+  the flow's own netlist, passes it too.
 - The taps are placed by distance (20 um). No rule of the kit was used to
   choose that distance, because every cell is tied on its own.

@@ -173,6 +173,35 @@ load is marked. With the mark, the repair resizes nothing and the ties are
 not replaced, so they keep their names u_hi and u_lo. The core block has no
 such mark, and its floorplan repair finds no violating endpoint.
 
+After the flow has routed a block, ``make block`` runs block/kept.py on the
+netlist that the flow reads (SYNTH_NETLIST_FILES) and on the final DEF
+(6_final.def under RESULTS_DIR), and stops with an error when the check
+fails. The check fails when an instance of the netlist is missing from the
+DEF, has another cell there or is not placed, and prints one line for each.
+Instances that the flow adds (port buffers, taps, fillers) pass as additions
+only. A tie of the netlist that the flow has replaced passes when every load
+of its net in the netlist (instance pins and the port) sits on a net of the
+DEF that an added tie of the same cell drives from its output pin, as the
+flow's tie repair leaves it. A missing file, a line of the DEF's COMPONENTS
+or NETS section or of the netlist that cannot be parsed, a section whose
+count differs from its header, an empty COMPONENTS section and a netlist
+without instances are failures. The check prints the number of instances
+that it compared.
+
+The check was run on the flow's own swap once. With the hold removed on the
+command line (``make block WORKERS=2 PRE_FLOORPLAN_TCL= POST_FLOORPLAN_TCL=``
+at commit 95fab01), the floorplan's repair resized one instance again
+("Resized 1 instances: 1 up") and replaced both ties, and ``make block``
+failed with the lines below.
+
+.. code-block:: text
+
+   kept: u_high1 is a ucEMC8_SA in the netlist and a ucEMC8_CC in the DEF (line 910)
+   kept: tie u_hi (ucTIEHI) was replaced by the flow's library_block_1
+   kept: tie u_lo (ucTIELO) was replaced by the flow's library_block
+   kept: FAIL with 1 problem, 193 instances of library_block compared: 190 kept,
+         2 ties replaced, 863 added (101 ucBUF_X2, 722 ucFILL, 38 ucTAP, 1 ucTIEHI, 1 ucTIELO)
+
 The die is 96.00 x 95.76 um, and the core is 86.40 x 85.68 um at
 (4.80, 5.04): 17 rows of 180 ucSlice sites, 3060 sites in all. The size was
 taken from the sites of the cells in the table below, at the widths of
@@ -426,8 +455,12 @@ The device count agrees with the schematics. 116 ucBUF_X2 of 6 devices,
 utilisation after placement is above the bar of 70 %.
 
 Every instance of the netlist was found in the final DEF of this run under
-its own name and with its own cell. The comparison was made once, by a
-script that is not part of the project (section 5).
+its own name and with its own cell. For this run the comparison was made
+once, by a script that is not part of the project. In the later run of
+``make block WORKERS=2`` at commit 95fab01, block/kept.py (section 2) compared
+the 193 instances of the netlist with the final DEF and passed, with 193 kept
+under their own name and cell, no tie replaced and 860 instances added
+(101 ucBUF_X2, 721 ucFILL and 38 ucTAP), the counts of the table above.
 
 The routed item runs the kit's KLayout deck, with its extra rules, on the
 block's flattened GDS, and compares the block with the cells' CDL after
@@ -528,12 +561,13 @@ of a rail failed and 0 DATA waves were taken in ahead.
   several handshake events, for example from rst through a completion into
   the registers of the next stage, and have no meaning for the pipeline's
   cycle time. Nothing in the flow acts on them.
-- Nothing checks that the routed block still holds every instance of the
-  netlist. The routed item would not have caught the swap of u_high1
-  (section 2), because two ucEMC8_SA were still placed and its lvs compares
-  the layout with the flow's own netlist. The one comparison of section 4.1
-  was made by a script outside the project, for the run at commit 309e824
-  only.
+- block/kept.py compares the names, cells and placement of the instances,
+  not their connections. A net that the flow rewires without removing or
+  resizing an instance passes it, and the routed item's lvs compares the
+  layout with the flow's own netlist, so it passes there too. The check
+  limits neither the number nor the cells of the instances the flow adds, so
+  a buffer that the flow inserts into a net of the netlist passes as well.
 - keep_netlist.tcl holds the instances through the floorplan only. The
-  repair_design of the resize step runs after the mark is cleared, and in
-  the run above it changed nothing.
+  repair_design of the resize step runs after the mark is cleared. In the
+  run above it changed nothing, and a resize there would now fail
+  ``make block`` through block/kept.py.

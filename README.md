@@ -11,7 +11,7 @@ The two commands are:
     make         # builds the layouts and views, runs the hardening check, routes the core and library blocks and runs sign-off
     make test    # runs the unit tests
 
-Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (Characterisation budget). `make kit-compare` sets ucINV_X1, ucBUF_X2, ucHITLAT and ucTH12 beside their kit cells, both extracted, and fails when the inverter's or the buffer's input capacitance is more than 1.15 times the kit cell's (Comparison with the kit cells). `make platform` writes a run-time copy of the kit's ihp-sg13g2 platform with the library's cells into build/platform, and `make block` places and routes the core block and then the library block with it into build/block (Core block and Library block).
+Other targets build single views: `make gds lef`, `make extract` (`signoff extract` of every cell into build/extracted), `make lib` (Liberty at tt and ss from the extracted netlists, per cell in build/lib/CORNER and merged in build/lib/ucslice_CORNER.lib), `make verilog`, and `make views`, which copies the built LEF, Liberty and Verilog over the committed ones. `make budget` times the characteriser (Characterisation budget). `make kit-compare` sets ucINV_X1, ucBUF_X2, ucHITLAT and ucTH12 beside their kit cells, both extracted, and fails when the inverter's or the buffer's input capacitance is more than 1.15 times the kit cell's (Comparison with the kit cells). `make platform` writes a run-time copy of the kit's ihp-sg13g2 platform with the library's cells into build/platform, and `make block` places and routes the core block and then the library block with it into build/block (Core block and Library block). After each block, block/kept.py compares the final DEF with the block's netlist, and `make block` fails when an instance of the netlist is missing or has another cell.
 
 `.ci/run` installs what the build uses and runs both.
 
@@ -26,7 +26,7 @@ The repository is laid out as follows.
 | tech/characterise.toml | table axes, thresholds and simulation settings of the characteriser |
 | ucslice/ | drawing primitives, the template, the LEF writer, the characteriser, the Liberty reader, the Verilog writer and the hardening check |
 | lef/, lib/, verilog/ | committed views (LEF, Liberty at tt and ss, Verilog); `make views` copies rebuilt ones over them |
-| block/ | the netlist, constraints and flow settings of the core block (block/core) and of the library block with the generator of its netlist (block/library), and the platform settings copied into build/platform (block/platform) |
+| block/ | the netlist, constraints and flow settings of the core block (block/core) and of the library block with the generator of its netlist (block/library), the platform settings copied into build/platform (block/platform), and the check of the routed blocks' instances (block/kept.py) |
 | benches/ | ngspice decks of the project's benches, and the EMC16 schematic for the budget |
 | signoff/ | sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | unit tests, test cases (tests/cases) and planted faults (tests/faults) |
