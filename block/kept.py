@@ -28,7 +28,6 @@ class KeptError(Exception):
 class Instance:
     name: str
     cell: str
-    line: int
     pins: dict = field(default_factory=dict)
 
 
@@ -45,7 +44,6 @@ class Component:
     cell: str
     line: int
     status: str = ""
-    source: str = ""
 
 
 @dataclass
@@ -144,8 +142,8 @@ def net_reference(tokens):
     return net
 
 
-def read_instance(tokens, cell, line):
-    instance = Instance(tokens.name(), cell, line)
+def read_instance(tokens, cell):
+    instance = Instance(tokens.name(), cell)
     tokens.take("(")
     while tokens.peek() != ")":
         if instance.pins:
@@ -175,9 +173,9 @@ def read_netlist(path):
     module = tokens.name()
     if tokens.peek() == "(":
         tokens.take("(")
-        while tokens.peek() != ")":
-            if tokens.peek() == ",":
-                tokens.take(",")
+        tokens.name()
+        while tokens.peek() == ",":
+            tokens.take(",")
             tokens.name()
         tokens.take(")")
     tokens.take(";")
@@ -205,7 +203,7 @@ def read_netlist(path):
             raise KeptError(f"{path} line {line}: '{word}' is not read; the netlist must be "
                             "declarations and cell instances only")
         else:
-            instance = read_instance(tokens, word, line)
+            instance = read_instance(tokens, word)
             if instance.name in instances:
                 raise KeptError(f"{path} line {line}: instance {instance.name} is named twice")
             instances[instance.name] = instance
@@ -239,7 +237,7 @@ def read_component(path, number, words):
             raise KeptError(f"{path} line {number}: cannot parse component '{' '.join(words)}'")
         key, rest = rest[1], rest[2:]
         if key == "SOURCE" and rest and rest[0] in SOURCES:
-            component.source, rest = rest[0], rest[1:]
+            rest = rest[1:]
         elif key in PLACED and len(rest) >= 5 and rest[0] == "(" and rest[3] == ")" \
                 and all(re.fullmatch(r"-?\d+", value) for value in rest[1:3]) \
                 and rest[4] in ORIENTATIONS:

@@ -202,6 +202,7 @@ def test_empty_components_fails(capsys, tmp_path):
     ("(.A(q[0]), .B(lo), .Z(any))", "(.A(q[0]), .B(1'b0), .Z(any))", "cannot parse"),
     ("`timescale 1ns / 1ps", "`define LOW 1", "directive `define is not read"),
     ("endmodule", "", "expected a name, found the end of the file"),
+    ("(a, req, q,", "(a, req, q,,", "expected a name, found ','"),
     ("u_reg1 (.A(a[1])", "u_reg0 (.A(a[1])", "instance u_reg0 is named twice"),
 ])
 def test_broken_netlist_fails(capsys, tmp_path, old, new, message):
