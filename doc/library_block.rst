@@ -371,7 +371,7 @@ hitlat_set_dominant, is the model fault of the core block.
 =========
 
 The figures of this section come from one run of ``make block WORKERS=2`` on
-the tree of commit 309e824, with the LEF and GDS built from its cells and
+the tree of commit 2735d81, with the LEF and GDS built from its cells and
 its committed Liberty, followed by ``signoff run signoff/ucslice.toml --only
 routed``. Counts are read from the flow's logs and reports under
 build/block, from the COMPONENTS and ROW sections of
@@ -423,22 +423,23 @@ The placed and routed block is summarised below.
        iteration 2 and 0 after iteration 3 (5_2_route.log, DRT-0199).
        Antennas: 0 net and 0 pin violations.
    * - Timing (tt, virtual clock)
-     - Worst slack -1.11 ns and total negative slack -34.20 ns
+     - Worst slack -1.11 ns and total negative slack -34.13 ns
        (6_finish.rpt), on the path from rst through u_rst, u_hold2, u_ko2,
        u_req1_0, the false rail of bit 0 in registers 1 to 3, u_or3_0,
        u_low3, u_done3, u_hold3, u_ko3, u_req2_1, the true rail of bit 7
        in registers 2 and 3 and output99 to y_t[7] (2.71 ns arrival).
        Section 5 gives the reason it has no meaning.
    * - Sign-off, routed
-     - 14 of 20 items pass in 9 s. lvs "2203 devices match",
+     - 14 of 20 items pass in 10 s. lvs "2203 devices match",
        drc/KLayout "no violation", and uses/ucBUF_X2, ucC2, ucEMC8_CC,
        ucEMC8_SA, ucFILL, ucHITLAT, ucINV_X1, ucTAP, ucTH12, ucTH44,
        ucTIEHI and ucTIELO "as now drawn". routed_instances = 1053.
    * - Flow run time
-     - ``make block WORKERS=2`` took 90 s. The files of the core block
-       span 38 s and those of the library block 50 s, and the flow's step
-       tables add up to 12 s and 28 s. Global routing (11 s) and detailed
-       routing (14 s) take most of the library block's steps.
+     - ``make block WORKERS=2`` took 93 s for both blocks, with the
+       platform copy and block/kept.py. The flow's step tables add up to
+       12 s for the core block and 28 s for the library block. Global
+       routing (11 s) and detailed routing (14 s) take most of the library
+       block's steps.
 
 The six items that fail are those of the cells of the configuration that
 are not drawn yet, each reported as "layout of CELL: there is no file
@@ -472,13 +473,12 @@ run.
 -------------
 
 The testbench figures come from ``PYTHONPATH=. $PYTHON_EXE -m pytest -q
-tests/test_library_block.py tests/test_block.py -p no:cacheprovider`` at
-commit 309e824 (110 passed, 1 xfailed, 9.3 s) and from the clean run as the
-test runs it. The xfail is the core block's core_stage_register_on_ki0
-(Core block, section 5). The netlist is that of commit 309e824 and the
-cell models those of verilog/ at that commit, among them the model of
-ucTH12 and the model of ucEMC8_SA whose delays come from its Liberty at the
-provisional sizes (section 5).
+tests/test_library_block.py tests/test_block.py tests/test_kept.py -p
+no:cacheprovider`` at commit 2735d81 (149 passed, 1 xfailed, 9.4 s) and
+from the clean run as the test runs it. The xfail is the core block's
+core_stage_register_on_ki0 (Core block, section 5). The netlist is that of
+commit 2735d81 and the cell models those of verilog/ at that commit, whose
+delays come from the committed Liberty at tt.
 
 .. list-table::
    :header-rows: 1
@@ -524,10 +524,10 @@ provisional sizes (section 5).
      - 3165
      - at least 100
    * - Pulses in the clear, pulses across the release
-     - 1288, 987
+     - 1288, 984
      - at least 100 each
    * - Hits during a DATA wave
-     - 2881
+     - 2798
      - at least 100
 
 In the same pytest run the waves ahead, the late bits and the hit counts
@@ -546,13 +546,6 @@ of a rail failed and 0 DATA waves were taken in ahead.
   seed (1), as for the core block. It shows the handshake and the logic of
   the netlist, not its timing at other corners or with the routed
   parasitics.
-- The Liberty in the platform copy and the Verilog model of ucEMC8_SA
-  come from its provisional sizes, not from the sizes of its committed
-  schematic and layout. The flow's timing of u_low<s> and u_high<s> and
-  the testbench's delays of u_high<s> are therefore those of another
-  circuit. ``make lib WORKERS=2`` at commit 309e824 stopped on ucEMC8_SA at
-  ss (arc I1-Z-0, slew 0.02 ns, load 0.3 pF, Z 1.051 V at the end of the
-  window), so no Liberty of the drawn gate was built.
 - A register that takes the request of the next register in place of that
   register's completion is caught by the count of waves ahead (0 against a
   floor of 100), which is a floor on a count of one seeded run, not by a
