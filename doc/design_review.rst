@@ -311,8 +311,13 @@ the fix taken into the orders and the test or run that covers it.
        and in neither list of signoff/core.toml. ``signoff run
        signoff/ucslice.toml --only
        drc,lvs,pex,lef,abutment,original,rebuilt,logic,liberty,arcs`` on the
-       tree of commit b8c7d20 passed all 54 items that name ucTH12. Its use in
-       the library block is not built yet (part 8 of the order of work).
+       tree of commit b8c7d20 passed all 54 items that name ucTH12. The
+       library block uses 51 ucTH12, and the routed item of ``signoff run
+       signoff/ucslice.toml`` at 6d98557 passed uses/ucTH12. After ``make
+       block``, which routes the core block and the library block, ``signoff
+       run signoff/core.toml -j 3`` on the tree of commit 2735d81 ended
+       SIGNOFF PASS (14 passed, goals not applicable, 2 min 40 s), with the
+       routed item's 12 items passing and no use row of ucTH12 in it.
    * - R3-5
      - A 'tool:' row left open keeps the core at SIGNOFF OPEN while the
        ucHITLAT order asked for PASS.
