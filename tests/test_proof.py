@@ -132,6 +132,22 @@ def judge(counts, found, least_steps=0, least_sets=LEAST_SETS, least_resets=LEAS
     return problems
 
 
+def icarus(model, bench, binary, options, plusargs=()):
+    """Compile the testbench with the model and run it; the printed output."""
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-gspecify", "-Wall", *options, "-o", str(binary), str(bench), str(model)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
+        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
+
+    simulated = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
+    output = simulated.stdout + simulated.stderr
+    print(output)
+    if simulated.returncode != 0 or COMPLAINT.search(output):
+        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    return output
+
+
 def simulate(model, sequence_path, work, state_width=None, complement=None):
     """Run the sequence on the model in Icarus; the testbench's counts.
 
@@ -164,22 +180,9 @@ def simulate(model, sequence_path, work, state_width=None, complement=None):
 
     steps = work / "steps.mem"
     write_steps(found, steps)
-    binary = work / "proof.vvp"
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-DCELL={under_test}",
-         f"-DPORTS={', '.join(ports)}", *defines, f"-Ptb_thmm.WIDTH={width}",
-         f"-Ptb_thmm.DEPTH={len(found.steps) + 1}", f"-Ptb_thmm.SETTLE={SETTLE}",
-         "-o", str(binary), str(BENCH), str(model)],
-        capture_output=True, text=True)
-    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
-        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
-
-    simulated = subprocess.run(["vvp", "-n", str(binary), f"+steps={steps}"],
-                               capture_output=True, text=True)
-    output = simulated.stdout + simulated.stderr
-    print(output)
-    if simulated.returncode != 0 or COMPLAINT.search(output):
-        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    options = [f"-DCELL={under_test}", f"-DPORTS={', '.join(ports)}", *defines, f"-Ptb_thmm.WIDTH={width}",
+               f"-Ptb_thmm.DEPTH={len(found.steps) + 1}", f"-Ptb_thmm.SETTLE={SETTLE}"]
+    output = icarus(model, BENCH, work / "proof.vvp", options, [f"+steps={steps}"])
     return read_counts(output, bool(complement)), found
 
 
@@ -388,19 +391,8 @@ def simulate_hitlat(model, work):
     if limits:
         check_settle(limits, SETTLE, "timing check limit")
 
-    binary = work / "hitlat.vvp"
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-Ptb_hitlat.SETTLE={SETTLE}",
-         f"-Ptb_hitlat.LENGTH={HITLAT_LENGTH}", "-o", str(binary), str(HITLAT_BENCH), str(model)],
-        capture_output=True, text=True)
-    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
-        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
-
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    output = simulated.stdout + simulated.stderr
-    print(output)
-    if simulated.returncode != 0 or COMPLAINT.search(output):
-        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    options = [f"-Ptb_hitlat.SETTLE={SETTLE}", f"-Ptb_hitlat.LENGTH={HITLAT_LENGTH}"]
+    output = icarus(model, HITLAT_BENCH, work / "hitlat.vvp", options)
     return read_counts(output, extra=(HITLAT_SEQUENCES,))
 
 
@@ -503,19 +495,7 @@ def simulate_th12(model, work):
         raise ProofError(f"there is no model {model}")
     check_settle(path_delays(model.read_text()), SETTLE)
 
-    binary = work / "th12.vvp"
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-gspecify", "-Wall", f"-Ptb_th12.SETTLE={SETTLE}",
-         "-o", str(binary), str(TH12_BENCH), str(model)],
-        capture_output=True, text=True)
-    if compiled.returncode != 0 or verilog.icarus_complaints(compiled.stdout + compiled.stderr):
-        raise ProofError(f"iverilog on {model} failed or warned:\n{compiled.stdout}{compiled.stderr}")
-
-    simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    output = simulated.stdout + simulated.stderr
-    print(output)
-    if simulated.returncode != 0 or COMPLAINT.search(output):
-        raise ProofError(f"vvp on {model} failed or complained:\n{output}")
+    output = icarus(model, TH12_BENCH, work / "th12.vvp", [f"-Ptb_th12.SETTLE={SETTLE}"])
     return read_counts(output, extra=(TH12_PAIRS,))
 
 
