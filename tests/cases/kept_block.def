@@ -1,5 +1,5 @@
 # ==============================================================================
-# kept_block.def : hand-written routed DEF that keeps kept_block.v
+# kept_block.def : small routed DEF that keeps kept_block.v
 # ==============================================================================
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
