@@ -38,7 +38,7 @@ def edited(tmp_path, source, old, new, name=None):
 # ------------------------------------------------------------------------------
 
 def test_agreeing_block_passes_with_its_count(capsys):
-    # counted from the case: u_reg0, u_reg1, u_or, u_done and u_hi under their own names, u_lo
+    # from the case: u_reg0, u_reg1, u_or, u_done and u_hi under their own names, u_lo
     # replaced by two ties, and 6 port buffers, a tap and two fillers added
     status, lines = check(capsys)
     assert status == 0
