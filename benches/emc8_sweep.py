@@ -867,8 +867,8 @@ def faster(figures, staged, corner=GOAL_CORNER):
     return all(figures[kind, *corner] != LOST and figures[kind, *corner] <= staged[corner][kind][0] for kind in KINDS)
 
 
-def staged_lines(staged):
-    lines = [f"staged gate on the schematic, 5 fF on Z, 80 ps inputs, slowest path"]
+def staged_lines(staged, netlists="on the schematic"):
+    lines = [f"staged gate {netlists}, 5 fF on Z, 80 ps inputs, slowest path"]
     for (corner, temp), found in staged.items():
         for kind in KINDS:
             lines.append(f"  {corner} {temp:g} C {kind:<6} {found[kind][0]:.3f} ns  {found[kind][1]}")
@@ -1094,7 +1094,7 @@ def compare_study(design, args, argv, source, out):
     lines = [f"{' beside '.join(COMPARED[::-1])}, {kind}, {SLEW_NS * 1000:g} ps inputs, {LOAD_FF:g} fF on the "
              f"timed output and {STATED_FF:g} fF on the other"]
     lines += compare_table(sizes, figures, results[STAGED]) + [""] + slowest_inputs(figures)
-    lines += [""] + staged_lines(results[STAGED])
+    lines += [""] + staged_lines(results[STAGED], "extracted" if args.extracted else "on the schematic")
     return lines, []
 
 

@@ -257,7 +257,7 @@ def timing_values(vdd=1.2, **changes):
 
 def test_timing_figures():
     found = sweep.timing_figures(timing_values(), 1.2, "deck")
-    assert found == {"set": pytest.approx(0.4), "reset": pytest.approx(0.5), "charge": pytest.approx(80e-15)}
+    assert found == {"set": pytest.approx(0.4), "reset": pytest.approx(0.5), "charge": pytest.approx(80e-15, abs=0)}
 
 
 def test_timing_figures_lost_set_loses_both():
@@ -881,26 +881,34 @@ def test_compare_table_rows():
 # ucEMC8_SA beside ucEMC8_CC: figures against a second bench and by hand
 # ------------------------------------------------------------------------------
 
-def sa_netlist(tmp_path):
-    return sweep.contest.convert(SA_CDL, "ucEMC8_SA", tmp_path / "ucEMC8_SA.spice")
+def sa_netlist(tmp_path, schematic=SA_CDL):
+    return sweep.contest.convert(schematic, "ucEMC8_SA", tmp_path / "ucEMC8_SA.spice")
 
 
 def test_compare_delays_agree_with_the_contest_bench(tmp_path):
+    # At the drawn sizes the set and the reset are 5 % apart at tt, so a swapped
+    # edge would pass. A short MRN and a long MRP make the reset about three
+    # times the set on both outputs.
+    schematic = tmp_path / "ucEMC8_SA.cdl"
+    schematic.write_text(sweep.resize(sweep.resize(SA_CDL.read_text(), "MRN", 0.15, 0.13), "MRP", 0.15, 0.50))
+
     # the contest bench loads only the output it times, so the deck's other output is left unloaded here
-    netlist = sa_netlist(tmp_path)
-    values = sweep.simulate(tmp_path, "delay", sweep.delay_deck("ucEMC8_SA", netlist, "tt", 27, other_ff=0))
-    sweep.delay_figures(values, 1.2, "deck")
-    for output in ("Z", "ZN"):
-        command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_SA", "--schematic", str(SA_CDL),
-                   "--output", output, "--sigma", "0", "--load-ff", "5", "--ramp-ns", f"{sweep.ramp_ns():.6f}",
-                   "--models", "mos_tt", "--vdd", "1.2", "--temp", "27", "--netlist", str(SA_CDL),
-                   "--dir", str(tmp_path / f"contest_{output}")]
+    values = sweep.simulate(tmp_path, "delay", sweep.delay_deck("ucEMC8_SA", sa_netlist(tmp_path, schematic),
+                                                                "tt", 27, other_ff=0))
+    found = sweep.delay_figures(values, 1.2, "deck")
+    for output, (rises, falls) in (("Z", ("set", "reset")), ("ZN", ("reset", "set"))):
+        edges = {rises: found[output, "rise"][0], falls: found[output, "fall"][0]}
+        assert edges["reset"] > 2.5 * edges["set"]
+        command = [sweep.sys.executable, "-m", "ucslice.contest", "--cell", "ucEMC8_SA", "--schematic",
+                   str(schematic), "--output", output, "--sigma", "0", "--load-ff", "5",
+                   "--ramp-ns", f"{sweep.ramp_ns():.6f}", "--models", "mos_tt", "--vdd", "1.2", "--temp", "27",
+                   "--netlist", str(schematic), "--dir", str(tmp_path / f"contest_{output}")]
         result = sweep.subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                       env=sweep.os.environ | {"PYTHONPATH": str(ROOT)})
         assert result.returncode == 0, result.stderr
         bench = sweep.outcome(0, result.stdout, result.stderr, "contest")
         for kind in sweep.KINDS:
-            assert bench[kind] == pytest.approx(values[f"ucm_i8{output.lower()}_{kind}"] * 1e9, rel=0.03)
+            assert bench[kind] == pytest.approx(edges[kind], rel=0.03)
 
 
 def characterised_leakage(tmp_path):
@@ -927,14 +935,66 @@ def test_rest_and_mixed_currents_agree_with_the_characteriser(tmp_path):
     one_high = (1,) + (0,) * 7
     assert -mixed["ucm_s0h1_i"] * 1.2 == pytest.approx(leakage[one_high, (0, 1)], rel=0.05)
 
+    # the characteriser's spread holds four inputs at 1 in both stored states, though not I1 to I4;
+    # the schematic's input devices are alike, so any four draw the same current
+    four = {outputs: value for (inputs, outputs), value in leakage.items() if sum(inputs) == 4}
+    low, high = (-mixed[f"ucm_s{stored}h4_i"] for stored in (0, 1))
+    assert low * 1.2 == pytest.approx(four[0, 1], rel=0.05)
+    assert high * 1.2 == pytest.approx(four[1, 0], rel=0.05)
+    assert low > 1.2 * high or high > 1.2 * low
 
+
+@pytest.mark.xfail(strict=True, reason="5 fF more on Z draws 7.06 fC more over the cycle at tt, 18 % over "
+                   "the 6.0 fC of the load; 0.84 fC of it falls in the reset half, in which the load draws "
+                   "nothing from the supply, so it is through-current that grows as the edges of Z slow, "
+                   "which this hand calculation leaves out")
 def test_cycle_energy_grows_by_the_load_charge(tmp_path):
     # one NCL cycle charges the load on Z once from VDD, so 5 fF more draws 5 fF x 1.2 V more
     netlist = sa_netlist(tmp_path)
     charges = [sweep.timing_figures(sweep.simulate(tmp_path, f"timing{load}", sweep.timing_deck(
         "ucEMC8_SA", netlist, "tt", 27, load_ff=load), allowed=("ucm_set", "ucm_reset")), 1.2, "deck")["charge"]
         for load in (5.0, 10.0)]
-    assert charges[1] - charges[0] == pytest.approx(5e-15 * 1.2, rel=0.1)
+    assert charges[1] - charges[0] == pytest.approx(5e-15 * 1.2, rel=0.1, abs=0)
+
+
+def test_set_half_of_the_cycle_draws_the_load_charge(tmp_path):
+    # Z rises once a cycle, so the set half draws 5 fF x 1.2 V more with 5 fF
+    # more on Z, plus a little through-current; the two halves make the cycle
+    netlist = sa_netlist(tmp_path)
+    halves = ("meas tran ucm_first integ i(vddc) from=0.5n to=6.9n\n"
+              f"meas tran ucm_second integ i(vddc) from=6.9n to={sweep.STOP_NS}n\n")
+    first = []
+    for load in (5.0, 10.0):
+        deck = sweep.timing_deck("ucEMC8_SA", netlist, "tt", 27, load_ff=load)
+        assert deck.count("quit\n") == 1
+        values = sweep.simulate(tmp_path, f"timing{load:g}", deck.replace("quit\n", halves + "quit\n"),
+                                allowed=("ucm_set", "ucm_reset"))
+        charge = sweep.timing_figures(values, 1.2, "deck")["charge"]
+        assert charge == pytest.approx(-values["ucm_first"] - values["ucm_second"], rel=1e-3, abs=0)
+        first.append(-values["ucm_first"])
+    assert first[1] - first[0] == pytest.approx(5e-15 * 1.2, rel=0.1, abs=0)
+
+
+def test_cycle_energy_is_the_charge_at_the_corner_supply(tmp_path, monkeypatch):
+    charges = {"tt_27": 80e-15, "ss_125": 60e-15, "ff_m40": 90e-15}
+
+    def simulate(folder, name, deck, allowed=()):
+        kind, corner = name.split("_", 1)
+        vdd = sweep.SUPPLY[corner.split("_")[0]]
+        return {"mixed": lambda: mixed_values(vdd=vdd), "delay": lambda: delay_values(vdd=vdd),
+                "rest": lambda: {"ucm_r0_i": 2e-10, "ucm_r0_z": 0.0, "ucm_r1_i": 3e-10, "ucm_r1_z": vdd},
+                "timing": lambda: timing_values(vdd=vdd, ucm_charge=-charges[corner])}[kind]()
+
+    monkeypatch.setattr(sweep, "simulate", simulate)
+    found = sweep.measure_cell("ucEMC8_SA", tmp_path / "ucEMC8_SA.spice", tmp_path)
+    assert found["energy", "tt", 27] == pytest.approx(80e-15 * 1.20, abs=0)
+    assert found["energy", "ss", 125] == pytest.approx(60e-15 * 1.08, abs=0)
+
+
+def test_staged_lines_name_the_netlists():
+    staged = {("tt", 27): {"set": (0.335, "path"), "reset": (0.440, "path")}}
+    assert sweep.staged_lines(staged)[0].startswith("staged gate on the schematic,")
+    assert sweep.staged_lines(staged, "extracted")[0].startswith("staged gate extracted,")
 
 
 # ------------------------------------------------------------------------------
