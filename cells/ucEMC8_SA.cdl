@@ -1,11 +1,11 @@
 * ==============================================================================
 * ucEMC8_SA.cdl : EMC C-element at m = 8, sense-amplifier output stage, schematic
 * ==============================================================================
-* The input stage, the active resistors and the write devices are those of
+* The input stage, the active resistors and the write devices are wired as in
 * ucEMC8_CC. The feedback nMOS MNF reaches VSS through the current source MNS,
 * whose gate is X. X falls only on a set, so MNS cuts the latch's pull-down of Z
 * while MWP raises it, and the set is no contest. The reset still meets MPF.
-* Sizes are provisional until the sizing study of doc/emc8sa_sizing.rst.
+* The sizes come from the ucEMC8_SA sizing document, sections 4 and 5.
 .SUBCKT ucEMC8_SA I1 I2 I3 I4 I5 I6 I7 I8 Z ZN VDD VSS
 *.PININFO I1:I I2:I I3:I I4:I I5:I I6:I I7:I I8:I Z:O ZN:O VDD:B VSS:B
 *.FUNCTION Z = I1&I2&I3&I4&I5&I6&I7&I8 | Z&(I1|I2|I3|I4|I5|I6|I7|I8)

@@ -945,9 +945,9 @@ def test_rest_and_mixed_currents_agree_with_the_characteriser(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="5 fF more on Z draws 7.06 fC more over the cycle at tt, 18 % over "
-                   "the 6.0 fC of the load; 0.84 fC of it falls in the reset half, in which the load draws "
-                   "nothing from the supply, so it is through-current that grows as the edges of Z slow, "
-                   "which this hand calculation leaves out")
+                   "the 6.0 fC of the load; the set half alone meets the load's charge, so the excess falls "
+                   "in the reset half, in which the load draws nothing from the supply: through-current "
+                   "that grows as the edges of Z slow, which this hand calculation leaves out")
 def test_cycle_energy_grows_by_the_load_charge(tmp_path):
     # one NCL cycle charges the load on Z once from VDD, so 5 fF more draws 5 fF x 1.2 V more
     netlist = sa_netlist(tmp_path)
