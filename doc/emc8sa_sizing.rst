@@ -112,7 +112,8 @@ The notes below qualify the table.
   committed, and the tables of this document carry their figures.
 - The comparison's last heading says that the staged gate ran on the
   schematic. Its staged netlists were the extracted ones, and the script
-  names them correctly from commit 9490320.
+  names them correctly from commit 9490320. The same command at 32b3268
+  (35 s) printed the same figures under the corrected heading.
 
 3. Active resistors
 ===================
@@ -590,7 +591,7 @@ The following is either not covered by the study or found weak by it.
   the supply more charge, within 10 %) fails on the schematic at the drawn
   sizes and at tt, and is kept in the tests as a listed miss. The cycle drew
   7.06 fC more against 6.0 fC (``PYTHONPATH=. $PYTHON_EXE -m pytest -q
-  tests/test_sweep.py`` at 9490320). The charge of the set half alone meets
+  --runxfail tests/test_sweep.py -k cycle_energy_grows`` at 32b3268). The charge of the set half alone meets
   the hand calculation within 10 %, so the excess falls in the reset half,
   in which the load draws nothing from the supply. It is through-current
   that grows as the edges of Z slow, and the devices that carry it were not
