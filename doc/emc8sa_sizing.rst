@@ -434,20 +434,20 @@ MWN (um)    ss -40 C    sf -40 C    fs -40 C    ss 125 C    ff 125 C
 0.35        1.143       1.272       0.740       1.252       0.527
 ==========  ==========  ==========  ==========  ==========  ==========
 
-With MRP at 0.50 the reset at ss, 125 C takes 1 ns or more at every width
-up to 0.60 um, so only 0.74 um meets the write rule, and the probe's rule
-gave 0.74 um again. The extracted study of pass 1 then shortened MRN to
-0.15/0.50 and MRP to 0.15/0.35, which speeds the reset, because Y charges
-through MRP. In pass 2 (9b3ccc0, MRN 0.15/0.50, MRP 0.15/0.35) the 5 sigma reset
-with MPF at 0.15 um took 0.898 ns at ss, 125 C with MWN at 0.40 um and
-1.102 ns at sf, -40 C with MWN at 0.35 um, and MWN at 0.30 um lost at sf,
--40 C. The rule therefore drew MWN at 0.40 um. The narrower MWN slowed the
-reset (at tt and 27 C on the schematic with those resistors, from 0.268 ns
-at 0.74 um to 0.288 ns at 0.40 um, in the probe), and the extracted study
-of pass 2 shortened MRP again, to 0.15/0.25. Pass 3 ran with those resistors and gave the same width for
-every device, and for MWN against every MPF, as pass 2. The passes stop
-there, since the widths of pass 3 are those with which pass 2's extracted
-study chose the resistors.
+With MRP at 0.50 the reset at ss, 125 C takes 1 ns or more at every width up
+to 0.60 um, so only 0.74 um meets the write rule, and the probe's rule gave
+0.74 um again. The extracted study of pass 1 then shortened MRN to 0.15/0.50
+and MRP to 0.15/0.35, which speeds the reset, because Y charges through MRP.
+In pass 2 (9b3ccc0, MRN 0.15/0.50, MRP 0.15/0.35) the 5 sigma reset with MPF
+at 0.15 um took 0.898 ns at ss, 125 C with MWN at 0.40 um and 1.102 ns at
+sf, -40 C with MWN at 0.35 um, and MWN at 0.30 um lost at sf, -40 C. The
+rule therefore drew MWN at 0.40 um. The narrower MWN slowed the reset (at tt
+and 27 C on the schematic with those resistors, from 0.268 ns at 0.74 um to
+0.288 ns at 0.40 um, in the probe), and the extracted study of pass 2
+shortened MRP again, to 0.15/0.25. Pass 3 ran with those resistors and gave
+the same width for every device, and for MWN against every MPF, as pass 2.
+The passes stop there, since the widths of pass 3 are those with which pass
+2's extracted study chose the resistors.
 
 5. Resistors after extraction
 =============================
