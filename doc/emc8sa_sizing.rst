@@ -594,9 +594,9 @@ The following is either not covered by the study or found weak by it.
   sizes and at tt, and is kept in the tests as a listed miss. The cycle drew
   7.06 fC more against 6.0 fC (``PYTHONPATH=. $PYTHON_EXE -m pytest -q
   --runxfail tests/test_sweep.py -k cycle_energy_grows`` at 32b3268). The
-  charge of the set half alone meets the hand calculation within 10 %, so the excess falls in the reset half,
-  in which the load draws nothing from the supply. It is through-current
-  that grows as the edges of Z slow, and the devices that carry it were not
-  separated.
+  charge of the set half alone meets the hand calculation within 10 %, so
+  the excess falls in the reset half, in which the load draws nothing from
+  the supply. It is through-current that grows as the edges of Z slow, and
+  the devices that carry it were not separated.
 - Supplies other than the corner values, and lengths between two steps of
   the resistor list, were not run.
