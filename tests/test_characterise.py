@@ -494,8 +494,8 @@ def chain_cell(tmp_path, settings_):
 
 def test_stated_loads_are_read(tmp_path):
     cell = chain_cell(tmp_path, stated_options())
-    assert cell.stated == {"Z": pytest.approx(1e-15), "ZN": pytest.approx(5e-14)}
-    assert cell.max_capacitance == {"Z": pytest.approx(2e-14), "ZN": pytest.approx(1e-14)}
+    assert cell.stated == {"Z": pytest.approx(1e-15, rel=1e-9, abs=0), "ZN": pytest.approx(5e-14, rel=1e-9, abs=0)}
+    assert cell.max_capacitance == {"Z": pytest.approx(2e-14, rel=1e-9, abs=0), "ZN": pytest.approx(1e-14, rel=1e-9, abs=0)}
     assert chain_cell(tmp_path, options()).stated == {}
 
 

@@ -213,7 +213,7 @@ def test_the_search_loads_the_output_it_is_given(tmp_path, monkeypatch, output, 
     monkeypatch.setattr(zn, "bench", bench)
     best = zn.search(schematic, receiver, [2, 4], [], tmp_path, None, LIMITS, 1, output=output, loaded=loaded)
     assert best == 4
-    assert sorted(set(seen)) == [(output, loaded, pytest.approx(2e-15)), (output, loaded, pytest.approx(4e-15))]
+    assert sorted(set(seen)) == [(output, loaded, pytest.approx(2e-15, rel=1e-9, abs=0)), (output, loaded, pytest.approx(4e-15, rel=1e-9, abs=0))]
 
 
 # ------------------------------------------------------------------------------
@@ -240,9 +240,9 @@ LIBERTY = """library (test) {
 def test_the_load_is_the_liberty_max_capacitance(tmp_path):
     path = tmp_path / "cell.lib"
     path.write_text(LIBERTY % ("pf", "max_capacitance : 0.003;"))
-    assert zn.liberty_load(path, "ucEMC8_CC", "ZN") == pytest.approx(3e-15)
+    assert zn.liberty_load(path, "ucEMC8_CC", "ZN") == pytest.approx(3e-15, rel=1e-9, abs=0)
     path.write_text(LIBERTY % ("ff", "max_capacitance : 3;"))
-    assert zn.liberty_load(path, "ucEMC8_CC", "ZN") == pytest.approx(3e-15)
+    assert zn.liberty_load(path, "ucEMC8_CC", "ZN") == pytest.approx(3e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("attribute, message", [
