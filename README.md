@@ -45,7 +45,7 @@ The cells drawn so far are listed below with their size.
 | ucC2 | two-input C-element: stacks 0.74 (n) and 1.12 (p) on the inner node X, output inverter of ucINV_X1 size, feedback inverter nMOS 0.30/1.00 and pMOS 0.30/0.13 | 9 | 4.32 x 5.04 |
 | ucTH44 | four-input C-element (TH44 of Fig. 5 (a) of the reference paper): stacks of four 0.74 (n) and four 1.12 (p), output inverter of ucINV_X1 size, feedback inverter nMOS 0.15/1.25 and pMOS 0.30/0.50 | 13 | 6.24 x 5.04 |
 | ucEMC8_CC | EMC C-element at m = 8 (Fig. 2 of the reference paper, cross-coupled output stage): 8 input pMOS 0.50 on X and 8 input nMOS 0.30 on Y, active resistors nMOS 0.15/0.70 and pMOS 0.15/0.25 gated by ZN (ucEMC8_CC sizing), write pMOS 1.12 and nMOS 0.74, output inverter of ucINV_X1 size, feedback inverter pMOS 0.50 and nMOS 0.30; outputs Z and ZN, ZN for at most 5 fF | 22 | 10.56 x 5.04 |
-| ucEMC8_SA | EMC C-element at m = 8 with a sense-amplifier output stage: input stage of ucEMC8_CC, active resistors nMOS 0.15/0.50 and pMOS 0.15/0.35 gated by ZN, write pMOS 0.15 and nMOS 0.74, output inverter of ucINV_X1 size, feedback pMOS 0.15 and feedback nMOS 0.15 over a current source nMOS 0.15 gated by X (ucEMC8_SA sizing); outputs Z and ZN, ZN for at most 5 fF | 23 | 11.04 x 5.04 |
+| ucEMC8_SA | EMC C-element at m = 8 with a sense-amplifier output stage: input stage of ucEMC8_CC, active resistors nMOS 0.15/0.50 and pMOS 0.15/0.25 gated by ZN, write pMOS 0.15 and nMOS 0.40, output inverter of ucINV_X1 size, feedback pMOS 0.15 and feedback nMOS 0.15 over a current source nMOS 0.15 gated by X (ucEMC8_SA sizing); outputs Z and ZN, ZN for at most 5 fF | 23 | 11.04 x 5.04 |
 | ucHITLAT | pixel hit latch, Q = !RST & (HIT \| Q), reset dominant: a static OAI21 loop on QB with set stack nMOS 1.20 (two fingers), a reset inverter, a loop inverter 0.74/0.74 and an output inverter of ucINV_X1 size; pulse widths, recovery and removal in Liberty (ucHITLAT pulse contests) | 15 | 7.20 x 5.04 |
 | ucTH12 | NCL TH12 gate, Z = A \| B, static without hysteresis: a NOR2 stage with series pMOS 1.12/0.13 and nMOS 0.42/0.13, output inverter of ucINV_X1 size; in signoff/ucslice.toml only | 6 | 2.88 x 5.04 |
 | ucFILL | one-site filler, solid tap regions | 1 | 0.48 x 5.04 |
