@@ -223,27 +223,25 @@ def simulate(netlist, work, models=MODELS, block=CORE, **changes):
     return read_counts(output), output
 
 
+def apply_patch(patch, folder, target):
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
+                             "--no-backup-if-mismatch", "-i", str(patch)],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{patch.name} does not apply to {target}:\n"
+                         f"{result.stdout}{result.stderr}")
+    return target
+
+
 def patched(patch, work, block=CORE, original=None):
     folder = work / "patched"
     folder.mkdir()
     netlist = folder / block.netlist.name
     shutil.copy(original or block.netlist, netlist)
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
-                             "--no-backup-if-mismatch", "-i", str(patch)],
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"{patch.name} does not apply to {netlist}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return netlist
+    return apply_patch(patch, folder, netlist)
 
 
 def patched_models(patch, work, original=MODELS):
     folder = work / "models"
     shutil.copytree(original, folder)
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
-                             "--no-backup-if-mismatch", "-i", str(patch)],
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"{patch.name} does not apply to {folder}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return folder
+    return apply_patch(patch, folder, folder)
