@@ -440,9 +440,9 @@ def largest_passing(loads, verdicts):
 
 
 def search_one(arguments):
-    schematic, receiver, load_ff, (section, vdd, temp), netlists, folder, timing, pins_ = arguments
+    schematic, receiver, load_ff, (section, vdd, temp), netlists, folder, timing, wiring = arguments
     setup = standalone_setup(section, vdd, temp, netlists, folder, [schematic.name, receiver.name])
-    circuit_ = circuit(schematic, receiver, load_ff * 1e-15, *pins_)
+    circuit_ = circuit(schematic, receiver, load_ff * 1e-15, *wiring)
     check_ports(setup.netlists, circuit_)
     figures, notes = {}, []
 
